@@ -1,0 +1,157 @@
+# Simulation runner
+
+namespace eval sim {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# read a setting from the environment
+proc sim::env {name {default ""}} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} {
+        return $::env($name)
+    }
+    if {$default eq ""} {
+        error "sim: $name is not set; run the bench through signoff"
+    }
+    return $default
+}
+
+# describe the corner of this run
+proc sim::corner {} {
+    dict create \
+        name    [env SIGNOFF_CORNER] \
+        process [env SIGNOFF_PROCESS] \
+        vdd     [env SIGNOFF_VDD] \
+        temp    [env SIGNOFF_TEMP] \
+        fin     [env SIGNOFF_FIN 800e6] \
+        dir     [env SIGNOFF_DIR]
+}
+
+# assemble a deck around the corner's models and the blocks
+proc sim::deck {title body {parents {}}} {
+    variable root
+    set header [env SIGNOFF_HEADER]
+    set netlist [env SIGNOFF_NETLIST]
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} {
+            error "sim: cannot read $path"
+        }
+    }
+    set text "$title\n.include $header\n.include $netlist\n"
+    foreach parent $parents {
+        set path [file join $root analog top $parent.spice]
+        if {![file readable $path]} {
+            error "sim: no parent block $path"
+        }
+        append text ".include $path\n"
+    }
+    append text $body
+    if {![regexp {(?m)^\.end\s*$} $body]} {
+        append text "\n.end\n"
+    }
+    return $text
+}
+
+# run one deck in the run folder and return its log
+proc sim::run {name deck} {
+    set dir [env SIGNOFF_DIR]
+    set path [file join $dir $name.spice]
+    set log [file join $dir $name.log]
+    set out [open $path w]
+    puts $out $deck
+    close $out
+
+    puts stderr "sim: running $name in $dir"
+    set failed [catch {exec ngspice -b $path >& $log} message]
+    set in [open $log]
+    set text [read $in]
+    close $in
+    if {$failed} {
+        error "sim: ngspice failed on $name: $message (log $log)"
+    }
+    set problem [problems $text]
+    if {$problem ne ""} {
+        error "sim: $name: $problem (log $log)"
+    }
+    return $text
+}
+
+# find the first line of a log that voids the run
+proc sim::problems {text} {
+    foreach line [split $text \n] {
+        if {[is_figure $line]} {
+            continue
+        }
+        if {[regexp -nocase {error|fatal|failed|singular|too small|aborted|no convergence} $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# tell a figure line from a message
+proc sim::is_figure {line} {
+    regexp {^\s*[A-Za-z_][A-Za-z0-9_]*\s*=\s*[-+0-9.eE]+\s*$} $line
+}
+
+# collect name = value lines
+proc sim::figures {text} {
+    set figures [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "sim: figure $name is not a number: $value"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# read a wrdata file written with wr_singlescale and wr_vecnames
+proc sim::wrdata {path} {
+    if {![file readable $path]} {
+        error "sim: no waveform file $path"
+    }
+    set in [open $path]
+    set names [regexp -all -inline {\S+} [gets $in]]
+    if {[llength $names] < 2} {
+        close $in
+        error "sim: $path has no vector names"
+    }
+    set columns [lrepeat [llength $names] {}]
+    set row 1
+    while {[gets $in line] >= 0} {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] == 0} {
+            continue
+        }
+        if {[llength $values] != [llength $names]} {
+            close $in
+            error "sim: $path line $row has [llength $values] values for [llength $names] vectors"
+        }
+        set index 0
+        foreach value $values {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                close $in
+                error "sim: $path line $row: $value is not a number"
+            }
+            lset columns $index end+1 $value
+            incr index
+        }
+    }
+    close $in
+    set data [dict create]
+    foreach name $names column $columns {
+        dict set data $name $column
+    }
+    return $data
+}
+
+# print one figure for signoff
+proc sim::report {name value {format %.3f}} {
+    if {![string is double -strict $value]} {
+        error "sim: figure $name has no value"
+    }
+    puts "$name = [format $format $value]"
+}

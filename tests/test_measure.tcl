@@ -1,0 +1,473 @@
+# Measurement library tests
+
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+set period 1.25e-9
+
+# make a triangle wave from -1 to 1 with samples on its corners
+proc triangle {period cycles {points 50}} {
+    set time {}
+    set values {}
+    set step [expr {$period / $points}]
+    for {set k 0} {$k <= $cycles * $points} {incr k} {
+        set phase [expr {($k % $points) / double($points)}]
+        lappend time [expr {$k * $step}]
+        if {$phase < 0.5} {
+            lappend values [expr {-1.0 + 4.0 * $phase}]
+        } else {
+            lappend values [expr {3.0 - 4.0 * $phase}]
+        }
+    }
+    return [list $time $values]
+}
+
+# make edges one period apart with added offsets
+proc edges {period start offsets} {
+    set result {}
+    set k 0
+    foreach offset $offsets {
+        lappend result [expr {$start + $k * $period + $offset}]
+        incr k
+    }
+    return $result
+}
+
+proc picoseconds {values} {
+    set result {}
+    foreach value $values {
+        lappend result [expr {$value * 1e-12}]
+    }
+    return $result
+}
+
+lassign [triangle $period 3] time wave
+
+# crossings
+test crossings-rise {rising crossings of a triangle at a quarter level} -body {
+    measure::crossings $time $wave 0.25 rise
+} -match fs -result [edges $period [expr {0.3125 * $period}] {0 0 0}]
+
+test crossings-fall {falling crossings of a triangle at a quarter level} -body {
+    measure::crossings $time $wave 0.25 fall
+} -match fs -result [edges $period [expr {0.6875 * $period}] {0 0 0}]
+
+test crossings-both {both edges come in time order} -body {
+    measure::crossings $time $wave -0.5 both
+} -match fs -result [list [expr {0.125 * $period}] [expr {0.875 * $period}] \
+    [expr {1.125 * $period}] [expr {1.875 * $period}] \
+    [expr {2.125 * $period}] [expr {2.875 * $period}]]
+
+test crossings-default {the default edge is rising} -body {
+    measure::crossings $time $wave 0.0
+} -match fs -result [edges $period [expr {0.25 * $period}] {0 0 0}]
+
+test crossings-touch {a sample on the level still gives alternating edges} -body {
+    measure::crossings {0 1 2 3 4} {-1 0 0 -1 1} 0 both
+} -match micro -result {1 2 3.5}
+
+test crossings-differential {differential crossing of a complementary pair} -body {
+    set p {1.8 1.6 1.4 1.4}
+    set n {1.4 1.5 1.8 1.8}
+    measure::crossings {0 1e-10 2e-10 3e-10} [measure::difference $p $n] 0 fall
+} -match fs -result {1.2e-10}
+
+test crossings-unequal {vectors of unequal length fail} -body {
+    measure::crossings {0 1 2} {0 1} 0.5
+} -returnCodes error -match glob -result {*3 time points for 2 values*}
+
+test crossings-empty {an empty vector fails} -body {
+    measure::crossings {} {} 0.5
+} -returnCodes error -match glob -result {*needs 2*}
+
+test crossings-text {a non-number fails} -body {
+    measure::crossings {0 1 2} {0 x 1} 0.5
+} -returnCodes error -match glob -result {*non-number: x*}
+
+test crossings-nan {a NaN sample fails} -body {
+    measure::crossings {0 1 2} {0 NaN 1} 0.5
+} -returnCodes error -match glob -result {*non-number*}
+
+test crossings-time-order {time that does not increase fails} -body {
+    measure::crossings {0 2 1 3} {0 1 0 1} 0.5
+} -returnCodes error -match glob -result {*does not increase*}
+
+test crossings-edge-name {an unknown edge fails} -body {
+    measure::crossings {0 1} {0 1} 0.5 up
+} -returnCodes error -match glob -result {*rise, fall or both*}
+
+test difference-unequal {subtracting unequal vectors fails} -body {
+    measure::difference {1 2 3} {1 2}
+} -returnCodes error -match glob -result {*cannot subtract*}
+
+# sample
+test sample-between {interpolation between samples} -body {
+    measure::sample {0 1e-9 3e-9} {0.5 0.7 1.1} 2e-9
+} -match micro -result 0.9
+
+test sample-outside {a time outside the waveform fails} -body {
+    measure::sample {0 1e-9} {0 1} 2e-9
+} -returnCodes error -match glob -result {*outside*}
+
+test samples-many {interpolation at several times in one pass} -body {
+    measure::samples {0 1e-9 3e-9 4e-9} {0.5 0.7 1.1 0.1} {0 0.5e-9 2e-9 3.5e-9 4e-9}
+} -match micro -result {0.5 0.6 0.9 0.6 0.1}
+
+test samples-outside {a sample time past the end fails} -body {
+    measure::samples {0 1e-9} {0 1} {0.5e-9 1.5e-9}
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test samples-order {sample times out of order fail} -body {
+    measure::samples {0 1e-9 2e-9} {0 1 2} {1.5e-9 0.5e-9}
+} -returnCodes error -match glob -result {*do not increase*}
+
+# phase errors
+set offsets [picoseconds {3 -2 5 0 -7 1}]
+set reference [edges $period 1e-9 {0 0 0 0 0 0}]
+set delayed [edges $period [expr {1e-9 + $period / 2}] $offsets]
+
+test phase-errors-known {errors against a nominal of half a period} -body {
+    measure::phase_errors $reference $delayed [expr {$period / 2}]
+} -match fs -result $offsets
+
+test phase-errors-sign {an early edge gives a negative error} -body {
+    set early [edges $period [expr {1e-9 + 0.4 * $period}] {0 0 0}]
+    measure::phase_errors [lrange $reference 0 2] $early [expr {$period / 2}]
+} -match fs -result [picoseconds {-125 -125 -125}]
+
+test phase-errors-leading {edges of the other signal before the first reference are skipped} -body {
+    set other [linsert $delayed 0 0.3e-9]
+    measure::phase_errors $reference $other [expr {$period / 2}]
+} -match fs -result $offsets
+
+test phase-errors-tail {one reference edge past the end is dropped} -body {
+    measure::phase_errors $reference [lrange $delayed 0 end-1] [expr {$period / 2}]
+} -match fs -result [lrange $offsets 0 end-1]
+
+test phase-errors-tail-two {two reference edges without a partner fail} -body {
+    measure::phase_errors $reference [lrange $delayed 0 end-2] [expr {$period / 2}]
+} -returnCodes error -match glob -result {*no edge of the other signal*}
+
+test phase-errors-missing {a missing edge fails} -body {
+    measure::phase_errors $reference [lreplace $delayed 2 2] [expr {$period / 2}]
+} -returnCodes error -match glob -result {*no edge of the other signal*}
+
+test phase-errors-extra {an extra edge in one cycle fails} -body {
+    set other [lsort -real [linsert $delayed 0 [expr {[lindex $delayed 2] + 0.1e-9}]]]
+    measure::phase_errors $reference $other [expr {$period / 2}]
+} -returnCodes error -match glob -result {*has 2 edges*}
+
+test phase-errors-empty {an empty edge list fails} -body {
+    measure::phase_errors $reference {} [expr {$period / 2}]
+} -returnCodes error -match glob -result {*needs 1*}
+
+test phase-errors-text {a garbled edge fails} -body {
+    measure::phase_errors $reference [lreplace $delayed 1 1 1.6e-9x] [expr {$period / 2}]
+} -returnCodes error -match glob -result {*non-number*}
+
+test phase-errors-order {edges out of order fail} -body {
+    measure::phase_errors [lreverse $reference] $delayed [expr {$period / 2}]
+} -returnCodes error -match glob -result {*do not increase*}
+
+# static error
+set errors [picoseconds {90 -60 4 6 2 8 4 6 2 8 4 6}]
+
+test static-error-window {mean of the last ten cycles only} -body {
+    measure::static_error $errors
+} -match fs -result 5e-12
+
+test static-error-sign {a late tap gives a negative mean} -body {
+    measure::static_error [picoseconds {-1 -2 -3 -4 -5 -6 -7 -8 -9 -10}]
+} -match fs -result -5.5e-12
+
+test static-error-few {nine cycles are too few} -body {
+    measure::static_error [lrange $errors 0 8]
+} -returnCodes error -match glob -result {*9 cycles, needs 10*}
+
+test static-error-text {a non-number fails} -body {
+    measure::static_error [lreplace $errors 5 5 nan]
+} -returnCodes error -match glob -result {*non-number*}
+
+# locked
+proc steady {value count} {
+    lrepeat $count [expr {$value * 1e-12}]
+}
+set window {0.5 0.9}
+
+test locked-steady {a steady error inside T/16 is locked} -body {
+    lindex [measure::locked [steady 60 20] $period {0.7 0.72} {*}$window] 0
+} -result 1
+
+test locked-bound {a steady error beyond T/16 is not locked} -body {
+    measure::locked [steady 90 20] $period {0.7 0.72} {*}$window
+} -match glob -result {0 {phase error reaches 90.0 ps*}}
+
+test locked-bound-negative {a negative error beyond T/16 is not locked} -body {
+    lindex [measure::locked [steady -90 20] $period {0.7} {*}$window] 0
+} -result 0
+
+test locked-bound-first {an error beyond T/16 in the first cycle of the span} -body {
+    lindex [measure::locked [concat [steady 80 1] [steady 0 19]] $period {0.7} {*}$window] 0
+} -result 0
+
+test locked-bound-last {an error beyond T/16 in the last cycle of the span} -body {
+    lindex [measure::locked [concat [steady 0 19] [steady 80 1]] $period {0.7} {*}$window] 0
+} -result 0
+
+test locked-span {an error before the last 20 cycles does not count} -body {
+    lindex [measure::locked [concat [steady 300 1] [steady 10 20]] $period {0.7} {*}$window] 0
+} -result 1
+
+test locked-wobble {moves of 1.5 ps a cycle are locked} -body {
+    set wobble {}
+    for {set k 0} {$k < 20} {incr k} {
+        lappend wobble [expr {($k % 2) * 1.5e-12}]
+    }
+    lindex [measure::locked $wobble $period {0.7} {*}$window] 0
+} -result 1
+
+test locked-move-first {a 2.5 ps move at the start of the span} -body {
+    measure::locked [concat [steady 2.5 1] [steady 0 19]] $period {0.7} {*}$window
+} -match glob -result {0 {phase error moves by 2.50 ps*}}
+
+test locked-move-last {a 2.5 ps move at the end of the span} -body {
+    lindex [measure::locked [concat [steady 0 19] [steady -2.5 1]] $period {0.7} {*}$window] 0
+} -result 0
+
+test locked-vctl-low {vctl below vlo is not locked, in either order} -body {
+    list [lindex [measure::locked [steady 0 20] $period {0.49 0.6} {*}$window] 0] \
+        [lindex [measure::locked [steady 0 20] $period {0.6 0.49} {*}$window] 0]
+} -result {0 0}
+
+test locked-vctl-high {vctl above vhi is not locked, in either order} -body {
+    list [measure::locked [steady 0 20] $period {0.91 0.6} {*}$window] \
+        [lindex [measure::locked [steady 0 20] $period {0.6 0.91} {*}$window] 0]
+} -match glob -result {{0 {vctl rises to 0.910 V*}} 0}
+
+test locked-vctl-samples {an excursion in the middle of the vctl samples} -body {
+    list [lindex [measure::locked [steady 0 20] $period {0.7 0.95 0.72} {*}$window] 0] \
+        [lindex [measure::locked [steady 0 20] $period {0.7 0.45 0.72} {*}$window] 0]
+} -result {0 0}
+
+test locked-few {nineteen cycles are too few} -body {
+    measure::locked [steady 0 19] $period {0.7} {*}$window
+} -returnCodes error -match glob -result {*19 cycles, needs 20*}
+
+test locked-window {an empty window fails} -body {
+    measure::locked [steady 0 20] $period {0.7} 0.9 0.5
+} -returnCodes error -match glob -result {*empty control window*}
+
+test locked-vctl-empty {missing vctl fails} -body {
+    measure::locked [steady 0 20] $period {} {*}$window
+} -returnCodes error -match glob -result {*vctl has 0 values*}
+
+# jitter
+set reference [edges $period 0 [lrepeat 16 0]]
+set settled {0 -1 2 5 -3 4 1 0 2 3}
+set noisy [picoseconds [concat {40 -30 1 4 -2 3} $settled]]
+set reversed [picoseconds [concat {40 -30 1 4 -2 3} [lreverse $settled]]]
+
+test jitter-window {spread over the last ten cycles only} -body {
+    measure::jitter_pp $reference [edges $period 0.9e-9 $noisy]
+} -match fs -result 8e-12
+
+test jitter-reversed {the same spread with the order reversed} -body {
+    measure::jitter_pp $reference [edges $period 0.9e-9 $reversed]
+} -match fs -result 8e-12
+
+test jitter-rising {a steadily later edge gives its full drift} -body {
+    set drift {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend drift [expr {$k * 0.5e-12}]
+    }
+    measure::jitter_pp $reference [edges $period 0.5e-9 $drift]
+} -match fs -result 4.5e-12
+
+test jitter-whole-period {a delay close to one period does not split the pairing} -body {
+    set near [edges $period [expr {$period - 1e-12}] $noisy]
+    measure::jitter_pp $reference $near
+} -match fs -result 8e-12
+
+test jitter-missing {a missing output edge fails} -body {
+    measure::jitter_pp $reference [lreplace [edges $period 0.9e-9 $noisy] 12 12]
+} -returnCodes error -match glob -result {*no edge of the other signal*}
+
+test jitter-few {too few cycles fail} -body {
+    measure::jitter_pp [lrange $reference 0 8] [edges $period 0.9e-9 $noisy]
+} -returnCodes error -match glob -result {*needs 11*}
+
+# power
+# make a supply with triangle ripple and current a quarter cycle apart
+proc triangle_at {phase} {
+    set phase [expr {fmod($phase, 1.0)}]
+    expr {$phase < 0.5 ? -1.0 + 4.0 * $phase : 3.0 - 4.0 * $phase}
+}
+
+proc supply {period cycles voltage ripple current swing} {
+    set time {}
+    set volts {}
+    set amps {}
+
+    # Sample the first half of each cycle ten times more densely than the
+    # second, so that a plain average of the samples would be biased.
+    set phases {}
+    for {set k 0} {$k < 200} {incr k} {
+        lappend phases [expr {$k / 400.0}]
+    }
+    for {set k 0} {$k < 20} {incr k} {
+        lappend phases [expr {0.5 + $k / 40.0}]
+    }
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        foreach phase $phases {
+            lappend time [expr {($cycle + $phase) * $period}]
+            lappend volts [expr {$voltage + $ripple * [triangle_at [expr {$phase + 0.25}]]}]
+            lappend amps [expr {$current + $swing * [triangle_at [expr {$phase + 0.25}]]}]
+        }
+    }
+    lappend time [expr {$cycles * $period}]
+    lappend volts [expr {$voltage + $ripple * [triangle_at 0.25]}]
+    lappend amps [expr {$current + $swing * [triangle_at 0.25]}]
+    return [list $time $volts $amps]
+}
+
+lassign [supply $period 12 1.8 0.0 4e-3 3e-3] time volts amps
+
+test power-known {mean power over whole cycles in mW} -body {
+    measure::power $time $volts $amps $period 10
+} -match micro -result 7.2
+
+test power-product {ripple in phase with the current adds to the mean} -body {
+    lassign [supply $period 12 1.8 0.1 4e-3 3e-3] rippled_time rippled_volts rippled_amps
+    expr {abs([measure::power $rippled_time $rippled_volts $rippled_amps $period 10] - 7.3) < 1e-3}
+} -result 1
+
+test power-sign {current into the supply gives negative power} -body {
+    set negative {}
+    foreach i $amps {
+        lappend negative [expr {-$i}]
+    }
+    measure::power $time $volts $negative $period 10
+} -match micro -result -7.2
+
+test power-stop {a window ending between samples} -body {
+    measure::power $time $volts $amps $period 3 [expr {7.3 * $period}]
+} -match micro -result 7.2
+
+test power-half {a window of whole cycles differs from half cycles} -body {
+    expr {abs([measure::power $time $volts $amps [expr {$period / 2}] 3] - 7.2) > 0.3}
+} -result 1
+
+test power-fraction {a fractional cycle count fails} -body {
+    measure::power $time $volts $amps $period 2.5
+} -returnCodes error -match glob -result {*whole number*}
+
+test power-long {a window longer than the run fails} -body {
+    measure::power $time $volts $amps $period 13
+} -returnCodes error -match glob -result {*do not fit*}
+
+test power-unequal {unequal vectors fail} -body {
+    measure::power $time $volts [lrange $amps 0 end-1] $period 10
+} -returnCodes error -match glob -result {*time points for*}
+
+test power-text {a garbled current fails} -body {
+    measure::power $time $volts [lreplace $amps 7 7 --] $period 10
+} -returnCodes error -match glob -result {*non-number*}
+
+# correction and settling
+# make a settling run, slewing above the knee and geometric below it
+proc settle {start fraction final count {slew 0} {knee 0}} {
+    set errors {}
+    set left $start
+    for {set k 0} {$k < $count} {incr k} {
+        lappend errors [expr {($left + $final) * 1e-12}]
+        if {$slew > 0 && abs($left) > $knee} {
+            set left [expr {$left > 0 ? $left - $slew : $left + $slew}]
+        } else {
+            set left [expr {$left * (1.0 - $fraction)}]
+        }
+    }
+    return $errors
+}
+
+test correction-known {a geometric decay gives its fraction} -body {
+    measure::correction [settle -125 0.1 5 250] 0.5e-12
+} -match micro -result 0.1
+
+test correction-fast {a faster loop gives twice the fraction} -body {
+    measure::correction [settle 125 0.2 5 250] 0.5e-12
+} -match micro -result 0.2
+
+test correction-overshoot {an error that changes sign each cycle} -body {
+    measure::correction [settle 125 1.5 0 60] 0.5e-12
+} -match micro -result 1.5
+
+test correction-slew {cycles above the ceiling are left out} -body {
+    measure::correction [settle 125 0.1 0 250 4 40] 0.5e-12 35e-12
+} -match micro -result 0.1
+
+test correction-slew-biased {with a ceiling above the knee the slewing cycles bias the fit} -body {
+    expr {[measure::correction [settle 125 0.1 0 250 4 40] 0.5e-12 Inf] < 0.08}
+} -result 1
+
+test correction-slew-auto {the automatic ceiling leaves out the slewing cycles} -body {
+    measure::correction [settle 125 0.1 0 250 4 40] 0.5e-12
+} -match micro -result 0.1
+
+test correction-slew-auto-fast {the automatic ceiling with a faster loop and a lower knee} -body {
+    measure::correction [settle -125 0.2 3 250 3 15] 0.5e-12
+} -match micro -result 0.2
+
+test correction-floor {an error that never reaches the floor fails} -body {
+    measure::correction [settle 125 0.01 0 40] 0.5e-12
+} -returnCodes error -match glob -result {*has not settled within the noise floor*}
+
+test correction-few {too few cycles above the floor fail} -body {
+    measure::correction [settle 3 0.5 0 40] 0.5e-12
+} -returnCodes error -match glob -result {*needs 4*}
+
+test correction-text {a garbled error fails} -body {
+    measure::correction [lreplace [settle 125 0.1 0 80] 3 3 {}] 0.5e-12
+} -returnCodes error -match glob -result {*non-number*}
+
+set times [edges $period 2e-9 [lrepeat 120 0]]
+set factor [expr {0.9 ** 21}]
+set expected [expr {$period * (21 + ($factor - 0.1) / ($factor - 0.9 * $factor))}]
+
+test settling-known {entry into the band is interpolated between cycles} -body {
+    expr {[measure::settling $times [settle 125 0.1 5 120]] * 1e6}
+} -match micro -result [expr {$expected * 1e6}]
+
+test settling-negative {a negative step settles the same way} -body {
+    expr {[measure::settling $times [settle -125 0.1 -5 120]] * 1e6}
+} -match micro -result [expr {$expected * 1e6}]
+
+test settling-excursion {a later excursion out of the band counts} -body {
+    set errors [settle 125 0.1 0 120]
+    set errors [lreplace $errors 40 40 -20e-12]
+    expr {[measure::settling $times $errors] > 40 * $period}
+} -result 1
+
+test settling-late {an error still outside the band at the end fails} -body {
+    measure::settling $times [settle 125 0.01 0 120]
+} -returnCodes error -match glob -result {*still moves*}
+
+test settling-unequal {unequal lists fail} -body {
+    measure::settling [lrange $times 0 end-1] [settle 125 0.1 0 120]
+} -returnCodes error -match glob -result {*cycle times for*}
+
+test settling-ripple {a ripple about the final value does not count as drift} -body {
+    set errors [settle 125 0.1 0 120]
+    for {set k 60} {$k < 120} {incr k} {
+        lset errors $k [expr {[lindex $errors $k] + ($k % 8 < 4 ? 2.5e-12 : -2.5e-12)}]
+    }
+    expr {abs([measure::settling $times $errors] - $expected) < $period}
+} -result 1
+
+test settling-few {fewer than twenty cycles fail} -body {
+    measure::settling [lrange $times 0 18] [lrange [settle 125 0.5 0 120] 0 18]
+} -returnCodes error -match glob -result {*needs 20*}
+
+test settling-flat {a run without a step fails} -body {
+    measure::settling $times [steady 3 120]
+} -returnCodes error -match glob -result {*no initial step*}
+
+tcltest::cleanupTests

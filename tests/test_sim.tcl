@@ -1,0 +1,98 @@
+# Simulation runner tests
+
+package require tcltest 2.5
+namespace import tcltest::test
+tcltest::configure -verbose {body error pass} {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib sim.tcl]
+source [file join $root lib measure.tcl]
+set cases [file join $root tests cases]
+
+proc slurp {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# figures
+test figures-log {figures are read from a run log} -body {
+    set figures [sim::figures [slurp [file join $cases figures.log]]]
+    lsort -stride 2 -index 0 $figures
+} -result {band 3 dj_pp_ps 3.7e0 power_mw 12.875 static_error_ps 4.21}
+
+test figures-text-value {a figure whose value is a word is left out} -body {
+    dict exists [sim::figures [slurp [file join $cases figures.log]]] vctl_lock_v
+} -result 0
+
+test figures-garbled {a figure with a garbled number fails} -body {
+    sim::figures [slurp [file join $cases figures_garbled.log]]
+} -returnCodes error -match glob -result {*dj_pp_ps is not a number: 3.7.1*}
+
+test figures-dash {a lone dash fails} -body {
+    sim::figures "settling_ns = -\n"
+} -returnCodes error -match glob -result {*settling_ns is not a number*}
+
+test figures-empty {an empty log gives no figures} -body {
+    dict size [sim::figures ""]
+} -result 0
+
+# wrdata
+test wrdata-names {vector names come from the header} -body {
+    dict keys [sim::wrdata [file join $cases wrdata_rc.txt]]
+} -result {time v(in) v(out) iv}
+
+test wrdata-rows {every column holds every row} -body {
+    set data [sim::wrdata [file join $cases wrdata_rc.txt]]
+    lmap name [dict keys $data] {llength [dict get $data $name]}
+} -result {33 33 33 33}
+
+test wrdata-crossing {the RC output crosses half the step near RC ln 2} -body {
+    set data [sim::wrdata [file join $cases wrdata_rc.txt]]
+    set edge [measure::crossings [dict get $data time] [dict get $data v(out)] 0.5 rise]
+    expr {[llength $edge] == 1 && abs([lindex $edge 0] - 1.70e-9) < 20e-12}
+} -result 1
+
+test wrdata-source-current {the source current is negative while it charges the capacitor} -body {
+    set data [sim::wrdata [file join $cases wrdata_rc.txt]]
+    set power [measure::power [dict get $data time] [dict get $data v(in)] \
+        [dict get $data iv] 1e-9 2 3e-9]
+    expr {$power < -0.1 && $power > -1.0}
+} -result 1
+
+test wrdata-short-row {a row with a missing value fails} -body {
+    sim::wrdata [file join $cases wrdata_short_row.txt]
+} -returnCodes error -match glob -result {*line 7 has 3 values for 4 vectors*}
+
+test wrdata-text {a garbled number fails} -body {
+    sim::wrdata [file join $cases wrdata_text.txt]
+} -returnCodes error -match glob -result {*1.000000OOe-01 is not a number*}
+
+test wrdata-header {a file with one vector name fails} -body {
+    sim::wrdata [file join $cases wrdata_header.txt]
+} -returnCodes error -match glob -result {*has no vector names*}
+
+test wrdata-missing {a missing file fails} -body {
+    sim::wrdata [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test wrdata-nan {a NaN sample fails the reader} -setup {
+    set out [file tempfile path wrdata_nan.txt]
+    puts $out " time v(out)\n 0 0\n 1e-12 nan\n 2e-12 1"
+    close $out
+} -body {
+    sim::wrdata $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*nan is not a number*}
+
+test problems-figure {a figure whose name holds a trouble word is not a problem} -body {
+    sim::problems "static_error_ps = 1.25\nNote: done"
+} -result {}
+
+test problems-error {an error line voids the run} -body {
+    sim::problems "static_error_ps = 1.25\nError: measure tx failed!"
+} -result {Error: measure tx failed!}
+
+tcltest::cleanupTests
