@@ -1,0 +1,52 @@
+* Tail bias and control window
+
+.subckt dl_bias vbn vlo vhi en vdd vss
+
+* enable inverter
+xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; minimum inverter
+xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; minimum inverter
+
+* threshold-referenced core, about 9.5 uA
+* The core current sets the gate-source voltage of xm1 near its zero temperature coefficient point, and that voltage across xra is the reference for the window and the tail.
+xm1 core_drain core_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 5 uA/um, close to zero temperature coefficient
+xm2 pgate core_drain core_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; follower, low threshold for headroom at 1.71 V
+xra core_ref vss vss sky130_fd_pr__res_high_po w=0.35 l=68.7   ; about 69 kohm, sets the core current
+xp1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; mirror diode, long for low output conductance
+xp2 core_drain pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xp1
+xcc core_drain vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; about 200 fF, dominant pole of the core loop
+
+* start-up
+* A weak inverter senses the reference node and, while it is low, lets xsu pull the mirror gate down.
+xsup start core_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; weak pull-up, about 1 uA
+xsun start core_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; flips well below the 0.61 V reference of the fast hot corner
+xsu pgate start start_en vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; long, so the core overrides it
+xsue start_en en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; no start-up while disabled
+
+* power-down
+xoffp pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; turns every mirror off
+xoffn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; turns every tail off
+
+* window edges
+* Both edges hang from vdd on resistors that match xra, so they follow vdd and carry the reference voltage times a resistor ratio.
+xp3 window_ref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; copy of the core current
+xm3 window_ref window_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; sink mirror diode
+xm4 vlo window_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; keeps 0.25 V of margin at vlo = 0.4 V
+xr1 vdd vhi vss sky130_fd_pr__res_high_po w=0.35 l=93.5   ; 1.36 times xra, vhi about 0.88 V below vdd
+xr2 vhi vlo vss sky130_fd_pr__res_high_po w=0.35 l=45     ; 0.66 times xra, vlo about 1.31 V below vdd
+
+* tail reference
+xp4 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 30 half units, about 143 uA
+xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; two reference devices, 100 uA at tt
+
+* supply slope
+* About 48 uA that rises with vdd is taken from the reference diode, so the tails fall by about 0.5 % for each 1 % of supply (0.4 % at ss). With vctl following vdd a stage gets faster as vdd rises, mostly through its drain junctions, and the falling tail current takes part of that back in the lower half of the window and at the slow corner, where the supply ripple limit applies.
+xpsl slope_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; cuts the slope branch while disabled
+xrsl slope_top slope vss sky130_fd_pr__res_high_po w=0.35 l=19   ; about 20 kohm, sets the slope
+xmsd slope slope vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; mirror diode
+xmsub vbn slope vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 1:1 copy out of the reference diode
+
+* output wires
+cw_vbn vbn vss 20f   ; about 200 um to the line
+cw_vlo vlo vss 20f   ; about 200 um to the pump and the window monitor
+cw_vhi vhi vss 20f   ; about 200 um to the window monitor
+.ends
