@@ -1,0 +1,334 @@
+# Closed loop bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib sim.tcl]
+source [file join $root lib measure.tcl]
+
+# read the corner
+set corner [sim::corner]
+set vdd [dict get $corner vdd]
+set fin [dict get $corner fin]
+set dir [dict get $corner dir]
+set period [expr {1.0 / $fin}]
+set source [file join $root bench ref_source.spice]
+puts stderr "loop: corner [dict get $corner name], [format %.0f [expr {$fin / 1e6}]] MHz, vdd $vdd"
+
+# The band search takes the slowest band that is short of half a period by
+# more than the short flop's largest skew.
+set skew 80e-12
+set target [expr {0.4 * $period}]
+
+# A loop that slews at 2 ps a cycle and corrects 0.05 a cycle settles in
+# about 85 cycles, so 130 cycles leave a steady tail for the lock window and
+# keep the closed loop near 13 CPU-minutes.
+set cycles 130
+set steps 200
+
+proc ps {seconds} {
+    format %.2f [expr {$seconds * 1e12}]
+}
+
+# write the line block deck for a list of band and window points
+proc line_deck {name points} {
+    global source fin vdd period dir
+    set step [expr {$period / 100}]
+    set stop [expr {6 * $period}]
+    set start [expr {3 * $period}]
+    set body "
+.include $source
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vsg vdd vctl dc 0.9
+vband0 band0 0 dc 0
+vband1 band1 0 dc 0
+vband2 band2 0 dc 0
+vlow low 0 dc 0
+vhigh high 0 dc {vdd}
+xsrc ref_p ref_n vdd ref_source fin=$fin swing=0.4 edge=60p duty=0.5 delay=0
+xbias vbn vlo vhi en vdd 0 dl_bias
+xline ref_p ref_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n
++ buf0_p buf0_n buf1_p buf1_n buf2_p buf2_n buf3_p buf3_n buf4_p buf4_n
++ vctl band0 band1 band2 vbn vdd 0 dl_line
+
+* interpolator at code 32 on the taps
+xpi tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n
++ low high low low low low low low low low low low pi_p pi_n vbn vdd 0 pi
+xout pi_p pi_n pi_out vbn vdd 0 c2c
+
+* tap buffer loads as in the core
+xc0 buf0_p buf0_n ref_clk vbn vdd 0 c2c
+xc1 buf1_p buf1_n out1 vbn vdd 0 c2c
+xc2 buf2_p buf2_n out2 vbn vdd 0 c2c
+xc3 buf3_p buf3_n out3 vbn vdd 0 c2c
+xc4 buf4_p buf4_n out4 vbn vdd 0 c2c
+xspd buf0_p buf0_n buf4_n buf4_p ref_clk hold_ref_p hold_ref_n hold_fb_p hold_fb_n vbn vdd 0 spd
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let vlo_v = v(vlo)
+let vhi_v = v(vhi)
+echo \"vlo_v = \$&vlo_v\"
+echo \"vhi_v = \$&vhi_v\"
+set vlo = \$&vlo_v
+set vhi = \$&vhi_v
+rusage time
+"
+    foreach point $points {
+        lassign $point tag band fraction
+        append body "
+alter vband0 dc = [expr {($band & 1) * $vdd}]
+alter vband1 dc = [expr {(($band >> 1) & 1) * $vdd}]
+alter vband2 dc = [expr {(($band >> 2) & 1) * $vdd}]
+let vsg = $vdd - (\$vlo + $fraction * (\$vhi - \$vlo))
+alter vsg dc = \$&vsg
+tran $step $stop $start $step
+let tap0 = v(tap0_p) - v(tap0_n)
+let tap4 = v(tap4_p) - v(tap4_n)
+let vctl_v = v(vctl)
+wrdata [file join $dir $name-$tag.txt] tap0 tap4 vctl_v
+rusage time
+"
+    }
+    append body ".endc\n"
+    return [sim::deck "Line block run" $body {dl_line}]
+}
+
+# measure the line delay of one block run
+proc line_delay {name tag} {
+    global dir
+    set data [sim::wrdata [file join $dir $name-$tag.txt]]
+    set time [dict get $data time]
+    set tap0 [measure::crossings $time [dict get $data tap0] 0 rise]
+    set tap4 [measure::crossings $time [dict get $data tap4] 0 rise]
+    set delays [measure::phase_errors $tap0 $tap4 0]
+    set vctl [lindex [dict get $data vctl_v] end]
+    return [list [measure::mean $delays] $vctl]
+}
+
+# read the window edges from a block run log
+proc window {log} {
+    set figures [sim::figures $log]
+    foreach name {vlo_v vhi_v} {
+        if {![dict exists $figures $name]} {
+            error "loop: the block run printed no $name"
+        }
+    }
+    return [list [dict get $figures vlo_v] [dict get $figures vhi_v]]
+}
+
+# sweep every band at vlo
+set points {}
+foreach band {0 1 2 3 4 5 6 7} {
+    lappend points [list b$band $band 0]
+}
+puts stderr "loop: line block run over the 8 bands at vlo"
+set log [sim::run line_bands [line_deck line_bands $points]]
+lassign [window $log] vlo vhi
+puts stderr [format "loop: window %.3f V to %.3f V" $vlo $vhi]
+
+# pick the band the search would pick
+set band ""
+foreach b {0 1 2 3 4 5 6 7} {
+    set low [lindex [line_delay line_bands b$b] 0]
+    puts stderr "loop: band $b delay [ps $low] ps at vlo"
+    if {$low < $period / 2 - $skew} {
+        set band $b
+        set curve [list [line_delay line_bands b$b]]
+    }
+}
+if {$band eq ""} {
+    error "loop: no band is short of half a period by [ps $skew] ps at vlo"
+}
+puts stderr "loop: band $band is the slowest short by more than [ps $skew] ps at vlo"
+
+# sweep the chosen band across the window
+set fractions {0.25 0.5 0.75 1}
+set points {}
+foreach fraction $fractions {
+    lappend points [list f$fraction $band $fraction]
+}
+puts stderr "loop: line block run across the window in band $band"
+sim::run line_sweep [line_deck line_sweep $points]
+foreach fraction $fractions {
+    lappend curve [line_delay line_sweep f$fraction]
+}
+foreach point $curve {
+    lassign $point delay voltage
+    puts stderr [format "loop: vctl %.3f V, delay %s ps" $voltage [ps $delay]]
+}
+
+# find the preset vctl for a line 10% of a period short
+set preset ""
+foreach a [lrange $curve 0 end-1] b [lrange $curve 1 end] {
+    lassign $a d0 v0
+    lassign $b d1 v1
+    if {($d0 - $target) * ($d1 - $target) <= 0 && $d1 != $d0} {
+        set preset [expr {$v0 + ($target - $d0) * ($v1 - $v0) / ($d1 - $d0)}]
+        break
+    }
+}
+if {$preset eq ""} {
+    set first [lindex $curve 0]
+    set last [lindex $curve end]
+    if {abs([lindex $first 0] - $target) <= abs([lindex $last 0] - $target)} {
+        lassign $first delay preset
+    } else {
+        lassign $last delay preset
+    }
+    puts stderr "loop: band $band cannot reach a delay of [ps $target] ps, so the preset is\
+        the nearest window edge, with [ps $delay] ps"
+} else {
+    puts stderr [format "loop: preset vctl %.4f V for a delay of %s ps" $preset [ps $target]]
+}
+
+# write the closed loop deck
+proc loop_deck {band preset} {
+    global source fin vdd period dir cycles steps
+    set step [expr {$period / $steps}]
+    set stop [expr {$cycles * $period}]
+    set cells [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set bits {}
+    foreach k {0 1 2} {
+        lappend bits "vband$k band$k 0 dc [expr {(($band >> $k) & 1) * $vdd}]"
+    }
+    set body "
+.include $source
+.include $cells
+
+* The DLL supply feeds the analog blocks only. The reference source and the
+* flops have their own.
+vdll vdd 0 {vdd}
+vref_supply vdd_ref 0 {vdd}
+vflop_supply vdd_flop 0 {vdd}
+
+* control inputs
+[join $bits \n]
+ven en 0 dc {vdd}
+vctl_reset ctl_reset 0 dc 0
+vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
+vlow low 0 dc 0
+vhigh high 0 dc {vdd}
+
+xsrc ref_p ref_n vdd_ref ref_source fin=$fin swing=0.4 edge=60p duty=0.5 delay=0
+
+* interpolator at code 32, tap 4 alone
+xcore ref_p ref_n en ctl_reset band0 band1 band2 low high low low
++ low low low low low low low low rst_n tx_clk clk_logic harm0 harm1 harm2 short
++ at_lo at_hi vctl vlo vhi vdd 0 dll_core
+
+* transmit clock load
+xflop0 tx_clk low 0 0 vdd_flop vdd_flop q0 sky130_fd_sc_hd__dfxtp_1
+xflop1 tx_clk low 0 0 vdd_flop vdd_flop q1 sky130_fd_sc_hd__dfxtp_1
+xflop2 tx_clk low 0 0 vdd_flop vdd_flop q2 sky130_fd_sc_hd__dfxtp_1
+xflop3 tx_clk low 0 0 vdd_flop vdd_flop q3 sky130_fd_sc_hd__dfxtp_1
+
+* Hold vctl at the preset through the operating point. A start from zero
+* with uic leaves dl_bias in a state with vbn near 1.5 V and no line swing.
+.ic v(vctl)=$preset
+.save v(xcore.tap0_p) v(xcore.tap0_n) v(xcore.tap4_p) v(xcore.tap4_n)
+.save v(ref_p) v(ref_n) v(tx_clk) v(vctl) v(vlo) v(vhi) v(vdd) i(vdll)
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran $step $stop 0 $step
+let tap0 = v(xcore.tap0_p) - v(xcore.tap0_n)
+let tap4 = v(xcore.tap4_p) - v(xcore.tap4_n)
+let ref = v(ref_p) - v(ref_n)
+let tx = v(tx_clk)
+let vctl_v = v(vctl)
+let vlo_v = v(vlo)
+let vhi_v = v(vhi)
+let vdd_v = v(vdd)
+let idd = -i(vdll)
+wrdata [file join $dir loop.txt] tap0 tap4 ref tx vctl_v vlo_v vhi_v vdd_v idd
+rusage time
+.endc
+"
+    return [sim::deck "Closed loop" $body {dl_line dll_core}]
+}
+
+# measure the closed loop from its waveforms
+proc loop_figures {data period vdd} {
+    set time [dict get $data time]
+    set tap0 [measure::crossings $time [dict get $data tap0] 0 rise]
+    set tap4 [measure::crossings $time [dict get $data tap4] 0 rise]
+    set ref [measure::crossings $time [dict get $data ref] 0 rise]
+    set tx [measure::crossings $time [dict get $data tx] [expr {$vdd / 2.0}] rise]
+
+    # Leave out the first cycle, whose edges start from the DC state.
+    set first [lsearch -sorted -real -bisect $tap0 $period]
+    set tap0 [lrange $tap0 [expr {$first + 1}] end]
+
+    # phase error each cycle
+    set errors [measure::phase_errors $tap0 $tap4 [expr {$period / 2.0}]]
+    set times [lrange $tap0 0 [expr {[llength $errors] - 1}]]
+    set vctl [measure::samples $time [dict get $data vctl_v] $times]
+    set vlo [measure::samples $time [dict get $data vlo_v] $times]
+    set vhi [measure::samples $time [dict get $data vhi_v] $times]
+
+    # judge lock over the last 20 cycles
+    set span [lindex $times end-19]
+    set recent {}
+    foreach t $time v [dict get $data vctl_v] {
+        if {$t >= $span} {
+            lappend recent $v
+        }
+    }
+    set low [measure::mean [lrange $vlo end-19 end]]
+    set high [measure::mean [lrange $vhi end-19 end]]
+    lassign [measure::locked $errors $period $recent $low $high] locked reason
+    puts stderr "loop: locked $locked, $reason"
+
+    # Measure each remaining figure on its own, so that one that cannot be
+    # found still leaves the others printed before the run fails.
+    set figures [dict create locked $locked vlo_v $low vhi_v $high \
+        start_error_ps [expr {[lindex $errors 0] * 1e12}]]
+    set missing {}
+    foreach {name script} {
+        static_error_ps {expr {abs([measure::static_error $errors]) * 1e12}}
+        dj_pp_ps {expr {[measure::jitter_pp $ref $tx] * 1e12}}
+        dj_tap0_pp_ps {expr {[measure::jitter_pp $tap0 $tx] * 1e12}}
+        power_mw {measure::power $time [dict get $data vdd_v] [dict get $data idd] $period 10}
+        vctl_lock_v {measure::mean [lrange $vctl end-9 end]}
+        correction_per_cycle {measure::correction $errors 2e-12}
+        settling_ns {expr {[measure::settling $times $errors] * 1e9}}
+    } {
+        if {[catch $script value]} {
+            puts stderr "loop: no $name: $value"
+            lappend missing $name
+        } else {
+            dict set figures $name $value
+        }
+    }
+    return [list $figures $missing]
+}
+
+# run the closed loop
+puts stderr "loop: closed loop, $cycles cycles at $steps steps a cycle, band $band"
+set began [clock milliseconds]
+sim::run loop [loop_deck $band $preset]
+puts stderr [format "loop: closed loop took %.1f minutes" [expr {([clock milliseconds] - $began) / 60000.0}]]
+
+# print the figures
+lassign [loop_figures [sim::wrdata [file join $dir loop.txt]] $period $vdd] figures missing
+dict set figures band $band
+dict set figures preset_vctl_v $preset
+foreach {name format} {
+    locked %d static_error_ps %.2f dj_pp_ps %.2f dj_tap0_pp_ps %.2f power_mw %.3f
+    vctl_lock_v %.4f vlo_v %.4f vhi_v %.4f correction_per_cycle %.4f settling_ns %.2f
+    band %d preset_vctl_v %.4f start_error_ps %.2f
+} {
+    if {[dict exists $figures $name]} {
+        sim::report $name [dict get $figures $name] $format
+    }
+}
+if {[llength $missing] > 0} {
+    puts stderr "loop: failed to measure [join $missing {, }]"
+    exit 1
+}

@@ -1,0 +1,341 @@
+# Charge pump gain, compliance, clamp and window monitor
+
+source [file join [file dirname [info script]] .. lib sim.tcl]
+
+# read the corner
+set corner [sim::corner]
+set vdd [dict get $corner vdd]
+set dir [dict get $corner dir]
+set root [file dirname [file dirname [file normalize [info script]]]]
+set frequencies {800e6 600e6}
+set loopCap 3e-12
+puts stderr "pump: corner [dict get $corner name], vdd $vdd"
+
+# write the pump alone for the static sweeps and the clamp
+set staticBody "
+* held inputs, common mode 0.4 V below vdd
+vfbp fb_hold_p 0 {vdd-0.4}
+vfbn fb_hold_n 0 {vdd-0.4}
+vrefp ref_hold_p 0 {vdd-0.4}
+vrefn ref_hold_n 0 {vdd-0.4}
+
+* pump enabled, output into a swept vctl
+vcp vdd_cp 0 {vdd}
+vaux aux 0 {vdd}
+ibias aux vbn 50u
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vclk clk 0 {vdd}
+vreset ctl_reset 0 0
+vlo vlo 0 {vdd-1.3}
+vctl vctl 0 {vdd-1.1}
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vlo ctl_reset vbn vdd_cp 0 cp
+
+* second pump on the loop capacitor for the clamp, with a stand-in vlo behind the divider impedance of the bias block
+vlo_src lo_src 0 {vdd-1.3}
+rlo lo_src lo_clamp 130k
+vclamp_reset reset_clamp 0 pwl(0 0 1n 0 1.1n {vdd})
+xclampcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl_clamp lo_clamp reset_clamp vbn aux 0 cp
+xclampcap vctl_clamp aux loop_cap
+.ic v(vctl_clamp)={vdd-0.6}
+.options method=trap
+"
+set out [open [file join $dir pump_static.spice] w]
+puts $out [sim::deck "Pump static sweeps" $staticBody]
+close $out
+
+# write the window monitor on a staircase around each edge
+set steps {}
+for {set k -10} {$k <= 10} {incr k} {
+    lappend steps [expr {$k * 0.005}]
+}
+set stepTime 20e-9
+set pwl "0 {vdd-1.3+([lindex $steps 0])}"
+set time 0.0
+set reads {}
+foreach edge {lo hi} base {{vdd-1.3} {vdd-0.9}} {
+    foreach step $steps {
+        append pwl " [expr {$time + 0.1e-9}] {$base+($step)}"
+        set time [expr {$time + $stepTime}]
+        append pwl " $time {$base+($step)}"
+        lappend reads [list $edge $step [expr {$time - 1e-9}]]
+    }
+}
+set monitorBody "
+vmon vdd_mon 0 {vdd}
+vaux aux 0 {vdd}
+
+* stand-in window edges, through the divider impedance of the bias block
+vlo_src lo_src 0 {vdd-1.3}
+rlo lo_src vlo 130k
+vhi_src hi_src 0 {vdd-0.9}
+rhi hi_src vhi 90k
+
+* logic clock at 100 MHz, shaped by an inverter as the divider output would be
+vclk_src clk_src 0 pulse({vdd} 0 5n 100p 100p 4.9n 10n)
+xclkn clk clk_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xclkp clk clk_src aux aux sky130_fd_pr__pfet_01v8 w=1.93 l=0.15 ad=0.56 as=0.56 pd=4.44 ps=4.44
+
+* vctl held by the loop capacitor, here a staircase
+vctl vctl 0 pwl($pwl)
+xmon vctl vlo vhi clk at_lo at_hi vdd_mon 0 vctl_mon
+cat_lo at_lo 0 5f
+cat_hi at_hi 0 5f
+.options method=trap
+"
+set out [open [file join $dir pump_monitor.spice] w]
+puts $out [sim::deck "Window monitor staircase" $monitorBody]
+close $out
+
+# write the loop transients, tap 4 late by half a period plus the error
+set loopRuns ""
+foreach fin $frequencies {
+    set period [expr {1.0 / $fin}]
+    set tag [expr {round($fin / 1e6)}]
+    foreach shift [list -10 0 10 [expr {-0.25e12 * $period}] [expr {0.25e12 * $period}]] {
+        set shift [format %.1f $shift]
+        append loopRuns "
+alterparam fin=$fin
+alterparam shift=${shift}e-12
+reset
+tran 5p [expr {12 * $period}]
+meas tran t_first when v(clk)=[expr {$vdd / 2}] rise=6
+meas tran t_last when v(clk)=[expr {$vdd / 2}] rise=11
+meas tran v_first find v(vctl) at=\$&t_first
+meas tran v_last find v(vctl) at=\$&t_last
+let step = (v_last - v_first) / 5 * 1e3
+echo \"step $tag $shift \$&step\"
+destroy all
+"
+    }
+}
+
+# write the static sweeps, the clamp and the monitor, run after the loop
+set static "
+set wr_singlescale
+set wr_vecnames
+source [file join $dir pump_static.spice]
+op
+let cp_current = -i(vcp) * 1e6
+echo \"cp_current_ua = \$&cp_current\"
+dc vfbp [expr {$vdd - 0.45}] [expr {$vdd - 0.35}] 0.01
+let pump_out = i(vctl) * 1e6
+wrdata [file join $dir pump_transfer.txt] pump_out
+alter vfbp dc=[expr {$vdd}]
+alter vfbn dc=[expr {$vdd - 0.8}]
+dc vctl [expr {$vdd - 1.6}] [expr {$vdd - 0.5}] 0.01
+let pump_out = i(vctl) * 1e6
+wrdata [file join $dir pump_source.txt] pump_out
+alter vfbp dc=[expr {$vdd - 0.8}]
+alter vfbn dc=[expr {$vdd}]
+dc vctl [expr {$vdd - 1.6}] [expr {$vdd - 0.5}] 0.01
+let pump_out = i(vctl) * 1e6
+wrdata [file join $dir pump_sink.txt] pump_out
+alter vfbp dc=[expr {$vdd - 0.4}]
+alter vfbn dc=[expr {$vdd - 0.4}]
+dc vctl [expr {$vdd - 1.6}] [expr {$vdd - 0.5}] 0.01
+let pump_out = i(vctl) * 1e6
+wrdata [file join $dir pump_balanced.txt] pump_out
+tran 0.1n 500n
+let clamp_gap = v(vctl_clamp) - v(lo_clamp)
+meas tran clamp_done when clamp_gap=0.01 fall=1
+meas tran clamp_final find clamp_gap at=500n
+let clamp_ns = (clamp_done - 1e-9) * 1e9
+let clamp_mv = clamp_final * 1e3
+echo \"clamp_ns = \$&clamp_ns\"
+echo \"clamp_offset_mv = \$&clamp_mv\"
+source [file join $dir pump_monitor.spice]
+tran 0.05n [expr {$time}]
+meas tran monitor_supply avg i(vmon) from=0 to=[expr {$time}]
+let monitor_current = -monitor_supply * 1e6
+echo \"monitor_current_ua = \$&monitor_current\"
+"
+foreach read $reads {
+    lassign $read edge step at
+    set name [format "%s_%s" $edge [expr {round($step * 1e3) + 100}]]
+    append static "
+meas tran flag_$name find v(at_$edge) at=$at
+meas tran edge_$name avg v(v$edge) from=[expr {$at - 15e-9}] to=$at
+meas tran vctl_$name find v(vctl) at=$at
+echo \"flag $edge \$&flag_$name \$&vctl_$name \$&edge_$name\"
+"
+}
+
+set body "
+.include $root/bench/ref_source.spice
+.param fin=800e6 shift=0
+
+* supplies, the pump on its own
+vaux aux 0 {vdd}
+vcp vdd_cp 0 {vdd}
+
+* tap buffers, reference clock and bias
+.include $root/bench/sampler_inputs.spice
+
+* sampler, pump and loop capacitor, vctl starting mid-window
+xspd ref_p ref_n tap_n tap_p clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn aux 0 spd
+vlo vlo 0 {vdd-1.3}
+vreset ctl_reset 0 0
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vlo ctl_reset vbn vdd_cp 0 cp
+xcap vctl aux loop_cap
+.ic v(vctl)={vdd-1.1} v(xcp.copy)={vdd-1.1}
+
+.options method=trap
+
+.control
+set num_threads=1
+$loopRuns
+$static
+.endc
+.end
+"
+
+# run everything in one process
+set log [sim::run pump [sim::deck "Pump gain, compliance and monitor" $body]]
+set figures [sim::figures $log]
+puts stderr "pump: simulation done"
+
+# collect the per-cycle steps and the sweeps
+set steps [dict create]
+set sweeps [dict create]
+set flags {}
+foreach line [split $log \n] {
+    set line [string trim $line "\" "]
+    if {[regexp {^step\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> tag shift step]} {
+        dict set steps $tag $shift $step
+    } elseif {[regexp {^flag\s+(lo|hi)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> edge flag vctl level]} {
+        lappend flags [list $edge $flag $vctl $level]
+    }
+}
+foreach kind {transfer source sink balanced} {
+    set data [sim::wrdata [file join $dir pump_$kind.txt]]
+    if {![dict exists $data pump_out]} {
+        error "pump: no pump current in the $kind sweep"
+    }
+    dict set sweeps $kind [dict get $data pump_out]
+}
+if {[llength $flags] != [llength $reads]} {
+    error "pump: [llength $flags] of [llength $reads] monitor readings in the log"
+}
+
+# gain per cycle and saturated steps at each frequency
+proc stepAt {steps tag shift} {
+    set shift [format %.1f $shift]
+    if {![dict exists $steps $tag $shift]} {
+        error "pump: no step at $tag MHz, error $shift ps"
+    }
+    return [dict get $steps $tag $shift]
+}
+set slew ""
+foreach fin $frequencies {
+    set tag [expr {round($fin / 1e6)}]
+    set quarter [expr {0.25e12 / $fin}]
+    set gain [expr {([stepAt $steps $tag -10] - [stepAt $steps $tag 10]) / 20.0}]
+    set offset [expr {[stepAt $steps $tag 0] / $gain}]
+    set up [stepAt $steps $tag [expr {-$quarter}]]
+    set down [stepAt $steps $tag $quarter]
+    sim::report gain_${tag}_mv_per_cycle_ps $gain %.4f
+    sim::report offset_${tag}_ps $offset %.2f
+    sim::report slew_up_${tag}_mv $up %.2f
+    sim::report slew_down_${tag}_mv $down %.2f
+    foreach value [list $up [expr {-$down}]] {
+        if {$slew eq "" || $value < $slew} {
+            set slew $value
+        }
+    }
+    if {$tag == 800} {
+        set gain800 $gain
+    }
+}
+
+# transconductance at balance from the 10 mV points either side
+set transfer [dict get $sweeps transfer]
+if {[llength $transfer] != 11} {
+    error "pump: transfer sweep has [llength $transfer] points"
+}
+set gm [expr {([lindex $transfer 6] - [lindex $transfer 4]) / 20.0}]
+
+# compliance window around vdd - 1.1 V
+set source [dict get $sweeps source]
+set sink [dict get $sweeps sink]
+set balanced [dict get $sweeps balanced]
+set count [llength $source]
+if {$count != 111 || [llength $sink] != $count || [llength $balanced] != $count} {
+    error "pump: compliance sweeps have $count points"
+}
+set middle 50
+set sourceNominal [lindex $source $middle]
+set sinkNominal [lindex $sink $middle]
+if {$sourceNominal <= 0 || $sinkNominal >= 0} {
+    error "pump: saturated currents $sourceNominal and $sinkNominal uA have the wrong sign"
+}
+proc inside {source sink index sourceNominal sinkNominal} {
+    expr {abs([lindex $source $index] / $sourceNominal - 1) <= 0.1 && abs([lindex $sink $index] / $sinkNominal - 1) <= 0.1}
+}
+set low $middle
+while {$low > 0 && [inside $source $sink [expr {$low - 1}] $sourceNominal $sinkNominal]} {
+    incr low -1
+}
+set high $middle
+while {$high < $count - 1 && [inside $source $sink [expr {$high + 1}] $sourceNominal $sinkNominal]} {
+    incr high
+}
+set windowLow [expr {$vdd - 1.6 + 0.01 * $low}]
+set windowHigh [expr {$vdd - 1.6 + 0.01 * $high}]
+set windowOk [expr {$windowLow <= $vdd - 1.4 + 1e-6 && $windowHigh >= $vdd - 0.8 - 1e-6}]
+
+# imbalance at zero error inside the control window, as phase error
+set imbalance 0.0
+for {set i 20} {$i <= 80} {incr i} {
+    set value [lindex $balanced $i]
+    if {abs($value) > abs($imbalance)} {
+        set imbalance $value
+    }
+}
+set imbalancePs [expr {$imbalance * 1e-6 * 0.5 / 800e6 / $loopCap * 1e3 / $gain800}]
+
+# monitor thresholds from the staircase
+foreach edge {lo hi} {
+    set previous ""
+    set threshold ""
+    foreach reading $flags {
+        lassign $reading name flag vctl level
+        if {$name ne $edge} {
+            continue
+        }
+        set bit [expr {$flag > $vdd / 2}]
+        if {$previous eq ""} {
+            set expectedFirst [expr {$edge eq "lo" ? 1 : 0}]
+            if {$bit != $expectedFirst} {
+                error "pump: at_$edge reads $bit 50 mV outside the window edge"
+            }
+        } elseif {$bit != $previous && $threshold eq ""} {
+            set threshold [expr {($vctl + $previousVctl) / 2 - $level}]
+        }
+        set previous $bit
+        set previousVctl $vctl
+    }
+    if {$threshold eq ""} {
+        error "pump: at_$edge never changes over the staircase"
+    }
+    set margin($edge) [expr {$edge eq "lo" ? $threshold : -$threshold}]
+}
+
+# print the figures
+sim::report gain_mv_per_cycle_ps $gain800 %.4f
+sim::report slew_mv_per_cycle $slew %.2f
+sim::report gm_ua_per_v [expr {$gm * 1e3}] %.1f
+sim::report source_ua $sourceNominal %.1f
+sim::report sink_ua [expr {-$sinkNominal}] %.1f
+sim::report window_low_v $windowLow %.3f
+sim::report window_high_v $windowHigh %.3f
+sim::report window_ok $windowOk %d
+sim::report imbalance_ua [expr {abs($imbalance)}] %.2f
+sim::report imbalance_ps [expr {abs($imbalancePs)}] %.2f
+foreach name {cp_current_ua clamp_ns clamp_offset_mv monitor_current_ua} {
+    if {![dict exists $figures $name]} {
+        error "pump: no figure $name in the log"
+    }
+    sim::report $name [dict get $figures $name] %.2f
+}
+sim::report monitor_lo_margin_mv [expr {$margin(lo) * 1e3}] %.1f
+sim::report monitor_hi_margin_mv [expr {$margin(hi) * 1e3}] %.1f
