@@ -1,0 +1,47 @@
+# Block interfaces
+
+Every analog block of aarphi is one subcircuit in `analog/NAME.spice`, simulated on the SKY130 models under `$PDK_ROOT` in ngspice. The parents `dl_line` and `dll_core` in `analog/top/` only instantiate blocks. This page gives the ports, levels and bias conventions that the blocks share, so that each block can be designed and tested against its neighbours.
+
+## Levels
+
+| Net kind | Level | Timing point |
+|---|---|---|
+| CML pair (`*_p`, `*_n`) | high at `vdd`; the taps' single-ended swing is about 290 to 460 mV at lock and 210 to 620 mV over the whole tuning window (line bench) | differential zero crossing |
+| CMOS signal | rail to rail | `vdd/2` crossing |
+| `vctl` | between `vlo` and `vhi`, both referred to `vdd` | |
+| Band and code bits | CMOS levels, static during a run | |
+
+The supply is 1.8 V at the typical corner, 1.71 V at the slow corner (ss, 125 C, high resistors and capacitors) and 1.89 V at the fast corner (ff, -40 C, low resistors and capacitors).
+
+## Bias
+
+`dl_bias` makes one NMOS gate bias, `vbn`, for every CML tail. The reference device is an `nfet_01v8` of W = 2 um, L = 0.5 um, which carries 50 uA at `vbn` at the typical corner. A tail for current I is an `nfet_01v8` of L = 0.5 um and W = 2 um times I / 50 uA, built from whole multiples of the reference device where the ratio allows. Its current follows the supply with the slope that `dl_bias` gives it, which is what keeps the line's delay steady against supply.
+
+A bench that runs without `dl_bias` makes `vbn` with a 50 uA source into a diode-connected reference device.
+
+## Ports
+
+| Block | Ports | Notes |
+|---|---|---|
+| `dl_stage` | `inp inn outp outn vctl band0 band1 band2 vbn vdd vss` | band 0 is the fastest band, band 7 the slowest |
+| `dl_bias` | `vbn vlo vhi en vdd vss` | `en` high turns the bias on |
+| `tap_buf` | `inp inn outp outn vbn vdd vss` | |
+| `c2c` | `inp inn out vbn vdd vss` | `out` rises when `inp - inn` rises |
+| `spd` | `ref_p ref_n fb_p fb_n clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd vss` | `fb` is the inverted tap 4, so the parent connects `fb_p` to tap 4's `n` side; both inputs pass matched CML delay buffers ahead of the samplers, so that they cross near the sampling edge |
+| `cp` | `ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vlo ctl_reset vbn vdd vss`, parameter `ldeg` | pumps only while the samplers hold; `ctl_reset` clamps `vctl` to `vlo`; `ldeg` is the degeneration resistor's length in um, which sets the loop gain |
+| `loop_cap` | `vctl vdd` | |
+| `vctl_mon` | `vctl vlo vhi clk at_lo at_hi vdd vss` | |
+| `pi` | `tap0_p tap0_n ... tap4_p tap4_n sel_even0 sel_even1 sel_odd0 sel_odd1 weight0 ... weight7 outp outn vbn vdd vss` | tap 0 drives only dummy mux pairs |
+| `tx_drv` | `in out vdd vss` | drives four `sky130_fd_sc_hd__dfxtp_1` clock pins |
+| `tspc_div8` | `clk rst_n clk_logic vdd vss` | |
+| `tap_flops` | `tap1 tap2 tap3 tap4b ref harm0 harm1 harm2 short vdd vss` | CMOS inputs from `c2c`; `tap4b` comes from tap 4's converter with its inputs crossed, so it rises when tap 4 falls |
+
+## Interpolator phases
+
+The eight phases are numbered by their delay after tap 0 in eighths of a period. Phase 0 is the inverted tap 4, which lines up with tap 0 one period later, and phase 4 is tap 4. The even mux picks phase 0, 2, 4 or 6 (inverted tap 4, tap 2, tap 4, inverted tap 2) by `sel_even`, and the odd mux picks phase 1, 3, 5 or 7 (tap 1, tap 3, inverted tap 1, inverted tap 3) by `sel_odd`. Each asserted `weight` bit steers one of eight unit currents to the odd mux.
+
+Code c selects phase k = c / 8 and weight s = c mod 8. For even k the even mux carries phase k at 8 - s units and the odd mux phase k + 1 at s units. For odd k the odd mux carries phase k at 8 - s units and the even mux phase k + 1 at s units. Code 32 is tap 4 alone.
+
+## Conventions in the netlists
+
+Every MOSFET carries `ad as pd ps`. For a device of width W without fingers that is ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um. Every long net carries its estimated wire load as a capacitor named `cw_NET`. No B, E, F, G or H source, ideal switch or XSPICE element stands in a block.
