@@ -21,11 +21,37 @@ aarphi is the transmit-clock DLL of a SKY130 1.8 V SerDes lane. It takes the lan
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistor netlists of `analog/`, no layout yet); none is from a model, which is not built yet. Unless a row says otherwise, the figures come from CI's whole sign-off run, `signoff run signoff/aarphi.toml`, on a clean clone of commit a69abdc (2026-12-20). That run ends SIGNOFF OPEN: every row that fails is on `signoff/pending`, so nothing is signed off yet. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors).
+
+| Figure | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| closed loop locked at 800 MHz | 1 | 1 | 1 | 1 | `loop` |
+| static phase error, tap 0 to tap 4 less half a period (ps) | at most 25 (stretch 10) | 0.83 | 0.28 | 0.81 | `loop` |
+| deterministic jitter of `tx_clk` against S0's input, code 32 (ps pp) | at most 10 | 0.03 | 0.17 | 0.04 | `loop` |
+| power of every analog block in lock (mW) | at most 18 at tt | 16.00 | 12.69 | 19.72 | `loop` |
+| `vctl` at lock, with the window `vlo` to `vhi` (V) | inside the window | 0.723 (0.490 to 0.919) | 0.705 (0.447 to 0.860) | 0.807 (0.553 to 0.991) | `loop` |
+| correction per cycle, from the settling | plan: 0.05 to 0.2 | 0.135 | 0.046 | 0.208 | `loop` |
+| lowest frequency of the slowest band (MHz) | at most 600 | 374.7 | 278.8 | 539.6 | `line` |
+| highest frequency of the fastest band, with an 80 ps short-flop skew (MHz) | at least 800 | 1169.3 | 879.1 | 1574.1 | `line` |
+| smallest overlap of adjacent bands (%) | at least 10 | 52.6 | 40.1 | 61.2 | `line` |
+| band span, slowest delay at `vhi` over fastest at `vlo` | project row: at least 3.1 | 3.839 | 3.669 | 3.899 | `line` |
+| smallest tuning ratio of a band inside the window | plan: 1.5 | 1.727 | 1.603 | 1.808 | `line` |
+| nominal spacing error of the line trimmed to half a period (ps) | mismatch row pending | 2.81 | 2.80 | 2.63 | `line` |
+| interpolator monotonic over 64 codes | 1 | 1 | 1 | 1 | `pi` |
+| interpolator INL at 800 MHz (ps) | at most 19.5 | 3.48 | 2.55 | 5.00 | `pi` |
+| tap flops: harmonic flag, short flag, false flags | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | `detector` |
+| short-flop skew (ps) | plan: 40 to 80 | 61.6 | 72.2 | 49.7 | `detector` |
+| divider ratio at 600 and 800 MHz | 8 | 8 | 8 | 8 | `divider` |
+| sampler sign from -0.4 to 0.4 of a period, 600 and 800 MHz | project row: 1 | 1 | 1 | 1 | `sampler` |
+| sampler's remaining clock delay (ps) | project row: at most 50 | 17.4 | 42.5 | 24.2 | `sampler` |
+| converter delay and duty cycle at 800 MHz | | 241.7 ps, 50.3% | | | `c2c`, `make c2c` at tt only |
+| pump gain at 800 MHz (mV a cycle per ps), compliance window (V) | | 0.177, 0.22 to 1.22 | | | `pump`, `make pump` at tt only |
+
+The converter and pump benches were run at tt alone with `signoff sim` on the same schematics (commit a69abdc); no row of the configuration uses them yet, so `signoff run` does not run them. The closed-loop transient runs 130 reference cycles at 200 steps a cycle and took 14.6 to 15.2 minutes of ngspice analysis time a corner in that run.
 
 ## What sets it apart
 
-The line's delay is set by res_high_po loads in parallel with PMOS triode devices whose gate is `vctl`. The loop capacitor returns `vctl` to VDD, so the PMOS gate-source voltage, and with it the load, holds still when the supply moves. The tail current comes from a supply-rejection bias (see "Supply-Rejection Biasing" in the lecture slides High-Speed CMOS Circuit Techniques for Broadband Communications): its slope against VDD is set to cancel what remains of the stage's own supply dependence, so the line delay barely moves with supply. SUPPLY_STEP
+The line's delay is set by res_high_po loads in parallel with PMOS triode devices whose gate is `vctl`. The loop capacitor returns `vctl` to VDD, so the PMOS gate-source voltage, and with it the load, holds still when the supply moves. The tail current comes from a supply-rejection bias (see "Supply-Rejection Biasing" in the lecture slides High-Speed CMOS Circuit Techniques for Broadband Communications): its slope against VDD is set to cancel what remains of the stage's own supply dependence, so the line delay barely moves with supply. The line bench steps the supply by 1% with `vctl` held at its VDD-referred lock value: the line's delay moves by -0.287 ps at tt, -0.294 ps at ss and -0.575 ps at ff (schematic, CI's sign-off run of commit a69abdc), against a half period of 625 ps at 800 MHz.
 
 ## Getting started
 
