@@ -6,7 +6,7 @@ Every analog block of aarphi is one subcircuit in `analog/NAME.spice`, simulated
 
 | Net kind | Level | Timing point |
 |---|---|---|
-| CML pair (`*_p`, `*_n`) | high at `vdd`; the taps' single-ended swing is about 290 to 460 mV at lock and 210 to 620 mV over the whole tuning window (line bench) | differential zero crossing |
+| CML pair (`*_p`, `*_n`) | high at `vdd`; the taps' single-ended swing is 337 to 401 mV at lock and 210 to 577 mV over the tuning window at tt, ss and ff (line bench, the CI sign-off run of commit a69abdc, schematic) | differential zero crossing |
 | CMOS signal | rail to rail | `vdd/2` crossing |
 | `vctl` | between `vlo` and `vhi`, both referred to `vdd` | |
 | Band and code bits | CMOS levels, static during a run | |
