@@ -3,6 +3,7 @@
 namespace eval measure {
     namespace export crossings difference sample samples delays phase_errors \
         static_error locked jitter_pp power correction settling \
+        overshoot sampled_correction bandwidth \
         wrap window_phase code_steps monotonic inl dnl pulse_widths duty \
         count_cycles furthest
 }
@@ -488,6 +489,136 @@ proc measure::settling {times errors {fraction 0.1} {cycles 10}} {
     set e1 [expr {abs([lindex $errors $outside+1] - $final)}]
     set entry [expr {$t0 + ($e0 - $band) / double($e0 - $e1) * ($t1 - $t0)}]
     return [expr {$entry - [lindex $times 0]}]
+}
+
+# check a cycle count against a list
+proc measure::span {what values cycles least} {
+    if {![string is integer -strict $cycles] || $cycles < 1} {
+        error "measure: cycles must be a whole number of at least 1, not $cycles"
+    }
+    if {[llength $values] < $cycles + $least} {
+        error "measure: $what has [llength $values] cycles, needs [expr {$cycles + $least}]"
+    }
+}
+
+# largest excursion past the settled mean, in percent of the step
+proc measure::overshoot {errors {cycles 10}} {
+    numbers "phase errors" $errors
+    span "phase error list" $errors $cycles 2
+    set tail [last "phase error list" $errors $cycles]
+    set final [mean $tail]
+    set first [lindex $errors 0]
+    set step [expr {abs($final - $first)}]
+
+    # A step within the settled scatter gives no direction of travel.
+    set scatter [spread $tail]
+    if {$step <= $scatter} {
+        error [format "measure: the step of %.3f ps from the first error to the settled mean\
+            is within the settled spread of %.3f ps, so it has no direction of travel" \
+            [expr {$step * 1e12}] [expr {$scatter * 1e12}]]
+    }
+    set direction [expr {$final > $first ? 1.0 : -1.0}]
+
+    # find the furthest excursion past the mean before the tail
+    set excursion 0.0
+    foreach value [lrange $errors 0 end-$cycles] {
+        set past [expr {$direction * ($value - $final)}]
+        if {$past > $excursion} {
+            set excursion $past
+        }
+    }
+    return [expr {100.0 * $excursion / $step}]
+}
+
+# fit e(k+1) = (1 - a) e(k) through the origin over pairs of errors
+proc measure::pair_fit {pairs} {
+    set cross 0.0
+    set square 0.0
+    foreach pair $pairs {
+        lassign $pair left after
+        set cross [expr {$cross + $left * $after}]
+        set square [expr {$square + $left * $left}]
+    }
+    return [expr {1.0 - $cross / $square}]
+}
+
+# fraction of the error corrected each cycle, on the linear part of the settling
+proc measure::sampled_correction {errors {cycles 10}} {
+    numbers "phase errors" $errors
+    span "phase error list" $errors $cycles 2
+    set tail [last "phase error list" $errors $cycles]
+    set final [mean $tail]
+
+    # Leave out errors within four times the settled scatter, so that the
+    # scatter moves no kept error by more than a quarter.
+    set scatter 0.0
+    foreach value $tail {
+        set scatter [expr {max($scatter, abs($value - $final))}]
+    }
+    set floor [expr {4.0 * $scatter}]
+
+    # pair each error above the floor with the next
+    set pairs {}
+    set largest 0.0
+    foreach this [lrange $errors 0 end-1] next [lrange $errors 1 end] {
+        set left [expr {$this - $final}]
+        if {abs($left) > $floor} {
+            set after [expr {$next - $final}]
+            lappend pairs [list $left $after]
+            set largest [expr {max($largest, abs($left - $after))}]
+        }
+    }
+    if {[llength $pairs] < 2} {
+        error [format "measure: %d cycles lie above the noise floor of %.3f ps, needs 2" \
+            [llength $pairs] [expr {$floor * 1e12}]]
+    }
+
+    # A saturated pump corrects no more than its largest step a cycle, which
+    # is a smaller share of a large error than of a small one. Drop the pairs
+    # whose linear step would exceed half the largest step, so that the fit
+    # sees no slewing, and refit until no pair is dropped. Pairs are never
+    # taken back, because noise can otherwise make the kept set alternate.
+    set kept $pairs
+    while 1 {
+        if {[llength $kept] < 2} {
+            error "measure: [llength $kept] cycles lie between the noise floor and the slewing\
+                cycles, needs 2"
+        }
+        set result [pair_fit $kept]
+        if {$result <= 0} {
+            error "measure: the loop does not correct its error"
+        }
+        set limit [expr {$largest / (2.0 * $result)}]
+        set next {}
+        foreach pair $kept {
+            if {abs([lindex $pair 0]) <= $limit} {
+                lappend next $pair
+            }
+        }
+        if {[llength $next] == [llength $kept]} {
+            return $result
+        }
+        set kept $next
+    }
+}
+
+# -3 dB frequency in MHz of a / (z - 1 + a) sampled at fin in Hz
+proc measure::bandwidth {a fin} {
+    numbers "correction and input frequency" [list $a $fin]
+    if {$a <= 0 || $a >= 2} {
+        error "measure: the correction per cycle must lie between 0 and 2, not $a"
+    }
+    if {$fin <= 0} {
+        error "measure: the input frequency must be positive, not $fin"
+    }
+
+    # From a = 2 / (1 + sqrt(2)) up, the gain at fin/2 is still above -3 dB,
+    # so no -3 dB point lies below fin/2 and fin/2 is returned.
+    if {$a >= 2.0 / (1.0 + sqrt(2.0))} {
+        return [expr {$fin / 2e6}]
+    }
+    set cosine [expr {max(-1.0, (1.0 + (1.0 - $a) ** 2 - 2.0 * $a ** 2) / (2.0 * (1.0 - $a)))}]
+    return [expr {acos($cosine) * $fin / (2e6 * acos(-1))}]
 }
 
 # check a period

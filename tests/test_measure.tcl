@@ -470,4 +470,242 @@ test settling-flat {a run without a step fails} -body {
     measure::settling $times [steady 3 120]
 } -returnCodes error -match glob -result {*no initial step*}
 
+# overshoot
+set ringing [picoseconds {-125 -70 -30 -8 1 3 0.5 -3 -6 -6.5 -5.8 -4.7 -4.6
+    -4.8 -5.2 -5.1 -4.9 -5 -5 -5.05 -4.95 -5 -5}]
+
+proc negate {values} {
+    set result {}
+    foreach value $values {
+        lappend result [expr {-$value}]
+    }
+    return $result
+}
+
+test overshoot-monotonic {a monotonic approach to -1.7 ps that never crosses zero} -body {
+    set errors [settle -123.3 0.1 -1.7 130]
+    list [measure::overshoot $errors] [expr {[tcl::mathfunc::max {*}$errors] < 0}]
+} -result {0.0 1}
+
+test overshoot-through-zero {a start above half a period that settles at -6.5 ps without ringing} -body {
+    set errors [settle 131.5 0.1 -6.5 130]
+    set past_zero [expr {-100.0 * [tcl::mathfunc::min {*}$errors] / [lindex $errors 0]}]
+    list [measure::overshoot $errors] [format %.1f $past_zero]
+} -result {0.0 5.2}
+
+test overshoot-ringing {a ring 8 ps past the -5 ps mean after a 120 ps step} -body {
+    set past_zero [expr {-100.0 * [tcl::mathfunc::max {*}$ringing] / [lindex $ringing 0]}]
+    list [measure::overshoot $ringing] [format %.1f $past_zero]
+} -match micro -result [list [expr {800.0 / 120}] 2.4]
+
+test overshoot-by-hand {the same ring from the static error and the largest early error} -body {
+    set final [measure::static_error $ringing]
+    set peak [tcl::mathfunc::max {*}[lrange $ringing 0 end-10]]
+    expr {100.0 * ($peak - $final) / ($final - [lindex $ringing 0])}
+} -match micro -result [measure::overshoot $ringing]
+
+test overshoot-mirrored {the mirrored ring gives the same percent} -body {
+    measure::overshoot [negate $ringing]
+} -match micro -result [expr {800.0 / 120}]
+
+test overshoot-direction {a falling step counts its dip below the mean, not the rise above} -body {
+    measure::overshoot [picoseconds [concat {125 60 20 -1 3 9 7} [lrepeat 10 5]]]
+} -match micro -result 5.0
+
+test overshoot-largest {the larger of two excursions counts, in either order} -body {
+    set tail [lrepeat 10 0]
+    list [measure::overshoot [picoseconds [concat {-100 8 -3 4 -1} $tail]]] \
+        [measure::overshoot [picoseconds [concat {-100 4 -3 8 -1} $tail]]]
+} -match micro -result {8 8}
+
+test overshoot-tail {scatter in the last cycles is not an overshoot} -body {
+    measure::overshoot [picoseconds {-100 -50 -20 -5 -1 0 0 0 2 -2 0 0 0 0 0}]
+} -result 0.0
+
+test overshoot-few {too few errors fail} -body {
+    measure::overshoot [lrange $ringing 0 10]
+} -returnCodes error -match glob -result {*11 cycles, needs 12*}
+
+test overshoot-text {a garbled error fails} -body {
+    measure::overshoot [lreplace $ringing 4 4 1e-12x]
+} -returnCodes error -match glob -result {*non-number*}
+
+test overshoot-flat {a run without a step fails} -body {
+    measure::overshoot [steady 3 20]
+} -returnCodes error -match glob -result {*no direction of travel*}
+
+test overshoot-small-step {a step within the settled scatter fails} -body {
+    measure::overshoot [picoseconds {0.1 0.3 -0.2 0.5 -0.5 0.5 -0.5 0.5 -0.5 0.5 -0.5 0.5 -0.5}]
+} -returnCodes error -match glob -result {*no direction of travel*}
+
+test overshoot-cycles {a fractional cycle count fails} -body {
+    measure::overshoot $ringing 2.5
+} -returnCodes error -match glob -result {*whole number*}
+
+# sampled correction
+# make a settling run that slews by each of the given steps, then decays
+proc slewed {start steps fraction count} {
+    set errors {}
+    set left $start
+    for {set k 0} {$k < $count} {incr k} {
+        lappend errors [expr {$left * 1e-12}]
+        if {$k < [llength $steps]} {
+            set left [expr {$left - [lindex $steps $k]}]
+        } else {
+            set left [expr {$left * (1.0 - $fraction)}]
+        }
+    }
+    return $errors
+}
+
+# add a fixed pattern of noise in ps
+proc noisy {errors pattern} {
+    set result {}
+    set k 0
+    foreach value $errors {
+        lappend result [expr {$value + 1e-12 * [lindex $pattern [expr {$k % [llength $pattern]}]]}]
+        incr k
+    }
+    return $result
+}
+set pattern {0.05 -0.03 0.02 -0.05 0.04 -0.01 0.03 -0.04 0.01 -0.02 0.05}
+
+test sampled-correction-geometric {geometric decays give their fraction} -body {
+    set result {}
+    foreach a {0.05 0.15 0.6} {
+        lappend result [measure::sampled_correction [settle 125 $a 0 400]]
+    }
+    set result
+} -match micro -result {0.05 0.15 0.6}
+
+test sampled-correction-offset {an offset either way and a negative step change nothing} -body {
+    set result {}
+    foreach a {0.05 0.15 0.6} {
+        lappend result [measure::sampled_correction [settle -125 $a -7 400]]
+        lappend result [measure::sampled_correction [settle 125 $a 7 400]]
+    }
+    set result
+} -match micro -result {0.05 0.05 0.15 0.15 0.6 0.6}
+
+test sampled-correction-fast {a fast slewing loop that correction cannot fit} -body {
+    set errors [settle 125 0.6 -5 120 2 3.34]
+    list [catch {measure::correction $errors 2e-12}] [measure::sampled_correction $errors]
+} -match micro -result {1 0.6}
+
+test sampled-correction-two {two cycles between the floor and the slewing cycles} -body {
+    set errors [concat [slewed 126 [lrepeat 30 4] 0.6 35] [picoseconds [lrepeat 5 0.1 -0.1]]]
+    list [measure::sampled_correction $errors] [catch {measure::correction $errors 0.4e-12} message]
+} -match micro -result {0.6 1}
+
+test sampled-correction-slew {a slew-limited start is left out} -body {
+    measure::sampled_correction [settle 125 0.15 0 200 3 20]
+} -match micro -result 0.15
+
+test sampled-correction-slew-biased {a fit over every pair of the same run reads low} -body {
+    expr {[measure::fraction [settle 125 0.15 0 200 3 20] 0 Inf] < 0.1}
+} -result 1
+
+test sampled-correction-slew-order {the largest slew step sets the limit, first or last} -body {
+    set tail [picoseconds [lrepeat 5 0.1 -0.1]]
+    set steps [lrepeat 29 4]
+    list [measure::sampled_correction [concat [slewed 124 [linsert $steps 0 2] 0.6 35] $tail]] \
+        [measure::sampled_correction [concat [slewed 124 [linsert $steps end 2] 0.6 35] $tail]]
+} -match micro -result {0.6 0.6}
+
+test sampled-correction-ringing {an error that changes sign each cycle} -body {
+    measure::sampled_correction [settle 125 1.5 0 100]
+} -match micro -result 1.5
+
+test sampled-correction-noise {a noisy fast and slow loop stay within a percent} -body {
+    list [expr {abs([measure::sampled_correction [noisy [settle 125 0.6 -5 60] $pattern]] - 0.6) < 0.006}] \
+        [expr {abs([measure::sampled_correction [noisy [settle 125 0.05 -5 300] $pattern]] - 0.05) < 0.0005}]
+} -result {1 1}
+
+# The kept pairs of this run alternate between 10 and 11 when pairs can be
+# taken back, and the larger set reads 0.175.
+test sampled-correction-alternate {noise on a slowly slewing loop} -body {
+    set scaled {}
+    foreach value $pattern {
+        lappend scaled [expr {4 * $value}]
+    }
+    expr {abs([measure::sampled_correction [noisy [settle 125 0.15 0 200 1 [expr {0.7 / 0.15}]] $scaled]] - 0.15) < 0.01}
+} -result 1
+
+test sampled-correction-growing {an error that grows until it falls into the tail} -body {
+    measure::sampled_correction [picoseconds [concat {1 2 4 8 16 32 64} [lrepeat 10 0]]]
+} -returnCodes error -match glob -result {*does not correct*}
+
+test sampled-correction-agrees {the same fraction as correction where both can fit} -body {
+    set errors [settle 125 0.1 0 250 4 40]
+    measure::sampled_correction $errors
+} -match micro -result [measure::correction [settle 125 0.1 0 250 4 40] 0.5e-12]
+
+test sampled-correction-floor {errors within four times the settled scatter are not fitted} -body {
+    measure::sampled_correction [picoseconds [concat {10 4 1.6 0.64 0.256 0.35} [lrepeat 5 0.1 -0.1]]]
+} -match micro -result 0.6
+
+test sampled-correction-one-pair {a single cycle above the noise floor fails} -body {
+    measure::sampled_correction [picoseconds {10 0.1 -0.1 0.1 -0.1 0.1 -0.1 0.1 -0.1 0.1 -0.1 0.1}]
+} -returnCodes error -match glob -result {*1 cycles lie above the noise floor*needs 2*}
+
+test sampled-correction-text {a garbled error fails} -body {
+    measure::sampled_correction [lreplace [settle 125 0.15 0 80] 3 3 {}]
+} -returnCodes error -match glob -result {*non-number*}
+
+test sampled-correction-word {a word among the errors fails} -body {
+    measure::sampled_correction [lreplace [settle 125 0.15 0 80] 3 3 settled]
+} -returnCodes error -match glob -result {*non-number*}
+
+test sampled-correction-few {too few errors fail} -body {
+    measure::sampled_correction [lrange [settle 125 0.15 0 80] 0 10]
+} -returnCodes error -match glob -result {*11 cycles, needs 12*}
+
+# bandwidth
+# find the gain of a / (z - 1 + a) at f in MHz
+proc gain {a fin f} {
+    set theta [expr {2.0 * acos(-1) * $f * 1e6 / $fin}]
+    expr {$a / hypot(cos($theta) - 1.0 + $a, sin($theta))}
+}
+
+test bandwidth-plan {a = 0.25 at 800 MHz} -body {
+    format %.1f [measure::bandwidth 0.25 800e6]
+} -result 36.9
+
+# By hand: cos(theta) = 1 - a^2 / (2 (1 - a)) = 0.998684, so theta is
+# 0.051305 rad and f = theta 600 MHz / (2 pi) = 4.8992 MHz.
+test bandwidth-slow {a = 0.05 at 600 MHz} -body {
+    expr {abs([measure::bandwidth 0.05 600e6] - 4.8992) < 1e-3}
+} -result 1
+
+test bandwidth-linear {a fin / (2 pi) understates the bandwidth} -body {
+    list [expr {0.05 * 600 / (2 * acos(-1)) < [measure::bandwidth 0.05 600e6] - 0.1}] \
+        [expr {0.25 * 800 / (2 * acos(-1)) < [measure::bandwidth 0.25 800e6] - 5}]
+} -result {1 1}
+
+test bandwidth-gain {the gain at the returned frequency is 1/sqrt(2)} -body {
+    set result {}
+    foreach a {0.05 0.25 0.6 0.82} fin {600e6 800e6 700e6 600e6} {
+        lappend result [gain $a $fin [measure::bandwidth $a $fin]]
+    }
+    set result
+} -match micro -result [lrepeat 4 [expr {sqrt(0.5)}]]
+
+test bandwidth-nyquist {a fast loop stays above -3 dB up to fin/2} -body {
+    list [measure::bandwidth 0.9 600e6] [measure::bandwidth 1.5 600e6] \
+        [expr {[gain 0.9 600e6 300] > sqrt(0.5)}]
+} -match micro -result {300 300 1}
+
+test bandwidth-range {a outside 0 to 2 fails} -body {
+    list [catch {measure::bandwidth 0 800e6}] [catch {measure::bandwidth 2 800e6}] \
+        [catch {measure::bandwidth -0.1 800e6}]
+} -result {1 1 1}
+
+test bandwidth-frequency {a non-positive input frequency fails} -body {
+    measure::bandwidth 0.25 0
+} -returnCodes error -match glob -result {*must be positive*}
+
+test bandwidth-text {a garbled correction fails} -body {
+    measure::bandwidth 0.25x 800e6
+} -returnCodes error -match glob -result {*non-number*}
+
 tcltest::cleanupTests
