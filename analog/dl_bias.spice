@@ -1,6 +1,6 @@
 * Tail bias and control window
 
-.subckt dl_bias vbn vlo vhi en vdd vss
+.subckt dl_bias vbn vlo vprobe vhi en vdd vss
 
 * enable inverter
 xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; minimum inverter
@@ -26,13 +26,14 @@ xsue start_en en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 xoffp pgate en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; turns every mirror off
 xoffn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; turns every tail off
 
-* window edges
-* Both edges hang from vdd on resistors that match xra, so they follow vdd and carry the reference voltage times a resistor ratio.
+* window edges and probe voltage
+* The edges and the probe hang from vdd on resistors that match xra, so they follow vdd and carry the reference voltage times a resistor ratio.
 xp3 window_ref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; copy of the core current
 xm3 window_ref window_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; sink mirror diode
 xm4 vlo window_ref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; keeps 0.25 V of margin at vlo = 0.4 V
 xr1 vdd vhi vss sky130_fd_pr__res_high_po w=0.35 l=93.5   ; 1.36 times xra, vhi about 0.88 V below vdd
-xr2 vhi vlo vss sky130_fd_pr__res_high_po w=0.35 l=45     ; 0.66 times xra, vlo about 1.31 V below vdd
+xr2 vhi vprobe vss sky130_fd_pr__res_high_po w=0.35 l=36   ; 0.52 times xra
+xr3 vprobe vlo vss sky130_fd_pr__res_high_po w=0.35 l=9   ; a fifth of the window above vlo, where the line is about 9 % slower, which keeps the band search clear of the temperature drift
 
 * tail reference
 xp4 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 30 half units, about 143 uA
@@ -47,6 +48,7 @@ xmsub vbn slope vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 
 * output wires
 cw_vbn vbn vss 20f   ; about 200 um to the line
-cw_vlo vlo vss 20f   ; about 200 um to the pump and the window monitor
+cw_vlo vlo vss 20f   ; about 200 um to the window monitor
+cw_vprobe vprobe vss 20f   ; about 200 um to the pump
 cw_vhi vhi vss 20f   ; about 200 um to the window monitor
 .ends

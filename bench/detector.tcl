@@ -136,7 +136,7 @@ vflops vdd 0 {vdd}
 vaux aux 0 {vdd}
 
 * bias
-xbias vbn vlo vhi aux aux 0 dl_bias
+xbias vbn vlo vprobe vhi aux aux 0 dl_bias
 
 * taps 0 to 4
 $taps

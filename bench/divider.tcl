@@ -53,7 +53,7 @@ vdivider vdd 0 {vdd}
 vaux aux 0 {vdd}
 
 * bias, with the line at the fast end of the window
-xbias vbn vlo vhi aux aux 0 dl_bias
+xbias vbn vlo vprobe vhi aux aux 0 dl_bias
 
 * reference buffer, next stage, tap buffer and converter
 xsource source_p source_n aux ref_source fin={fin} swing=0.4 edge=60p duty=0.5 delay=0

@@ -43,7 +43,7 @@ vbias_meter vdd vdd_bias 0
 ven en 0 {vdd}
 
 * bias and control, vctl held a fixed voltage below vdd as the loop capacitor does
-xbias vbn vlo vhi en vdd_bias 0 dl_bias
+xbias vbn vlo vprobe vhi en vdd_bias 0 dl_bias
 vctl_source vdd vctl {vsg}
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}

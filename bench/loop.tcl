@@ -13,22 +13,23 @@ set period [expr {1.0 / $fin}]
 set source [file join $root bench ref_source.spice]
 puts stderr "loop: corner [dict get $corner name], [format %.0f [expr {$fin / 1e6}]] MHz, vdd $vdd"
 
-# The band search takes the slowest band that is short of half a period by
-# more than the short flop's largest skew.
+# The band search probes at vprobe and takes the slowest band that is short
+# of half a period there by more than the short flop's largest skew.
 set skew 80e-12
-set target [expr {0.4 * $period}]
 
-# A loop that slews at 2 ps a cycle and corrects 0.05 a cycle settles in
-# about 85 cycles, so 130 cycles leave a steady tail for the lock window and
-# keep the closed loop near 13 CPU-minutes.
-set cycles 130
+# The loop starts a tenth of a period from lock. The smallest designed
+# correction, 0.06 a cycle, brings that start within 0.5 ps in about 80
+# cycles, and the lock window needs 20 cycles after that, so 105 cycles
+# leave the last 10 cycles settled for the static error and the jitter.
+set cycles 105
 set steps 200
 
 proc ps {seconds} {
     format %.2f [expr {$seconds * 1e12}]
 }
 
-# write the line block deck for a list of band and window points
+# write the line block deck for a list of band and control points
+# A point's level is either probe or a fraction of the window above vlo.
 proc line_deck {name points} {
     global source fin vdd period dir
     set step [expr {$period / 100}]
@@ -45,7 +46,7 @@ vband2 band2 0 dc 0
 vlow low 0 dc 0
 vhigh high 0 dc {vdd}
 xsrc ref_p ref_n vdd ref_source fin=$fin swing=0.4 edge=60p duty=0.5 delay=0
-xbias vbn vlo vhi en vdd 0 dl_bias
+xbias vbn vlo vprobe vhi en vdd 0 dl_bias
 xline ref_p ref_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n
 + buf0_p buf0_n buf1_p buf1_n buf2_p buf2_n buf3_p buf3_n buf4_p buf4_n
 + vctl band0 band1 band2 vbn vdd 0 dl_line
@@ -63,27 +64,35 @@ xc3 buf3_p buf3_n out3 vbn vdd 0 c2c
 xc4 buf4_p buf4_n out4 vbn vdd 0 c2c
 xspd buf0_p buf0_n buf4_n buf4_p ref_clk hold_ref_p hold_ref_n hold_fb_p hold_fb_n vbn vdd 0 spd
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
 let vlo_v = v(vlo)
+let vprobe_v = v(vprobe)
 let vhi_v = v(vhi)
 echo \"vlo_v = \$&vlo_v\"
+echo \"vprobe_v = \$&vprobe_v\"
 echo \"vhi_v = \$&vhi_v\"
 set vlo = \$&vlo_v
+set vprobe = \$&vprobe_v
 set vhi = \$&vhi_v
 rusage time
 "
     foreach point $points {
-        lassign $point tag band fraction
+        lassign $point tag band level
+        if {$level eq "probe"} {
+            set vctl "\$vprobe"
+        } else {
+            set vctl "\$vlo + $level * (\$vhi - \$vlo)"
+        }
         append body "
 alter vband0 dc = [expr {($band & 1) * $vdd}]
 alter vband1 dc = [expr {(($band >> 1) & 1) * $vdd}]
 alter vband2 dc = [expr {(($band >> 2) & 1) * $vdd}]
-let vsg = $vdd - (\$vlo + $fraction * (\$vhi - \$vlo))
+let vsg = $vdd - ($vctl)
 alter vsg dc = \$&vsg
 tran $step $stop $start $step
 let tap0 = v(tap0_p) - v(tap0_n)
@@ -109,80 +118,87 @@ proc line_delay {name tag} {
     return [list [measure::mean $delays] $vctl]
 }
 
-# read the window edges from a block run log
+# read the window edges and the probe voltage from a block run log
 proc window {log} {
     set figures [sim::figures $log]
-    foreach name {vlo_v vhi_v} {
+    set levels {}
+    foreach name {vlo_v vprobe_v vhi_v} {
         if {![dict exists $figures $name]} {
             error "loop: the block run printed no $name"
         }
+        lappend levels [dict get $figures $name]
     }
-    return [list [dict get $figures vlo_v] [dict get $figures vhi_v]]
+    return $levels
 }
 
-# sweep every band at vlo
-set points {}
-foreach band {0 1 2 3 4 5 6 7} {
-    lappend points [list b$band $band 0]
-}
-puts stderr "loop: line block run over the 8 bands at vlo"
-set log [sim::run line_bands [line_deck line_bands $points]]
-lassign [window $log] vlo vhi
-puts stderr [format "loop: window %.3f V to %.3f V" $vlo $vhi]
-
-# pick the band the search would pick
-set band ""
-foreach b {0 1 2 3 4 5 6 7} {
-    set low [lindex [line_delay line_bands b$b] 0]
-    puts stderr "loop: band $b delay [ps $low] ps at vlo"
-    if {$low < $period / 2 - $skew} {
-        set band $b
-        set curve [list [line_delay line_bands b$b]]
+# pick the band that the search would pick
+proc choose_band {} {
+    global period skew
+    set points {}
+    foreach band {0 1 2 3 4 5 6 7} {
+        lappend points [list b$band $band probe]
     }
-}
-if {$band eq ""} {
-    error "loop: no band is short of half a period by [ps $skew] ps at vlo"
-}
-puts stderr "loop: band $band is the slowest short by more than [ps $skew] ps at vlo"
-
-# sweep the chosen band across the window
-set fractions {0.25 0.5 0.75 1}
-set points {}
-foreach fraction $fractions {
-    lappend points [list f$fraction $band $fraction]
-}
-puts stderr "loop: line block run across the window in band $band"
-sim::run line_sweep [line_deck line_sweep $points]
-foreach fraction $fractions {
-    lappend curve [line_delay line_sweep f$fraction]
-}
-foreach point $curve {
-    lassign $point delay voltage
-    puts stderr [format "loop: vctl %.3f V, delay %s ps" $voltage [ps $delay]]
+    puts stderr "loop: line block run over the 8 bands at vprobe"
+    set log [sim::run line_bands [line_deck line_bands $points]]
+    set levels [window $log]
+    puts stderr [format "loop: window %.3f V to %.3f V, probe %.3f V" \
+        [lindex $levels 0] [lindex $levels 2] [lindex $levels 1]]
+    set band ""
+    foreach b {0 1 2 3 4 5 6 7} {
+        set delay [lindex [line_delay line_bands b$b] 0]
+        puts stderr "loop: band $b delay [ps $delay] ps at vprobe"
+        if {$delay < $period / 2 - $skew} {
+            set band $b
+        }
+    }
+    if {$band eq ""} {
+        error "loop: no band is short of half a period by [ps $skew] ps at vprobe"
+    }
+    puts stderr "loop: band $band is the slowest short by more than [ps $skew] ps at vprobe"
+    return [list $band $levels]
 }
 
-# find the preset vctl for a line 10% of a period short
-set preset ""
-foreach a [lrange $curve 0 end-1] b [lrange $curve 1 end] {
-    lassign $a d0 v0
-    lassign $b d1 v1
-    if {($d0 - $target) * ($d1 - $target) <= 0 && $d1 != $d0} {
-        set preset [expr {$v0 + ($target - $d0) * ($v1 - $v0) / ($d1 - $d0)}]
-        break
+# find the vctl where the line delay crosses a target on a swept curve
+proc crossing {curve target} {
+    foreach a [lrange $curve 0 end-1] b [lrange $curve 1 end] {
+        lassign $a d0 v0
+        lassign $b d1 v1
+        if {($d0 - $target) * ($d1 - $target) <= 0 && $d1 != $d0} {
+            return [expr {$v0 + ($target - $d0) * ($v1 - $v0) / ($d1 - $d0)}]
+        }
     }
+    return ""
 }
-if {$preset eq ""} {
-    set first [lindex $curve 0]
-    set last [lindex $curve end]
-    if {abs([lindex $first 0] - $target) <= abs([lindex $last 0] - $target)} {
-        lassign $first delay preset
-    } else {
-        lassign $last delay preset
+
+# find the preset vctl a tenth of a period from lock
+# The loop starts short of half a period where the band reaches 0.4 of a
+# period inside the window, and long by the same amount where it does not.
+proc preset_vctl {band} {
+    global period
+    set fractions {0 0.15 0.3 0.45 0.6 0.75 0.9 1}
+    set points {}
+    foreach fraction $fractions {
+        lappend points [list f$fraction $band $fraction]
     }
-    puts stderr "loop: band $band cannot reach a delay of [ps $target] ps, so the preset is\
-        the nearest window edge, with [ps $delay] ps"
-} else {
-    puts stderr [format "loop: preset vctl %.4f V for a delay of %s ps" $preset [ps $target]]
+    puts stderr "loop: line block run across the window in band $band"
+    sim::run line_sweep [line_deck line_sweep $points]
+    set curve {}
+    foreach fraction $fractions {
+        lappend curve [line_delay line_sweep f$fraction]
+    }
+    foreach point $curve {
+        lassign $point delay voltage
+        puts stderr [format "loop: vctl %.3f V, delay %s ps" $voltage [ps $delay]]
+    }
+    foreach share {0.4 0.6} {
+        set preset [crossing $curve [expr {$share * $period}]]
+        if {$preset ne ""} {
+            puts stderr [format "loop: preset vctl %.4f V for a delay of %s ps" \
+                $preset [ps [expr {$share * $period}]]]
+            return $preset
+        }
+    }
+    error "loop: band $band reaches neither 0.4 nor 0.6 of a period inside the window"
 }
 
 # write the closed loop deck
@@ -231,7 +247,7 @@ xflop3 tx_clk low 0 0 vdd_flop vdd_flop q3 sky130_fd_sc_hd__dfxtp_1
 .ic v(vctl)=$preset
 .save v(xcore.tap0_p) v(xcore.tap0_n) v(xcore.tap4_p) v(xcore.tap4_n)
 .save v(ref_p) v(ref_n) v(tx_clk) v(vctl) v(vlo) v(vhi) v(vdd) i(vdll)
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -254,7 +270,9 @@ rusage time
 }
 
 # measure the closed loop from its waveforms
-proc loop_figures {data period vdd} {
+# Figures that a row holds fail the bench when they cannot be measured. The
+# others are reported missing and leave the rest of the run standing.
+proc loop_figures {data period vdd fin} {
     set time [dict get $data time]
     set tap0 [measure::crossings $time [dict get $data tap0] 0 rise]
     set tap4 [measure::crossings $time [dict get $data tap4] 0 rise]
@@ -271,6 +289,8 @@ proc loop_figures {data period vdd} {
     set vctl [measure::samples $time [dict get $data vctl_v] $times]
     set vlo [measure::samples $time [dict get $data vlo_v] $times]
     set vhi [measure::samples $time [dict get $data vhi_v] $times]
+    puts stderr "loop: phase error each cycle (ps):\
+        [join [lmap e $errors {format %.1f [expr {$e * 1e12}]}] { }]"
 
     # judge lock over the last 20 cycles
     set span [lindex $times end-19]
@@ -285,29 +305,38 @@ proc loop_figures {data period vdd} {
     lassign [measure::locked $errors $period $recent $low $high] locked reason
     puts stderr "loop: locked $locked, $reason"
 
-    # Measure each remaining figure on its own, so that one that cannot be
-    # found still leaves the others printed before the run fails.
     set figures [dict create locked $locked vlo_v $low vhi_v $high \
         start_error_ps [expr {[lindex $errors 0] * 1e12}]]
     set missing {}
+    set needed {static_error_ps dj_pp_ps power_mw overshoot_pct correction_per_cycle bandwidth_mhz}
     foreach {name script} {
         static_error_ps {expr {abs([measure::static_error $errors]) * 1e12}}
+        static_drift_ps {expr {abs([measure::static_error $errors] -
+            [measure::mean [lrange $errors end-19 end-10]]) * 1e12}}
         dj_pp_ps {expr {[measure::jitter_pp $ref $tx] * 1e12}}
         dj_tap0_pp_ps {expr {[measure::jitter_pp $tap0 $tx] * 1e12}}
         power_mw {measure::power $time [dict get $data vdd_v] [dict get $data idd] $period 10}
         vctl_lock_v {measure::mean [lrange $vctl end-9 end]}
-        correction_per_cycle {measure::correction $errors 2e-12}
+        overshoot_pct {measure::overshoot $errors}
+        correction_per_cycle {measure::sampled_correction $errors}
+        bandwidth_mhz {measure::bandwidth [dict get $figures correction_per_cycle] $fin}
         settling_ns {expr {[measure::settling $times $errors] * 1e9}}
     } {
         if {[catch $script value]} {
             puts stderr "loop: no $name: $value"
-            lappend missing $name
+            if {$name in $needed} {
+                lappend missing $name
+            }
         } else {
             dict set figures $name $value
         }
     }
     return [list $figures $missing]
 }
+
+# choose the band and the start
+lassign [choose_band] band levels
+set preset [preset_vctl $band]
 
 # run the closed loop
 puts stderr "loop: closed loop, $cycles cycles at $steps steps a cycle, band $band"
@@ -316,12 +345,14 @@ sim::run loop [loop_deck $band $preset]
 puts stderr [format "loop: closed loop took %.1f minutes" [expr {([clock milliseconds] - $began) / 60000.0}]]
 
 # print the figures
-lassign [loop_figures [sim::wrdata [file join $dir loop.txt]] $period $vdd] figures missing
+lassign [loop_figures [sim::wrdata [file join $dir loop.txt]] $period $vdd $fin] figures missing
 dict set figures band $band
 dict set figures preset_vctl_v $preset
+dict set figures vprobe_v [lindex $levels 1]
 foreach {name format} {
-    locked %d static_error_ps %.2f dj_pp_ps %.2f dj_tap0_pp_ps %.2f power_mw %.3f
-    vctl_lock_v %.4f vlo_v %.4f vhi_v %.4f correction_per_cycle %.4f settling_ns %.2f
+    locked %d static_error_ps %.2f static_drift_ps %.2f dj_pp_ps %.2f dj_tap0_pp_ps %.2f
+    power_mw %.3f vctl_lock_v %.4f vlo_v %.4f vprobe_v %.4f vhi_v %.4f
+    correction_per_cycle %.4f bandwidth_mhz %.1f overshoot_pct %.1f settling_ns %.2f
     band %d preset_vctl_v %.4f start_error_ps %.2f
 } {
     if {[dict exists $figures $name]} {

@@ -94,7 +94,7 @@ proc pibench::front {linePorts codeBits} {
     }
     return "
 * line, with vctl held by a source referred to vdd
-xbias vbn vlo vhi vdd vdd 0 dl_bias
+xbias vbn vlo vprobe vhi vdd vdd 0 dl_bias
 xsource ref_p ref_n vdd ref_source fin={fin} swing=0.4 edge=60p duty=0.5 delay=0
 xline [join $nets { }] dl_line
 vcontrol vdd vctl dc 1.1

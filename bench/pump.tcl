@@ -11,36 +11,40 @@ set frequencies {800e6 600e6}
 set loopCap 3e-12
 puts stderr "pump: corner [dict get $corner name], vdd $vdd"
 
-# write the pump alone for the static sweeps and the clamp
+# write the pump alone for the compliance sweeps and the clamp
+# The pump only delivers charge in its pumping time after each rising clock edge, so every
+# compliance point is a short transient with the clock running, read as the mean current.
 set staticBody "
-* held inputs, common mode 0.4 V below vdd
-vfbp fb_hold_p 0 {vdd-0.4}
-vfbn fb_hold_n 0 {vdd-0.4}
-vrefp ref_hold_p 0 {vdd-0.4}
-vrefn ref_hold_n 0 {vdd-0.4}
+* held inputs, common mode 0.25 V below vdd
+vfbp fb_hold_p 0 {vdd-0.25}
+vfbn fb_hold_n 0 {vdd-0.25}
+vrefp ref_hold_p 0 {vdd-0.25}
+vrefn ref_hold_n 0 {vdd-0.25}
 
-* pump enabled, output into a swept vctl
+* clock at 800 MHz, shaped by an inverter as the converter output would be
 vcp vdd_cp 0 {vdd}
 vaux aux 0 {vdd}
 ibias aux vbn 50u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vclk clk 0 {vdd}
+vclk_src clk_src 0 pulse({vdd} 0 0.2n 40p 40p 585p 1.25n)
+xclkn clk clk_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xclkp clk clk_src aux aux sky130_fd_pr__pfet_01v8 w=1.93 l=0.15 ad=0.56 as=0.56 pd=4.44 ps=4.44
 vreset ctl_reset 0 0
-vlo vlo 0 {vdd-1.3}
+vprobe probe 0 {vdd-1.2}
 vctl vctl 0 {vdd-1.1}
-xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vlo ctl_reset vbn vdd_cp 0 cp
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset vbn vdd_cp 0 cp
 
-* second pump on the loop capacitor for the clamp, with a stand-in vlo behind the divider impedance of the bias block
-vlo_src lo_src 0 {vdd-1.3}
-rlo lo_src lo_clamp 130k
+* second pump on the loop capacitor for the clamp, with a stand-in vprobe behind the divider impedance of the bias block
+vprobe_src probe_src 0 {vdd-1.2}
+rprobe probe_src probe_clamp 130k
 vclamp_reset reset_clamp 0 pwl(0 0 1n 0 1.1n {vdd})
-xclampcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl_clamp lo_clamp reset_clamp vbn aux 0 cp
+xclampcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl_clamp probe_clamp reset_clamp vbn aux 0 cp
 xclampcap vctl_clamp aux loop_cap
 .ic v(vctl_clamp)={vdd-0.6}
 .options method=trap
 "
 set out [open [file join $dir pump_static.spice] w]
-puts $out [sim::deck "Pump static sweeps" $staticBody]
+puts $out [sim::deck "Pump compliance sweeps" $staticBody]
 close $out
 
 # write the window monitor on a staircase around each edge
@@ -109,7 +113,22 @@ destroy all
     }
 }
 
-# write the static sweeps, the clamp and the monitor, run after the loop
+# write the compliance sweeps, the clamp and the monitor, run after the loop
+proc sweep {name} {
+    global vdd
+    set text ""
+    for {set k 0} {$k <= 55} {incr k} {
+        set level [format %.4f [expr {$vdd - 1.6 + 0.02 * $k}]]
+        append text "
+alter vctl dc=$level
+tran 10p 6.2n
+meas tran charge avg i(vctl) from=3.7n to=6.2n
+echo \"sweep $name $k \$&charge\"
+destroy tran
+"
+    }
+    return $text
+}
 set static "
 set wr_singlescale
 set wr_vecnames
@@ -117,26 +136,28 @@ source [file join $dir pump_static.spice]
 op
 let cp_current = -i(vcp) * 1e6
 echo \"cp_current_ua = \$&cp_current\"
-dc vfbp [expr {$vdd - 0.45}] [expr {$vdd - 0.35}] 0.01
-let pump_out = i(vctl) * 1e6
-wrdata [file join $dir pump_transfer.txt] pump_out
+tran 2p 6.2n
+meas tran window_start when v(xcp.en)=[expr {$vdd / 2}] rise=3
+meas tran window_stop when v(xcp.en)=[expr {$vdd / 2}] fall=3
+let window_ps = (window_stop - window_start) * 1e12
+echo \"pump_window_ps = \$&window_ps\"
+alter vfbp dc=[expr {$vdd - 0.245}]
+alter vfbn dc=[expr {$vdd - 0.255}]
+[sweep up]
+alter vfbp dc=[expr {$vdd - 0.255}]
+alter vfbn dc=[expr {$vdd - 0.245}]
+[sweep down]
 alter vfbp dc=[expr {$vdd}]
-alter vfbn dc=[expr {$vdd - 0.8}]
-dc vctl [expr {$vdd - 1.6}] [expr {$vdd - 0.5}] 0.01
-let pump_out = i(vctl) * 1e6
-wrdata [file join $dir pump_source.txt] pump_out
-alter vfbp dc=[expr {$vdd - 0.8}]
+alter vfbn dc=[expr {$vdd - 0.5}]
+[sweep source]
+alter vfbp dc=[expr {$vdd - 0.5}]
 alter vfbn dc=[expr {$vdd}]
-dc vctl [expr {$vdd - 1.6}] [expr {$vdd - 0.5}] 0.01
-let pump_out = i(vctl) * 1e6
-wrdata [file join $dir pump_sink.txt] pump_out
-alter vfbp dc=[expr {$vdd - 0.4}]
-alter vfbn dc=[expr {$vdd - 0.4}]
-dc vctl [expr {$vdd - 1.6}] [expr {$vdd - 0.5}] 0.01
-let pump_out = i(vctl) * 1e6
-wrdata [file join $dir pump_balanced.txt] pump_out
+[sweep sink]
+alter vfbp dc=[expr {$vdd - 0.25}]
+alter vfbn dc=[expr {$vdd - 0.25}]
+[sweep balanced]
 tran 0.1n 500n
-let clamp_gap = v(vctl_clamp) - v(lo_clamp)
+let clamp_gap = v(vctl_clamp) - v(probe_clamp)
 meas tran clamp_done when clamp_gap=0.01 fall=1
 meas tran clamp_final find clamp_gap at=500n
 let clamp_ns = (clamp_done - 1e-9) * 1e9
@@ -173,11 +194,11 @@ vcp vdd_cp 0 {vdd}
 
 * sampler, pump and loop capacitor, vctl starting mid-window
 xspd ref_p ref_n tap_n tap_p clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn aux 0 spd
-vlo vlo 0 {vdd-1.3}
+vlo vlo 0 {vdd-1.2}
 vreset ctl_reset 0 0
 xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vlo ctl_reset vbn vdd_cp 0 cp
 xcap vctl aux loop_cap
-.ic v(vctl)={vdd-1.1} v(xcp.copy)={vdd-1.1}
+.ic v(vctl)={vdd-1.1}
 
 .options method=trap
 
@@ -204,14 +225,17 @@ foreach line [split $log \n] {
         dict set steps $tag $shift $step
     } elseif {[regexp {^flag\s+(lo|hi)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> edge flag vctl level]} {
         lappend flags [list $edge $flag $vctl $level]
+    } elseif {[regexp {^sweep\s+(\S+)\s+(\d+)\s+(\S+)\s*$} $line -> kind index current]} {
+        if {![string is double -strict $current]} {
+            error "pump: $kind sweep point $index reads $current"
+        }
+        dict lappend sweeps $kind [expr {$current * 1e6}]
     }
 }
-foreach kind {transfer source sink balanced} {
-    set data [sim::wrdata [file join $dir pump_$kind.txt]]
-    if {![dict exists $data pump_out]} {
-        error "pump: no pump current in the $kind sweep"
+foreach kind {up down source sink balanced} {
+    if {![dict exists $sweeps $kind] || [llength [dict get $sweeps $kind]] != 56} {
+        error "pump: the $kind sweep is incomplete"
     }
-    dict set sweeps $kind [dict get $data pump_out]
 }
 if {[llength $flags] != [llength $reads]} {
     error "pump: [llength $flags] of [llength $reads] monitor readings in the log"
@@ -247,22 +271,15 @@ foreach fin $frequencies {
     }
 }
 
-# transconductance at balance from the 10 mV points either side
-set transfer [dict get $sweeps transfer]
-if {[llength $transfer] != 11} {
-    error "pump: transfer sweep has [llength $transfer] points"
-}
-set gm [expr {([lindex $transfer 6] - [lindex $transfer 4]) / 20.0}]
+# charge per cycle for a held difference of 10 mV either way, at vdd - 1.1 V
+set middle 25
+set charge [expr {([lindex [dict get $sweeps up] $middle] - [lindex [dict get $sweeps down] $middle]) / 20.0 / 800e-3}]
 
-# compliance window around vdd - 1.1 V
+# compliance window around vdd - 1.1 V, from mean currents over a cycle
 set source [dict get $sweeps source]
 set sink [dict get $sweeps sink]
 set balanced [dict get $sweeps balanced]
 set count [llength $source]
-if {$count != 111 || [llength $sink] != $count || [llength $balanced] != $count} {
-    error "pump: compliance sweeps have $count points"
-}
-set middle 50
 set sourceNominal [lindex $source $middle]
 set sinkNominal [lindex $sink $middle]
 if {$sourceNominal <= 0 || $sinkNominal >= 0} {
@@ -279,19 +296,19 @@ set high $middle
 while {$high < $count - 1 && [inside $source $sink [expr {$high + 1}] $sourceNominal $sinkNominal]} {
     incr high
 }
-set windowLow [expr {$vdd - 1.6 + 0.01 * $low}]
-set windowHigh [expr {$vdd - 1.6 + 0.01 * $high}]
+set windowLow [expr {$vdd - 1.6 + 0.02 * $low}]
+set windowHigh [expr {$vdd - 1.6 + 0.02 * $high}]
 set windowOk [expr {$windowLow <= $vdd - 1.4 + 1e-6 && $windowHigh >= $vdd - 0.8 - 1e-6}]
 
 # imbalance at zero error inside the control window, as phase error
 set imbalance 0.0
-for {set i 20} {$i <= 80} {incr i} {
+for {set i 10} {$i <= 40} {incr i} {
     set value [lindex $balanced $i]
     if {abs($value) > abs($imbalance)} {
         set imbalance $value
     }
 }
-set imbalancePs [expr {$imbalance * 1e-6 * 0.5 / 800e6 / $loopCap * 1e3 / $gain800}]
+set imbalancePs [expr {$imbalance * 1e-6 / 800e6 / $loopCap * 1e3 / $gain800}]
 
 # monitor thresholds from the staircase
 foreach edge {lo hi} {
@@ -323,7 +340,7 @@ foreach edge {lo hi} {
 # print the figures
 sim::report gain_mv_per_cycle_ps $gain800 %.4f
 sim::report slew_mv_per_cycle $slew %.2f
-sim::report gm_ua_per_v [expr {$gm * 1e3}] %.1f
+sim::report charge_fc_per_mv $charge %.3f
 sim::report source_ua $sourceNominal %.1f
 sim::report sink_ua [expr {-$sinkNominal}] %.1f
 sim::report window_low_v $windowLow %.3f
@@ -331,7 +348,7 @@ sim::report window_high_v $windowHigh %.3f
 sim::report window_ok $windowOk %d
 sim::report imbalance_ua [expr {abs($imbalance)}] %.2f
 sim::report imbalance_ps [expr {abs($imbalancePs)}] %.2f
-foreach name {cp_current_ua clamp_ns clamp_offset_mv monitor_current_ua} {
+foreach name {cp_current_ua pump_window_ps clamp_ns clamp_offset_mv monitor_current_ua} {
     if {![dict exists $figures $name]} {
         error "pump: no figure $name in the log"
     }

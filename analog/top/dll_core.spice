@@ -6,7 +6,7 @@
 + rst_n tx_clk clk_logic harm0 harm1 harm2 short at_lo at_hi vctl vlo vhi vdd vss
 
 * bias and window
-xbias vbn vlo vhi en vdd vss dl_bias
+xbias vbn vlo vprobe vhi en vdd vss dl_bias
 
 * line and tap buffers
 xline ref_p ref_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n
@@ -19,7 +19,7 @@ xc2c_ref buf0_p buf0_n ref_clk vbn vdd vss c2c
 * detector, pump and loop capacitor
 * The sampler's feedback input is tap 4 inverted, so its p side takes tap 4's n side.
 xspd buf0_p buf0_n buf4_n buf4_p ref_clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd vss spd
-xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n ref_clk vctl vlo ctl_reset vbn vdd vss cp
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n ref_clk vctl vprobe ctl_reset vbn vdd vss cp
 xcap vctl vdd loop_cap
 
 * window monitor
@@ -55,6 +55,7 @@ cw_pi_n pi_n vss 10f
 cw_tx_cmos tx_cmos vss 5f
 cw_clk_logic clk_logic vss 20f
 cw_vlo vlo vss 20f
+cw_vprobe vprobe vss 20f
 cw_vhi vhi vss 20f
 cw_tap1_clk tap1_clk vss 5f
 cw_tap2_clk tap2_clk vss 5f
