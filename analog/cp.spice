@@ -3,7 +3,9 @@
 .subckt cp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vprobe ctl_reset vbn vdd vss
 
 * tails, half a reference device each
-xtailf1 tf1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 25 uA
+* At 50 uA a tail the sink mirror ran out of headroom at the current peaks and the pump gained
+* an offset of 8 ps, so the tails stay at 25 uA.
+xtailf1 tf1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 25 uA, on only in the pumping time
 xtailf2 tf2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xtailf1
 xtailr1 tr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xtailf1
 xtailr2 tr2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xtailf1
@@ -45,7 +47,7 @@ xsinkc vctl vcn ns2 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.6 ad=13.92 as=13.92
 xsink ns2 nd vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; matches xsinkd
 
 * cascode bias
-xbiast vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xtailf1
+xbiast vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; half a reference device, 25 uA
 xbiasp vcp vcp bp1 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; about the current density of xsourcec at its keep-alive current
 xbiasrp vdd bp1 vss sky130_fd_pr__res_high_po w=0.35 l=16   ; 0.4 V across the source mirrors
 xbiasq vcn vcp bp2 vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; copies the xbiasp current

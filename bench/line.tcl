@@ -211,10 +211,12 @@ set tempc = $tempc
 op
 let vsg_low = v(vdd)-v(vlo)
 let vsg_high = v(vdd)-v(vhi)
+let vsg_probe = v(vdd)-v(vprobe)
 let bias_current = i(vbias_meter)
 set vsglo = \"\$&vsg_low\"
 set vsghi = \"\$&vsg_high\"
-echo \"line_window \$vsglo \$vsghi \$&bias_current\"
+set vsgpr = \"\$&vsg_probe\"
+echo \"line_window \$vsglo \$vsghi \$&bias_current \$vsgpr\"
 "
 
 # sweep every band at both window edges
@@ -225,7 +227,7 @@ for {set band 0} {$band < $bandCount} {incr band} {
     append control [lockPoint "$band low"]
     append control "if \$dv < [expr {0.5 / $lockFrequency - $skew}]\n  set trim_band = $band\nend\n"
     if {$band == 0} {
-        append control "set dlo = \$dv\nlet next = 1.7*\$dv\nset dg = \"\$&next\"\n"
+        append control "set dlo = \$dv\nset dlo0 = \$dv\nlet next = 1.7*\$dv\nset dg = \"\$&next\"\n"
     } else {
         append control "let next = \$dhi * \$dv / \$dlo\nset dlo = \$dv\nset dg = \"\$&next\"\n"
     }
@@ -233,6 +235,11 @@ for {set band 0} {$band < $bandCount} {incr band} {
     append control [lockPoint "$band high"]
     append control "set dhi = \$dv\nlet next = 1.1*\$dlo\nset dg = \"\$&next\"\n"
 }
+
+# measure the fastest band at the probe voltage, where the band search decides
+append control [bandBits 0]
+append control "alterparam vsg=\$vsgpr\nset dg = \$dlo0\n"
+append control [lockPoint "0 probe"]
 
 # trim the searched band to half a period at 800 MHz by regula falsi on vsg
 set target [expr {0.5 / $lockFrequency}]
@@ -331,10 +338,10 @@ alterparam vdd=[expr {$vdd * 1.01}]
 alterparam vdd=$vdd
 "
 
-# measure the temperature drift of a middle band at the typical corner
+# measure the temperature drift of a middle band at the probe voltage at the typical corner
 if {$cornerName eq "tt"} {
     append control [bandBits 4]
-    append control "let next = (\$vsglo + \$vsghi )/2\nset xmid = \"\$&next\"\nalterparam vsg=\$xmid\nset dg = 700e-12\n"
+    append control "alterparam vsg=\$vsgpr\nset dg = 620e-12\n"
     foreach temperature {27 -40 125} {
         append control "set tempc = $temperature\n[lockPoint "drift $temperature"]"
     }
@@ -357,7 +364,7 @@ set drift [dict create]
 foreach line [split $log \n] {
     set words [regexp -all -inline {\S+} $line]
     switch -- [lindex $words 0] {
-        line_window { set window [lrange $words 1 3] }
+        line_window { set window [lrange $words 1 4] }
         line_trim_band { set trimBand [lindex $words 1] }
         line_phases { set phases [lrange $words 1 end] }
         line_buffer { set bufferSwing [lindex $words 1] }
@@ -384,11 +391,11 @@ proc number {value what} {
     }
     return $value
 }
-if {[llength $window] != 3 || [llength $phases] != 9 || $trimBand eq ""} {
+if {[llength $window] != 4 || [llength $phases] != 9 || $trimBand eq ""} {
     puts stderr "line: the run did not report the window, the trim band or the phases (log in [sim::env SIGNOFF_DIR])"
     exit 1
 }
-lassign $window vsgLow vsgHigh biasCurrent
+lassign $window vsgLow vsgHigh biasCurrent vsgProbe
 number $vsgLow "the window low edge"
 number $vsgHigh "the window high edge"
 puts stderr "line: window vsg [format %.3f $vsgLow] V to [format %.3f $vsgHigh] V"
@@ -430,7 +437,17 @@ for {set band 0} {$band < $bandCount} {incr band} {
 
 # derive the band figures
 set fLow [expr {0.5e-6 / [lindex $delayHigh end]}]
-set fHigh [expr {0.5e-6 / ([lindex $delayLow 0] + $skew)}]
+if {![dict exists $points 0 probe]} {
+    puts stderr "line: band 0 has no point at the probe voltage"
+    exit 1
+}
+lassign [dict get $points 0 probe] probeFrequency probeDelay
+number $probeDelay "band 0 delay at the probe voltage"
+if {abs(2.0 * $probeFrequency * $probeDelay - 1.0) > 0.03} {
+    puts stderr "line: band 0 at the probe voltage ran away from its lock frequency"
+    exit 1
+}
+set fHigh [expr {0.5e-6 / ($probeDelay + $skew)}]
 set overlap 1e9
 set steps {}
 for {set band 0} {$band < $bandCount - 1} {incr band} {
@@ -454,6 +471,9 @@ for {set band 0} {$band < $bandCount} {incr band} {
     sim::report band${band}_delay_vlo_ps [expr {[lindex $delayLow $band] * 1e12}] %.1f
     sim::report band${band}_delay_vhi_ps [expr {[lindex $delayHigh $band] * 1e12}] %.1f
 }
+sim::report band0_delay_probe_ps [expr {$probeDelay * 1e12}] %.1f
+sim::report probe_ratio_band0 [expr {$probeDelay / [lindex $delayLow 0]}] %.3f
+sim::report window_vsg_probe_v [number $vsgProbe "the probe voltage"] %.3f
 sim::report window_vsg_low_v $vsgLow %.3f
 sim::report window_vsg_high_v $vsgHigh %.3f
 sim::report tail_min_mv [expr {[tcl::mathfunc::min {*}$tailMinimum] * 1e3}] %.0f
@@ -471,7 +491,7 @@ if {$cornerName eq "tt"} {
     set cold [lindex [dict get $drift -40] 1]
     set hot [lindex [dict get $drift 125] 1]
     set driftSpan [expr {[lindex $delayHigh 4] - [lindex $delayLow 4]}]
-    puts stderr [format "line: band 4 at mid window, D %.1f ps at -40 C, %.1f ps at 27 C, %.1f ps at 125 C" \
+    puts stderr [format "line: band 4 at the probe voltage, D %.1f ps at -40 C, %.1f ps at 27 C, %.1f ps at 125 C" \
         [expr {$cold * 1e12}] [expr {$middle * 1e12}] [expr {$hot * 1e12}]]
     sim::report drift_band4_ps [expr {($hot - $cold) * 1e12}] %.1f
     sim::report drift_band4_pct [expr {100.0 * ($hot - $cold) / $middle}] %.1f

@@ -17,11 +17,11 @@ puts stderr "loop: corner [dict get $corner name], [format %.0f [expr {$fin / 1e
 # of half a period there by more than the short flop's largest skew.
 set skew 80e-12
 
-# The loop starts a tenth of a period from lock. The smallest designed
-# correction, 0.06 a cycle, brings that start within 0.5 ps in about 80
-# cycles, and the lock window needs 20 cycles after that, so 105 cycles
-# leave the last 10 cycles settled for the static error and the jitter.
-set cycles 105
+# The loop starts a tenth of a period from lock. The smallest correction of
+# the chosen band, 0.035 a cycle at ss and 800 MHz, brings that start within
+# 0.5 ps in about 155 cycles, so the last 10 cycles are settled for the
+# static error and the jitter, and the last 20 judge lock.
+set cycles 160
 set steps 200
 
 proc ps {seconds} {

@@ -90,6 +90,87 @@ set out [open [file join $dir pump_monitor.spice] w]
 puts $out [sim::deck "Window monitor staircase" $monitorBody]
 close $out
 
+# write the step test, the error moved from -40 ps to +10 ps between two cycles
+# Edges come from piecewise-linear sources, so that the tap's error can change from one cycle to
+# the next. The pump's per-cycle step must follow the new error within one cycle.
+set stepPeriod [expr {1.0 / 800e6}]
+set stepErrors [concat [lrepeat 8 -40e-12] [lrepeat 6 10e-12]]
+proc cmlPwl {rises width} {
+    set p "0 0.4"
+    set n "0 0"
+    foreach rise $rises {
+        set fall [expr {$rise + $width}]
+        append p " $rise 0.4 [expr {$rise + 75e-12}] 0 $fall 0 [expr {$fall + 75e-12}] 0.4"
+        append n " $rise 0 [expr {$rise + 75e-12}] 0.4 $fall 0.4 [expr {$fall + 75e-12}] 0"
+    }
+    return [list $p $n]
+}
+set refRises {}
+set tapRises {}
+for {set k 1} {$k <= [llength $stepErrors] + 3} {incr k} {
+    lappend refRises [expr {$k * $stepPeriod}]
+}
+foreach k {0 1} {
+    lappend tapRises [expr {($k + 0.5) * $stepPeriod}]
+}
+set k 3
+foreach error $stepErrors {
+    lappend tapRises [expr {($k - 0.5) * $stepPeriod + $error}]
+    incr k
+}
+lassign [cmlPwl $refRises [expr {$stepPeriod / 2}]] refP refN
+lassign [cmlPwl $tapRises [expr {$stepPeriod / 2}]] tapP tapN
+set stepStop [expr {($k + 1) * $stepPeriod}]
+set stepBody "
+vaux aux 0 {vdd}
+vcp vdd_cp 0 {vdd}
+ibias aux vbn 50u
+xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference and tap 4 through 500 ohm, then real tap buffers
+vrp aux rawrp pwl($refP)
+vrn aux rawrn pwl($refN)
+rrp rawrp ref_src_p 500
+rrn rawrn ref_src_n 500
+vtp aux rawtp pwl($tapP)
+vtn aux rawtn pwl($tapN)
+rtp rawtp tap_src_p 500
+rtn rawtn tap_src_n 500
+xbuf0 ref_src_p ref_src_n ref_p ref_n vbn aux 0 tap_buf
+xbuf4 tap_src_p tap_src_n tap_p tap_n vbn aux 0 tap_buf
+
+* reference clock with the divider and the tap flops
+xclock ref_p ref_n clk vbn aux 0 c2c
+vdivreset divider_reset 0 pwl(0 0 0.5n 0 0.6n {vdd})
+xdivider clk divider_reset clk_logic aux 0 tspc_div8
+cw_clk clk 0 7f
+xconv4 tap_p tap_n conv4 vbn aux 0 c2c
+xflops 0 0 0 conv4 clk harm0 harm1 harm2 short aux 0 tap_flops
+cw_conv4 conv4 0 5f
+
+* sampler, pump and loop capacitor
+xspd ref_p ref_n tap_n tap_p clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn aux 0 spd
+vprobe probe 0 {vdd-1.2}
+vreset ctl_reset 0 0
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset vbn vdd_cp 0 cp
+xcap vctl aux loop_cap
+.ic v(vctl)={vdd-1.1}
+.options method=trap klu
+"
+set out [open [file join $dir pump_step.spice] w]
+puts $out [sim::deck "Pump step test" $stepBody]
+close $out
+set stepRun "
+source [file join $dir pump_step.spice]
+tran [expr {$stepPeriod / 200}] $stepStop
+"
+for {set cycle 3} {$cycle < $k} {incr cycle} {
+    append stepRun "meas tran clock_$cycle when v(clk)=[expr {$vdd / 2}] rise=$cycle
+meas tran held_$cycle find v(vctl) at=\$&clock_$cycle
+echo \"held $cycle \$&held_$cycle\"
+"
+}
+
 # write the loop transients, tap 4 late by half a period plus the error
 set loopRuns ""
 foreach fin $frequencies {
@@ -117,8 +198,8 @@ destroy all
 proc sweep {name} {
     global vdd
     set text ""
-    for {set k 0} {$k <= 55} {incr k} {
-        set level [format %.4f [expr {$vdd - 1.6 + 0.02 * $k}]]
+    for {set k 0} {$k <= 27} {incr k} {
+        set level [format %.4f [expr {$vdd - 1.6 + 0.04 * $k}]]
         append text "
 alter vctl dc=$level
 tran 10p 6.2n
@@ -164,6 +245,7 @@ let clamp_ns = (clamp_done - 1e-9) * 1e9
 let clamp_mv = clamp_final * 1e3
 echo \"clamp_ns = \$&clamp_ns\"
 echo \"clamp_offset_mv = \$&clamp_mv\"
+$stepRun
 source [file join $dir pump_monitor.spice]
 tran 0.05n [expr {$time}]
 meas tran monitor_supply avg i(vmon) from=0 to=[expr {$time}]
@@ -194,9 +276,9 @@ vcp vdd_cp 0 {vdd}
 
 * sampler, pump and loop capacitor, vctl starting mid-window
 xspd ref_p ref_n tap_n tap_p clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn aux 0 spd
-vlo vlo 0 {vdd-1.2}
+vprobe probe 0 {vdd-1.2}
 vreset ctl_reset 0 0
-xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vlo ctl_reset vbn vdd_cp 0 cp
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset vbn vdd_cp 0 cp
 xcap vctl aux loop_cap
 .ic v(vctl)={vdd-1.1}
 
@@ -218,6 +300,7 @@ puts stderr "pump: simulation done"
 # collect the per-cycle steps and the sweeps
 set steps [dict create]
 set sweeps [dict create]
+set stepLevels [dict create]
 set flags {}
 foreach line [split $log \n] {
     set line [string trim $line "\" "]
@@ -225,6 +308,8 @@ foreach line [split $log \n] {
         dict set steps $tag $shift $step
     } elseif {[regexp {^flag\s+(lo|hi)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> edge flag vctl level]} {
         lappend flags [list $edge $flag $vctl $level]
+    } elseif {[regexp {^held\s+(\d+)\s+(\S+)\s*$} $line -> cycle level]} {
+        dict set stepLevels $cycle $level
     } elseif {[regexp {^sweep\s+(\S+)\s+(\d+)\s+(\S+)\s*$} $line -> kind index current]} {
         if {![string is double -strict $current]} {
             error "pump: $kind sweep point $index reads $current"
@@ -233,7 +318,7 @@ foreach line [split $log \n] {
     }
 }
 foreach kind {up down source sink balanced} {
-    if {![dict exists $sweeps $kind] || [llength [dict get $sweeps $kind]] != 56} {
+    if {![dict exists $sweeps $kind] || [llength [dict get $sweeps $kind]] != 28} {
         error "pump: the $kind sweep is incomplete"
     }
 }
@@ -271,11 +356,11 @@ foreach fin $frequencies {
     }
 }
 
-# charge per cycle for a held difference of 10 mV either way, at vdd - 1.1 V
-set middle 25
+# charge per cycle for a held difference of 10 mV either way, at vdd - 1.08 V
+set middle 13
 set charge [expr {([lindex [dict get $sweeps up] $middle] - [lindex [dict get $sweeps down] $middle]) / 20.0 / 800e-3}]
 
-# compliance window around vdd - 1.1 V, from mean currents over a cycle
+# compliance window around vdd - 1.06 V, from mean currents over a cycle
 set source [dict get $sweeps source]
 set sink [dict get $sweeps sink]
 set balanced [dict get $sweeps balanced]
@@ -296,19 +381,38 @@ set high $middle
 while {$high < $count - 1 && [inside $source $sink [expr {$high + 1}] $sourceNominal $sinkNominal]} {
     incr high
 }
-set windowLow [expr {$vdd - 1.6 + 0.02 * $low}]
-set windowHigh [expr {$vdd - 1.6 + 0.02 * $high}]
+set windowLow [expr {$vdd - 1.6 + 0.04 * $low}]
+set windowHigh [expr {$vdd - 1.6 + 0.04 * $high}]
 set windowOk [expr {$windowLow <= $vdd - 1.4 + 1e-6 && $windowHigh >= $vdd - 0.8 - 1e-6}]
 
 # imbalance at zero error inside the control window, as phase error
 set imbalance 0.0
-for {set i 10} {$i <= 40} {incr i} {
+for {set i 5} {$i <= 20} {incr i} {
     set value [lindex $balanced $i]
     if {abs($value) > abs($imbalance)} {
         set imbalance $value
     }
 }
 set imbalancePs [expr {$imbalance * 1e-6 / 800e6 / $loopCap * 1e3 / $gain800}]
+
+# step response, per-cycle vctl steps around the error step
+# Clock edge 3 + n samples the n-th error, and the pump moves vctl in the cycle after it.
+set moves {}
+for {set cycle 3} {$cycle < $k - 1} {incr cycle} {
+    foreach at [list $cycle [expr {$cycle + 1}]] {
+        if {![dict exists $stepLevels $at] || ![string is double -strict [dict get $stepLevels $at]]} {
+            error "pump: no vctl reading at clock edge $at of the step test"
+        }
+    }
+    lappend moves [expr {([dict get $stepLevels [expr {$cycle + 1}]] - [dict get $stepLevels $cycle]) * 1e3}]
+}
+puts stderr "pump: step test, vctl step each cycle (mV): [join [lmap m $moves {format %.3f $m}] { }]"
+set before [lindex $moves 6]
+set final [lindex $moves end]
+if {$before <= 0 || $final >= 0} {
+    error "pump: the step test steps have the wrong sign ($before and $final mV)"
+}
+set follow [expr {100.0 * ([lindex $moves 8] - $before) / ($final - $before)}]
 
 # monitor thresholds from the staircase
 foreach edge {lo hi} {
@@ -354,5 +458,6 @@ foreach name {cp_current_ua pump_window_ps clamp_ns clamp_offset_mv monitor_curr
     }
     sim::report $name [dict get $figures $name] %.2f
 }
+sim::report step_follow_pct $follow %.1f
 sim::report monitor_lo_margin_mv [expr {$margin(lo) * 1e3}] %.1f
 sim::report monitor_hi_margin_mv [expr {$margin(hi) * 1e3}] %.1f

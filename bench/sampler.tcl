@@ -62,9 +62,9 @@ vcp vdd_cp 0 {vdd}
 * sampler, fb wired to tap 4 inverted, and the pump as its load
 xspd ref_p ref_n tap_n tap_p clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd_spd 0 spd
 vctl vctl 0 {vdd-1.1}
-vlo vlo 0 {vdd-1.3}
+vprobe probe 0 {vdd-1.2}
 vreset ctl_reset 0 0
-xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vlo ctl_reset vbn vdd_cp 0 cp
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset vbn vdd_cp 0 cp
 
 .options method=trap
 
