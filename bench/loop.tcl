@@ -173,6 +173,8 @@ proc crossing {curve target} {
 # find the preset vctl a tenth of a period from lock
 # The loop starts short of half a period where the band reaches 0.4 of a
 # period inside the window, and long by the same amount where it does not.
+# A band that reaches neither (band 0 at ss and 800 MHz) starts from the
+# window edge that lies further from lock.
 proc preset_vctl {band} {
     global period
     set fractions {0 0.15 0.3 0.45 0.6 0.75 0.9 1}
@@ -198,7 +200,12 @@ proc preset_vctl {band} {
             return $preset
         }
     }
-    error "loop: band $band reaches neither 0.4 nor 0.6 of a period inside the window"
+    lassign [lindex $curve 0] low lowVctl
+    lassign [lindex $curve end] high highVctl
+    set preset [expr {abs($low - $period / 2) >= abs($high - $period / 2) ? $lowVctl : $highVctl}]
+    puts stderr [format "loop: band %d reaches neither 0.4 nor 0.6 of a period, so the preset is\
+        the window edge further from lock, vctl %.4f V" $band $preset]
+    return $preset
 }
 
 # write the closed loop deck
