@@ -18,7 +18,7 @@ Phase spacing of the trimmed line
 * run settings
 * settle counts the reference periods before the three that are measured
 .param fin=800e6 settle=8 steps=100
-.param band=3 vsg=1.0754
+.param band=3 vsg=1.0776
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)}
 
 * supplies, the reference source on its own

@@ -19,7 +19,7 @@ Supply ripple at the 180 degree tap
 * run settings
 * ripple is peak to peak, settle and periods count reference and ripple periods
 .param fin=800e6 ripple=18m fripple=50e6 on=1 settle=16 periods=1 steps=100
-.param band=3 vsg=1.1
+.param band=0 vsg=1.0038
 .param b0={band-2*floor(band/2)} b1={floor(band/2)-2*floor(band/4)} b2={floor(band/4)}
 
 * DLL supply with its ripple
