@@ -37,7 +37,7 @@ vhigh high vdd 0
 xsource ref_p ref_n vdd_ref ref_source fin={fin} swing=0.4 edge=60p duty=0.5 delay=0
 
 * bias and line, vctl held a fixed voltage below vdd as the loop capacitor holds it
-xbias vbn vlo vhi en vdd 0 dl_bias
+xbias vbn vlo vprobe vhi en vdd 0 dl_bias
 vctl_source vdd vctl {vsg}
 xline ref_p ref_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n
 + buf0_p buf0_n buf1_p buf1_n buf2_p buf2_n buf3_p buf3_n buf4_p buf4_n

@@ -11,12 +11,6 @@ set tolerance 0.1e-12
 set settle 8
 set steps 100
 
-# The sampler and the bias were written against these ports. A port added to
-# them later is wired to the deck net of its own name.
-set written [dict create \
-    spd {ref_p ref_n fb_p fb_n clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd vss} \
-    dl_bias {vbn vlo vhi en vdd vss}]
-
 # read the corner and the sample
 set corner [sim::corner]
 set dir [dict get $corner dir]
@@ -26,7 +20,6 @@ puts stderr "mismatch: corner [dict get $corner name], seed [sim::env SIGNOFF_SE
 set netlist [sim::env SIGNOFF_NETLIST]
 set text [deck::slurp [file join $root bench mismatch.spice]]
 set text [deck::prepare $text [file join $root bench] [sim::env SIGNOFF_HEADER] $netlist]
-set text [deck::wire $text [deck::ports [deck::slurp $netlist]] $written]
 set text [deck::params $text [dict create fin $fin settle $settle steps $steps]]
 set text [deck::prepend $text "set num_threads=1\n[trim::control $fin $skew $tolerance]"]
 

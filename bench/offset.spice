@@ -31,7 +31,7 @@ vband1 band1 0 {b1*vdd}
 vband2 band2 0 {b2*vdd}
 
 * bias and window
-xbias vbn vlo vhi en vdd 0 dl_bias
+xbias vbn vlo vprobe vhi en vdd 0 dl_bias
 
 * tap 0 and tap 4 from bench sources
 * The 350 ps ramps through 500 ohm give the 20 to 80 % rise of about 270 ps that the line's taps have at 800 MHz.
@@ -56,7 +56,7 @@ cw_tap4b_clk tap4b_clk 0 7f
 
 * sampler and pump, vctl held in the window as the loop capacitor holds it
 xspd buf0_p buf0_n buf4_n buf4_p ref_clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd 0 spd
-xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n ref_clk vctl vlo ctl_reset vbn vdd 0 cp
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n ref_clk vctl vprobe ctl_reset vbn vdd 0 cp
 cw_hold_ref_p ref_hold_p 0 2f
 cw_hold_ref_n ref_hold_n 0 2f
 cw_hold_fb_p fb_hold_p 0 2f

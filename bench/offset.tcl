@@ -5,13 +5,6 @@ namespace eval offset {
 
     # fixed seeds of the mismatch draws
     variable seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
-
-    # The pump, the sampler and the bias were written against these ports. A
-    # port added to them later is wired to the deck net of its own name.
-    variable written [dict create \
-        cp {ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vlo ctl_reset vbn vdd vss} \
-        spd {ref_p ref_n fb_p fb_n clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd vss} \
-        dl_bias {vbn vlo vhi en vdd vss}]
 }
 foreach library {sim deck timing} {
     source [file join $offset::root lib $library.tcl]
@@ -66,7 +59,6 @@ proc offset::points {log} {
 proc offset::worst_ps {{band 3} {vsg 1.1} {fin ""}} {
     variable root
     variable seeds
-    variable written
     if {$fin eq ""} {
         set fin [sim::env SIGNOFF_FIN 800e6]
     }
@@ -74,7 +66,6 @@ proc offset::worst_ps {{band 3} {vsg 1.1} {fin ""}} {
     set netlist [sim::env SIGNOFF_NETLIST]
     set base [deck::slurp [sim::env SIGNOFF_HEADER]]
     set plain [deck::slurp [file join $root bench offset.spice]]
-    set ports [deck::ports [deck::slurp $netlist]]
     puts stderr [format "offset: %d seeds at %.0f MHz, band %d, vsg %.3f V" \
         [llength $seeds] [expr {$fin / 1e6}] $band $vsg]
 
@@ -84,7 +75,6 @@ proc offset::worst_ps {{band 3} {vsg 1.1} {fin ""}} {
         set header [file join $dir offset_header_$seed.spice]
         header $base $seed $header
         set text [deck::prepare $plain [file join $root bench] $header $netlist]
-        set text [deck::wire $text $ports $written]
         set text [deck::params $text [dict create fin $fin band $band vsg $vsg]]
 
         # run it and find the zero of the charge

@@ -13,13 +13,6 @@ set settle 16
 set periods 1
 set steps 100
 
-# The pump, the sampler and the bias were written against these ports. A port
-# added to them later is wired to the deck net of its own name.
-set written [dict create \
-    cp {ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vlo ctl_reset vbn vdd vss} \
-    spd {ref_p ref_n fb_p fb_n clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd vss} \
-    dl_bias {vbn vlo vhi en vdd vss}]
-
 # read the corner
 set corner [sim::corner]
 set dir [dict get $corner dir]
@@ -29,7 +22,6 @@ puts stderr "ripple: corner [dict get $corner name], vdd [dict get $corner vdd] 
 set netlist [sim::env SIGNOFF_NETLIST]
 set text [deck::slurp [file join $root bench ripple.spice]]
 set text [deck::prepare $text [file join $root bench] [sim::env SIGNOFF_HEADER] $netlist]
-set text [deck::wire $text [deck::ports [deck::slurp $netlist]] $written]
 set text [deck::params $text [dict create fin $fin fripple $fripple settle $settle periods $periods steps $steps]]
 set text [deck::prepend $text "set num_threads=1\n[trim::control $fin $skew $tolerance {alterparam on = 0}]"]
 

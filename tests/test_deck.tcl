@@ -121,40 +121,5 @@ test control-missing {a deck without a control section fails} -body {
     deck::control "title\nr1 a 0 1\n.end" op
 } -returnCodes error -match glob -result {*no .control section*}
 
-# wire
-set ports [deck::ports [deck::slurp $netlist]]
-test wire-unchanged {calls that match their ports are kept as written} -body {
-    deck::wire $plain $ports [dict create pump {hold_p hold_n clk vctl vdd vss}]
-} -result $plain
-
-test wire-count {a call with too few nodes fails} -body {
-    deck::wire "t\nxp hp hn clk vctl vdd pump\n" $ports {}
-} -returnCodes error -match glob -result {*5 nodes for the 6 ports of pump*}
-
-test wire-new-port {a new port takes the deck net of its name} -body {
-    set text "t\nvband band0 0 1.8\nxp hp hn clk vctl vdd 0 pump ldeg=30\n"
-    set changed [dict create pump {hold_p hold_n band0 clk vctl vdd vss}]
-    lindex [split [deck::wire $text $changed [dict create pump {hold_p hold_n clk vctl vdd vss}]] \n] 2
-} -result {xp hp hn band0 clk vctl vdd 0 pump ldeg=30}
-
-test wire-reordered {ports that change order keep their nodes} -body {
-    set changed [dict create pump {vctl clk hold_n hold_p vdd vss}]
-    lindex [split [deck::wire "t\nxp hp hn clk vc vdd 0 pump\n" $changed \
-        [dict create pump {hold_p hold_n clk vctl vdd vss}]] \n] 1
-} -result {xp vc clk hn hp vdd 0 pump}
-
-test wire-floating {a new port with no other element on its net fails} -body {
-    set changed [dict create pump {hold_p hold_n clk vctl vprobe vdd vss}]
-    deck::wire "t\nxp hp hn clk vc vdd 0 pump\n" $changed \
-        [dict create pump {hold_p hold_n clk vctl vdd vss}]
-} -returnCodes error -match glob -result {*new port vprobe of xp (pump) reaches no other element*}
-
-test wire-pair {a new output and a new input on the same net pass} -body {
-    set changed [dict create pump {hold_p hold_n clk vctl vprobe vdd vss} bias {vbn vlo vprobe vdd vss}]
-    set text [deck::wire "t\nxb vbn vlo vdd 0 bias\nxp hp hn clk vc vdd 0 pump\n" $changed \
-        [dict create pump {hold_p hold_n clk vctl vdd vss} bias {vbn vlo vdd vss}]]
-    lrange [split $text \n] 1 2
-} -result {{xb vbn vlo vprobe vdd 0 bias} {xp hp hn clk vc vprobe vdd 0 pump}}
-
 file delete -force $work
 tcltest::cleanupTests
