@@ -36,8 +36,8 @@ xr2 vhi vprobe vss sky130_fd_pr__res_high_po w=0.35 l=36   ; 0.52 times xra
 xr3 vprobe vlo vss sky130_fd_pr__res_high_po w=0.35 l=9   ; a fifth of the window above vlo, where the line is about 9 % slower, which keeps the band search clear of the temperature drift
 
 * tail reference
-xp4 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 30 half units, about 143 uA
-xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; two reference devices, 100 uA at tt
+xp4 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 mult=30 m=30 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 30 half units, about 143 uA
+xref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; two reference devices, 100 uA at tt
 
 * supply slope
 * About 48 uA that rises with vdd is taken from the reference diode, so the tails fall by about 0.5 % for each 1 % of supply (0.4 % at ss). With vctl following vdd a stage gets faster as vdd rises, mostly through its drain junctions, and the falling tail current takes part of that back in the lower half of the window and at the slow corner, where the supply ripple limit applies.

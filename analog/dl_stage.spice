@@ -7,7 +7,7 @@ xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=
 xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; matches xinp
 
 * tail
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 14 reference devices, 0.7 mA
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 14 reference devices, 0.7 mA
 
 * loads
 xrp vdd outp vdd sky130_fd_pr__res_high_po w=1.41 l=8   ; about 2.1 kohm, sets the slow end of each band
