@@ -1,0 +1,520 @@
+"""Logic bench cases: the C driver through APB, with the model closing the loop"""
+
+import random
+
+import cocotb
+from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
+
+from harness import (ABOVE_RANGE, BELOW_RANGE, CAL_BUSY, CAL_DONE, CAL_FAIL, CAL_START, CTRL,
+                     DLL_ERR_ARG, DLL_ERR_FAIL, DLL_ERR_TIMEOUT, DLL_OK, EN, FALSE_LOCK, ID,
+                     ID_VALUE, LOCKED, NO_BAND, NO_LOCK, NO_REF, PCLK_FREQ, REF_PRESENT, STATUS,
+                     VHI_TIMEOUT, Bench, StaticLine, Watch, band_of, bridge, model_line,
+                     reason_of, record)
+
+POLLS = 4000
+SEED = 20260
+LOCK_WINDOW = 1 / 16
+
+
+async def bring_up(bench, polls=POLLS):
+    """Enable and calibrate through the driver, as firmware does."""
+    driver = bench.driver
+
+    @bridge
+    def run():
+        enabled = driver.enable(bench.pclk_hz)
+        code, reason = driver.calibrate(polls)
+        return enabled, code, reason
+
+    enabled, code, reason = await run()
+    driver.check()
+    assert enabled == DLL_OK, f"enable returned {enabled}"
+    return code, reason
+
+
+async def calibrate(bench, polls=POLLS):
+    driver = bench.driver
+
+    @bridge
+    def run():
+        return driver.calibrate(polls)
+
+    code, reason = await run()
+    driver.check()
+    return code, reason
+
+
+def assert_locked_at_half_period(line, fin_hz):
+    period_s = 1 / fin_hz
+    assert abs(line.error_s) < LOCK_WINDOW * period_s, \
+        f"line error {line.error_s * 1e12:.1f} ps is not at half a period"
+
+
+def assert_held(watch, since_ns):
+    """Once LOCKED rises after since_ns, it must not fall again."""
+    first = watch.first_lock_ns(since_ns)
+    assert first is not None, "LOCKED never rose"
+    for time, bits in watch.events:
+        if time > first:
+            assert bits[0] == 1, f"LOCKED fell at {time:.0f} ns"
+            assert bits[1] == 0, f"FALSE_LOCK rose at {time:.0f} ns"
+
+
+async def locked_bench(dut, fin_hz, pclk_hz=50e6, seed=SEED):
+    """Bring the loop up at fin_hz and return the bench, line and watch."""
+    line, _ = model_line(fin_hz)
+    bench = Bench(dut, pclk_hz=pclk_hz, seed=seed)
+    await bench.start(line, fin_hz)
+    watch = Watch(dut)
+    release_ns = bench.now_ns()
+    code, reason = await bring_up(bench)
+    assert code == DLL_OK, f"calibration returned {code}, reason {reason}"
+    return bench, line, watch, release_ns
+
+
+async def run_bringup(dut, fin_mhz):
+    fin_hz = fin_mhz * 1e6
+    bench, line, watch, release_ns = await locked_bench(dut, fin_hz)
+    status = await bench.apb.read(STATUS)
+    lock_ns = watch.first_lock_ns(release_ns)
+    dut._log.info("bring-up at %d MHz: status 0x%03x, band %d, lock after %.0f ns", fin_mhz,
+                  status, band_of(status), (lock_ns or 0) - release_ns)
+    assert status & LOCKED and status & CAL_DONE and not status & CAL_FAIL, hex(status)
+
+    # hold for a microsecond
+    await bench.wait_ns(1000)
+    assert_held(watch, release_ns)
+    assert_locked_at_half_period(line, fin_hz)
+    record(f"bringup_{fin_mhz}", lock_us=(lock_ns - release_ns) / 1000, band=band_of(status),
+           error_ps=line.error_s * 1e12)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def bringup_600(dut):
+    await run_bringup(dut, 600)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def bringup_700(dut):
+    await run_bringup(dut, 700)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def bringup_800(dut):
+    await run_bringup(dut, 800)
+
+
+async def run_out_of_range(dut, fin_mhz, expected):
+    fin_hz = fin_mhz * 1e6
+    line, _ = model_line(fin_hz)
+    bench = Bench(dut, seed=SEED + fin_mhz)
+    await bench.start(line, fin_hz)
+    watch = Watch(dut)
+    code, reason = await bring_up(bench)
+    status = await bench.apb.read(STATUS)
+    dut._log.info("input at %d MHz: driver %d, reason %d, status 0x%03x", fin_mhz, code, reason,
+                  status)
+
+    # the line must stay parked after the failure
+    await bench.wait_ns(1000)
+    assert code == DLL_ERR_FAIL, f"driver returned {code}"
+    assert reason == expected, f"reason {reason}, expected {expected}"
+    assert status & CAL_FAIL and not status & LOCKED
+    assert not watch.ever_locked(), "LOCKED rose"
+    assert int(dut.ctl_reset.value) == 1, "line not parked after a range failure"
+    return reason
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def below_range_550(dut):
+    reason = await run_out_of_range(dut, 550, BELOW_RANGE)
+    record("below_range_550", reason=reason, reported=1)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def above_range_850(dut):
+    reason = await run_out_of_range(dut, 850, ABOVE_RANGE)
+    record("above_range_850", reason=reason, reported=1)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def no_reference(dut):
+    fin_hz = 700e6
+    line, _ = model_line(fin_hz)
+    bench = Bench(dut, seed=SEED + 1)
+    await bench.start(line, fin_hz, reference_running=False)
+    watch = Watch(dut)
+    code, reason = await bring_up(bench, polls=300)
+
+    @bridge
+    def presence():
+        return bench.driver.ref_present()
+
+    present = await presence()
+    status = await bench.apb.read(STATUS)
+    dut._log.info("no reference: driver %d, reason %d, status 0x%03x", code, reason, status)
+    assert code == DLL_ERR_TIMEOUT, f"driver returned {code}"
+    assert reason == NO_REF and reason_of(status) == NO_REF
+    assert status & CAL_FAIL and status & CAL_BUSY and not status & LOCKED
+    assert present == 0 and not status & REF_PRESENT
+    assert not watch.ever_locked()
+    record("no_reference", reason=reason)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def reference_lost(dut):
+    fin_hz = 700e6
+    bench, line, watch, release_ns = await locked_bench(dut, fin_hz, seed=SEED + 2)
+    await bench.wait_ns(500)
+
+    # stop the reference and give the monitor a microsecond
+    stop_ns = bench.now_ns()
+    bench.reference.stop()
+    await bench.wait_ns(1000)
+    status = await bench.apb.read(STATUS)
+    cleared = [time for time, bits in watch.events if time > stop_ns and not bits[0]]
+    dut._log.info("reference lost: status 0x%03x", status)
+    assert cleared, "LOCKED did not clear"
+    assert not status & LOCKED and status & CAL_FAIL and reason_of(status) == NO_REF
+    assert not status & REF_PRESENT
+    record("reference_lost", clear_ns=cleared[0] - stop_ns)
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def late_reference(dut):
+    fin_hz = 700e6
+    line, _ = model_line(fin_hz)
+    bench = Bench(dut, seed=SEED + 3)
+    await bench.start(line, fin_hz, reference_running=False)
+    watch = Watch(dut)
+
+    # start the reference 5 us after the request is written
+    async def start_later():
+        await RisingEdge(dut.registers.cal_pending)
+        await bench.wait_ns(5000)
+        dut._log.info("reference starts")
+        bench.reference.start()
+
+    cocotb.start_soon(start_later())
+    code, reason = await bring_up(bench)
+    status = await bench.apb.read(STATUS)
+    dut._log.info("late reference: driver %d, reason %d, status 0x%03x", code, reason, status)
+    assert code == DLL_OK, f"driver returned {code}, reason {reason}"
+    assert status & LOCKED and status & CAL_DONE and not status & CAL_FAIL
+    assert reason_of(status) == 0
+    assert_locked_at_half_period(line, fin_hz)
+    record("late_reference", locked=1)
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def restart_locked(dut):
+    fin_hz = 700e6
+    bench, line, watch, release_ns = await locked_bench(dut, fin_hz, seed=SEED + 4)
+
+    # the write clears the result at once
+    control = await bench.apb.read(CTRL)
+    await bench.apb.write(CTRL, (control & ~CAL_START) | CAL_START)
+    status = await bench.apb.read(STATUS)
+    dut._log.info("status right after the restart: 0x%03x", status)
+    assert status & CAL_BUSY, "CAL_BUSY not set at once"
+    assert not status & (CAL_DONE | CAL_FAIL | LOCKED), "result not cleared at once"
+
+    # and the new calibration ends locked
+    for _ in range(POLLS):
+        status = await bench.apb.read(STATUS)
+        if not status & CAL_BUSY:
+            break
+    assert status & LOCKED and status & CAL_DONE and not status & CAL_FAIL, hex(status)
+    record("restart_locked", status_after_write=0)
+
+
+def rail_bands(params, line_factory):
+    """A band that rails high at 600 MHz and one that rails low at 800 MHz, from the model."""
+    skew_s = params["skew_s"]
+
+    def delay(fin_hz, band, vctl_v):
+        line, _ = line_factory(fin_hz, vctl_v)
+        line.step(1, band)
+        return line.delay_s
+
+    high = [b for b in range(8) if delay(600e6, b, params["vhi_v"]) < 0.5 / 600e6 - skew_s - 20e-12]
+    low = [b for b in range(8) if delay(800e6, b, params["vlo_v"]) > 0.5 / 800e6 + 20e-12]
+    return (max(high) if high else None), (min(low) if low else None)
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def manual_band_rail(dut):
+    _, params = model_line(700e6)
+    high_band, low_band = rail_bands(params, lambda fin, v: model_line(fin, v))
+    assert high_band is not None, "no band rails high at 600 MHz in this parameter set"
+    assert low_band is not None, "no band rails low at 800 MHz in this parameter set"
+    results = {}
+    for name, fin_hz, band, expected in (("high", 600e6, high_band, (VHI_TIMEOUT,)),
+                                         ("low", 800e6, low_band, (NO_LOCK,))):
+        line, _ = model_line(fin_hz)
+        bench = Bench(dut, seed=SEED + 5)
+        await bench.start(line, fin_hz)
+        watch = Watch(dut)
+
+        @bridge
+        def run():
+            bench.driver.enable(bench.pclk_hz)
+            manual = bench.driver.set_manual_band(band)
+            return manual, bench.driver.calibrate(POLLS)
+
+        manual, (code, reason) = await run()
+        bench.driver.check()
+        status = await bench.apb.read(STATUS)
+        await bench.wait_ns(500)
+        watch.stop()
+        dut._log.info("band %d at %.0f MHz: driver %d, reason %d, status 0x%03x, vctl %.3f V",
+                      band, fin_hz / 1e6, code, reason, status, line.vctl_v)
+        assert manual == DLL_OK
+        assert not watch.ever_locked(), f"LOCKED rose with band {band} railed {name}"
+        assert code == DLL_ERR_FAIL or status & FALSE_LOCK, "no failure reported"
+        assert reason in expected, f"reason {reason}"
+        results[name] = reason
+        bench.stop()
+    record("manual_band_rail", high_band=high_band, high_reason=results["high"],
+           low_band=low_band, low_reason=results["low"])
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def reset_mid_search(dut):
+    fin_hz = 700e6
+    line, _ = model_line(fin_hz)
+    bench = Bench(dut, seed=SEED + 6)
+    await bench.start(line, fin_hz)
+    await bench.apb.write(PCLK_FREQ, round(bench.pclk_hz * 16 / 1e6))
+    await bench.apb.write(CTRL, EN | CAL_START)
+
+    # wait for the second probe, then reset
+    probes = 0
+    while probes < 2:
+        await dut.start_up.state.value_change
+        if int(dut.start_up.state.value) == 3:
+            probes += 1
+    dut.presetn.value = 0
+    await ClockCycles(dut.pclk, 2)
+    outputs = {name: int(getattr(dut, name).value) for name in
+               ("en", "div_rst_n", "ctl_reset", "band", "sel_even", "sel_odd", "weight",
+                "prdata", "pslverr")}
+    await ClockCycles(dut.pclk, 6)
+    dut.presetn.value = 1
+    await ClockCycles(dut.pclk, 4)
+    expected = {"en": 0, "div_rst_n": 0, "ctl_reset": 1, "band": 0, "sel_even": 0,
+                "sel_odd": 0, "weight": 0, "prdata": 0, "pslverr": 0}
+    assert outputs == expected, f"outputs in reset: {outputs}"
+    status = await bench.apb.read(STATUS)
+    assert status & (LOCKED | CAL_BUSY | CAL_DONE | CAL_FAIL) == 0, hex(status)
+
+    # a new bring-up must still lock
+    watch = Watch(dut)
+    code, reason = await bring_up(bench)
+    assert code == DLL_OK, f"driver returned {code}, reason {reason}"
+    assert_locked_at_half_period(line, fin_hz)
+    record("reset_mid_search", relocked=1)
+
+
+def decode_phase(sel_even, sel_odd, weight):
+    """Interpolator output as a code, or None for a torn setting."""
+    if weight & (weight + 1):
+        return None
+    units = bin(weight).count("1")
+    even, odd = 2 * sel_even, 2 * sel_odd + 1
+    if units == 0:
+        return 8 * even
+    if units == 8:
+        return 8 * odd
+    if odd == even + 1:
+        return 8 * even + units
+    if even == (odd + 1) % 8:
+        return 8 * odd + 8 - units
+    return None
+
+
+def toward(code, target):
+    """+1 or -1 along the short way from code to target, 0 when there."""
+    distance = (target - code) % 64
+    if distance == 0:
+        return 0
+    return 1 if distance <= 32 else -1
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def phase_sweep(dut):
+    fin_hz = 700e6
+    bench, line, watch, release_ns = await locked_bench(dut, fin_hz, seed=SEED + 7)
+    rng = random.Random(SEED)
+    targets = [0]
+    faults = []
+    samples = {"cycles": 0, "steps": 0}
+
+    # check every logic cycle for a torn code, a large step or a select moved under current
+    async def monitor():
+        previous = None
+        previous_target = 0
+        while True:
+            await FallingEdge(dut.clk_logic)
+            now = (int(dut.sel_even.value), int(dut.sel_odd.value), int(dut.weight.value))
+            target = int(dut.stepper.target.value)
+            code = decode_phase(*now)
+            samples["cycles"] += 1
+            if target not in targets:
+                faults.append(f"target {target} was never written")
+            if code is None:
+                faults.append(f"torn setting {now}")
+            elif previous is not None:
+                old_code = decode_phase(*previous)
+                step = (code - old_code) % 64
+                if step not in (0, 1, 63):
+                    faults.append(f"step {old_code} to {code}")
+                elif step:
+                    samples["steps"] += 1
+                    direction = 1 if step == 1 else -1
+                    if direction != toward(old_code, previous_target):
+                        faults.append(f"step {old_code} to {code} away from {previous_target}")
+                if now[0] != previous[0] and not (now[2] == 0xFF and previous[2] == 0xFF):
+                    faults.append(f"even select moved under current {previous} to {now}")
+                if now[1] != previous[1] and not (now[2] == 0 and previous[2] == 0):
+                    faults.append(f"odd select moved under current {previous} to {now}")
+            previous = now
+            previous_target = target
+
+    cocotb.start_soon(monitor())
+
+    # write codes at random APB cycles, including the 31 to 32 and 63 to 0 crossings
+    sequence = [31, 32, 31, 63, 0, 63] + [rng.randrange(64) for _ in range(34)]
+    for target in sequence:
+        await ClockCycles(dut.pclk, rng.randrange(1, 120))
+
+        @bridge
+        def write():
+            return bench.driver.set_phase(target)
+
+        targets.append(target)
+        assert await write() == DLL_OK
+        bench.driver.check()
+
+    # let the last code settle
+    await bench.wait_ns(1500)
+    final = decode_phase(int(dut.sel_even.value), int(dut.sel_odd.value), int(dut.weight.value))
+    assert not faults, faults[:5]
+    assert final == targets[-1], f"code {final}, target {targets[-1]}"
+    assert_held(watch, release_ns)
+    record("phase_sweep", writes=len(sequence), steps=samples["steps"],
+           cycles=samples["cycles"], torn=0)
+
+
+@cocotb.test(timeout_time=40, timeout_unit="us")
+async def fast_pclk(dut):
+    fin_hz = 600e6
+    bench, line, watch, release_ns = await locked_bench(dut, fin_hz, pclk_hz=200e6,
+                                                        seed=SEED + 8)
+    count = (await bench.apb.read(PCLK_FREQ) >> 16) & 0xFFF
+    dut._log.info("200 MHz APB clock: %d logic cycles in the window", count)
+    assert abs(count - 150) <= 2, f"window count {count}, expected 150"
+    assert_locked_at_half_period(line, fin_hz)
+    record("fast_pclk", window_count=count)
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def search_outcomes(dut):
+    fin_hz = 700e6
+    probes_seen = []
+    for short_band in range(-1, 8):
+        bench = Bench(dut, seed=SEED + 9)
+        await bench.start(StaticLine(short_band, fin_hz), fin_hz)
+        probes = {"count": 0}
+
+        async def count_probes():
+            while True:
+                await dut.start_up.state.value_change
+                if int(dut.start_up.state.value) == 3:
+                    probes["count"] += 1
+
+        counter = cocotb.start_soon(count_probes())
+        code, reason = await bring_up(bench)
+        status = await bench.apb.read(STATUS)
+        counter.cancel()
+        dut._log.info("short up to band %d: driver %d, reason %d, band %d, %d probes",
+                      short_band, code, reason, band_of(status), probes["count"])
+        if short_band < 0:
+            assert code == DLL_ERR_FAIL and reason == NO_BAND, (code, reason)
+        else:
+            assert code == DLL_OK, (code, reason)
+            assert band_of(status) == short_band, f"band {band_of(status)}"
+        assert 3 <= probes["count"] <= 4, f"{probes['count']} probes"
+        probes_seen.append(probes["count"])
+        bench.stop()
+    record("search_outcomes", outcomes=9, most_probes=max(probes_seen))
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def range_edges(dut):
+    verdicts = []
+    for pclk_hz in (50e6, 100e6 / 3):
+        for fin_mhz, in_range in ((565, False), (595, True), (810, True), (845, False)):
+            fin_hz = fin_mhz * 1e6
+            bench = Bench(dut, pclk_hz=pclk_hz, seed=SEED + 10)
+            await bench.start(StaticLine(4, fin_hz), fin_hz)
+            code, reason = await bring_up(bench)
+            count = (await bench.apb.read(PCLK_FREQ) >> 16) & 0xFFF
+            dut._log.info("%.2f MHz APB, %d MHz input: driver %d, reason %d, count %d",
+                          pclk_hz / 1e6, fin_mhz, code, reason, count)
+            if in_range:
+                assert code == DLL_OK, (fin_mhz, code, reason)
+            else:
+                expected = BELOW_RANGE if fin_mhz < 700 else ABOVE_RANGE
+                assert code == DLL_ERR_FAIL and reason == expected, (fin_mhz, code, reason)
+            verdicts.append(code)
+            bench.stop()
+    record("range_edges", runs=len(verdicts))
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def false_lock_flags(dut):
+    fin_hz = 700e6
+    bench, line, watch, release_ns = await locked_bench(dut, fin_hz, seed=SEED + 11)
+    caught = {}
+    for name, value in (("harm", (0, 1, 0)), ("short", 1), ("window", (0, 1))):
+        start_ns = bench.now_ns()
+        bench.reference.forced[name] = value
+        await bench.wait_ns(300)
+        status = await bench.apb.read(STATUS)
+        del bench.reference.forced[name]
+        dut._log.info("forced %s: status 0x%03x", name, status)
+        assert status & FALSE_LOCK and not status & LOCKED, (name, hex(status))
+        caught[name] = [t for t, bits in watch.events if t > start_ns and bits[1]][0] - start_ns
+
+        # recalibrate before the next flag
+        code, reason = await calibrate(bench)
+        assert code == DLL_OK, (name, code, reason)
+        status = await bench.apb.read(STATUS)
+        assert not status & FALSE_LOCK, "FALSE_LOCK survived a new calibration"
+    record("false_lock_flags", harm_ns=caught["harm"], short_ns=caught["short"],
+           window_ns=caught["window"])
+
+
+@cocotb.test(timeout_time=20, timeout_unit="us")
+async def register_access(dut):
+    fin_hz = 700e6
+    bench = Bench(dut, seed=SEED + 12)
+    await bench.start(StaticLine(4, fin_hz), fin_hz)
+    assert await bench.apb.read(ID) == ID_VALUE
+
+    # bad driver arguments write nothing
+    @bridge
+    def bad_calls():
+        before = bench.driver.accesses
+        codes = (bench.driver.set_phase(64), bench.driver.set_manual_band(8),
+                 bench.driver.enable(0))
+        return codes, bench.driver.accesses - before
+
+    codes, accesses = await bad_calls()
+    assert codes == (DLL_ERR_ARG, DLL_ERR_ARG, DLL_ERR_ARG), codes
+    assert accesses == 0, f"{accesses} register accesses on bad input"
+
+    # an unmapped offset answers with an error
+    await bench.apb.master.read(0x40, error_expected=True)
+    record("register_access", id=ID_VALUE)
