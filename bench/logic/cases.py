@@ -10,6 +10,7 @@ from harness import (ABOVE_RANGE, BELOW_RANGE, CAL_BUSY, CAL_DONE, CAL_FAIL, CAL
                      ID_VALUE, LOCKED, NO_BAND, NO_LOCK, NO_REF, PCLK_FREQ, REF_PRESENT, STATUS,
                      VHI_TIMEOUT, Bench, StaticLine, Watch, band_of, bridge, model_line,
                      reason_of, record)
+from measure import decode_phase, toward
 
 POLLS = 4000
 SEED = 20260
@@ -314,31 +315,6 @@ async def reset_mid_search(dut):
     assert code == DLL_OK, f"driver returned {code}, reason {reason}"
     assert_locked_at_half_period(line, fin_hz)
     record("reset_mid_search", relocked=1)
-
-
-def decode_phase(sel_even, sel_odd, weight):
-    """Interpolator output as a code, or None for a torn setting."""
-    if weight & (weight + 1):
-        return None
-    units = bin(weight).count("1")
-    even, odd = 2 * sel_even, 2 * sel_odd + 1
-    if units == 0:
-        return 8 * even
-    if units == 8:
-        return 8 * odd
-    if odd == even + 1:
-        return 8 * even + units
-    if even == (odd + 1) % 8:
-        return 8 * odd + 8 - units
-    return None
-
-
-def toward(code, target):
-    """+1 or -1 along the short way from code to target, 0 when there."""
-    distance = (target - code) % 64
-    if distance == 0:
-        return 0
-    return 1 if distance <= 32 else -1
 
 
 @cocotb.test(timeout_time=120, timeout_unit="us")

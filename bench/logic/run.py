@@ -76,26 +76,40 @@ def run_cases(module, params_path, only=None):
     except Exception as error:  # noqa: BLE001
         progress(f"simulation ended with {error!r}")
 
-    # read every expected case from the results
-    if not os.path.exists(results_path):
-        raise RuntimeError("the simulation wrote no results")
-    passed = {}
-    for case in ElementTree.parse(results_path).getroot().iter("testcase"):
-        failed = case.find("failure") is not None or case.find("error") is not None
-        passed[case.get("name")] = not failed
     progress(f"simulator log in {os.path.relpath(log_path, ROOT)}")
     expected = case_names(module) if only is None else [only]
+    return read_results(results_path, expected), read_figures(figures_path)
+
+
+def read_results(results_path, expected):
+    """Pass or fail of every expected case, from cocotb's results file."""
+    if not os.path.exists(results_path):
+        raise RuntimeError("the simulation wrote no results")
+    try:
+        root = ElementTree.parse(results_path).getroot()
+    except ElementTree.ParseError as error:
+        raise RuntimeError(f"unreadable results: {error}") from error
+    passed = {}
+    for case in root.iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        passed[case.get("name")] = not failed
     missing = [name for name in expected if name not in passed]
     if missing:
         raise RuntimeError(f"no result for {', '.join(missing)}")
+    return passed
 
+
+def read_figures(figures_path):
     figures = {}
     if os.path.exists(figures_path):
         with open(figures_path) as lines:
             for line in lines:
-                entry = json.loads(line)
-                figures[entry.pop("case")] = entry
-    return passed, figures
+                try:
+                    entry = json.loads(line)
+                    figures[entry.pop("case")] = entry
+                except (ValueError, KeyError) as error:
+                    raise RuntimeError(f"unreadable figure line {line!r}") from error
+    return figures
 
 
 def print_figure(name, value):
@@ -124,21 +138,32 @@ def logic_bench(params_path, only=None):
     return 0
 
 
-def model_bench(params_path):
-    passed, figures = run_cases("model_cases", params_path)
+def model_figures(figures):
+    """The model bench's figures: worst lock time, total false locks, least preset locks."""
     frequencies = (600, 700, 800)
     missing = [f"presets_{mhz}" for mhz in frequencies if f"presets_{mhz}" not in figures]
-    if missing or "drift" not in figures:
-        raise RuntimeError(f"no figures from {', '.join(missing + ['drift'])}")
+    if "drift" not in figures:
+        missing.append("drift")
+    if missing:
+        raise RuntimeError(f"no figures from {', '.join(missing)}")
 
     presets = [figures[f"presets_{mhz}"] for mhz in frequencies]
-    print_figure("lock_time_us", max(entry["lock_time_us"] for entry in presets))
-    print_figure("false_locks", sum(entry["false_locks"] for entry in presets))
-    print_figure("preset_locks", min(entry["preset_locks"] for entry in presets))
-    print_figure("drift_holds", figures["drift"]["drift_holds"])
+    result = {
+        "lock_time_us": max(entry["lock_time_us"] for entry in presets),
+        "false_locks": sum(entry["false_locks"] for entry in presets),
+        "preset_locks": min(entry["preset_locks"] for entry in presets),
+        "drift_holds": figures["drift"]["drift_holds"],
+    }
     for mhz, entry in zip(frequencies, presets):
-        print_figure(f"lock_time_{mhz}_us", entry["lock_time_us"])
-    print_figure("drift_worst_error_ps", figures["drift"]["worst_error_ps"])
+        result[f"lock_time_{mhz}_us"] = entry["lock_time_us"]
+    result["drift_worst_error_ps"] = figures["drift"]["worst_error_ps"]
+    return result
+
+
+def model_bench(params_path):
+    passed, figures = run_cases("model_cases", params_path)
+    for name, value in model_figures(figures).items():
+        print_figure(name, value)
     for name, ok in passed.items():
         print_figure(f"{name}_passed", ok)
     return 0
