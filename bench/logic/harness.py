@@ -117,7 +117,8 @@ class Reference:
         harm = self.forced.get("harm", line.harm)
         short = self.forced.get("short", line.short)
         at_lo, at_hi = self.forced.get("window", self.window_flags)
-        flags = (harm[0] | harm[1] << 1 | harm[2] << 2, short, at_lo, at_hi)
+        flags = (int(harm[0]) | int(harm[1]) << 1 | int(harm[2]) << 2, int(short), int(at_lo),
+                 int(at_hi))
         if flags != self.last_flags:
             self.dut.harm.value = flags[0]
             self.dut.short_flag.value = flags[1]
@@ -152,7 +153,7 @@ class Reference:
                 dut.clk_logic.value = self.level
                 if rising:
                     # the window comparators sample vctl on the logic clock
-                    self.window_flags = (self.line.at_lo, self.line.at_hi)
+                    self.window_flags = (int(self.line.at_lo), int(self.line.at_hi))
                     self.logic_edges += 1
                 await Timer(period_fs - half_fs, unit="fs")
             else:

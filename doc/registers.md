@@ -142,7 +142,7 @@ Every register is 32 bits wide at a word-aligned byte offset. The block answers 
 | 27:20 | `CLAMP_WAIT` | RW | 32 | logic cycles for the clamp to settle before the first probe |
 | 31:28 | | RO | 0 | |
 
-The settings are taken when the sequencer takes a request.
+The sequencer reads these fields, `BAND` and `MANUAL_BAND` while it calibrates, so change them only while `CAL_BUSY` is clear.
 
 ### ID (0x14)
 
