@@ -4,9 +4,11 @@ CORNER ?= tt
 FIN ?= 800e6
 CONFIG := signoff/aarphi.toml
 SIM := signoff sim $(CONFIG)
+PYTHON := build/venv/bin/python
+MODEL_RUN := build/signoff/aarphi.sim.model/spec/model/tt
 
-.PHONY: loop line pi detector divider sampler pump c2c test signoff \
-        mismatch ripple layout model bringup datasheet
+.PHONY: loop line pi detector divider sampler pump c2c test signoff venv model model-params \
+        mismatch ripple layout bringup datasheet
 
 # closed loop on transistors
 loop:
@@ -19,8 +21,26 @@ line pi detector sampler pump c2c:
 divider:
 	$(SIM) divider --corner $(CORNER) --at fin=$(FIN)
 
-# measurement tests
-test:
+# Python environment of the model
+venv: $(PYTHON)
+
+$(PYTHON):
+	python3 -m venv build/venv
+	$(PYTHON) -m pip install --quiet numpy==2.4.6 scipy==1.16.3 cocotb==2.1.0
+
+# block fit, model and RTL cases
+model: venv
+	$(SIM) model --corner $(CORNER)
+
+# typical model parameters for the logic bench
+# The bench is run with FIT_ONLY set, so it stops after the fit.
+model-params: venv
+	FIT_ONLY=1 $(SIM) model --corner tt
+	$(PYTHON) model/fit.py --publish $(MODEL_RUN)/model_params.json --out tests/cases/model_tt.json \
+		--generated "make model-params at commit $$(git rev-parse --short HEAD), bench/fit.tcl at tt"
+
+# measurement and model tests
+test: venv
 	tclsh tests/all.tcl
 
 # whole sign-off of every configuration
@@ -32,6 +52,6 @@ signoff:
 	exit $$status
 
 # parts that are not built yet
-mismatch ripple layout model bringup datasheet:
+mismatch ripple layout bringup datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

@@ -1,0 +1,667 @@
+# Block fit of the phase-domain model
+
+namespace eval fit {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable frequencies {600e6 800e6}
+    variable swing 0.4
+    variable edge 75e-12
+    variable start 0.5e-9
+    variable cycles 3
+}
+source [file join $fit::root lib sim.tcl]
+
+# read the ports of a subcircuit from a netlist file
+proc fit::ports {path cell} {
+    if {![file readable $path]} {
+        error "fit: cannot read $path"
+    }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} {
+                    break
+                }
+                lappend ports $word
+            }
+            return $ports
+        }
+    }
+    error "fit: no subcircuit $cell in $path"
+}
+
+# write an instance that connects a block by port name
+proc fit::instance {name cell nets {path ""}} {
+    if {$path eq ""} {
+        set path [sim::env SIGNOFF_NETLIST]
+    }
+    set line "$name"
+    foreach port [ports $path $cell] {
+        if {![dict exists $nets $port]} {
+            error "fit: $cell has a port $port that the fit does not know how to connect"
+        }
+        append line " [dict get $nets $port]"
+    }
+    return "$line $cell"
+}
+
+# tell whether a block has a port
+proc fit::has_port {cell port {path ""}} {
+    if {$path eq ""} {
+        set path [sim::env SIGNOFF_NETLIST]
+    }
+    expr {$port in [ports $path $cell]}
+}
+
+# format a number for a deck
+proc fit::number {value} {
+    format %.6g $value
+}
+
+# write the control vector of a CML pulse source
+proc fit::pulse {fin {delay ""}} {
+    variable swing
+    variable edge
+    variable start
+    if {$delay eq ""} {
+        set delay $start
+    }
+    set period [expr {1.0 / $fin}]
+    set width [expr {0.5 * $period - $edge}]
+    return [list [number $swing] 0 [number $delay] [number $edge] [number $edge] \
+        [number $width] [number $period]]
+}
+
+# write the PWL of a CML source whose edges move by a phase error at each level
+# Level j covers reference cycles cycles*j to cycles*(j+1)-1, and in each of them the source rises half a
+# period after the reference plus that level's error and falls a half period later.
+proc fit::stepped_pwl {fin errors} {
+    variable swing
+    variable edge
+    variable start
+    variable cycles
+    set period [expr {1.0 / $fin}]
+    set points [list 0 [number $swing]]
+    set level 0
+    foreach error $errors {
+        for {set k 0} {$k < $cycles} {incr k} {
+            set cycle [expr {$level * $cycles + $k}]
+            set rise [expr {$start + ($cycle + 0.5) * $period + $error}]
+            set fall [expr {$rise + 0.5 * $period}]
+            lappend points [number $rise] [number $swing] [number [expr {$rise + $edge}]] 0
+            lappend points [number $fall] 0 [number [expr {$fall + $edge}]] [number $swing]
+        }
+        incr level
+    }
+    return $points
+}
+
+# swap the two levels of a PWL vector for the complementary side
+proc fit::complement {points} {
+    variable swing
+    set result {}
+    foreach {time value} $points {
+        lappend result $time [number [expr {$swing - $value}]]
+    }
+    return $result
+}
+
+# write the PWL of a vctl staircase, one level every few cycles, stepping between input edges
+proc fit::staircase_pwl {fin levels} {
+    variable start
+    variable cycles
+    set period [expr {1.0 / $fin}]
+    set points [list 0 [number [lindex $levels 0]]]
+    for {set j 1} {$j < [llength $levels]} {incr j} {
+        set step [expr {$start + ($j * $cycles + 0.3) * $period}]
+        lappend points [number $step] [number [lindex $levels $j-1]] \
+            [number [expr {$step + 10e-12}]] [number [lindex $levels $j]]
+    }
+    return $points
+}
+
+# read the corner and choose the temperatures
+proc fit::setup {} {
+    variable corner [sim::corner]
+    variable dir [dict get $corner dir]
+    variable vdd [dict get $corner vdd]
+    variable tempCorner [dict get $corner temp]
+    variable temps [lsort -real -unique [list -40 $tempCorner 125]]
+    variable python [file join $fit::root build venv bin python]
+    if {![file executable $python]} {
+        error "fit: no Python environment at $python (make venv)"
+    }
+    file mkdir $dir
+    puts stderr "fit: corner [dict get $corner name], vdd $vdd V, temperatures [join $temps {, }] C"
+}
+
+# collect tagged lines of a log
+proc fit::tagged {log tag} {
+    set rows {}
+    foreach line [split $log \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $tag} {
+            set values [lrange $words 1 end]
+            foreach value $values {
+                if {![string is double -strict $value]} {
+                    error "fit: $tag line has a value that is not a number: $line"
+                }
+            }
+            lappend rows $values
+        }
+    }
+    return $rows
+}
+
+# measure the window edges at each temperature and the capacitance on vctl
+# Every block that the core hangs on vctl is here, with the line's reference at rest.
+proc fit::window_run {} {
+    variable vdd
+    variable temps
+    variable tempCorner
+    set probe [has_port dl_bias vprobe]
+    set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
+    set pump [dict create ref_hold_p hold ref_hold_n hold fb_hold_p hold fb_hold_n hold clk 0 \
+        vctl vctl vlo vlo vprobe vprobe ctl_reset 0 vbn vbn vdd vdd vss 0 band0 0 band1 0 band2 0]
+    set body "
+vdd vdd 0 {vdd}
+vrefp vdd ref_rawp dc [number $fit::swing]
+vrefn vdd ref_rawn dc 0
+rrefp ref_rawp ref_p 500
+rrefn ref_rawn ref_n 500
+vhold hold 0 dc [number [expr {$vdd - 0.4}]]
+vforce vctl 0 dc [number [expr {$vdd - 1.1}]] ac 1
+[instance xbias dl_bias $bias]
+xline ref_p ref_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n
++ buf0_p buf0_n buf1_p buf1_n buf2_p buf2_n buf3_p buf3_n buf4_p buf4_n
++ vctl 0 0 0 vbn vdd 0 dl_line
+[instance xcp cp $pump]
+xcap vctl vdd loop_cap
+xmon vctl vlo vhi 0 at_lo at_hi vdd 0 vctl_mon
+.options method=trap
+
+.control
+set num_threads=1
+"
+    foreach temp $temps {
+        append body "option temp=$temp
+op
+let probe_v = [expr {$probe ? "v(vprobe)" : "0"}]
+echo \"window $temp \$&v(vlo) \$&v(vhi) \$&probe_v\"
+"
+    }
+
+    # The loop capacitor returns to vdd, an AC ground here, so the source sees every
+    # capacitance on vctl.
+    append body "option temp=$tempCorner
+let middle = (v(vlo) + v(vhi)) / 2
+set middle_text = \"\$&middle\"
+alter vforce dc = \$middle_text
+ac lin 1 1e6 1e6
+let cap = -imag(i(vforce)) / (2 * pi * 1e6)
+echo \"capacitance \$middle_text \$&cap\"
+.endc
+"
+    set log [sim::run fit_window [sim::deck "Window edges and loop capacitance" $body {dl_line}]]
+    set window [dict create]
+    foreach row [tagged $log window] {
+        lassign $row temp low high probeV
+        if {!$probe} {
+            set probeV ""
+        }
+        dict set window $temp [dict create vlo $low vhi $high vprobe $probeV]
+    }
+    foreach temp $temps {
+        if {![dict exists $window $temp]} {
+            error "fit: the window run printed no edges at $temp C"
+        }
+    }
+    set caps [tagged $log capacitance]
+    if {[llength $caps] != 1} {
+        error "fit: the window run printed [llength $caps] capacitances, not one"
+    }
+    foreach temp $temps {
+        set edges [dict get $window $temp]
+        puts stderr [format "fit: window at %g C: vlo %.4f V, vhi %.4f V%s" $temp \
+            [dict get $edges vlo] [dict get $edges vhi] \
+            [expr {$probe ? [format ", vprobe %.4f V" [dict get $edges vprobe]] : ", no vprobe"}]]
+    }
+    return [list $window $caps]
+}
+
+# choose the vctl levels of a staircase, rising, vprobe included
+proc fit::levels {edges count} {
+    set low [dict get $edges vlo]
+    set high [dict get $edges vhi]
+    set levels {}
+    if {$count > 5} {
+        lappend levels [expr {$low - 0.04}]
+    }
+    set steps [expr {$count > 5 ? $count - 2 : $count - 1}]
+    for {set k 0} {$k <= $steps} {incr k} {
+        lappend levels [expr {$low + $k * ($high - $low) / double($steps)}]
+    }
+    set probe [dict get $edges vprobe]
+    if {$probe ne ""} {
+        set near 0
+        foreach level $levels {
+            if {abs($level - $probe) < 0.01} {
+                set near 1
+            }
+        }
+        if {!$near} {
+            lappend levels $probe
+        }
+    }
+    return [lsort -real $levels]
+}
+
+# sweep the line delay over vctl in every band, at each frequency and temperature
+proc fit::line_run {window} {
+    variable vdd
+    variable temps
+    variable tempCorner
+    variable frequencies
+    variable dir
+    variable start
+    variable cycles
+    set pi [dict create]
+    foreach port [ports [sim::env SIGNOFF_NETLIST] pi] {
+        dict set pi $port 0
+    }
+    foreach k {0 1 2 3 4} {
+        dict set pi tap${k}_p tap${k}_p
+        dict set pi tap${k}_n tap${k}_n
+    }
+    dict set pi outp pi_p
+    dict set pi outn pi_n
+    dict set pi vbn vbn
+    dict set pi vdd vdd
+    dict set pi vss 0
+    set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
+    set body "
+vdd vdd 0 {vdd}
+vrefp vdd ref_rawp pulse([pulse 800e6])
+vrefn vdd ref_rawn pulse([lreplace [pulse 800e6] 0 1 0 [number $fit::swing]])
+rrefp ref_rawp ref_p 500
+rrefn ref_rawn ref_n 500
+vctl vctl 0 dc 0.5
+vband0 band0 0 dc 0
+vband1 band1 0 dc 0
+vband2 band2 0 dc 0
+[instance xbias dl_bias $bias]
+xline ref_p ref_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n
++ buf0_p buf0_n buf1_p buf1_n buf2_p buf2_n buf3_p buf3_n buf4_p buf4_n
++ vctl band0 band1 band2 vbn vdd 0 dl_line
+
+* interpolator at code 0 loads the taps, a converter-sized load on its output
+[instance xpi pi $pi]
+cpi_p pi_p 0 10f
+cpi_n pi_n 0 10f
+
+* tap buffer loads, a converter and a sampler input at about 10 fF a side
+"
+    foreach k {0 1 2 3 4} {
+        append body "cload${k}_p buf${k}_p 0 10f\ncload${k}_n buf${k}_n 0 10f\n"
+    }
+    append body ".options method=trap klu\n\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+
+    set runs {}
+    foreach fin $frequencies {
+        set period [expr {1.0 / $fin}]
+        set source [pulse $fin]
+        append body "alter @vrefp\[pulse\] = \[ $source \]\n"
+        append body "alter @vrefn\[pulse\] = \[ [lreplace $source 0 1 0 [number $fit::swing]] \]\n"
+        foreach temp $temps {
+            set count [expr {$temp == $tempCorner ? 8 : 5}]
+            set levels [levels [dict get $window $temp] $count]
+            set stop [expr {$start + ([llength $levels] * $cycles + 0.3) * $period}]
+            append body "option temp=$temp\n"
+            append body "alter @vctl\[pwl\] = \[ [staircase_pwl $fin $levels] \]\n"
+            for {set band 0} {$band < 8} {incr band} {
+                set file [file join $dir [format "line_%d_%g_%d.txt" [expr {round($fin / 1e6)}] $temp $band]]
+                foreach bit {0 1 2} {
+                    append body "alter vband$bit dc = [expr {(($band >> $bit) & 1) * $vdd}]\n"
+                }
+                append body "tran [number [expr {$period / 35}]] [number $stop]
+let tap0 = v(tap0_p) - v(tap0_n)
+let tap4 = v(tap4_p) - v(tap4_n)
+wrdata $file tap0 tap4
+"
+                lappend runs [dict create file $file fin_hz $fin temp_c $temp band $band \
+                    vctl_v $levels start_s $start cycles $cycles]
+            }
+        }
+    }
+    append body ".endc\n"
+    puts stderr "fit: line staircases, [llength $runs] transients"
+    sim::run fit_line [sim::deck "Line delay against vctl" $body {dl_line}]
+    return $runs
+}
+
+# list the phase errors of the pump levels, rising
+proc fit::errors {fin} {
+    set period [expr {1.0 / $fin}]
+    set errors {}
+    foreach fraction {-0.45 -0.3 -0.15} {
+        lappend errors [expr {$fraction * $period}]
+    }
+    foreach value {-80e-12 -40e-12 -20e-12 -10e-12 -5e-12 0 5e-12 10e-12 20e-12 40e-12 80e-12} {
+        lappend errors $value
+    }
+    foreach fraction {0.15 0.3 0.45} {
+        lappend errors [expr {$fraction * $period}]
+    }
+    return $errors
+}
+
+# measure the charge per cycle of the sampler and pump against phase error, and the clamp current
+proc fit::pump_run {window} {
+    variable vdd
+    variable tempCorner
+    variable frequencies
+    variable dir
+    variable start
+    variable cycles
+    set edges [dict get $window $tempCorner]
+    set probe [has_port dl_bias vprobe]
+    set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
+    set pump [dict create ref_hold_p ref_hold_p ref_hold_n ref_hold_n fb_hold_p fb_hold_p \
+        fb_hold_n fb_hold_n clk clk vctl vctl vlo vlo vprobe vprobe ctl_reset ctl_reset vbn vbn \
+        vdd vdd vss 0 band0 band0 band1 band1 band2 band2]
+    set body "
+vdd vdd 0 {vdd}
+vreset ctl_reset 0 dc 0
+vforce vctl 0 dc 0.6
+vband0 band0 0 dc 0
+vband1 band1 0 dc 0
+vband2 band2 0 dc 0
+[instance xbias dl_bias $bias]
+
+* reference and tap 4 through their tap buffers
+vrefp vdd ref_rawp pulse([pulse 800e6])
+vrefn vdd ref_rawn pulse([lreplace [pulse 800e6] 0 1 0 [number $fit::swing]])
+rrefp ref_rawp ref_src_p 500
+rrefn ref_rawn ref_src_n 500
+vtapp vdd tap_rawp pwl(0 [number $fit::swing] 1 [number $fit::swing])
+vtapn vdd tap_rawn pwl(0 0 1 0)
+rtapp tap_rawp tap_src_p 500
+rtapn tap_rawn tap_src_n 500
+xbuf0 ref_src_p ref_src_n buf0_p buf0_n vbn vdd 0 tap_buf
+xbuf4 tap_src_p tap_src_n buf4_p buf4_n vbn vdd 0 tap_buf
+
+* reference clock with the divider and a copy of the tap flops' clock input
+xc2c_ref buf0_p buf0_n clk vbn vdd 0 c2c
+xdiv clk 0 clk_logic vdd 0 tspc_div8
+xflop_ref_n clk_load clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflop_ref_p clk_load clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_clk clk 0 20f
+
+* tap 4 converter with a copy of the short flop's input
+xc2c_t4 buf4_n buf4_p tap4b vbn vdd 0 c2c
+xflop_t4_n late_load tap4b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflop_t4_p late_load tap4b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+cw_tap4b tap4b 0 5f
+
+* sampler and pump, vctl held by the forcing source
+xspd buf0_p buf0_n buf4_n buf4_p clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd 0 spd
+[instance xcp cp $pump]
+cw_hold_ref_p ref_hold_p 0 2f
+cw_hold_ref_n ref_hold_n 0 2f
+cw_hold_fb_p fb_hold_p 0 2f
+cw_hold_fb_n fb_hold_n 0 2f
+.options method=trap klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option temp=$tempCorner
+"
+    set low [dict get $edges vlo]
+    set high [dict get $edges vhi]
+    set vctls [list $low [expr {0.5 * ($low + $high)}] $high]
+    set runs {}
+    foreach fin $frequencies {
+        set period [expr {1.0 / $fin}]
+        set errors [errors $fin]
+        set source [pulse $fin]
+        set tap [stepped_pwl $fin $errors]
+        set stop [expr {$start + ([llength $errors] * $cycles + 1.6) * $period}]
+        append body "alter @vrefp\[pulse\] = \[ $source \]\n"
+        append body "alter @vrefn\[pulse\] = \[ [lreplace $source 0 1 0 [number $fit::swing]] \]\n"
+        append body "alter @vtapp\[pwl\] = \[ $tap \]\n"
+        append body "alter @vtapn\[pwl\] = \[ [complement $tap] \]\n"
+        foreach vctl $vctls {
+            set file [file join $dir [format "pump_%d_%.4f.txt" [expr {round($fin / 1e6)}] $vctl]]
+            append body "alter vforce dc = [number $vctl]
+tran [number [expr {$period / 60}]] [number $stop]
+let clock = v(clk)
+let charge_current = i(vforce)
+wrdata $file clock charge_current
+"
+            lappend runs [dict create file $file fin_hz $fin vctl_v $vctl error_s $errors \
+                start_s $start cycles $cycles]
+        }
+    }
+
+    # The clamp is swept in DC with the reference at rest, so only ctl_reset drives vctl.
+    set clampFile [file join $dir clamp.txt]
+    append body "alter vreset dc = [number $vdd]
+dc vforce 0.05 [number [expr {$vdd - 0.05}]] 0.01
+let clamp_current = i(vforce)
+wrdata $clampFile clamp_current
+.endc
+"
+    puts stderr "fit: sampler and pump, [llength $runs] transients and the clamp sweep"
+    sim::run fit_pump [sim::deck "Sampler and pump charge per cycle" $body]
+    return [list $runs $clampFile]
+}
+
+# find the short flop skew by bisection at each temperature
+proc fit::skew_run {} {
+    variable temps
+    variable vdd
+    set fin 800e6
+    set period [expr {1.0 / $fin}]
+    set half [expr {$period / 2}]
+    set cycles 6
+    set read [expr {$fit::start + ($cycles - 0.3) * $period}]
+    set stop [expr {$fit::start + $cycles * $period}]
+    set flops [dict create tap1 0 tap2 0 tap3 0 tap4b tap4b ref ref harm0 harm0 harm1 harm1 \
+        harm2 harm2 short short vdd vdd vss 0]
+    set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
+    set source [pulse $fin]
+    set body "
+vdd vdd 0 {vdd}
+[instance xbias dl_bias $bias]
+
+* reference and tap 4, each through a tap buffer and a converter as in the core
+vrefp vdd ref_rawp pulse($source)
+vrefn vdd ref_rawn pulse([lreplace $source 0 1 0 [number $fit::swing]])
+rrefp ref_rawp ref_src_p 500
+rrefn ref_rawn ref_src_n 500
+vtapp vdd tap_rawp pulse($source)
+vtapn vdd tap_rawn pulse([lreplace $source 0 1 0 [number $fit::swing]])
+rtapp tap_rawp tap_src_p 500
+rtapn tap_rawn tap_src_n 500
+xbuf0 ref_src_p ref_src_n buf0_p buf0_n vbn vdd 0 tap_buf
+xbuf4 tap_src_p tap_src_n buf4_p buf4_n vbn vdd 0 tap_buf
+xc2c_ref buf0_p buf0_n ref vbn vdd 0 c2c
+xc2c_t4 buf4_n buf4_p tap4b vbn vdd 0 c2c
+
+* Stand-in gates for the clock inputs of the sampler, the pump and the divider, with the core's wire.
+xrefload_n 0 ref 0 0 sky130_fd_pr__nfet_01v8 w=3.34 l=0.15 ad=0.97 as=0.97 pd=7.26 ps=7.26
+xrefload_p vdd ref vdd vdd sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.67 as=2.67 pd=18.98 ps=18.98
+cw_ref ref 0 20f
+cw_tap4b tap4b 0 5f
+
+* flops, the short flag into a logic input
+[instance xflops tap_flops $flops]
+xshort_n 0 short 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xshort_p vdd short vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+cw_short short 0 10f
+.options method=trap klu
+
+.control
+set num_threads=1
+"
+    # The tap source runs short of half a period by the shortfall, and the flag is read at the end.
+    set runShort "let delay = [number $fit::start] + $half - shortfall
+alter @vtapp\[pulse\] = \[ [lreplace $source 2 2 {$&delay}] \]
+alter @vtapn\[pulse\] = \[ [lreplace [lreplace $source 0 1 0 [number $fit::swing]] 2 2 {$&delay}] \]
+tran 5p [number $stop]
+meas tran short_read find v(short) at=[number $read]
+"
+    foreach temp $temps {
+        append body "option temp=$temp
+let low_edge = 10e-12
+let high_edge = 150e-12
+let shortfall = low_edge
+$runShort
+let bracket_low = short_read
+let shortfall = high_edge
+$runShort
+let bracket_high = short_read
+repeat 7
+  let shortfall = (low_edge + high_edge) / 2
+$runShort
+  if short_read gt [number [expr {$vdd / 2}]]
+    let high_edge = shortfall
+  else
+    let low_edge = shortfall
+  end
+end
+let skew = (low_edge + high_edge) / 2
+echo \"skew $temp \$&skew \$&bracket_low \$&bracket_high\"
+"
+    }
+    append body ".endc\n"
+    puts stderr "fit: short flop skew by bisection at [llength $temps] temperatures"
+    set log [sim::run fit_skew [sim::deck "Short flop skew" $body]]
+    set skews {}
+    foreach row [tagged $log skew] {
+        lassign $row temp skew low high
+        if {$low > $vdd / 2 || $high < $vdd / 2} {
+            error "fit: the short flag reads [format %.2f $low] V at 10 ps and [format %.2f $high] V\
+                at 150 ps short at $temp C, so the skew lies outside the search"
+        }
+        puts stderr [format "fit: skew %.1f ps at %g C" [expr {$skew * 1e12}] $temp]
+        lappend skews [dict create temp_c $temp skew_s $skew]
+    }
+    if {[llength $skews] != [llength $temps]} {
+        error "fit: the skew run printed [llength $skews] of [llength $temps] skews"
+    }
+    return $skews
+}
+
+# write the run list for the Python fit
+proc fit::manifest {window caps lineRuns pumpRuns clampFile skews} {
+    package require json::write
+    variable corner
+    variable vdd
+    variable tempCorner
+    variable dir
+    set windowRows {}
+    dict for {temp edges} $window {
+        set probe [dict get $edges vprobe]
+        lappend windowRows [json::write object temp_c $temp vlo_v [dict get $edges vlo] \
+            vhi_v [dict get $edges vhi] vprobe_v [expr {$probe eq "" ? "null" : $probe}]]
+    }
+    set capRows {}
+    foreach row $caps {
+        lassign $row vctl cap
+        lappend capRows [json::write object vctl_v $vctl cap_f $cap]
+    }
+    set lines {}
+    foreach run $lineRuns {
+        lappend lines [json::write object file [json::write string [dict get $run file]] \
+            fin_hz [dict get $run fin_hz] temp_c [dict get $run temp_c] band [dict get $run band] \
+            vctl_v [json::write array {*}[dict get $run vctl_v]] start_s [dict get $run start_s] \
+            cycles [dict get $run cycles]]
+    }
+    set pumps {}
+    foreach run $pumpRuns {
+        lappend pumps [json::write object file [json::write string [dict get $run file]] \
+            fin_hz [dict get $run fin_hz] vctl_v [dict get $run vctl_v] \
+            error_s [json::write array {*}[dict get $run error_s]] start_s [dict get $run start_s] \
+            cycles [dict get $run cycles]]
+    }
+    set skewRows {}
+    foreach row $skews {
+        lappend skewRows [json::write object temp_c [dict get $row temp_c] skew_s [dict get $row skew_s]]
+    }
+    set text [json::write object \
+        corner [json::write string [dict get $corner name]] \
+        vdd_v $vdd temp_c $tempCorner \
+        window [json::write array {*}$windowRows] \
+        capacitance [json::write array {*}$capRows] \
+        line [json::write array {*}$lines] \
+        pump [json::write array {*}$pumps] \
+        clamp [json::write object file [json::write string $clampFile]] \
+        skew [json::write array {*}$skewRows]]
+    set path [file join $dir fit_runs.json]
+    set out [open $path w]
+    puts $out $text
+    close $out
+    return $path
+}
+
+# run the blocks and fit the model, returning the parameter file
+proc fit::run {} {
+    variable root
+    variable python
+    variable dir
+    setup
+    set began [clock milliseconds]
+    lassign [window_run] window caps
+    set lineRuns [line_run $window]
+    lassign [pump_run $window] pumpRuns clampFile
+    set skews [skew_run]
+    set manifest [manifest $window $caps $lineRuns $pumpRuns $clampFile $skews]
+    puts stderr [format "fit: block runs took %.1f minutes" [expr {([clock milliseconds] - $began) / 60000.0}]]
+
+    set params [file join $dir model_params.json]
+    set generated "bench/fit.tcl at [commit]"
+    if {[catch {exec $python [file join $root model fit.py] --runs $manifest --out $params \
+            --generated $generated 2>@stderr} message]} {
+        error "fit: the Python fit failed: $message"
+    }
+    return $params
+}
+
+# name the commit of the project
+proc fit::commit {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} hash]} {
+        return "an unknown commit"
+    }
+    if {![catch {exec git -C $root status --porcelain --untracked-files=no} changes] && $changes ne ""} {
+        append hash " with local changes"
+    }
+    return "commit $hash"
+}
+
+# run the model cases when called as the model bench
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {fit::run} params]} {
+        puts stderr $params
+        exit 1
+    }
+    if {[info exists ::env(FIT_ONLY)] && $::env(FIT_ONLY) ne ""} {
+        puts stderr "fit: FIT_ONLY is set, so the model cases are left out"
+        exit 0
+    }
+    set status 0
+    if {[catch {exec $fit::python [file join $fit::root model cases.py] --params $params 2>@stderr} output]} {
+        puts stderr "fit: the model cases failed: $output"
+        set status 1
+    }
+    puts $output
+    exit $status
+}

@@ -1,0 +1,285 @@
+"""Fit of the phase-domain model to block runs"""
+
+import argparse
+import json
+import math
+import sys
+
+import numpy as np
+
+from dll import check_params, load_params
+
+
+class FitError(ValueError):
+    """A block run whose tables cannot be fitted."""
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except OSError as problem:
+        raise FitError(f"cannot read {path}: {problem}") from problem
+    if not lines:
+        raise FitError(f"{path} is empty")
+    names = lines[0].split()
+    if len(names) < 2:
+        raise FitError(f"{path} has no vector names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(names):
+            raise FitError(f"{path} line {number} has {len(words)} values for {len(names)} vectors")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise FitError(f"{path} line {number} holds a value that is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise FitError(f"{path} line {number} holds a value that is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise FitError(f"{path} has fewer than two rows")
+    columns = np.array(rows).T
+    if np.any(np.diff(columns[0]) < 0):
+        raise FitError(f"{path}: the scale column does not rise")
+    return {name: columns[index] for index, name in enumerate(names)}
+
+
+def crossings(time, values, level=0.0, rising=True):
+    """Times at which a waveform crosses a level, by linear interpolation."""
+    above = values >= level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    change = change[above[change + 1] == rising]
+    t0, t1 = time[change], time[change + 1]
+    v0, v1 = values[change], values[change + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def staircase_delays(table, fin_hz, start_s, levels_v, cycles):
+    """Line delay at each vctl level of a staircase, None where the line no longer passes the clock.
+
+    Level j starts 0.3 of a period after input cycle cycles*j, and the delay is the mean of the
+    falling edge that enters 1.5 periods before the level ends and the rising edge one period before."""
+    time = table["time"]
+    tap0, tap4 = table["tap0"], table["tap4"]
+    period_s = 1.0 / fin_hz
+    rises0, rises4 = crossings(time, tap0, rising=True), crossings(time, tap4, rising=True)
+    falls0, falls4 = crossings(time, tap0, rising=False), crossings(time, tap4, rising=False)
+    delays = []
+    for level in range(len(levels_v)):
+        step_s = start_s + (cycles * (level + 1) + 0.3) * period_s
+        begin_s = start_s + (cycles * level + 1.3) * period_s
+        rise_index = cycles * level + cycles - 1
+        fall_index = cycles * level + cycles - 2
+        pairs = []
+        for inputs, outputs, index, entry_s in (
+                (rises0, rises4, rise_index, start_s + rise_index * period_s),
+                (falls0, falls4, fall_index, start_s + (fall_index + 0.5) * period_s)):
+            if index >= len(inputs) or index >= len(outputs):
+                pairs = None
+                break
+            if not 0 < inputs[index] - entry_s < period_s / 2:
+                raise FitError(f"tap 0 edge {index} lies {inputs[index] - entry_s:.3g} s from its input edge")
+            if outputs[index] >= step_s:
+                pairs = None
+                break
+            pairs.append(outputs[index] - inputs[index])
+        window = (time >= begin_s) & (time < step_s)
+        swing0 = np.ptp(tap0[window]) if np.any(window) else 0.0
+        swing4 = np.ptp(tap4[window]) if np.any(window) else 0.0
+        if pairs is None or swing0 <= 0 or swing4 < 0.5 * swing0:
+            delays.append(None)
+        elif abs(pairs[0] - pairs[1]) > period_s / 4:
+            raise FitError(f"rising and falling delays differ by {abs(pairs[0] - pairs[1]):.3g} s at level {level}, "
+                           "so tap 4 is inverted or an edge was missed")
+        else:
+            delays.append(float(np.mean(pairs)))
+    return delays
+
+
+def line_curve(levels_v, delays_s, what):
+    """Rising delay table up to the first level where the line fails or stops slowing."""
+    vctl, delay = [], []
+    for level_v, delay_s in zip(levels_v, delays_s):
+        if delay_s is None or (delay and delay_s <= delay[-1]):
+            break
+        vctl.append(level_v)
+        delay.append(delay_s)
+    if len(vctl) < 3:
+        raise FitError(f"{what}: only {len(vctl)} usable vctl levels")
+    return vctl, delay
+
+
+def pump_charges(table, fin_hz, start_s, errors_s, cycles, vdd_v):
+    """Charge put on vctl per reference cycle at each phase error level.
+
+    The sampler sees level j's error at reference edges cycles*j+1 to cycles*j+cycles, and the
+    charge of the last two is integrated between the clock's rising edges."""
+    time = table["time"]
+    clock = table["clock"]
+    current = table["charge_current"]
+    period_s = 1.0 / fin_hz
+    edges = crossings(time, clock, vdd_v / 2, rising=True)
+
+    def clock_edge(reference):
+        reference_s = start_s + reference * period_s
+        later = edges[edges > reference_s]
+        if len(later) == 0 or later[0] - reference_s > period_s / 2:
+            raise FitError(f"no clock edge follows reference edge {reference}")
+        return later[0]
+
+    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    charges = []
+    for level in range(len(errors_s)):
+        first = cycles * level + cycles - 1
+        begin_s, end_s = clock_edge(first), clock_edge(first + 2)
+        charge = np.interp(end_s, time, cumulative) - np.interp(begin_s, time, cumulative)
+        charges.append(float(charge / 2))
+    return charges
+
+
+def clamp_table(table):
+    """Clamp current into vctl against vctl, and the voltage where it balances."""
+    names = list(table)
+    vctl = table[names[0]]
+    current = table["clamp_current"]
+    sign = np.sign(current)
+    balance = np.nonzero((sign[:-1] > 0) & (sign[1:] <= 0))[0]
+    if len(balance) != 1:
+        raise FitError(f"the clamp current changes sign {len(balance)} times from source to sink")
+    index = balance[0]
+    target = vctl[index] + current[index] * (vctl[index + 1] - vctl[index]) / (current[index] - current[index + 1])
+    return vctl, current, float(target)
+
+
+def clamp_slews(vctl, current, target_v, loop_cap_f, vdd_v):
+    """Slowest clamp slew up and down, taken more than 50 mV from the target and 0.1 V inside the rails."""
+    away = np.abs(vctl - target_v) > 0.05
+    inside = (vctl > 0.1) & (vctl < vdd_v - 0.1)
+    below = away & inside & (vctl < target_v)
+    above = away & inside & (vctl > target_v)
+    if not np.any(below) or not np.any(above):
+        raise FitError("the clamp sweep does not reach both sides of its target")
+    up = float(np.min(current[below]) / loop_cap_f)
+    down = float(-np.max(current[above]) / loop_cap_f)
+    if up <= 0 or down <= 0:
+        raise FitError("the clamp does not drive vctl towards its target from both sides")
+    return up, down
+
+
+def fit(runs, generated):
+    """Model parameters from the run list of bench/fit.tcl."""
+    temp_c = float(runs["temp_c"])
+    vdd_v = float(runs["vdd_v"])
+
+    # window edges
+    window = sorted(runs["window"], key=lambda row: row["temp_c"])
+    corner = [row for row in window if row["temp_c"] == temp_c]
+    if len(corner) != 1:
+        raise FitError("the window has no row at the corner's temperature")
+    corner = corner[0]
+
+    # loop capacitance at mid-window
+    caps = sorted(runs["capacitance"], key=lambda row: row["vctl_v"])
+    if len(caps) < 1 or any(row["cap_f"] <= 0 for row in caps):
+        raise FitError("the loop capacitance is missing or not positive")
+    loop_cap_f = float(caps[len(caps) // 2]["cap_f"])
+    print(f"fit: loop capacitance {loop_cap_f * 1e12:.3f} pF at {caps[len(caps) // 2]['vctl_v']:.3f} V, "
+          f"{min(row['cap_f'] for row in caps) * 1e12:.3f} to {max(row['cap_f'] for row in caps) * 1e12:.3f} pF "
+          f"over the window", file=sys.stderr)
+
+    # line delay tables
+    line = []
+    for run in runs["line"]:
+        table = read_table(run["file"])
+        what = f"band {run['band']} at {run['temp_c']:g} C and {run['fin_hz'] / 1e6:.0f} MHz"
+        delays = staircase_delays(table, run["fin_hz"], run["start_s"], run["vctl_v"], run["cycles"])
+        vctl, delay = line_curve(run["vctl_v"], delays, what)
+        line.append({"band": int(run["band"]), "temp_c": float(run["temp_c"]), "fin_hz": float(run["fin_hz"]),
+                     "vctl_v": vctl, "delay_s": delay})
+        print(f"fit: line {what}: {delay[0] * 1e12:.1f} ps at {vctl[0]:.3f} V to "
+              f"{delay[-1] * 1e12:.1f} ps at {vctl[-1]:.3f} V ({len(vctl)} of {len(run['vctl_v'])} levels)",
+              file=sys.stderr)
+
+    # pump charge tables
+    pump = []
+    for run in runs["pump"]:
+        table = read_table(run["file"])
+        charges = pump_charges(table, run["fin_hz"], run["start_s"], run["error_s"], run["cycles"], vdd_v)
+        pump.append({"fin_hz": float(run["fin_hz"]), "vctl_v": float(run["vctl_v"]),
+                     "error_s": [float(error) for error in run["error_s"]], "charge_c": charges})
+        errors = np.array(run["error_s"])
+        small = np.abs(errors) <= 10e-12
+        gain = -np.polyfit(errors[small], np.array(charges)[small], 1)[0]
+        print(f"fit: pump at {run['fin_hz'] / 1e6:.0f} MHz and {run['vctl_v']:.3f} V: "
+              f"{gain / loop_cap_f * 1e-9:.4f} mV a cycle per ps, saturated {charges[0] / loop_cap_f * 1e3:.2f} "
+              f"and {charges[-1] / loop_cap_f * 1e3:.2f} mV a cycle", file=sys.stderr)
+
+    # clamp
+    vctl, current, target_v = clamp_table(read_table(runs["clamp"]["file"]))
+    up, down = clamp_slews(vctl, current, target_v, loop_cap_f, vdd_v)
+    print(f"fit: clamp settles at {target_v:.4f} V, slews at least {up * 1e-6:.2f} V/us up and "
+          f"{down * 1e-6:.2f} V/us down", file=sys.stderr)
+
+    # short flop skew
+    skew = sorted(runs["skew"], key=lambda row: row["temp_c"])
+    corner_skew = [row for row in skew if row["temp_c"] == temp_c]
+    if len(corner_skew) != 1:
+        raise FitError("the skew has no row at the corner's temperature")
+
+    params = {
+        "generated": generated,
+        "corner": runs["corner"],
+        "vdd_v": vdd_v,
+        "temp_c": temp_c,
+        "vlo_v": corner["vlo_v"],
+        "vhi_v": corner["vhi_v"],
+        "vprobe_v": corner["vprobe_v"],
+        "window": window,
+        "skew_s": corner_skew[0]["skew_s"],
+        "skew": skew,
+        "loop_cap_f": loop_cap_f,
+        "loop_cap": caps,
+        "clamp_slew_v_per_s": min(up, down),
+        "clamp_slew_up_v_per_s": up,
+        "clamp_slew_down_v_per_s": down,
+        "clamp_target_v": target_v,
+        "clamp": {"vctl_v": vctl.tolist(), "current_a": current.tolist()},
+        "line": line,
+        "pump": pump,
+    }
+    check_params(params)
+    return params
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the phase-domain model to the block runs.")
+    source = parser.add_mutually_exclusive_group(required=True)
+    source.add_argument("--runs", help="run list written by bench/fit.tcl")
+    source.add_argument("--publish", help="fitted parameter file to copy with a new generated key")
+    parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("--generated", required=True, help="what made the parameters")
+    arguments = parser.parse_args()
+    try:
+        if arguments.runs:
+            with open(arguments.runs, encoding="utf-8") as handle:
+                runs = json.load(handle)
+            params = fit(runs, arguments.generated)
+        else:
+            params = load_params(arguments.publish)
+            params = {"generated": arguments.generated, **{k: v for k, v in params.items() if k != "generated"}}
+    except (OSError, ValueError, KeyError, TypeError) as problem:
+        print(f"fit: {problem}", file=sys.stderr)
+        return 1
+    with open(arguments.out, "w", encoding="utf-8") as handle:
+        json.dump(params, handle, indent=1)
+        handle.write("\n")
+    print(f"fit: wrote {arguments.out}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

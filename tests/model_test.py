@@ -1,0 +1,281 @@
+"""Phase-domain model tests"""
+
+import copy
+import json
+import math
+import os
+import sys
+import tempfile
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
+
+from dll import Dll, ParameterError, correction_bandwidth_hz, load_params, tap_flags  # noqa: E402
+from fit import FitError, clamp_table, crossings, pump_charges, read_table, staircase_delays  # noqa: E402
+from loop import correction, lock_vctl, search_band, settling_time_s, worst_bandwidth  # noqa: E402
+
+PERIOD_S = 1.25e-9
+FIN_HZ = 800e6
+results = {"passed": 0, "failed": 0}
+
+
+def check(name, condition, detail=""):
+    """Record one result and report it as it runs."""
+    if condition:
+        results["passed"] += 1
+        print(f"model_test: {name}: ok")
+    else:
+        results["failed"] += 1
+        print(f"model_test: {name}: FAILED {detail}")
+
+
+def fails(call, kind):
+    try:
+        call()
+    except kind:
+        return True
+    return False
+
+
+def linear_params(delay_at_vlo_s=500e-12, gain_s_per_v=400e-12, saturation_s=0.2e-9, bands=1):
+    """A line that is linear in vctl, and a pump that is linear in error to half its saturation and flat past it.
+
+    The pump's gain corrects a quarter of the error each cycle."""
+    vctl = [0.4, 0.6, 0.8, 1.0]
+    line = []
+    for band in range(bands):
+        for fin_hz in (600e6, 800e6):
+            delays = [delay_at_vlo_s * 1.2 ** band + gain_s_per_v * (v - 0.4) for v in vctl]
+            line.append({"band": band, "temp_c": 27.0, "fin_hz": fin_hz, "vctl_v": vctl, "delay_s": delays})
+    gain_c_per_s = 0.25 * 3e-12 / gain_s_per_v
+    errors = [-0.6e-9, -2 * saturation_s, -saturation_s, -saturation_s / 2, 0.0,
+              saturation_s / 2, saturation_s, 2 * saturation_s, 0.6e-9]
+    charges = [-gain_c_per_s * max(-saturation_s, min(saturation_s, error)) for error in errors]
+    pump = []
+    for fin_hz in (600e6, 800e6):
+        for vctl_v in (0.5, 0.9):
+            pump.append({"fin_hz": fin_hz, "vctl_v": vctl_v, "error_s": errors, "charge_c": charges})
+    return {"corner": "test", "vdd_v": 1.8, "temp_c": 27.0, "vlo_v": 0.4, "vhi_v": 1.0, "vprobe_v": None,
+            "skew_s": 60e-12, "clamp_slew_v_per_s": 10e6, "loop_cap_f": 3e-12, "line": line, "pump": pump}
+
+
+def test_geometric_settling():
+    # A linear pump corrects a = K g / C of the error each cycle, so the error falls as (1 - a)^n.
+    params = linear_params()
+    start_v = 0.4 + (0.9 * PERIOD_S / 2 - 500e-12) / 400e-12
+    dll = Dll(params, FIN_HZ, start_v)
+    errors = [dll.error_s]
+    for _ in range(60):
+        errors.append(dll.step(0, 0))
+    expected = [errors[0] * 0.75 ** n for n in range(61)]
+    worst = max(abs(a - b) for a, b in zip(errors, expected))
+    check("geometric settling follows (1 - a)^n", worst < 1e-17, f"worst {worst:.3g} s")
+    check("the start is 10% of a period short", abs(errors[0] + 0.05 * PERIOD_S) < 1e-16, f"{errors[0]:.4g}")
+    times = PERIOD_S * np.arange(len(errors))
+    settling = settling_time_s(times, errors) / PERIOD_S
+    entry = 8 + (0.75 ** 8 - 0.1) / (0.75 ** 8 - 0.75 ** 9)
+    check("settling of a = 0.25 takes 8.004 cycles", abs(settling - entry) < 1e-3, f"{settling:.4f} cycles")
+    a = correction(params, 0, FIN_HZ, 27.0, lock_vctl(params, 0, FIN_HZ, 27.0))
+    check("correction at lock is 0.25", abs(a - 0.25) < 1e-6, f"{a:.6f}")
+
+
+def test_saturated_start():
+    # Beyond the saturation the pump gives a fixed charge, so the line slews by a fixed step.
+    params = linear_params(saturation_s=20e-12)
+    step_s = 0.25 * 20e-12
+    start_v = 0.4 + (0.9 * PERIOD_S / 2 - 500e-12) / 400e-12
+    errors, _ = sequence(params, start_v, 40)
+    steps = np.diff(errors[:10])
+    check("saturated start slews 5 ps a cycle", np.allclose(steps, step_s, rtol=1e-9, atol=1e-18),
+          f"steps {steps[:3]}")
+    linear_from = int(np.argmax(np.abs(errors) <= 10e-12))
+    check("slewing ends near the saturation", 11 <= linear_from <= 13, f"cycle {linear_from}")
+    tail = errors[linear_from + 1:linear_from + 6] / errors[linear_from:linear_from + 5]
+    check("after the slew the loop corrects a = 0.25", np.allclose(tail, 0.75, rtol=1e-9), f"{tail}")
+
+
+def sequence(params, start_v, cycles):
+    dll = Dll(params, FIN_HZ, start_v)
+    errors = [dll.error_s]
+    for _ in range(cycles):
+        errors.append(dll.step(0, 0))
+    return np.array(errors), dll
+
+
+def test_bandwidth():
+    bandwidth = correction_bandwidth_hz(0.25, 800e6) / 1e6
+    check("bandwidth at a = 0.25 and 800 MHz is 36.9 MHz", abs(bandwidth - 36.9) < 0.05, f"{bandwidth:.3f} MHz")
+
+    # compare with the sampled response on a grid
+    for a in (0.05, 0.6):
+        theta = np.linspace(1e-6, math.pi, 200001)
+        gain = np.abs(a / (np.exp(1j * theta) - 1 + a))
+        grid = theta[np.argmax(gain < 1 / math.sqrt(2))] / (2 * math.pi) * 600e6
+        closed = correction_bandwidth_hz(a, 600e6)
+        check(f"closed form matches the sampled response at a = {a}", abs(closed - grid) < 1e4,
+              f"{closed / 1e6:.4f} against {grid / 1e6:.4f} MHz")
+    check("an unstable correction fails", fails(lambda: correction_bandwidth_hz(2.1, 800e6), ValueError))
+
+    # pick the highest whichever comes first
+    slow = {"inside": True, "bandwidth_hz": 10e6, "correction": 0.07}
+    fast = {"inside": True, "bandwidth_hz": 30e6, "correction": 0.2}
+    outside = {"inside": False, "bandwidth_hz": 90e6, "correction": 0.7}
+    for order in ([slow, fast, outside], [outside, fast, slow]):
+        highest, low, high = worst_bandwidth(order)
+        check("the highest bandwidth inside the window is picked", highest is fast and low == 0.07 and high == 0.2)
+
+
+def test_flags():
+    skew_s = 60e-12
+    check("lock reads 000 and no short", tap_flags(PERIOD_S / 2, PERIOD_S, skew_s) == ((0, 0, 0), 0))
+    check("three half periods read 010", tap_flags(1.5 * PERIOD_S, PERIOD_S, skew_s)[0] == (0, 1, 0))
+    check("short below half a period less the skew",
+          tap_flags(PERIOD_S / 2 - skew_s - 2e-12, PERIOD_S, skew_s)[1] == 1)
+    check("not short inside the skew", tap_flags(PERIOD_S / 2 - skew_s + 2e-12, PERIOD_S, skew_s)[1] == 0)
+    check("not short past half a period", tap_flags(PERIOD_S / 2 + 100e-12, PERIOD_S, skew_s)[1] == 0)
+
+    # the same flags through the model's own line
+    params = linear_params()
+    lock_v = 0.4 + (PERIOD_S / 2 - 500e-12) / 400e-12
+    dll = Dll(params, FIN_HZ, lock_v)
+    check("the model at lock reads 000, short 0", dll.harm == (0, 0, 0) and dll.short == 0, f"{dll.harm} {dll.short}")
+    short_v = 0.4 + (PERIOD_S / 2 - 60e-12 - 5e-12 - 500e-12) / 400e-12
+    dll = Dll(params, FIN_HZ, short_v)
+    check("the model short of the skew reads short 1", dll.short == 1 and dll.at_lo == 0)
+    dll = Dll(params, FIN_HZ, 0.3)
+    check("the model below vlo raises at_lo", dll.at_lo == 1 and dll.at_hi == 0)
+
+
+def test_clamp_and_search():
+    params = linear_params(bands=3)
+    dll = Dll(params, FIN_HZ, 0.9)
+    for _ in range(20):
+        dll.step(1, 0)
+    expected = 0.9 - 20 * 10e6 * PERIOD_S
+    check("the clamp slews at its fitted rate", abs(dll.vctl_v - expected) < 1e-12, f"{dll.vctl_v:.6f} V")
+    for _ in range(100):
+        dll.step(1, 0)
+    check("the clamp stops at vlo", dll.vctl_v == 0.4, f"{dll.vctl_v}")
+
+    # bands at vlo: 500, 600 and 720 ps against 625 - 60 ps
+    check("the search picks the slowest band short by the skew", search_band(params, FIN_HZ, 27.0) == 0)
+    check("the search picks a slower band at a lower frequency", search_band(params, 700e6, 27.0) == 1)
+    check("no band is short at a high frequency", search_band(params, 1.2e9, 27.0) is None)
+
+
+def write(text):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".json", delete=False)
+    handle.write(text)
+    handle.close()
+    return handle.name
+
+
+def test_bad_parameters():
+    params = linear_params()
+    good = write(json.dumps(params))
+    check("a good parameter file loads", load_params(good)["loop_cap_f"] == 3e-12)
+    check("a missing file fails", fails(lambda: load_params(good + ".missing"), ParameterError))
+    check("a garbled file fails", fails(lambda: load_params(write('{"vdd_v": 1.8, "line": [')), ParameterError))
+    broken = copy.deepcopy(params)
+    del broken["loop_cap_f"]
+    check("a missing parameter fails", fails(lambda: load_params(write(json.dumps(broken))), ParameterError))
+    broken = copy.deepcopy(params)
+    broken["line"][0]["delay_s"][2] = broken["line"][0]["delay_s"][1]
+    check("a line that stops slowing fails", fails(lambda: load_params(write(json.dumps(broken))), ParameterError))
+    broken = copy.deepcopy(params)
+    broken["skew_s"] = float("nan")
+    check("a NaN fails", fails(lambda: load_params(write(json.dumps(broken))), ParameterError))
+    broken = copy.deepcopy(params)
+    broken["pump"][0]["charge_c"] = [-value for value in broken["pump"][0]["charge_c"]]
+    check("a pump of the wrong sign fails", fails(lambda: load_params(write(json.dumps(broken))), ParameterError))
+    broken = linear_params(bands=2)
+    broken["line"] = broken["line"][1:]
+    check("a missing line table fails", fails(lambda: load_params(write(json.dumps(broken))), ParameterError))
+
+
+def trapezoid(time, edges, level=0.2, ramp=60e-12):
+    """Differential clock with linear edges centred on the given rising and falling times."""
+    values = np.full_like(time, -level)
+    for rise, fall in edges:
+        up = np.clip((time - rise) / ramp + 0.5, 0, 1)
+        down = np.clip((time - fall) / ramp + 0.5, 0, 1)
+        values += 2 * level * (up - down)
+    return values
+
+
+def test_staircase():
+    period = PERIOD_S
+    start = 0.5e-9
+    levels = [0.5, 0.6, 0.7, 0.8]
+    rise_delays = [400e-12, 500e-12, 640e-12, 900e-12]
+    fall_delays = [410e-12, 520e-12, 650e-12, 920e-12]
+    time = np.arange(0, start + 12.3 * period, 2e-12)
+    tap0_edges, tap4_edges = [], []
+    for cycle in range(12):
+        level = cycle // 3
+        rise = start + cycle * period + 80e-12
+        tap0_edges.append((rise, rise + period / 2))
+        tap4_edges.append((rise + rise_delays[level], rise + period / 2 + fall_delays[level]))
+    table = {"time": time, "tap0": trapezoid(time, tap0_edges), "tap4": trapezoid(time, tap4_edges)}
+    delays = staircase_delays(table, FIN_HZ, start, levels, 3)
+    expected = [(r + f) / 2 for r, f in zip(rise_delays, fall_delays)]
+    worst = max(abs(d - e) for d, e in zip(delays, expected))
+    check("staircase delays are the mean of rise and fall", worst < 0.1e-12, f"worst {worst * 1e12:.3f} ps")
+
+    # an inverted tap 4 puts every delay half a period off
+    table["tap4"] = -table["tap4"]
+    check("an inverted tap 4 fails", fails(lambda: staircase_delays(table, FIN_HZ, start, levels, 3), FitError))
+
+    # a collapsed swing is no delay
+    table["tap4"] = 0.1 * trapezoid(time, tap4_edges)
+    check("a line that stops passing the clock gives no delay",
+          all(d is None for d in staircase_delays(table, FIN_HZ, start, levels, 3)))
+
+
+def test_pump_charges():
+    period = PERIOD_S
+    start = 0.5e-9
+    errors = [-50e-12, 0.0, 50e-12]
+    charges = [2e-15, 0.5e-16, -3e-15]
+    time = np.arange(0, start + 11.6 * period, 1e-12)
+    clock = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for reference in range(11):
+        edge = start + reference * period + 200e-12
+        clock[(time >= edge) & (time < edge + period / 2)] = 1.8
+        level = (reference - 1) // 3
+        if 0 <= level < 3 and reference >= 1:
+            pulse = (time >= edge + 100e-12) & (time < edge + 400e-12)
+            current[pulse] = charges[level] / 300e-12
+    table = {"time": time, "clock": clock, "charge_current": current}
+    found = pump_charges(table, FIN_HZ, start, errors, 3, 1.8)
+    worst = max(abs(f - c) for f, c in zip(found, charges))
+    check("pump charge per cycle is recovered", worst < 0.02e-15, f"{found}")
+    check("pump charges keep their sign", found[0] > 0 > found[2])
+
+
+def test_tables():
+    path = write("time v(a)\n0 1\n1e-9 2\n")
+    check("a wrdata table reads", list(read_table(path)["v(a)"]) == [1.0, 2.0])
+    check("a missing table fails", fails(lambda: read_table(path + ".missing"), FitError))
+    check("a short row fails", fails(lambda: read_table(write("time v(a)\n0 1\n1e-9\n")), FitError))
+    check("a garbled value fails", fails(lambda: read_table(write("time v(a)\n0 1\n1e-9 nan\n")), FitError))
+    vctl = np.linspace(0.1, 1.7, 17)
+    current = -20e-6 * np.tanh((vctl - 0.55) / 0.05)
+    _, _, target = clamp_table({"v-sweep": vctl, "clamp_current": current})
+    check("the clamp target is where its current balances", abs(target - 0.55) < 1e-3, f"{target:.4f} V")
+    check("crossings find a rising edge", np.allclose(crossings(np.array([0, 1.0]), np.array([-1, 1.0])), [0.5]))
+    check("settling fails on a NaN", fails(lambda: settling_time_s(np.arange(30), [1.0] + [np.nan] * 29), ValueError))
+
+
+if __name__ == "__main__":
+    for test in (test_geometric_settling, test_saturated_start, test_bandwidth, test_flags, test_clamp_and_search,
+                 test_bad_parameters, test_staircase, test_pump_charges, test_tables):
+        try:
+            test()
+        except Exception as problem:  # a test that crashes counts as failed
+            check(test.__name__, False, f"raised {type(problem).__name__}: {problem}")
+    print(f"model_test: {results['passed']} passed, {results['failed']} failed")
+    sys.exit(1 if results["failed"] or not results["passed"] else 0)

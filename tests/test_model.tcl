@@ -1,0 +1,72 @@
+# Phase-domain model and fit tests
+
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+source [file join $root bench fit.tcl]
+
+set python [file join $root build venv bin python]
+tcltest::testConstraint venv [file executable $python]
+tcltest::testConstraint bandwidthProc [llength [info commands measure::bandwidth]]
+
+# run the model's own tests and pass on their report
+test model-1 {the model and fit tests pass} -constraints venv -body {
+    set failed [catch {exec $python [file join $root tests model_test.py] 2>@1} output]
+    puts $output
+    list $failed [regexp {model_test: (\d+) passed, 0 failed} $output -> passed] [expr {$passed > 30}]
+} -result {0 1 1}
+
+# compare the Python and Tcl closed forms of the bandwidth once
+test model-2 {the bandwidth closed form agrees with the measurement library} -constraints {venv bandwidthProc} -body {
+    set script "import sys; sys.path.insert(0, '[file join $root model]')
+from dll import correction_bandwidth_hz
+for a in (0.05, 0.25, 0.6):
+    print(correction_bandwidth_hz(a, 700e6))"
+    set python_values [exec $python -c $script]
+    set tcl_values {}
+    foreach a {0.05 0.25 0.6} {
+        lappend tcl_values [measure::bandwidth $a 700e6]
+    }
+    set worst 0
+    foreach x $python_values y $tcl_values {
+        set worst [expr {max($worst, abs($x - $y))}]
+    }
+    expr {$worst < 1e3}
+} -result 1
+
+# read block ports by name
+test model-3 {ports of a subcircuit are read across continuation lines} -body {
+    set path [tcltest::makeFile ".subckt other a b\n.ends\n.subckt cell in out\n+ vdd vss gain=2\n.ends\n" ports.spice]
+    fit::ports $path cell
+} -result {in out vdd vss}
+
+test model-4 {an unknown port fails the instance} -body {
+    set path [tcltest::makeFile ".subckt cell in out extra vss\n.ends\n" ports.spice]
+    fit::instance x1 cell {in a out b vss 0} $path
+} -returnCodes error -match glob -result {*port extra*}
+
+test model-5 {a missing subcircuit fails} -body {
+    set path [tcltest::makeFile ".subckt cell in out\n.ends\n" ports.spice]
+    fit::ports $path absent
+} -returnCodes error -match glob -result {*no subcircuit absent*}
+
+test model-6 {the stepped tap source moves its edges by each level's error} -body {
+    set points [fit::stepped_pwl 1e9 {-100e-12 50e-12}]
+    set rises {}
+    for {set k 0} {$k < [llength $points] - 2} {incr k 2} {
+        lassign [lrange $points $k $k+3] time value - next
+        if {$value == $fit::swing && $next == 0} {
+            lappend rises [format %.4g [expr {($time - $fit::start) * 1e12}]]
+        }
+    }
+    set rises
+} -result {400 1400 2400 3550 4550 5550}
+
+test model-7 {the staircase steps 0.3 of a period after each level's first input edge} -body {
+    set points [fit::staircase_pwl 1e9 {0.5 0.6 0.7}]
+    lmap {time value} $points {format %.4g [expr {($time - $fit::start) * 1e9}]}
+} -result {-0.5 3.3 3.31 6.3 6.31}
+
+test model-8 {the vctl levels rise and include vprobe} -body {
+    fit::levels [dict create vlo 0.5 vhi 0.9 vprobe 0.62] 5
+} -result {0.5 0.6 0.62 0.7 0.8 0.9}
+
+tcltest::cleanupTests
