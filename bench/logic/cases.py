@@ -190,10 +190,13 @@ async def late_reference(dut):
     watch = Watch(dut)
 
     # start the reference 5 us after the request is written
+    started = {}
+
     async def start_later():
         await RisingEdge(dut.registers.cal_pending)
         await bench.wait_ns(5000)
         dut._log.info("reference starts")
+        started["ns"] = bench.now_ns()
         bench.reference.start()
 
     cocotb.start_soon(start_later())
@@ -204,7 +207,8 @@ async def late_reference(dut):
     assert status & LOCKED and status & CAL_DONE and not status & CAL_FAIL
     assert reason_of(status) == 0
     assert_locked_at_half_period(line, fin_hz)
-    record("late_reference", locked=1)
+    lock_ns = watch.first_lock_ns(started["ns"])
+    record("late_reference", lock_after_start_us=(lock_ns - started["ns"]) / 1000)
 
 
 @cocotb.test(timeout_time=60, timeout_unit="us")
@@ -214,6 +218,7 @@ async def restart_locked(dut):
 
     # the write clears the result at once
     control = await bench.apb.read(CTRL)
+    restart_ns = bench.now_ns()
     await bench.apb.write(CTRL, (control & ~CAL_START) | CAL_START)
     status = await bench.apb.read(STATUS)
     dut._log.info("status right after the restart: 0x%03x", status)
@@ -226,7 +231,7 @@ async def restart_locked(dut):
         if not status & CAL_BUSY:
             break
     assert status & LOCKED and status & CAL_DONE and not status & CAL_FAIL, hex(status)
-    record("restart_locked", status_after_write=0)
+    record("restart_locked", relock_us=(watch.first_lock_ns(restart_ns) - restart_ns) / 1000)
 
 
 def rail_bands(params, line_factory):
@@ -379,7 +384,7 @@ async def phase_sweep(dut):
     assert final == targets[-1], f"code {final}, target {targets[-1]}"
     assert_held(watch, release_ns)
     record("phase_sweep", writes=len(sequence), steps=samples["steps"],
-           cycles=samples["cycles"], torn=0)
+           cycles=samples["cycles"])
 
 
 @cocotb.test(timeout_time=40, timeout_unit="us")

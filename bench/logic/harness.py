@@ -86,11 +86,9 @@ class Reference:
         self.fin_hz = fin_hz
         self.running = running
         self.started = Event()
-        self.count = 0
         self.divider = 0
         self.forced = {}
         self.window_flags = (0, 0)
-        self.logic_edges = 0
         self.last_flags = None
         self.level = 0
         dut.clk_logic.value = 0
@@ -137,7 +135,6 @@ class Reference:
 
             # step the line on the reference edge and drive the tap flops
             self.line.step(int(dut.ctl_reset.value), int(dut.band.value))
-            self.count += 1
             self._drive(self.line)
 
             # the divider's edges come half a reference period later
@@ -154,7 +151,6 @@ class Reference:
                 if rising:
                     # the window comparators sample vctl on the logic clock
                     self.window_flags = (int(self.line.at_lo), int(self.line.at_hi))
-                    self.logic_edges += 1
                 await Timer(period_fs - half_fs, unit="fs")
             else:
                 if int(dut.div_rst_n.value) == 0 and self.level == 1:
@@ -326,12 +322,6 @@ class Bench:
         self.apb.master._run_coroutine_obj.kill()
         self.clock.stop()
 
-    async def reset(self, cycles=8):
-        self.dut.presetn.value = 0
-        await ClockCycles(self.dut.pclk, cycles)
-        self.dut.presetn.value = 1
-        await ClockCycles(self.dut.pclk, 4)
-
     async def wait_ns(self, time_ns):
         await Timer(round(time_ns * 1000), unit="ps")
 
@@ -344,8 +334,3 @@ def model_line(fin_hz, vctl_v=None, temp_c=None):
     start_v = params["vlo_v"] if vctl_v is None else vctl_v
     return Dll(params, fin_hz, start_v, temp_c), params
 
-
-__all__ = [
-    "bridge", "resume", "Bench", "Driver", "Reference", "StaticLine", "Watch", "model_line",
-    "record", "reason_of", "band_of",
-]
