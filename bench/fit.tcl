@@ -80,11 +80,10 @@ proc fit::pulse {fin {delay ""}} {
 # write the PWL of a CML source whose edges move by a phase error at each level
 # Level j covers reference cycles cycles*j to cycles*(j+1)-1, and in each of them the source rises half a
 # period after the reference plus that level's error and falls a half period later.
-proc fit::stepped_pwl {fin errors} {
+proc fit::stepped_pwl {fin errors cycles} {
     variable swing
     variable edge
     variable start
-    variable cycles
     set period [expr {1.0 / $fin}]
     set points [list 0 [number $swing]]
     set level 0
@@ -261,8 +260,8 @@ proc fit::levels {edges count} {
     return [lsort -real $levels]
 }
 
-# sweep the line delay over vctl in every band, at each frequency and temperature
-proc fit::line_run {window} {
+# write the line delay sweeps over vctl in every band and temperature, one deck a frequency
+proc fit::line_jobs {window} {
     variable vdd
     variable temps
     variable tempCorner
@@ -309,39 +308,43 @@ cpi_n pi_n 0 10f
     foreach k {0 1 2 3 4} {
         append body "cload${k}_p buf${k}_p 0 10f\ncload${k}_n buf${k}_n 0 10f\n"
     }
-    append body ".options method=trap klu\n\n.control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    append body ".options method=trap klu\n"
 
-    set runs {}
+    set jobs {}
     foreach fin $frequencies {
+        set runs {}
+        set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
         set period [expr {1.0 / $fin}]
         set source [pulse $fin]
-        append body "alter @vrefp\[pulse\] = \[ $source \]\n"
-        append body "alter @vrefn\[pulse\] = \[ [lreplace $source 0 1 0 [number $fit::swing]] \]\n"
+        append control "alter @vrefp\[pulse\] = \[ $source \]\n"
+        append control "alter @vrefn\[pulse\] = \[ [lreplace $source 0 1 0 [number $fit::swing]] \]\n"
         foreach temp $temps {
-            set count [expr {$temp == $tempCorner ? 8 : 5}]
+            set count [expr {$temp == $tempCorner ? 6 : 4}]
             set levels [levels [dict get $window $temp] $count]
             set stop [expr {$start + ([llength $levels] * $cycles + 0.3) * $period}]
-            append body "option temp=$temp\n"
-            append body "alter @vctl\[pwl\] = \[ [staircase_pwl $fin $levels] \]\n"
+            append control "option temp=$temp\n"
+            append control "alter @vctl\[pwl\] = \[ [staircase_pwl $fin $levels] \]\n"
             for {set band 0} {$band < 8} {incr band} {
                 set file [file join $dir [format "line_%d_%g_%d.txt" [expr {round($fin / 1e6)}] $temp $band]]
                 foreach bit {0 1 2} {
-                    append body "alter vband$bit dc = [expr {(($band >> $bit) & 1) * $vdd}]\n"
+                    append control "alter vband$bit dc = [expr {(($band >> $bit) & 1) * $vdd}]\n"
                 }
-                append body "tran [number [expr {$period / 35}]] [number $stop]
+                append control "tran [number [expr {$period / 30}]] [number $stop]
 let tap0 = v(tap0_p) - v(tap0_n)
 let tap4 = v(tap4_p) - v(tap4_n)
 wrdata $file tap0 tap4
+destroy all
 "
                 lappend runs [dict create file $file fin_hz $fin temp_c $temp band $band \
                     vctl_v $levels start_s $start cycles $cycles]
             }
         }
+        append control ".endc\n"
+        set name [format "fit_line_%d" [expr {round($fin / 1e6)}]]
+        lappend jobs [dict create name $name runs $runs \
+            deck [sim::deck "Line delay against vctl" "$body\n$control" {dl_line}]]
     }
-    append body ".endc\n"
-    puts stderr "fit: line staircases, [llength $runs] transients"
-    sim::run fit_line [sim::deck "Line delay against vctl" $body {dl_line}]
-    return $runs
+    return $jobs
 }
 
 # list the phase errors of the pump levels, rising
@@ -351,7 +354,7 @@ proc fit::errors {fin} {
     foreach fraction {-0.45 -0.3 -0.15} {
         lappend errors [expr {$fraction * $period}]
     }
-    foreach value {-80e-12 -40e-12 -20e-12 -10e-12 -5e-12 0 5e-12 10e-12 20e-12 40e-12 80e-12} {
+    foreach value {-60e-12 -25e-12 -10e-12 0 10e-12 25e-12 60e-12} {
         lappend errors $value
     }
     foreach fraction {0.15 0.3 0.45} {
@@ -361,13 +364,15 @@ proc fit::errors {fin} {
 }
 
 # measure the charge per cycle of the sampler and pump against phase error, and the clamp current
-proc fit::pump_run {window} {
+# Each error is held for four cycles, so that a response that carries over from one cycle to the
+# next shows in the last three.
+proc fit::pump_job {window} {
     variable vdd
     variable tempCorner
     variable frequencies
     variable dir
     variable start
-    variable cycles
+    set pumpCycles 4
     set edges [dict get $window $tempCorner]
     set probe [has_port dl_bias vprobe]
     set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
@@ -423,16 +428,14 @@ set wr_singlescale
 set wr_vecnames
 option temp=$tempCorner
 "
-    set low [dict get $edges vlo]
-    set high [dict get $edges vhi]
-    set vctls [list $low [expr {0.5 * ($low + $high)}] $high]
+    set vctls [list [dict get $edges vlo] [dict get $edges vhi]]
     set runs {}
     foreach fin $frequencies {
         set period [expr {1.0 / $fin}]
         set errors [errors $fin]
         set source [pulse $fin]
-        set tap [stepped_pwl $fin $errors]
-        set stop [expr {$start + ([llength $errors] * $cycles + 1.6) * $period}]
+        set tap [stepped_pwl $fin $errors $pumpCycles]
+        set stop [expr {$start + ([llength $errors] * $pumpCycles + 1.6) * $period}]
         append body "alter @vrefp\[pulse\] = \[ $source \]\n"
         append body "alter @vrefn\[pulse\] = \[ [lreplace $source 0 1 0 [number $fit::swing]] \]\n"
         append body "alter @vtapp\[pwl\] = \[ $tap \]\n"
@@ -440,54 +443,57 @@ option temp=$tempCorner
         foreach vctl $vctls {
             set file [file join $dir [format "pump_%d_%.4f.txt" [expr {round($fin / 1e6)}] $vctl]]
             append body "alter vforce dc = [number $vctl]
-tran [number [expr {$period / 60}]] [number $stop]
+tran [number [expr {$period / 40}]] [number $stop]
 let clock = v(clk)
 let charge_current = i(vforce)
 wrdata $file clock charge_current
+destroy all
 "
             lappend runs [dict create file $file fin_hz $fin vctl_v $vctl error_s $errors \
-                start_s $start cycles $cycles]
+                start_s $start cycles $pumpCycles]
         }
     }
 
     # The clamp is swept in DC with the reference at rest, so only ctl_reset drives vctl.
     set clampFile [file join $dir clamp.txt]
     append body "alter vreset dc = [number $vdd]
-dc vforce 0.05 [number [expr {$vdd - 0.05}]] 0.01
+dc vforce 0.05 [number [expr {$vdd - 0.05}]] 0.04
 let clamp_current = i(vforce)
 wrdata $clampFile clamp_current
 .endc
 "
-    puts stderr "fit: sampler and pump, [llength $runs] transients and the clamp sweep"
-    sim::run fit_pump [sim::deck "Sampler and pump charge per cycle" $body]
-    return [list $runs $clampFile]
+    return [dict create name fit_pump runs $runs clamp $clampFile \
+        deck [sim::deck "Sampler and pump charge per cycle" $body]]
 }
 
 # find the short flop skew by bisection at each temperature
-proc fit::skew_run {} {
+# The flag is read after the third reference edge, which the earlier reads match.
+proc fit::skew_job {} {
     variable temps
     variable vdd
     set fin 800e6
     set period [expr {1.0 / $fin}]
     set half [expr {$period / 2}]
-    set cycles 6
-    set read [expr {$fit::start + ($cycles - 0.3) * $period}]
-    set stop [expr {$fit::start + $cycles * $period}]
+    set read [expr {$fit::start + 2.7 * $period}]
+    set stop [expr {$fit::start + 2.8 * $period}]
+    set low 20e-12
+    set high 120e-12
     set flops [dict create tap1 0 tap2 0 tap3 0 tap4b tap4b ref ref harm0 harm0 harm1 harm1 \
         harm2 harm2 short short vdd vdd vss 0]
     set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
     set source [pulse $fin]
+    set complement [lreplace $source 0 1 0 [number $fit::swing]]
     set body "
 vdd vdd 0 {vdd}
 [instance xbias dl_bias $bias]
 
 * reference and tap 4, each through a tap buffer and a converter as in the core
 vrefp vdd ref_rawp pulse($source)
-vrefn vdd ref_rawn pulse([lreplace $source 0 1 0 [number $fit::swing]])
+vrefn vdd ref_rawn pulse($complement)
 rrefp ref_rawp ref_src_p 500
 rrefn ref_rawn ref_src_n 500
 vtapp vdd tap_rawp pulse($source)
-vtapn vdd tap_rawn pulse([lreplace $source 0 1 0 [number $fit::swing]])
+vtapn vdd tap_rawn pulse($complement)
 rtapp tap_rawp tap_src_p 500
 rtapn tap_rawn tap_src_n 500
 xbuf0 ref_src_p ref_src_n buf0_p buf0_n vbn vdd 0 tap_buf
@@ -511,46 +517,46 @@ cw_short short 0 10f
 .control
 set num_threads=1
 "
-    # The tap source runs short of half a period by the shortfall, and the flag is read at the end.
-    set runShort "let delay = [number $fit::start] + $half - shortfall
-alter @vtapp\[pulse\] = \[ [lreplace $source 2 2 {$&delay}] \]
-alter @vtapn\[pulse\] = \[ [lreplace [lreplace $source 0 1 0 [number $fit::swing]] 2 2 {$&delay}] \]
-tran 5p [number $stop]
-meas tran short_read find v(short) at=[number $read]
-"
+    # The tap source runs short of half a period by the middle of the bracket.
     foreach temp $temps {
         append body "option temp=$temp
-let low_edge = 10e-12
-let high_edge = 150e-12
-let shortfall = low_edge
-$runShort
-let bracket_low = short_read
-let shortfall = high_edge
-$runShort
-let bracket_high = short_read
-repeat 7
-  let shortfall = (low_edge + high_edge) / 2
-$runShort
+set low_edge = [number $low]
+set high_edge = [number $high]
+repeat 6
+  let middle = (\$low_edge + \$high_edge) / 2
+  let delay = [number [expr {$fit::start + $half}]] - middle
+  set middle_text = \"\$&middle\"
+  alter @vtapp\[pulse\] = \[ [lreplace $source 2 2 {$&delay}] \]
+  alter @vtapn\[pulse\] = \[ [lreplace $complement 2 2 {$&delay}] \]
+  tran 10p [number $stop]
+  meas tran short_read find v(short) at=[number $read]
   if short_read gt [number [expr {$vdd / 2}]]
-    let high_edge = shortfall
+    set high_edge = \"\$middle_text\"
   else
-    let low_edge = shortfall
+    set low_edge = \"\$middle_text\"
   end
+  destroy all
 end
-let skew = (low_edge + high_edge) / 2
-echo \"skew $temp \$&skew \$&bracket_low \$&bracket_high\"
+echo \"skew $temp \$low_edge \$high_edge\"
 "
     }
     append body ".endc\n"
-    puts stderr "fit: short flop skew by bisection at [llength $temps] temperatures"
-    set log [sim::run fit_skew [sim::deck "Short flop skew" $body]]
+    return [dict create name fit_skew low $low high $high deck [sim::deck "Short flop skew" $body]]
+}
+
+# read the skews from the skew run's log
+proc fit::skews {job log} {
+    variable temps
+    set low [dict get $job low]
+    set high [dict get $job high]
     set skews {}
     foreach row [tagged $log skew] {
-        lassign $row temp skew low high
-        if {$low > $vdd / 2 || $high < $vdd / 2} {
-            error "fit: the short flag reads [format %.2f $low] V at 10 ps and [format %.2f $high] V\
-                at 150 ps short at $temp C, so the skew lies outside the search"
+        lassign $row temp lowEdge highEdge
+        if {$lowEdge == $low || $highEdge == $high} {
+            error "fit: the short flag at $temp C stays the same from [number [expr {$low * 1e12}]]\
+                to [number [expr {$high * 1e12}]] ps short, so the skew lies outside the search"
         }
+        set skew [expr {($lowEdge + $highEdge) / 2}]
         puts stderr [format "fit: skew %.1f ps at %g C" [expr {$skew * 1e12}] $temp]
         lappend skews [dict create temp_c $temp skew_s $skew]
     }
@@ -612,6 +618,58 @@ proc fit::manifest {window caps lineRuns pumpRuns clampFile skews} {
     return $path
 }
 
+# run decks two at a time and return their logs by name
+# Each deck is checked as sim::run checks its own, and any failure stops the fit once all have ended.
+proc fit::run_decks {jobs {workers 2}} {
+    variable dir
+    variable finished
+    set queue $jobs
+    set running 0
+    set logs [dict create]
+    set failures {}
+    while {[llength $queue] > 0 || $running > 0} {
+        while {[llength $queue] > 0 && $running < $workers} {
+            set job [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set name [dict get $job name]
+            set path [file join $dir $name.spice]
+            set out [open $path w]
+            puts $out [dict get $job deck]
+            close $out
+            puts stderr "sim: running $name in $dir"
+            set channel [open "|ngspice -b $path 2>@1" r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list set fit::finished [list $name $channel]]
+            dict set logs $name ""
+            incr running
+        }
+        vwait fit::finished
+        lassign $finished name channel
+        dict append logs $name [read $channel]
+        if {![eof $channel]} {
+            continue
+        }
+        incr running -1
+        set log [file join $dir $name.log]
+        set text [dict get $logs $name]
+        set out [open $log w]
+        puts -nonewline $out $text
+        close $out
+        if {[catch {close $channel} message]} {
+            lappend failures "ngspice failed on $name: $message (log $log)"
+            continue
+        }
+        set problem [sim::problems $text]
+        if {$problem ne ""} {
+            lappend failures "$name: $problem (log $log)"
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "fit: [join $failures {; }]"
+    }
+    return $logs
+}
+
 # run the blocks and fit the model, returning the parameter file
 proc fit::run {} {
     variable root
@@ -620,10 +678,17 @@ proc fit::run {} {
     setup
     set began [clock milliseconds]
     lassign [window_run] window caps
-    set lineRuns [line_run $window]
-    lassign [pump_run $window] pumpRuns clampFile
-    set skews [skew_run]
-    set manifest [manifest $window $caps $lineRuns $pumpRuns $clampFile $skews]
+    set lineJobs [line_jobs $window]
+    set pumpJob [pump_job $window]
+    set skewJob [skew_job]
+    puts stderr "fit: line staircases at [llength $lineJobs] frequencies, sampler and pump, short flop skew"
+    set logs [run_decks [list {*}$lineJobs $pumpJob $skewJob]]
+    set lineRuns {}
+    foreach job $lineJobs {
+        lappend lineRuns {*}[dict get $job runs]
+    }
+    set skews [skews $skewJob [dict get $logs [dict get $skewJob name]]]
+    set manifest [manifest $window $caps $lineRuns [dict get $pumpJob runs] [dict get $pumpJob clamp] $skews]
     puts stderr [format "fit: block runs took %.1f minutes" [expr {([clock milliseconds] - $began) / 60000.0}]]
 
     set params [file join $dir model_params.json]

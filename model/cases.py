@@ -19,16 +19,21 @@ def loop_figures(params):
     """Bandwidth and correction over the bands the search picks from 600 to 800 MHz."""
     frequencies_hz = np.linspace(600e6, 800e6, 21)
     points = operating_points(params, frequencies_hz)
+    searches = [point for point in points if point["band"] is not None]
     for point in points:
         if point["band"] is None:
             print(f"cases: no band is short enough at {point['fin_hz'] / 1e6:.0f} MHz and "
                   f"{point['search_temp_c']:g} C", file=sys.stderr)
-        elif point.get("vctl_v") is None:
-            print(f"cases: band {point['band']} has no lock point at {point['fin_hz'] / 1e6:.0f} MHz "
-                  f"and {point['temp_c']:g} C", file=sys.stderr)
-        elif not point["inside"]:
-            print(f"cases: band {point['band']} locks outside the window at {point['vctl_v']:.3f} V, "
-                  f"{point['fin_hz'] / 1e6:.0f} MHz and {point['temp_c']:g} C", file=sys.stderr)
+    for search_temp_c in sorted({point["search_temp_c"] for point in searches}):
+        for temp_c in sorted({point["temp_c"] for point in searches}):
+            pair = [point for point in searches
+                    if point["search_temp_c"] == search_temp_c and point["temp_c"] == temp_c]
+            unlocked = [point for point in pair if point.get("vctl_v") is None]
+            outside = [point for point in pair if point.get("vctl_v") is not None and not point["inside"]]
+            if unlocked or outside:
+                print(f"cases: searched at {search_temp_c:g} C and run at {temp_c:g} C, {len(unlocked)} of "
+                      f"{len(pair)} frequencies have no lock point and {len(outside)} lock outside the window",
+                      file=sys.stderr)
     highest, low, high = worst_bandwidth(points)
     print(f"cases: highest bandwidth in band {highest['band']} at {highest['fin_hz'] / 1e6:.0f} MHz, "
           f"searched at {highest['search_temp_c']:g} C and locked at {highest['temp_c']:g} C, "

@@ -25,6 +25,23 @@ def _numbers(values, what, least=2):
     return np.array([_number(value, what) for value in values])
 
 
+_TABLES = {}
+
+
+def tables_for(params):
+    """Fitted tables of a parameter set, built once and kept while the set lives."""
+    key = id(params)
+    cached = _TABLES.get(key)
+    if cached is not None and cached[0] is params:
+        return cached[1]
+    check_params(params)
+    window = Window(params)
+    tables = {"line": LineTable(params), "pump": PumpTable(params), "window": window,
+              "clamp": Clamp(params, window), "skew": SkewTable(params)}
+    _TABLES[key] = (params, tables)
+    return tables
+
+
 def load_params(path):
     """Read and check a parameter file written by the fit."""
     try:
@@ -51,6 +68,8 @@ def check_params(params):
             raise ParameterError(f"{key} must be positive")
     if params.get("vprobe_v") is not None:
         _number(params["vprobe_v"], "vprobe_v")
+    if not 0 <= _number(params.get("pump_memory", 0.0), "pump_memory") < 1:
+        raise ParameterError("pump_memory must lie from 0 to below 1")
     LineTable(params)
     PumpTable(params)
     Clamp(params, Window(params))
@@ -195,8 +214,11 @@ class PumpTable:
                 raise ParameterError("pump error_s must rise")
             if not (error_s[0] < 0 < error_s[-1]):
                 raise ParameterError("pump error_s must span zero")
-            if charge_c[0] <= 0 or charge_c[-1] >= 0:
-                raise ParameterError(f"pump at {fin_hz / 1e6:.0f} MHz and {vctl_v:.3f} V corrects the wrong way")
+            below = np.nonzero(error_s < 0)[0][-1]
+            above = np.nonzero(error_s > 0)[0][0]
+            if charge_c[below] <= charge_c[above]:
+                raise ParameterError(f"pump at {fin_hz / 1e6:.0f} MHz and {vctl_v:.3f} V corrects the wrong way "
+                                     "near lock")
             self.curves[(fin_hz, vctl_v)] = (error_s, Curve(error_s, charge_c))
         self.frequencies_hz = sorted({key[0] for key in self.curves})
         self.vctls_v = sorted({key[1] for key in self.curves})
@@ -334,6 +356,30 @@ def tap_flags(delay_s, period_s, skew_s):
     return harm, short
 
 
+def loop_bandwidth_hz(correction, memory, fin_hz, points=20001):
+    """-3 dB frequency of the sampled loop a (1 - p) z / ((z - 1)(z - p) + a (1 - p) z).
+
+    With no carry-over (p = 0) this is a / (z - 1 + a), which has a closed form."""
+    if memory == 0:
+        return correction_bandwidth_hz(correction, fin_hz)
+    theta = np.linspace(0, math.pi, points)[1:]
+    z = np.exp(1j * theta)
+    gain = correction * (1 - memory)
+    response = np.abs(gain * z / ((z - 1) * (z - memory) + gain * z))
+    poles = np.roots([1, -(1 + memory - gain), memory])
+    if np.any(np.abs(poles) >= 1):
+        raise ValueError(f"a correction of {correction} with carry-over {memory} is not a stable loop")
+    below = np.nonzero(response < 1 / math.sqrt(2))[0]
+    if len(below) == 0:
+        return fin_hz / 2
+    index = below[0]
+    if index == 0:
+        return theta[0] * fin_hz / (2 * math.pi)
+    t0, t1 = theta[index - 1], theta[index]
+    r0, r1 = response[index - 1], response[index]
+    return (t0 + (r0 - 1 / math.sqrt(2)) / (r0 - r1) * (t1 - t0)) * fin_hz / (2 * math.pi)
+
+
 def correction_bandwidth_hz(correction, fin_hz):
     """-3 dB frequency of the sampled first-order loop a / (z - 1 + a)."""
     if not 0 < correction < 2:
@@ -348,15 +394,17 @@ class Dll:
     """The loop one reference cycle at a time, with ctl_reset and band from the logic."""
 
     def __init__(self, params, fin_hz, vctl_v, temp_c=None):
-        check_params(params)
+        tables = tables_for(params)
         self.params = params
-        self.line = LineTable(params)
-        self.pump = PumpTable(params)
-        self.window = Window(params)
-        self.skew = SkewTable(params)
+        self.line = tables["line"]
+        self.pump = tables["pump"]
+        self.window = tables["window"]
+        self.skew = tables["skew"]
+        self.clamp = tables["clamp"]
         self.vdd_v = float(params["vdd_v"])
         self.loop_cap_f = float(params["loop_cap_f"])
-        self.clamp = Clamp(params, self.window)
+        self.memory = float(params.get("pump_memory", 0.0))
+        self.charge_c = 0.0
         self.band = 0
         self.vctl_v = float(vctl_v)
         self.set_temperature(params["temp_c"] if temp_c is None else temp_c)
@@ -395,14 +443,17 @@ class Dll:
         self.band = int(band)
         self._sample()
 
-        # clamp slews towards its target
+        # sampler and pump, with the share of the last cycle's charge that carries over
+        settled_c = self.pump.charge_c(self.error_s, self.vctl_v, self.fin_hz, self.band)
+        self.charge_c = self.memory * self.charge_c + (1 - self.memory) * settled_c
+
+        # clamp slews towards its target, and the pump is off
         if ctl_reset:
             self.vctl_v = self.clamp.next_vctl_v(self.vctl_v, self.period_s, self.loop_cap_f, self.temp_c)
 
         # pump integrates the sampled error
         else:
-            charge_c = self.pump.charge_c(self.error_s, self.vctl_v, self.fin_hz, self.band)
-            self.vctl_v = min(max(self.vctl_v + charge_c / self.loop_cap_f, 0.0), self.vdd_v)
+            self.vctl_v = min(max(self.vctl_v + self.charge_c / self.loop_cap_f, 0.0), self.vdd_v)
 
         self._sample()
         return self.error_s

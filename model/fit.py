@@ -62,31 +62,46 @@ def staircase_delays(table, fin_hz, start_s, levels_v, cycles):
     """Line delay at each vctl level of a staircase, None where the line no longer passes the clock.
 
     Level j starts 0.3 of a period after input cycle cycles*j, and the delay is the mean of the
-    falling edge that enters 1.5 periods before the level ends and the rising edge one period before."""
+    falling edge that enters 1.5 periods before the level ends and the rising edge one period before.
+    Tap 4's edges are counted from the first level, whose delay must be under a period, so that an
+    edge lost while the line starts from rest does not shift the count."""
     time = table["time"]
     tap0, tap4 = table["tap0"], table["tap4"]
     period_s = 1.0 / fin_hz
-    rises0, rises4 = crossings(time, tap0, rising=True), crossings(time, tap4, rising=True)
-    falls0, falls4 = crossings(time, tap0, rising=False), crossings(time, tap4, rising=False)
+    edges = {True: (crossings(time, tap0, rising=True), crossings(time, tap4, rising=True)),
+             False: (crossings(time, tap0, rising=False), crossings(time, tap4, rising=False))}
+
+    # The line starts from rest with every tap on the same side.
+    if tap0[0] * tap4[0] <= 0:
+        raise FitError("tap 4 starts on the other side of zero from tap 0, so it is inverted")
+
+    # offset of tap 4's edge count on the first level
+    offsets = {}
+    for rising, first in ((True, cycles - 1), (False, cycles - 2)):
+        inputs, outputs = edges[rising]
+        if first >= len(inputs):
+            raise FitError("tap 0 has too few edges on the first level")
+        later = np.nonzero(outputs > inputs[first])[0]
+        if len(later) == 0 or outputs[later[0]] - inputs[first] >= period_s:
+            raise FitError("tap 4 does not follow tap 0 within a period on the first level")
+        offsets[rising] = later[0] - first
+
     delays = []
     for level in range(len(levels_v)):
         step_s = start_s + (cycles * (level + 1) + 0.3) * period_s
         begin_s = start_s + (cycles * level + 1.3) * period_s
-        rise_index = cycles * level + cycles - 1
-        fall_index = cycles * level + cycles - 2
         pairs = []
-        for inputs, outputs, index, entry_s in (
-                (rises0, rises4, rise_index, start_s + rise_index * period_s),
-                (falls0, falls4, fall_index, start_s + (fall_index + 0.5) * period_s)):
-            if index >= len(inputs) or index >= len(outputs):
+        for rising, index, entry_s in (
+                (True, cycles * level + cycles - 1, start_s + (cycles * level + cycles - 1) * period_s),
+                (False, cycles * level + cycles - 2, start_s + (cycles * level + cycles - 1.5) * period_s)):
+            inputs, outputs = edges[rising]
+            output = index + offsets[rising]
+            if index >= len(inputs) or output >= len(outputs) or outputs[output] >= step_s:
                 pairs = None
                 break
             if not 0 < inputs[index] - entry_s < period_s / 2:
                 raise FitError(f"tap 0 edge {index} lies {inputs[index] - entry_s:.3g} s from its input edge")
-            if outputs[index] >= step_s:
-                pairs = None
-                break
-            pairs.append(outputs[index] - inputs[index])
+            pairs.append(outputs[output] - inputs[index])
         window = (time >= begin_s) & (time < step_s)
         swing0 = np.ptp(tap0[window]) if np.any(window) else 0.0
         swing4 = np.ptp(tap4[window]) if np.any(window) else 0.0
@@ -114,10 +129,10 @@ def line_curve(levels_v, delays_s, what):
 
 
 def pump_charges(table, fin_hz, start_s, errors_s, cycles, vdd_v):
-    """Charge put on vctl per reference cycle at each phase error level.
+    """Charge put on vctl in each reference cycle of each phase error level.
 
-    The sampler sees level j's error at reference edges cycles*j+1 to cycles*j+cycles, and the
-    charge of the last two is integrated between the clock's rising edges."""
+    The sampler sees level j's error at reference edges cycles*j+1 to cycles*j+cycles, and each
+    cycle's charge is integrated between the clock's rising edges. Returns one list of charges a level."""
     time = table["time"]
     clock = table["clock"]
     current = table["charge_current"]
@@ -132,13 +147,35 @@ def pump_charges(table, fin_hz, start_s, errors_s, cycles, vdd_v):
         return later[0]
 
     cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
-    charges = []
+    levels = []
     for level in range(len(errors_s)):
-        first = cycles * level + cycles - 1
-        begin_s, end_s = clock_edge(first), clock_edge(first + 2)
-        charge = np.interp(end_s, time, cumulative) - np.interp(begin_s, time, cumulative)
-        charges.append(float(charge / 2))
-    return charges
+        bounds = [clock_edge(cycles * level + 1 + k) for k in range(cycles + 1)]
+        charge = np.diff(np.interp(bounds, time, cumulative))
+        levels.append([float(value) for value in charge])
+    return levels
+
+
+def settled_charge(charges):
+    """Charge per cycle that a level settles to, and the ratio by which its last steps shrink.
+
+    Where the last three cycles close in geometrically the limit is taken, otherwise their mean."""
+    first, second, third = charges[-3:]
+    before, after = second - first, third - second
+    if before != 0 and 0 < after / before < 0.9:
+        ratio = after / before
+        return third + after * ratio / (1 - ratio), ratio
+    return (second + third) / 2, None
+
+
+def pump_memory(levels):
+    """Share of a cycle's charge that carries into the next, from the levels with a clear step."""
+    largest = max(abs(value) for charges in levels for value in charges)
+    ratios = []
+    for charges in levels:
+        _, ratio = settled_charge(charges)
+        if ratio is not None and abs(charges[-2] - charges[-3]) > 0.02 * largest:
+            ratios.append(ratio)
+    return float(np.median(ratios)) if len(ratios) >= 3 else 0.0
 
 
 def clamp_table(table):
@@ -156,8 +193,8 @@ def clamp_table(table):
 
 
 def clamp_slews(vctl, current, target_v, loop_cap_f, vdd_v):
-    """Slowest clamp slew up and down, taken more than 50 mV from the target and 0.1 V inside the rails."""
-    away = np.abs(vctl - target_v) > 0.05
+    """Slowest clamp slew up and down, taken more than 0.2 V from the target and 0.1 V inside the rails."""
+    away = np.abs(vctl - target_v) > 0.2
     inside = (vctl > 0.1) & (vctl < vdd_v - 0.1)
     below = away & inside & (vctl < target_v)
     above = away & inside & (vctl > target_v)
@@ -206,23 +243,36 @@ def fit(runs, generated):
 
     # pump charge tables
     pump = []
+    memories = []
     for run in runs["pump"]:
         table = read_table(run["file"])
-        charges = pump_charges(table, run["fin_hz"], run["start_s"], run["error_s"], run["cycles"], vdd_v)
+        levels = pump_charges(table, run["fin_hz"], run["start_s"], run["error_s"], run["cycles"], vdd_v)
+        charges = [settled_charge(level)[0] for level in levels]
+        memories.append(pump_memory(levels))
         pump.append({"fin_hz": float(run["fin_hz"]), "vctl_v": float(run["vctl_v"]),
                      "error_s": [float(error) for error in run["error_s"]], "charge_c": charges})
         errors = np.array(run["error_s"])
         small = np.abs(errors) <= 10e-12
         gain = -np.polyfit(errors[small], np.array(charges)[small], 1)[0]
         print(f"fit: pump at {run['fin_hz'] / 1e6:.0f} MHz and {run['vctl_v']:.3f} V: "
-              f"{gain / loop_cap_f * 1e-9:.4f} mV a cycle per ps, saturated {charges[0] / loop_cap_f * 1e3:.2f} "
-              f"and {charges[-1] / loop_cap_f * 1e3:.2f} mV a cycle", file=sys.stderr)
+              f"{gain / loop_cap_f * 1e-9:.4f} mV a cycle per ps, from {max(charges) / loop_cap_f * 1e3:.2f} "
+              f"up to {-min(charges) / loop_cap_f * 1e3:.2f} mV a cycle down, carry-over {memories[-1]:.2f}",
+              file=sys.stderr)
+        reversed_errors = [error for error, charge in zip(run["error_s"], charges)
+                           if error > 30e-12 and charge >= 0 or error < -30e-12 and charge <= 0]
+        if reversed_errors:
+            print(f"fit: pump at {run['fin_hz'] / 1e6:.0f} MHz and {run['vctl_v']:.3f} V drives the wrong way at "
+                  f"{', '.join(f'{error * 1e12:.0f}' for error in reversed_errors)} ps", file=sys.stderr)
+    memory = float(np.median(memories))
 
     # clamp
     vctl, current, target_v = clamp_table(read_table(runs["clamp"]["file"]))
     up, down = clamp_slews(vctl, current, target_v, loop_cap_f, vdd_v)
+    near = np.abs(vctl - target_v) <= 0.05
+    conductance = -np.polyfit(vctl[near], current[near], 1)[0] if np.count_nonzero(near) >= 2 else math.nan
     print(f"fit: clamp settles at {target_v:.4f} V, slews at least {up * 1e-6:.2f} V/us up and "
-          f"{down * 1e-6:.2f} V/us down", file=sys.stderr)
+          f"{down * 1e-6:.2f} V/us down from 0.2 V away, time constant {loop_cap_f / conductance * 1e9:.1f} ns "
+          f"near the target", file=sys.stderr)
 
     # short flop skew
     skew = sorted(runs["skew"], key=lambda row: row["temp_c"])
@@ -250,6 +300,7 @@ def fit(runs, generated):
         "clamp": {"vctl_v": vctl.tolist(), "current_a": current.tolist()},
         "line": line,
         "pump": pump,
+        "pump_memory": memory,
     }
     check_params(params)
     return params

@@ -5,7 +5,7 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from dll import Dll, correction_bandwidth_hz
+from dll import Dll, loop_bandwidth_hz
 
 
 def search_band(params, fin_hz, temp_c):
@@ -43,10 +43,13 @@ def lock_vctl(params, band, fin_hz, temp_c, points=400):
 
 
 def correction(params, band, fin_hz, temp_c, vctl_v, step_v=1e-3):
-    """Fraction of the phase error corrected in one cycle near vctl, 1 - d(error next)/d(error)."""
+    """Fraction of the phase error corrected in one cycle near vctl, 1 - d(error next)/d(error).
+
+    The pump is taken settled, without the share of charge that carries into the next cycle."""
     errors, nexts = [], []
     for offset_v in (-step_v, step_v):
         dll = Dll(params, fin_hz, vctl_v + offset_v, temp_c)
+        dll.memory = 0.0
         dll.band = band
         dll._sample()
         errors.append(dll.error_s)
@@ -114,7 +117,8 @@ def operating_points(params, frequencies_hz):
                     dll = Dll(params, fin_hz, vctl_v, temp_c)
                     point["inside"] = dll.vlo_v < vctl_v < dll.vhi_v
                     point["correction"] = correction(params, band, fin_hz, temp_c, vctl_v)
-                    point["bandwidth_hz"] = correction_bandwidth_hz(point["correction"], fin_hz)
+                    point["bandwidth_hz"] = loop_bandwidth_hz(point["correction"],
+                                                              params.get("pump_memory", 0.0), fin_hz)
                 points.append(point)
     return points
 

@@ -12,8 +12,9 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
-from dll import Dll, ParameterError, correction_bandwidth_hz, load_params, tap_flags  # noqa: E402
-from fit import FitError, clamp_table, crossings, pump_charges, read_table, staircase_delays  # noqa: E402
+from dll import Dll, ParameterError, correction_bandwidth_hz, load_params, loop_bandwidth_hz, tap_flags  # noqa: E402
+from fit import (FitError, clamp_table, crossings, pump_charges, pump_memory, read_table,  # noqa: E402
+                 settled_charge, staircase_delays)
 from loop import correction, lock_vctl, search_band, settling_time_s, worst_bandwidth  # noqa: E402
 
 PERIOD_S = 1.25e-9
@@ -235,25 +236,67 @@ def test_staircase():
 
 
 def test_pump_charges():
+    # Each level's charge closes in on its settled value by 0.4 a cycle.
     period = PERIOD_S
     start = 0.5e-9
     errors = [-50e-12, 0.0, 50e-12]
-    charges = [2e-15, 0.5e-16, -3e-15]
-    time = np.arange(0, start + 11.6 * period, 1e-12)
+    settled = [2e-15, 0.5e-16, -3e-15]
+    cycles = 4
+    time = np.arange(0, start + (cycles * 3 + 2.6) * period, 1e-12)
     clock = np.zeros_like(time)
     current = np.zeros_like(time)
-    for reference in range(11):
+    charge = 0.0
+    expected = []
+    for reference in range(cycles * 3 + 2):
         edge = start + reference * period + 200e-12
         clock[(time >= edge) & (time < edge + period / 2)] = 1.8
-        level = (reference - 1) // 3
-        if 0 <= level < 3 and reference >= 1:
+        level = (reference - 1) // cycles
+        if 1 <= reference and level < 3:
+            charge = 0.4 * charge + 0.6 * settled[level]
             pulse = (time >= edge + 100e-12) & (time < edge + 400e-12)
-            current[pulse] = charges[level] / 300e-12
+            current[pulse] = charge / 300e-12
+            expected.append(charge)
     table = {"time": time, "clock": clock, "charge_current": current}
-    found = pump_charges(table, FIN_HZ, start, errors, 3, 1.8)
-    worst = max(abs(f - c) for f, c in zip(found, charges))
-    check("pump charge per cycle is recovered", worst < 0.02e-15, f"{found}")
-    check("pump charges keep their sign", found[0] > 0 > found[2])
+    levels = pump_charges(table, FIN_HZ, start, errors, cycles, 1.8)
+    found = [value for level in levels for value in level]
+    worst = max(abs(f - e) for f, e in zip(found, expected))
+    check("pump charge of every cycle is recovered", len(found) == 12 and worst < 0.02e-15, f"{found}")
+    limits = [settled_charge(level)[0] for level in levels]
+    worst = max(abs(f - c) for f, c in zip(limits, settled))
+    check("each level's settled charge is found", worst < 0.02e-15, f"{limits}")
+    check("pump charges keep their sign", limits[0] > 0 > limits[2])
+    check("the carry-over of 0.4 is found", abs(pump_memory(levels) - 0.4) < 0.02, f"{pump_memory(levels):.3f}")
+    flat = [[1e-15, 1e-15, 1e-15, 1e-15], [-2e-15, -2e-15, -2e-15, -2e-15], [0.0, 0.0, 0.0, 0.0]]
+    check("a settled pump has no carry-over", pump_memory(flat) == 0.0)
+
+
+def test_memory_bandwidth():
+    plain = loop_bandwidth_hz(0.25, 0.0, 800e6)
+    check("no carry-over gives the closed form", plain == correction_bandwidth_hz(0.25, 800e6))
+    nearly = loop_bandwidth_hz(0.25, 1e-9, 800e6)
+    check("a tiny carry-over gives nearly the closed form", abs(nearly - plain) < 0.05e6, f"{nearly / 1e6:.3f} MHz")
+    # The carry-over adds a pole, and its peaking widens the loop.
+    wider = loop_bandwidth_hz(0.25, 0.4, 800e6)
+    poles = np.roots([1, -(1 + 0.4 - 0.25 * 0.6), 0.4])
+    theta = np.linspace(1e-4, math.pi, 100000)
+    z = np.exp(1j * theta)
+    gain = np.abs(0.25 * 0.6 * z / ((z - poles[0]) * (z - poles[1])))
+    expected = theta[np.argmax(gain < 1 / math.sqrt(2))] / (2 * math.pi) * 800e6
+    check("a carry-over of 0.4 widens the loop as its poles say", abs(wider - expected) < 0.05e6 and wider > plain,
+          f"{wider / 1e6:.3f} against {expected / 1e6:.3f} MHz")
+
+    # a loop with carry-over settles as its two poles say
+    params = linear_params()
+    params["pump_memory"] = 0.4
+    start_v = 0.4 + (0.9 * PERIOD_S / 2 - 500e-12) / 400e-12
+    errors, _ = sequence(params, start_v, 4)
+    charge, error, expected = 0.0, errors[0], [errors[0]]
+    for _ in range(4):
+        charge = 0.4 * charge + 0.6 * 0.25 * error
+        error = error - charge
+        expected.append(error)
+    check("the model carries 0.4 of its charge into the next cycle", np.allclose(errors, expected, atol=1e-17),
+          f"{errors} against {expected}")
 
 
 def test_tables():
@@ -272,7 +315,7 @@ def test_tables():
 
 if __name__ == "__main__":
     for test in (test_geometric_settling, test_saturated_start, test_bandwidth, test_flags, test_clamp_and_search,
-                 test_bad_parameters, test_staircase, test_pump_charges, test_tables):
+                 test_bad_parameters, test_staircase, test_pump_charges, test_memory_bandwidth, test_tables):
         try:
             test()
         except Exception as problem:  # a test that crashes counts as failed

@@ -49,7 +49,7 @@ test model-5 {a missing subcircuit fails} -body {
 } -returnCodes error -match glob -result {*no subcircuit absent*}
 
 test model-6 {the stepped tap source moves its edges by each level's error} -body {
-    set points [fit::stepped_pwl 1e9 {-100e-12 50e-12}]
+    set points [fit::stepped_pwl 1e9 {-100e-12 50e-12} 3]
     set rises {}
     for {set k 0} {$k < [llength $points] - 2} {incr k 2} {
         lassign [lrange $points $k $k+3] time value - next
