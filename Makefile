@@ -35,7 +35,8 @@ model: venv
 # typical model parameters for the logic bench
 # The bench is run with FIT_ONLY set, so it stops after the fit.
 model-params: venv
-	FIT_ONLY=1 $(SIM) model --corner tt
+	rm -f $(MODEL_RUN)/model_params.json
+	-FIT_ONLY=1 $(SIM) model --corner tt
 	$(PYTHON) model/fit.py --publish $(MODEL_RUN)/model_params.json --out tests/cases/model_tt.json \
 		--generated "make model-params at commit $$(git rev-parse --short HEAD), bench/fit.tcl at tt"
 
