@@ -60,7 +60,7 @@ proc fit::has_port {cell port {path ""}} {
 
 # format a number for a deck
 proc fit::number {value} {
-    format %.6g $value
+    format %.9g $value
 }
 
 # write the control vector of a CML pulse source
@@ -566,8 +566,67 @@ proc fit::skews {job log} {
     return $skews
 }
 
+# write the window monitor on a staircase across each window edge
+# Each level lasts one logic cycle at 100 MHz, and the flags are read just before the next level.
+proc fit::monitor_job {window} {
+    variable vdd
+    variable tempCorner
+    variable dir
+    set edges [dict get $window $tempCorner]
+    set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
+    set monitor [dict create vctl vctl vlo vlo vhi vhi clk clk at_lo at_lo at_hi at_hi vdd vdd vss 0]
+    set levels {}
+    foreach edge {vlo vhi} {
+        for {set k -6} {$k <= 6} {incr k} {
+            lappend levels [expr {[dict get $edges $edge] + 0.005 * $k}]
+        }
+    }
+    set hold 10e-9
+    set points {}
+    set reads {}
+    set time 0.0
+    foreach level $levels {
+        lappend points [number [expr {$time + 0.1e-9}]] [number $level]
+        set time [expr {$time + $hold}]
+        lappend points [number $time] [number $level]
+        lappend reads [expr {$time - 1e-9}]
+    }
+    set file [file join $dir monitor.txt]
+    set body "
+vdd vdd 0 {vdd}
+[instance xbias dl_bias $bias]
+
+* logic clock at 100 MHz, shaped by an inverter as the divider output would be
+vclk_src clk_src 0 pulse([number $vdd] 0 5n 100p 100p 4.9n 10n)
+xclkn clk clk_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xclkp clk clk_src vdd vdd sky130_fd_pr__pfet_01v8 w=1.93 l=0.15 ad=0.56 as=0.56 pd=4.44 ps=4.44
+cw_clk_logic clk 0 20f
+
+* vctl staircase and the monitor, its flags into logic inputs
+vctl vctl 0 pwl(0 [number [lindex $levels 0]] [join $points])
+[instance xmon vctl_mon $monitor]
+cat_lo at_lo 0 5f
+cat_hi at_hi 0 5f
+.options method=trap klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option temp=$tempCorner
+tran 0.1n [number $time]
+let vctl_v = v(vctl)
+let at_lo_v = v(at_lo)
+let at_hi_v = v(at_hi)
+wrdata $file vctl_v at_lo_v at_hi_v
+.endc
+"
+    return [dict create name fit_monitor file $file reads $reads count [llength $levels] \
+        deck [sim::deck "Window monitor thresholds" $body]]
+}
+
 # write the run list for the Python fit
-proc fit::manifest {window caps lineRuns pumpRuns clampFile skews} {
+proc fit::manifest {window caps lineRuns pumpRuns clampFile skews monitorJob} {
     package require json::write
     variable corner
     variable vdd
@@ -610,7 +669,9 @@ proc fit::manifest {window caps lineRuns pumpRuns clampFile skews} {
         line [json::write array {*}$lines] \
         pump [json::write array {*}$pumps] \
         clamp [json::write object file [json::write string $clampFile]] \
-        skew [json::write array {*}$skewRows]]
+        skew [json::write array {*}$skewRows] \
+        monitor [json::write object file [json::write string [dict get $monitorJob file]] \
+            reads_s [json::write array {*}[dict get $monitorJob reads]]]]
     set path [file join $dir fit_runs.json]
     set out [open $path w]
     puts $out $text
@@ -681,14 +742,16 @@ proc fit::run {} {
     set lineJobs [line_jobs $window]
     set pumpJob [pump_job $window]
     set skewJob [skew_job]
-    puts stderr "fit: line staircases at [llength $lineJobs] frequencies, sampler and pump, short flop skew"
-    set logs [run_decks [list {*}$lineJobs $pumpJob $skewJob]]
+    set monitorJob [monitor_job $window]
+    puts stderr "fit: line staircases at [llength $lineJobs] frequencies, sampler and pump, short flop skew, window monitor"
+    set logs [run_decks [list {*}$lineJobs $pumpJob $skewJob $monitorJob]]
     set lineRuns {}
     foreach job $lineJobs {
         lappend lineRuns {*}[dict get $job runs]
     }
     set skews [skews $skewJob [dict get $logs [dict get $skewJob name]]]
-    set manifest [manifest $window $caps $lineRuns [dict get $pumpJob runs] [dict get $pumpJob clamp] $skews]
+    set manifest [manifest $window $caps $lineRuns [dict get $pumpJob runs] [dict get $pumpJob clamp] $skews \
+        $monitorJob]
     puts stderr [format "fit: block runs took %.1f minutes" [expr {([clock milliseconds] - $began) / 60000.0}]]
 
     set params [file join $dir model_params.json]

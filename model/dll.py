@@ -283,6 +283,15 @@ class Window:
         return result
 
 
+def monitor_offsets_v(params):
+    """Where the window monitor's flags change, against the window edges at the corner's temperature."""
+    offsets = []
+    for key, edge in (("monitor_lo_v", "vlo_v"), ("monitor_hi_v", "vhi_v")):
+        value = params.get(key)
+        offsets.append(0.0 if value is None else _number(value, key) - params[edge])
+    return offsets
+
+
 class Clamp:
     """Current that ctl_reset drives into vctl, and the voltage it settles at, against temperature.
 
@@ -416,6 +425,9 @@ class Dll:
         self.vlo_v = edges["vlo_v"]
         self.vhi_v = edges["vhi_v"]
         self.vprobe_v = edges["vprobe_v"]
+        low_offset_v, high_offset_v = monitor_offsets_v(self.params)
+        self.monitor_lo_v = self.vlo_v + low_offset_v
+        self.monitor_hi_v = self.vhi_v + high_offset_v
         self.skew_s = self.skew.at(self.temp_c)
         if hasattr(self, "period_s"):
             self._sample()
@@ -435,8 +447,8 @@ class Dll:
         self.delay_s = self.line.delay_s(self.vctl_v, self.band, self.fin_hz, self.temp_c)
         self.error_s = fold_error_s(self.delay_s, self.period_s)
         self.harm, self.short = tap_flags(self.delay_s, self.period_s, self.skew_s)
-        self.at_lo = int(self.vctl_v <= self.vlo_v)
-        self.at_hi = int(self.vctl_v >= self.vhi_v)
+        self.at_lo = int(self.vctl_v <= self.monitor_lo_v)
+        self.at_hi = int(self.vctl_v >= self.monitor_hi_v)
 
     def step(self, ctl_reset, band):
         """Advance one reference cycle."""

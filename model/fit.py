@@ -158,22 +158,24 @@ def pump_charges(table, fin_hz, start_s, errors_s, cycles, vdd_v):
 def settled_charge(charges):
     """Charge per cycle that a level settles to, and the ratio by which its last steps shrink.
 
-    Where the last three cycles close in geometrically the limit is taken, otherwise their mean."""
+    Where the last three cycles close in quickly and geometrically (ratio up to 0.6) the limit is
+    taken. A slower drift is not extrapolated, and the last cycle stands."""
     first, second, third = charges[-3:]
     before, after = second - first, third - second
-    if before != 0 and 0 < after / before < 0.9:
+    if before != 0 and 0 < after / before <= 0.6:
         ratio = after / before
         return third + after * ratio / (1 - ratio), ratio
-    return (second + third) / 2, None
+    return third, None
 
 
-def pump_memory(levels):
-    """Share of a cycle's charge that carries into the next, from the levels with a clear step."""
-    largest = max(abs(value) for charges in levels for value in charges)
+def pump_memory(levels, errors_s, linear_s=60e-12):
+    """Share of a cycle's charge that carries into the next, from the levels near lock with a clear step."""
+    largest = max(abs(value) for charges, error in zip(levels, errors_s) if abs(error) <= linear_s
+                  for value in charges)
     ratios = []
-    for charges in levels:
+    for charges, error in zip(levels, errors_s):
         _, ratio = settled_charge(charges)
-        if ratio is not None and abs(charges[-2] - charges[-3]) > 0.02 * largest:
+        if abs(error) <= linear_s and ratio is not None and abs(charges[-2] - charges[-3]) > 0.02 * largest:
             ratios.append(ratio)
     return float(np.median(ratios)) if len(ratios) >= 3 else 0.0
 
@@ -205,6 +207,20 @@ def clamp_slews(vctl, current, target_v, loop_cap_f, vdd_v):
     if up <= 0 or down <= 0:
         raise FitError("the clamp does not drive vctl towards its target from both sides")
     return up, down
+
+
+def monitor_thresholds(table, reads_s, vdd_v):
+    """vctl at which at_lo and at_hi change, from a staircase read at the given times."""
+    vctl = np.interp(reads_s, table["time"], table["vctl_v"])
+    thresholds = {}
+    for name, flagged_below in (("at_lo_v", True), ("at_hi_v", False)):
+        flags = np.interp(reads_s, table["time"], table[name]) > vdd_v / 2
+        changes = np.nonzero(flags[1:] != flags[:-1])[0]
+        if len(changes) != 1 or flags[0] != flagged_below:
+            raise FitError(f"{name[:-2]} changes {len(changes)} times over its staircase")
+        index = changes[0]
+        thresholds[name] = float((vctl[index] + vctl[index + 1]) / 2)
+    return thresholds
 
 
 def fit(runs, generated):
@@ -248,7 +264,7 @@ def fit(runs, generated):
         table = read_table(run["file"])
         levels = pump_charges(table, run["fin_hz"], run["start_s"], run["error_s"], run["cycles"], vdd_v)
         charges = [settled_charge(level)[0] for level in levels]
-        memories.append(pump_memory(levels))
+        memories.append(pump_memory(levels, run["error_s"]))
         pump.append({"fin_hz": float(run["fin_hz"]), "vctl_v": float(run["vctl_v"]),
                      "error_s": [float(error) for error in run["error_s"]], "charge_c": charges})
         errors = np.array(run["error_s"])
@@ -274,6 +290,12 @@ def fit(runs, generated):
           f"{down * 1e-6:.2f} V/us down from 0.2 V away, time constant {loop_cap_f / conductance * 1e9:.1f} ns "
           f"near the target", file=sys.stderr)
 
+    # window monitor
+    monitor = monitor_thresholds(read_table(runs["monitor"]["file"]), runs["monitor"]["reads_s"], vdd_v)
+    print(f"fit: at_lo rises at {monitor['at_lo_v']:.4f} V ({(monitor['at_lo_v'] - corner['vlo_v']) * 1e3:+.1f} mV "
+          f"from vlo), at_hi at {monitor['at_hi_v']:.4f} V ({(monitor['at_hi_v'] - corner['vhi_v']) * 1e3:+.1f} mV "
+          f"from vhi)", file=sys.stderr)
+
     # short flop skew
     skew = sorted(runs["skew"], key=lambda row: row["temp_c"])
     corner_skew = [row for row in skew if row["temp_c"] == temp_c]
@@ -298,6 +320,8 @@ def fit(runs, generated):
         "clamp_slew_down_v_per_s": down,
         "clamp_target_v": target_v,
         "clamp": {"vctl_v": vctl.tolist(), "current_a": current.tolist()},
+        "monitor_lo_v": monitor["at_lo_v"],
+        "monitor_hi_v": monitor["at_hi_v"],
         "line": line,
         "pump": pump,
         "pump_memory": memory,

@@ -115,7 +115,7 @@ def operating_points(params, frequencies_hz):
                 point["vctl_v"] = vctl_v
                 if vctl_v is not None:
                     dll = Dll(params, fin_hz, vctl_v, temp_c)
-                    point["inside"] = dll.vlo_v < vctl_v < dll.vhi_v
+                    point["inside"] = dll.monitor_lo_v < vctl_v < dll.monitor_hi_v
                     point["correction"] = correction(params, band, fin_hz, temp_c, vctl_v)
                     point["bandwidth_hz"] = loop_bandwidth_hz(point["correction"],
                                                               params.get("pump_memory", 0.0), fin_hz)

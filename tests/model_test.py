@@ -13,8 +13,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
 from dll import Dll, ParameterError, correction_bandwidth_hz, load_params, loop_bandwidth_hz, tap_flags  # noqa: E402
-from fit import (FitError, clamp_table, crossings, pump_charges, pump_memory, read_table,  # noqa: E402
-                 settled_charge, staircase_delays)
+from fit import (FitError, clamp_table, crossings, monitor_thresholds, pump_charges, pump_memory,  # noqa: E402
+                 read_table, settled_charge, staircase_delays)
 from loop import correction, lock_vctl, search_band, settling_time_s, worst_bandwidth  # noqa: E402
 
 PERIOD_S = 1.25e-9
@@ -147,6 +147,11 @@ def test_flags():
     check("the model short of the skew reads short 1", dll.short == 1 and dll.at_lo == 0)
     dll = Dll(params, FIN_HZ, 0.3)
     check("the model below vlo raises at_lo", dll.at_lo == 1 and dll.at_hi == 0)
+    params = dict(params, monitor_lo_v=0.415, monitor_hi_v=0.99)
+    check("at_lo follows the monitor's own threshold", Dll(params, FIN_HZ, 0.41).at_lo == 1
+          and Dll(params, FIN_HZ, 0.42).at_lo == 0)
+    check("at_hi follows the monitor's own threshold", Dll(params, FIN_HZ, 0.995).at_hi == 1
+          and Dll(params, FIN_HZ, 0.985).at_hi == 0)
 
 
 def test_clamp_and_search():
@@ -265,9 +270,11 @@ def test_pump_charges():
     worst = max(abs(f - c) for f, c in zip(limits, settled))
     check("each level's settled charge is found", worst < 0.02e-15, f"{limits}")
     check("pump charges keep their sign", limits[0] > 0 > limits[2])
-    check("the carry-over of 0.4 is found", abs(pump_memory(levels) - 0.4) < 0.02, f"{pump_memory(levels):.3f}")
+    memory = pump_memory(levels, errors)
+    check("the carry-over of 0.4 is found", abs(memory - 0.4) < 0.02, f"{memory:.3f}")
     flat = [[1e-15, 1e-15, 1e-15, 1e-15], [-2e-15, -2e-15, -2e-15, -2e-15], [0.0, 0.0, 0.0, 0.0]]
-    check("a settled pump has no carry-over", pump_memory(flat) == 0.0)
+    check("a settled pump has no carry-over", pump_memory(flat, errors) == 0.0)
+    check("a slow drift is not extrapolated", settled_charge([4e-15, 3e-15, 2.2e-15, 1.5e-15])[0] == 1.5e-15)
 
 
 def test_memory_bandwidth():
@@ -309,6 +316,16 @@ def test_tables():
     current = -20e-6 * np.tanh((vctl - 0.55) / 0.05)
     _, _, target = clamp_table({"v-sweep": vctl, "clamp_current": current})
     check("the clamp target is where its current balances", abs(target - 0.55) < 1e-3, f"{target:.4f} V")
+    reads = np.arange(26) * 20e-9 + 19e-9
+    time = np.arange(0, 520e-9, 1e-9)
+    vctl = np.concatenate([np.linspace(0.47, 0.53, 13), np.linspace(0.87, 0.93, 13)])[np.minimum(time // 20e-9, 25).astype(int)]
+    table = {"time": time, "vctl_v": vctl, "at_lo_v": np.where(vctl <= 0.512, 1.8, 0.0),
+             "at_hi_v": np.where(vctl >= 0.887, 1.8, 0.0)}
+    found = monitor_thresholds(table, reads, 1.8)
+    check("monitor thresholds are found between the staircase levels",
+          abs(found["at_lo_v"] - 0.5125) < 1e-6 and abs(found["at_hi_v"] - 0.8875) < 1e-6, f"{found}")
+    table["at_hi_v"] = 1.8 - table["at_hi_v"]
+    check("a monitor flag of the wrong sense fails", fails(lambda: monitor_thresholds(table, reads, 1.8), FitError))
     check("crossings find a rising edge", np.allclose(crossings(np.array([0, 1.0]), np.array([-1, 1.0])), [0.5]))
     check("settling fails on a NaN", fails(lambda: settling_time_s(np.arange(30), [1.0] + [np.nan] * 29), ValueError))
 
