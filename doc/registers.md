@@ -39,17 +39,17 @@ The window restarts on every `CAL_START` write and whenever the reference appear
 
 ### Lock time
 
-The lock time from reset release is set by the frequency window, not by the loop. This is the timeline of the bring-up at 600 MHz with a 50 MHz APB clock in the logic bench (case `bringup_600`, around the stand-in line model):
+The lock time from reset release is set by the frequency window, not by the loop. This is the timeline of the bring-up at 600 MHz with a 50 MHz APB clock in the logic bench (case `bringup_600`, around the typical model parameters), where the search takes all four probes and picks band 7:
 
 | Step | Ends at |
 |---|---|
-| driver writes `PCLK_FREQ` and `EN`, then `CAL_START` | 0.14 us |
+| driver writes `PCLK_FREQ` and `EN`, then `CAL_START` | 0.20 us |
 | bias wait of 16 APB cycles, divider released | 0.48 us |
 | reference present, window started | 0.56 us |
 | sequencer takes the request | 0.73 us |
 | clamp wait of 32 logic cycles | 1.17 us |
-| three probes (four at most, ending by 1.81 us) | 1.65 us |
-| climb and 32 clean logic cycles | 2.13 us |
+| four probes | 1.81 us |
+| climb and 32 clean logic cycles | 2.27 us |
 | window ends, range compared in 12 APB cycles | 2.86 us |
 | `CAL_DONE` and `LOCKED` | 2.88 us |
 
