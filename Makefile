@@ -2,31 +2,27 @@
 
 CORNER ?= tt
 FIN ?= 800e6
+JOBS ?= 8
 CONFIG := signoff/aarphi.toml
 SIM := signoff sim $(CONFIG)
-PYTHON := build/venv/bin/python
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 MODEL_RUN := build/signoff/aarphi.sim.model/spec/model/tt
+CROSSINGS := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low
 
-.PHONY: loop line pi detector divider sampler pump c2c test signoff venv model model-params \
-        mismatch ripple layout bringup datasheet
+.PHONY: loop line pi detector divider sampler pump c2c offset model model-params bringup \
+        mismatch ripple crossings venv test signoff layout datasheet
 
 # closed loop on transistors
-loop:
+loop: venv
 	$(SIM) loop --corner $(CORNER) --at fin=$(FIN)
 
 # block benches
-line pi detector sampler pump c2c:
+line pi detector sampler pump c2c offset:
 	$(SIM) $@ --corner $(CORNER)
 
 divider:
 	$(SIM) divider --corner $(CORNER) --at fin=$(FIN)
-
-# Python environment of the model
-venv: $(PYTHON)
-
-$(PYTHON):
-	python3 -m venv build/venv
-	$(PYTHON) -m pip install --quiet numpy==2.4.6 scipy==1.16.3 cocotb==2.1.0
 
 # block fit, model and RTL cases
 model: venv
@@ -40,12 +36,44 @@ model-params: venv
 	$(PYTHON) model/fit.py --publish $(MODEL_RUN)/model_params.json --out tests/cases/model_tt.json \
 		--generated "make model-params at commit $$(git rev-parse --short HEAD), bench/fit.tcl at tt"
 
-# measurement and model tests
+# C bring-up code and the logic against the model
+bringup: venv
+	$(SIM) logic
+
+# line spacing over 16 mismatch samples
+mismatch:
+	$(SIM) mismatch --samples 16 -j $(JOBS)
+
+# supply ripple, at the slow corner unless CORNER is given
+ripple:
+	$(SIM) ripple --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
+
+# block benches and the closed loop at the crossings of the ranges
+crossings: venv
+	@mkdir -p build/crossings
+	sed 's#^include = .*#include = "signoff/crossings/corners.toml"#' $(CONFIG) > build/crossings/crossings.toml
+	@status=0; \
+	signoff sim build/crossings/crossings.toml line pi detector divider sampler pump c2c \
+		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks || status=1; \
+	signoff sim build/crossings/crossings.toml loop --corner $(CROSSINGS) \
+		--at fin=600e6,800e6 -j $(JOBS) --out build/crossings/loop || status=1; \
+	echo "crossings: tables in build/crossings/blocks/spec and build/crossings/loop/spec"; \
+	exit $$status
+
+# Python environment for the model and the logic bench
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# measurement, model and logic tests
 test: venv
 	tclsh tests/all.tcl
 
 # whole sign-off of every configuration
-signoff:
+signoff: venv
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
@@ -53,6 +81,6 @@ signoff:
 	exit $$status
 
 # parts that are not built yet
-mismatch ripple layout bringup datasheet:
+layout datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
