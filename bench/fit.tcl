@@ -443,7 +443,7 @@ option temp=$tempCorner
         foreach vctl $vctls {
             set file [file join $dir [format "pump_%d_%.4f.txt" [expr {round($fin / 1e6)}] $vctl]]
             append body "alter vforce dc = [number $vctl]
-tran [number [expr {$period / 40}]] [number $stop]
+tran [number [expr {$period / 60}]] [number $stop]
 let clock = v(clk)
 let charge_current = i(vforce)
 wrdata $file clock charge_current

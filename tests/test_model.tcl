@@ -14,22 +14,22 @@ test model-1 {the model and fit tests pass} -constraints venv -body {
     list $failed [regexp {model_test: (\d+) passed, 0 failed} $output -> passed] [expr {$passed > 30}]
 } -result {0 1 1}
 
-# compare the Python and Tcl closed forms of the bandwidth once
+# compare the Python and Tcl closed forms of the bandwidth, in MHz
 test model-2 {the bandwidth closed form agrees with the measurement library} -constraints {venv bandwidthProc} -body {
     set script "import sys; sys.path.insert(0, '[file join $root model]')
 from dll import correction_bandwidth_hz
-for a in (0.05, 0.25, 0.6):
-    print(correction_bandwidth_hz(a, 700e6))"
+for a in (0.05, 0.25, 0.6, 0.9):
+    print(correction_bandwidth_hz(a, 700e6) / 1e6)"
     set python_values [exec $python -c $script]
     set tcl_values {}
-    foreach a {0.05 0.25 0.6} {
+    foreach a {0.05 0.25 0.6 0.9} {
         lappend tcl_values [measure::bandwidth $a 700e6]
     }
     set worst 0
     foreach x $python_values y $tcl_values {
         set worst [expr {max($worst, abs($x - $y))}]
     }
-    expr {$worst < 1e3}
+    expr {[llength $python_values] == 4 && $worst < 1e-3}
 } -result 1
 
 # read block ports by name
