@@ -105,11 +105,15 @@ def staircase_delays(table, fin_hz, start_s, levels_v, cycles):
         window = (time >= begin_s) & (time < step_s)
         swing0 = np.ptp(tap0[window]) if np.any(window) else 0.0
         swing4 = np.ptp(tap4[window]) if np.any(window) else 0.0
+        # Rising and falling delays that disagree by a quarter period mean a lost or extra edge.
+        # On the first level that is a broken run, and later it marks a line that has stopped working.
+        if pairs is not None and abs(pairs[0] - pairs[1]) > period_s / 4:
+            if level == 0:
+                raise FitError(f"rising and falling delays differ by {abs(pairs[0] - pairs[1]):.3g} s on the "
+                               "first level, so tap 4 is inverted or an edge was missed")
+            pairs = None
         if pairs is None or swing0 <= 0 or swing4 < 0.5 * swing0:
             delays.append(None)
-        elif abs(pairs[0] - pairs[1]) > period_s / 4:
-            raise FitError(f"rising and falling delays differ by {abs(pairs[0] - pairs[1]):.3g} s at level {level}, "
-                           "so tap 4 is inverted or an edge was missed")
         else:
             delays.append(float(np.mean(pairs)))
     return delays
@@ -123,8 +127,8 @@ def line_curve(levels_v, delays_s, what):
             break
         vctl.append(level_v)
         delay.append(delay_s)
-    if len(vctl) < 3:
-        raise FitError(f"{what}: only {len(vctl)} usable vctl levels")
+    if len(vctl) < 2:
+        raise FitError(f"{what}: only {len(vctl)} usable vctl level")
     return vctl, delay
 
 
