@@ -382,7 +382,7 @@ proc fit::pump_job {window} {
     set body "
 vdd vdd 0 {vdd}
 vreset ctl_reset 0 dc 0
-vforce vctl 0 dc 0.6
+vforce vctl 0 pwl(0 0.6 1 0.6)
 vband0 band0 0 dc 0
 vband1 band1 0 dc 0
 vband2 band2 0 dc 0
@@ -442,7 +442,7 @@ option temp=$tempCorner
         append body "alter @vtapn\[pwl\] = \[ [complement $tap] \]\n"
         foreach vctl $vctls {
             set file [file join $dir [format "pump_%d_%.4f.txt" [expr {round($fin / 1e6)}] $vctl]]
-            append body "alter vforce dc = [number $vctl]
+            append body "alter @vforce\[pwl\] = \[ 0 [number $vctl] 1 [number $vctl] \]
 tran [number [expr {$period / 60}]] [number $stop]
 let clock = v(clk)
 let charge_current = i(vforce)
@@ -454,12 +454,20 @@ destroy all
         }
     }
 
-    # The clamp is swept in DC with the reference at rest, so only ctl_reset drives vctl.
+    # Ramp vctl slowly with ctl_reset high and the inputs at rest, so only the clamp drives it.
+    # A DC sweep needs gmin stepping at some points with the pump off, and the ramp does not.
     set clampFile [file join $dir clamp.txt]
+    set rest [lreplace [pulse 800e6] 2 2 1]
     append body "alter vreset dc = [number $vdd]
-dc vforce 0.05 [number [expr {$vdd - 0.05}]] 0.04
+alter @vrefp\[pulse\] = \[ $rest \]
+alter @vrefn\[pulse\] = \[ [lreplace $rest 0 1 0 [number $fit::swing]] \]
+alter @vtapp\[pwl\] = \[ 0 [number $fit::swing] 1 [number $fit::swing] \]
+alter @vtapn\[pwl\] = \[ 0 0 1 0 \]
+alter @vforce\[pwl\] = \[ 0 0.05 2e-06 [number [expr {$vdd - 0.05}]] \]
+tran 1n 2u
+let vctl_v = v(vctl)
 let clamp_current = i(vforce)
-wrdata $clampFile clamp_current
+wrdata $clampFile vctl_v clamp_current
 .endc
 "
     return [dict create name fit_pump runs $runs clamp $clampFile \

@@ -184,11 +184,13 @@ def pump_memory(levels, errors_s, linear_s=60e-12):
     return float(np.median(ratios)) if len(ratios) >= 3 else 0.0
 
 
-def clamp_table(table):
-    """Clamp current into vctl against vctl, and the voltage where it balances."""
-    names = list(table)
-    vctl = table[names[0]]
-    current = table["clamp_current"]
+def clamp_table(table, step_v=0.02):
+    """Clamp current into vctl against vctl on an even grid, and the voltage where it balances."""
+    ramp, first = np.unique(table["vctl_v"], return_index=True)
+    if np.any(np.diff(table["vctl_v"]) < 0) or len(ramp) < 3:
+        raise FitError("the clamp ramp does not rise")
+    vctl = np.arange(ramp[0], ramp[-1] + step_v / 2, step_v)
+    current = np.interp(vctl, ramp, table["clamp_current"][first])
     sign = np.sign(current)
     balance = np.nonzero((sign[:-1] > 0) & (sign[1:] <= 0))[0]
     if len(balance) != 1:

@@ -314,7 +314,7 @@ def test_tables():
     check("a garbled value fails", fails(lambda: read_table(write("time v(a)\n0 1\n1e-9 nan\n")), FitError))
     vctl = np.linspace(0.1, 1.7, 17)
     current = -20e-6 * np.tanh((vctl - 0.55) / 0.05)
-    _, _, target = clamp_table({"v-sweep": vctl, "clamp_current": current})
+    _, _, target = clamp_table({"time": vctl * 1e-6, "vctl_v": vctl, "clamp_current": current})
     check("the clamp target is where its current balances", abs(target - 0.55) < 1e-3, f"{target:.4f} V")
     reads = np.arange(26) * 20e-9 + 19e-9
     time = np.arange(0, 520e-9, 1e-9)
