@@ -215,17 +215,27 @@ def clamp_slews(vctl, current, target_v, loop_cap_f, vdd_v):
     return up, down
 
 
-def monitor_thresholds(table, reads_s, vdd_v):
-    """vctl at which at_lo and at_hi change, from a staircase read at the given times."""
+def monitor_thresholds(table, reads_s, vdd_v, spread_v=0.015):
+    """vctl at which at_lo and at_hi change, from a rising staircase read at the given times.
+
+    Near its threshold a comparator may decide either way, so the threshold is the middle of the
+    span where the readings mix, and that span must stay within spread_v."""
     vctl = np.interp(reads_s, table["time"], table["vctl_v"])
+    if np.any(np.diff(vctl) <= 0):
+        raise FitError("the monitor staircase does not rise")
     thresholds = {}
     for name, flagged_below in (("at_lo_v", True), ("at_hi_v", False)):
         flags = np.interp(reads_s, table["time"], table[name]) > vdd_v / 2
-        changes = np.nonzero(flags[1:] != flags[:-1])[0]
-        if len(changes) != 1 or flags[0] != flagged_below:
-            raise FitError(f"{name[:-2]} changes {len(changes)} times over its staircase")
-        index = changes[0]
-        thresholds[name] = float((vctl[index] + vctl[index + 1]) / 2)
+        flagged, clear = vctl[flags], vctl[~flags]
+        if len(flagged) == 0 or len(clear) == 0:
+            raise FitError(f"{name[:-2]} does not change over its staircase")
+        if flagged_below:
+            low, high = clear.min(), flagged.max()
+        else:
+            low, high = flagged.min(), clear.max()
+        if high - low > spread_v or flags[0] != flagged_below:
+            raise FitError(f"{name[:-2]} does not change cleanly, it reads both ways from {low:.4f} V to {high:.4f} V")
+        thresholds[name] = float((low + high) / 2)
     return thresholds
 
 

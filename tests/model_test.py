@@ -324,6 +324,10 @@ def test_tables():
     found = monitor_thresholds(table, reads, 1.8)
     check("monitor thresholds are found between the staircase levels",
           abs(found["at_lo_v"] - 0.5125) < 1e-6 and abs(found["at_hi_v"] - 0.8875) < 1e-6, f"{found}")
+    noisy = dict(table, at_hi_v=np.where((vctl >= 0.884) & (np.abs(vctl - 0.89) > 0.001), 1.8, 0.0))
+    found = monitor_thresholds(noisy, reads, 1.8)
+    check("a threshold read both ways over one step lies in that step's middle",
+          abs(found["at_hi_v"] - 0.8875) < 1e-6, f"{found}")
     table["at_hi_v"] = 1.8 - table["at_hi_v"]
     check("a monitor flag of the wrong sense fails", fails(lambda: monitor_thresholds(table, reads, 1.8), FitError))
     check("crossings find a rising edge", np.allclose(crossings(np.array([0, 1.0]), np.array([-1, 1.0])), [0.5]))

@@ -24,8 +24,8 @@ Every parameter comes from block runs at the corner, made by `bench/fit.tcl` and
 | `pump_memory` | share `p` of a cycle's charge that carries into the next | the same run, from how the last cycles of each step close in |
 | `loop_cap_f` | all capacitance on `vctl` at mid-window | AC at 1 MHz on the loop capacitor, line, pump and monitor |
 | `window`, `vlo_v`, `vhi_v`, `vprobe_v` | window edges and probe voltage against temperature | operating point of `dl_bias` with its loads |
-| `clamp`, `clamp_target_v` | clamp current against `vctl` and where it balances | DC sweep with `ctl_reset` high |
-| `clamp_slew_v_per_s` | the slower of the clamp's slews from 0.2 V away (the model uses the current table) | the same sweep |
+| `clamp`, `clamp_target_v` | clamp current against `vctl` and where it balances | `vctl` ramped over 2 us with `ctl_reset` high and the inputs at rest |
+| `clamp_slew_v_per_s` | the slower of the clamp's slews from 0.2 V away (the model uses the current table) | the same ramp |
 | `skew`, `skew_s` | short flop skew against temperature | bisection on the short flag, 800 MHz |
 | `monitor_lo_v`, `monitor_hi_v` | `vctl` at which `at_lo` and `at_hi` change, moved with the window edges against temperature | `vctl_mon` on a 5 mV staircase across each edge, 100 MHz clock |
 
