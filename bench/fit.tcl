@@ -420,7 +420,10 @@ cw_hold_ref_p ref_hold_p 0 2f
 cw_hold_ref_n ref_hold_n 0 2f
 cw_hold_fb_p fb_hold_p 0 2f
 cw_hold_fb_n fb_hold_n 0 2f
-.options method=trap klu
+
+* The sparse solver, not KLU: with KLU one 600 MHz run of the pump with the probe input stopped on a
+* time step of 2.6e-23 s, and the sparse solver runs it as fast.
+.options method=trap
 
 .control
 set num_threads=1
@@ -793,11 +796,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "fit: FIT_ONLY is set, so the model cases are left out"
         exit 0
     }
-    set status 0
-    if {[catch {exec $fit::python [file join $fit::root model cases.py] --params $params 2>@stderr} output]} {
-        puts stderr "fit: the model cases failed: $output"
-        set status 1
-    }
+    set status [catch {exec $fit::python [file join $fit::root model cases.py] --params $params 2>@stderr} output]
+    regsub {\n?child process exited abnormally$} $output "" output
     puts $output
-    exit $status
+    if {$status} {
+        puts stderr "fit: the model cases did not all run"
+        exit 1
+    }
 }

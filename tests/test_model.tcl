@@ -3,19 +3,19 @@
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 source [file join $root bench fit.tcl]
 
+# The model's tests need the venv (make venv), and fail without it.
 set python [file join $root build venv bin python]
-tcltest::testConstraint venv [file executable $python]
 tcltest::testConstraint bandwidthProc [llength [info commands measure::bandwidth]]
 
 # run the model's own tests and pass on their report
-test model-1 {the model and fit tests pass} -constraints venv -body {
+test model-1 {the model and fit tests pass} -body {
     set failed [catch {exec $python [file join $root tests model_test.py] 2>@1} output]
     puts $output
     list $failed [regexp {model_test: (\d+) passed, 0 failed} $output -> passed] [expr {$passed > 30}]
 } -result {0 1 1}
 
 # compare the Python and Tcl closed forms of the bandwidth, in MHz
-test model-2 {the bandwidth closed form agrees with the measurement library} -constraints {venv bandwidthProc} -body {
+test model-2 {the bandwidth closed form agrees with the measurement library} -constraints bandwidthProc -body {
     set script "import sys; sys.path.insert(0, '[file join $root model]')
 from dll import correction_bandwidth_hz
 for a in (0.05, 0.25, 0.6, 0.9):
