@@ -382,7 +382,7 @@ proc fit::pump_job {window} {
     set body "
 vdd vdd 0 {vdd}
 vreset ctl_reset 0 dc 0
-vforce vctl 0 dc 0.6
+vforce vctl 0 pwl(0 0.6 1 0.6)
 vband0 band0 0 dc 0
 vband1 band1 0 dc 0
 vband2 band2 0 dc 0
@@ -420,7 +420,10 @@ cw_hold_ref_p ref_hold_p 0 2f
 cw_hold_ref_n ref_hold_n 0 2f
 cw_hold_fb_p fb_hold_p 0 2f
 cw_hold_fb_n fb_hold_n 0 2f
-.options method=trap klu
+
+* The sparse solver, not KLU: with KLU one 600 MHz run of the pump with the probe input stopped on a
+* time step of 2.6e-23 s, and the sparse solver runs it as fast.
+.options method=trap
 
 .control
 set num_threads=1
@@ -442,8 +445,8 @@ option temp=$tempCorner
         append body "alter @vtapn\[pwl\] = \[ [complement $tap] \]\n"
         foreach vctl $vctls {
             set file [file join $dir [format "pump_%d_%.4f.txt" [expr {round($fin / 1e6)}] $vctl]]
-            append body "alter vforce dc = [number $vctl]
-tran [number [expr {$period / 40}]] [number $stop]
+            append body "alter @vforce\[pwl\] = \[ 0 [number $vctl] 1 [number $vctl] \]
+tran [number [expr {$period / 60}]] [number $stop]
 let clock = v(clk)
 let charge_current = i(vforce)
 wrdata $file clock charge_current
@@ -454,12 +457,20 @@ destroy all
         }
     }
 
-    # The clamp is swept in DC with the reference at rest, so only ctl_reset drives vctl.
+    # Ramp vctl slowly with ctl_reset high and the inputs at rest, so only the clamp drives it.
+    # A DC sweep needs gmin stepping at some points with the pump off, and the ramp does not.
     set clampFile [file join $dir clamp.txt]
+    set rest [lreplace [pulse 800e6] 2 2 1]
     append body "alter vreset dc = [number $vdd]
-dc vforce 0.05 [number [expr {$vdd - 0.05}]] 0.04
+alter @vrefp\[pulse\] = \[ $rest \]
+alter @vrefn\[pulse\] = \[ [lreplace $rest 0 1 0 [number $fit::swing]] \]
+alter @vtapp\[pwl\] = \[ 0 [number $fit::swing] 1 [number $fit::swing] \]
+alter @vtapn\[pwl\] = \[ 0 0 1 0 \]
+alter @vforce\[pwl\] = \[ 0 0.05 2e-06 [number [expr {$vdd - 0.05}]] \]
+tran 1n 2u
+let vctl_v = v(vctl)
 let clamp_current = i(vforce)
-wrdata $clampFile clamp_current
+wrdata $clampFile vctl_v clamp_current
 .endc
 "
     return [dict create name fit_pump runs $runs clamp $clampFile \
@@ -785,11 +796,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "fit: FIT_ONLY is set, so the model cases are left out"
         exit 0
     }
-    set status 0
-    if {[catch {exec $fit::python [file join $fit::root model cases.py] --params $params 2>@stderr} output]} {
-        puts stderr "fit: the model cases failed: $output"
-        set status 1
-    }
+    set status [catch {exec $fit::python [file join $fit::root model cases.py] --params $params 2>@stderr} output]
+    regsub {\n?child process exited abnormally$} $output "" output
     puts $output
-    exit $status
+    if {$status} {
+        puts stderr "fit: the model cases did not all run"
+        exit 1
+    }
 }

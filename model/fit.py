@@ -105,11 +105,15 @@ def staircase_delays(table, fin_hz, start_s, levels_v, cycles):
         window = (time >= begin_s) & (time < step_s)
         swing0 = np.ptp(tap0[window]) if np.any(window) else 0.0
         swing4 = np.ptp(tap4[window]) if np.any(window) else 0.0
+        # Rising and falling delays that disagree by a quarter period mean a lost or extra edge.
+        # On the first level that is a broken run, and later it marks a line that has stopped working.
+        if pairs is not None and abs(pairs[0] - pairs[1]) > period_s / 4:
+            if level == 0:
+                raise FitError(f"rising and falling delays differ by {abs(pairs[0] - pairs[1]):.3g} s on the "
+                               "first level, so tap 4 is inverted or an edge was missed")
+            pairs = None
         if pairs is None or swing0 <= 0 or swing4 < 0.5 * swing0:
             delays.append(None)
-        elif abs(pairs[0] - pairs[1]) > period_s / 4:
-            raise FitError(f"rising and falling delays differ by {abs(pairs[0] - pairs[1]):.3g} s at level {level}, "
-                           "so tap 4 is inverted or an edge was missed")
         else:
             delays.append(float(np.mean(pairs)))
     return delays
@@ -123,8 +127,8 @@ def line_curve(levels_v, delays_s, what):
             break
         vctl.append(level_v)
         delay.append(delay_s)
-    if len(vctl) < 3:
-        raise FitError(f"{what}: only {len(vctl)} usable vctl levels")
+    if len(vctl) < 2:
+        raise FitError(f"{what}: only {len(vctl)} usable vctl level")
     return vctl, delay
 
 
@@ -180,11 +184,13 @@ def pump_memory(levels, errors_s, linear_s=60e-12):
     return float(np.median(ratios)) if len(ratios) >= 3 else 0.0
 
 
-def clamp_table(table):
-    """Clamp current into vctl against vctl, and the voltage where it balances."""
-    names = list(table)
-    vctl = table[names[0]]
-    current = table["clamp_current"]
+def clamp_table(table, step_v=0.02):
+    """Clamp current into vctl against vctl on an even grid, and the voltage where it balances."""
+    ramp, first = np.unique(table["vctl_v"], return_index=True)
+    if np.any(np.diff(table["vctl_v"]) < 0) or len(ramp) < 3:
+        raise FitError("the clamp ramp does not rise")
+    vctl = np.arange(ramp[0], ramp[-1] + step_v / 2, step_v)
+    current = np.interp(vctl, ramp, table["clamp_current"][first])
     sign = np.sign(current)
     balance = np.nonzero((sign[:-1] > 0) & (sign[1:] <= 0))[0]
     if len(balance) != 1:
@@ -209,17 +215,27 @@ def clamp_slews(vctl, current, target_v, loop_cap_f, vdd_v):
     return up, down
 
 
-def monitor_thresholds(table, reads_s, vdd_v):
-    """vctl at which at_lo and at_hi change, from a staircase read at the given times."""
+def monitor_thresholds(table, reads_s, vdd_v, spread_v=0.015):
+    """vctl at which at_lo and at_hi change, from a rising staircase read at the given times.
+
+    Near its threshold a comparator may decide either way, so the threshold is the middle of the
+    span where the readings mix, and that span must stay within spread_v."""
     vctl = np.interp(reads_s, table["time"], table["vctl_v"])
+    if np.any(np.diff(vctl) <= 0):
+        raise FitError("the monitor staircase does not rise")
     thresholds = {}
     for name, flagged_below in (("at_lo_v", True), ("at_hi_v", False)):
         flags = np.interp(reads_s, table["time"], table[name]) > vdd_v / 2
-        changes = np.nonzero(flags[1:] != flags[:-1])[0]
-        if len(changes) != 1 or flags[0] != flagged_below:
-            raise FitError(f"{name[:-2]} changes {len(changes)} times over its staircase")
-        index = changes[0]
-        thresholds[name] = float((vctl[index] + vctl[index + 1]) / 2)
+        flagged, clear = vctl[flags], vctl[~flags]
+        if len(flagged) == 0 or len(clear) == 0:
+            raise FitError(f"{name[:-2]} does not change over its staircase")
+        if flagged_below:
+            low, high = clear.min(), flagged.max()
+        else:
+            low, high = flagged.min(), clear.max()
+        if high - low > spread_v or flags[0] != flagged_below:
+            raise FitError(f"{name[:-2]} does not change cleanly, it reads both ways from {low:.4f} V to {high:.4f} V")
+        thresholds[name] = float((low + high) / 2)
     return thresholds
 
 
