@@ -34,7 +34,7 @@ model-params: venv
 	rm -f $(MODEL_RUN)/model_params.json
 	-FIT_ONLY=1 $(SIM) model --corner tt
 	$(PYTHON) model/fit.py --publish $(MODEL_RUN)/model_params.json --out tests/cases/model_tt.json \
-		--generated "make model-params at commit $$(git rev-parse --short HEAD), bench/fit.tcl at tt"
+		--generated "make model-params at commit $$(git rev-parse --short HEAD), bench/loop.tcl model at tt"
 
 # C bring-up code and the logic against the model
 bringup: venv

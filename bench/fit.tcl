@@ -785,22 +785,3 @@ proc fit::commit {} {
     }
     return "commit $hash"
 }
-
-# run the model cases when called as the model bench
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {fit::run} params]} {
-        puts stderr $params
-        exit 1
-    }
-    if {[info exists ::env(FIT_ONLY)] && $::env(FIT_ONLY) ne ""} {
-        puts stderr "fit: FIT_ONLY is set, so the model cases are left out"
-        exit 0
-    }
-    set status [catch {exec $fit::python [file join $fit::root model cases.py] --params $params 2>@stderr} output]
-    regsub {\n?child process exited abnormally$} $output "" output
-    puts $output
-    if {$status} {
-        puts stderr "fit: the model cases did not all run"
-        exit 1
-    }
-}

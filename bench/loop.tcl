@@ -3,6 +3,33 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib sim.tcl]
 source [file join $root lib measure.tcl]
+source [file join $root bench fit.tcl]
+source [file join $root bench offset.tcl]
+set mode [expr {$argc > 0 ? [lindex $argv 0] : "loop"}]
+if {$mode ni {loop model}} {
+    puts stderr "loop: unknown mode $mode, expected loop or model"
+    exit 1
+}
+
+# run the block fit and the model cases as the model bench
+if {$mode eq "model"} {
+    if {[catch {fit::run} params]} {
+        puts stderr $params
+        exit 1
+    }
+    if {[info exists ::env(FIT_ONLY)] && $::env(FIT_ONLY) ne ""} {
+        puts stderr "loop: FIT_ONLY is set, so the model cases are left out"
+        exit 0
+    }
+    set status [catch {exec $fit::python [file join $root model cases.py] --params $params 2>@stderr} output]
+    regsub {\n?child process exited abnormally$} $output "" output
+    puts $output
+    if {$status} {
+        puts stderr "loop: the model cases did not all run"
+        exit 1
+    }
+    exit 0
+}
 
 # read the corner
 set corner [sim::corner]
@@ -341,6 +368,14 @@ proc loop_figures {data period vdd fin} {
     return [list $figures $missing]
 }
 
+# The run at 800 MHz also fits the model and runs the detector offsets. Runs
+# at other frequencies take the transistor loop alone.
+set full [expr {abs($fin - 800e6) < 1e3}]
+if {$full && [catch {fit::run} params]} {
+    puts stderr $params
+    exit 1
+}
+
 # choose the band and the start
 lassign [choose_band] band levels
 set preset [preset_vctl $band]
@@ -356,11 +391,47 @@ lassign [loop_figures [sim::wrdata [file join $dir loop.txt]] $period $vdd $fin]
 dict set figures band $band
 dict set figures preset_vctl_v $preset
 dict set figures vprobe_v [lindex $levels 1]
+
+# add the worst detector offset under mismatch to the static error
+if {$full && [dict exists $figures static_error_ps]} {
+    set vsg [expr {$vdd - [dict get $figures vctl_lock_v]}]
+    if {[catch {offset::worst_ps $band $vsg $fin} result]} {
+        puts stderr "loop: the offset runs failed: $result"
+        exit 1
+    }
+    lassign $result worst offsets
+    dict set figures static_loop_ps [dict get $figures static_error_ps]
+    dict set figures offset_worst_ps $worst
+    dict set figures static_error_ps [expr {[dict get $figures static_error_ps] + $worst}]
+}
+
+# compare the model's settling from the same start with the transistors'
+if {$full} {
+    if {![dict exists $figures settling_ns]} {
+        lappend missing model_error_pct
+    } elseif {[catch {exec $fit::python [file join $root model settle.py] --params $params \
+            --fin $fin --band $band --vctl $preset --skip 1 2>@stderr} output]} {
+        puts stderr "loop: the model's settling failed: $output"
+        lappend missing model_error_pct
+    } else {
+        set model [sim::figures $output]
+        if {![dict exists $model model_settling_ns]} {
+            puts stderr "loop: the model printed no settling time"
+            lappend missing model_error_pct
+        } else {
+            set settling [dict get $figures settling_ns]
+            dict set figures model_settling_ns [dict get $model model_settling_ns]
+            dict set figures model_error_pct \
+                [expr {100.0 * abs([dict get $model model_settling_ns] - $settling) / $settling}]
+        }
+    }
+}
 foreach {name format} {
     locked %d static_error_ps %.2f static_drift_ps %.2f dj_pp_ps %.2f dj_tap0_pp_ps %.2f
     power_mw %.3f vctl_lock_v %.4f vlo_v %.4f vprobe_v %.4f vhi_v %.4f
     correction_per_cycle %.4f bandwidth_mhz %.1f overshoot_pct %.1f settling_ns %.2f
-    band %d preset_vctl_v %.4f start_error_ps %.2f
+    band %d preset_vctl_v %.4f start_error_ps %.2f static_loop_ps %.2f offset_worst_ps %.2f
+    model_settling_ns %.2f model_error_pct %.1f
 } {
     if {[dict exists $figures $name]} {
         sim::report $name [dict get $figures $name] $format
