@@ -263,7 +263,10 @@ vrst rst_n 0 pwl(0 0 2n 0 2.1n {vdd})
 vlow low 0 dc 0
 vhigh high 0 dc {vdd}
 
-xsrc ref_p ref_n vdd_ref ref_source fin=$fin swing=0.4 edge=60p duty=0.5 delay=0
+* The source's outputs are crossed, so the reference starts high and its
+* first edge falls. Inverted tap 4 then makes its first rising edge from
+* that fall, and the first sample already sees the preset's error.
+xsrc ref_n ref_p vdd_ref ref_source fin=$fin swing=0.4 edge=60p duty=0.5 delay=0
 
 * interpolator at code 32, tap 4 alone
 xcore ref_p ref_n en ctl_reset band0 band1 band2 low high low low
