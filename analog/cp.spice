@@ -1,6 +1,6 @@
 * Gated charge pump
 
-.subckt cp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vprobe ctl_reset vbn vdd vss
+.subckt cp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vprobe ctl_reset band0 band1 band2 vbn vdd vss
 
 * tails, half a reference device each
 * At 50 uA a tail the sink mirror ran out of headroom at the current peaks and the pump gained
@@ -34,12 +34,26 @@ xdiodey y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 xkeepx x vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; about 20 uA, long for a matched pair
 xkeepy y vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; matches xkeepx
 
-* source and sink mirrors, four to one
+* source and sink mirrors, four to one in band 0 and two to one in band 7
 * The output stays on vctl. Each mirror passes exactly the charge that its diode takes over a
 * cycle, so the slower sink path changes the shape of the current pulse but not its charge.
-xsource sp x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; four units of xdiodex
+* Slower bands lock where the line's gain is higher, so every band step takes a fourteenth of
+* the band 0 gain out of both mirrors alike.
+xsource sp x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; two units of xdiodex, the band 7 gain
+xsource0 sb0 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=0.35 ad=0.17 as=0.17 pd=1.72 ps=1.72   ; 2/7 of xdiodex, off in odd bands
+xsource1 sb1 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=0.35 ad=0.33 as=0.33 pd=2.86 ps=2.86   ; twice xsource0
+xsource2 sb2 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.29 l=0.35 ad=0.66 as=0.66 pd=5.16 ps=5.16   ; four times xsource0
+xsw0 sp band0 sb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; closed while the band bit is low, a few mV at the peak
+xsw1 sp band1 sb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; twice xsw0
+xsw2 sp band2 sb2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; four times xsw0
 xsourcec vctl vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.7 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; long cascode holds the source current flat up to VDD-0.8 V
-xmirror mp y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; matches xsource
+xmirror mp y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; matches xsource
+xmirror0 mb0 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=0.35 ad=0.17 as=0.17 pd=1.72 ps=1.72   ; matches xsource0
+xmirror1 mb1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=0.35 ad=0.33 as=0.33 pd=2.86 ps=2.86   ; matches xsource1
+xmirror2 mb2 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.29 l=0.35 ad=0.66 as=0.66 pd=5.16 ps=5.16   ; matches xsource2
+xmsw0 mp band0 mb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xsw0
+xmsw1 mp band1 mb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; matches xsw1
+xmsw2 mp band2 mb2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches xsw2
 xmirrorc nd vcp mp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.7 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; matches xsourcec
 xsinkdc nd vcn ns1 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.6 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; matches xsinkc
 xsinkd ns1 nd vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; low saturation voltage at 280 uA peak

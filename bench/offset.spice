@@ -56,7 +56,7 @@ cw_tap4b_clk tap4b_clk 0 7f
 
 * sampler and pump, vctl held in the window as the loop capacitor holds it
 xspd buf0_p buf0_n buf4_n buf4_p ref_clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd 0 spd
-xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n ref_clk vctl vprobe ctl_reset vbn vdd 0 cp
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n ref_clk vctl vprobe ctl_reset band0 band1 band2 vbn vdd 0 cp
 cw_hold_ref_p ref_hold_p 0 2f
 cw_hold_ref_n ref_hold_n 0 2f
 cw_hold_fb_p fb_hold_p 0 2f

@@ -8,7 +8,7 @@ set vdd [dict get $corner vdd]
 set dir [dict get $corner dir]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set frequencies {800e6 600e6}
-set loopCap 3e-12
+set bands {0 1 2 3 4 5 6 7}
 puts stderr "pump: corner [dict get $corner name], vdd $vdd"
 
 # write the pump alone for the compliance sweeps and the clamp
@@ -32,15 +32,24 @@ xclkp clk clk_src aux aux sky130_fd_pr__pfet_01v8 w=1.93 l=0.15 ad=0.56 as=0.56 
 vreset ctl_reset 0 0
 vprobe probe 0 {vdd-1.2}
 vctl vctl 0 {vdd-1.1}
-xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset vbn vdd_cp 0 cp
+
+* band 0, where the mirrors carry the largest currents
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset band0 band1 band2 vbn vdd_cp 0 cp
 
 * second pump on the loop capacitor for the clamp, with a stand-in vprobe behind the divider impedance of the bias block
 vprobe_src probe_src 0 {vdd-1.2}
 rprobe probe_src probe_clamp 130k
 vclamp_reset reset_clamp 0 pwl(0 0 1n 0 1.1n {vdd})
-xclampcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl_clamp probe_clamp reset_clamp vbn aux 0 cp
+xclampcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl_clamp probe_clamp reset_clamp band0 band1 band2 vbn aux 0 cp
 xclampcap vctl_clamp aux loop_cap
 .ic v(vctl_clamp)={vdd-0.6}
+
+* loop capacitor alone, charged by 100 fC to read its value
+icaptest aux captest pwl(0 0 1n 0 1.001n 10u 11n 10u 11.001n 0)
+xcaptest captest aux loop_cap
 .options method=trap
 "
 set out [open [file join $dir pump_static.spice] w]
@@ -152,7 +161,10 @@ cw_conv4 conv4 0 5f
 xspd ref_p ref_n tap_n tap_p clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn aux 0 spd
 vprobe probe 0 {vdd-1.2}
 vreset ctl_reset 0 0
-xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset vbn vdd_cp 0 cp
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset band0 band1 band2 vbn vdd_cp 0 cp
 xcap vctl aux loop_cap
 .ic v(vctl)={vdd-1.1}
 .options method=trap klu
@@ -194,6 +206,29 @@ destroy all
     }
 }
 
+# write the gain of the other bands at 800 MHz, where the mirrors shed a unit for each band bit
+set period [expr {1.0 / 800e6}]
+foreach band [lrange $bands 1 end] {
+    foreach shift {-10.0 10.0} {
+        append loopRuns "
+alterparam fin=800e6
+alterparam shift=${shift}e-12
+reset
+alter vband0 dc=[expr {($band & 1) * $vdd}]
+alter vband1 dc=[expr {(($band >> 1) & 1) * $vdd}]
+alter vband2 dc=[expr {(($band >> 2) & 1) * $vdd}]
+tran 5p [expr {12 * $period}]
+meas tran t_first when v(clk)=[expr {$vdd / 2}] rise=6
+meas tran t_last when v(clk)=[expr {$vdd / 2}] rise=11
+meas tran v_first find v(vctl) at=\$&t_first
+meas tran v_last find v(vctl) at=\$&t_last
+let step = (v_last - v_first) / 5 * 1e3
+echo \"bandstep $band $shift \$&step\"
+destroy all
+"
+    }
+}
+
 # write the compliance sweeps, the clamp and the monitor, run after the loop
 proc sweep {name} {
     global vdd
@@ -205,7 +240,7 @@ alter vctl dc=$level
 tran 10p 6.2n
 meas tran charge avg i(vctl) from=3.7n to=6.2n
 echo \"sweep $name $k \$&charge\"
-destroy tran
+destroy all
 "
     }
     return $text
@@ -217,6 +252,12 @@ source [file join $dir pump_static.spice]
 op
 let cp_current = -i(vcp) * 1e6
 echo \"cp_current_ua = \$&cp_current\"
+tran 10p 12n
+meas tran cap_before find v(captest) at=0.9n
+meas tran cap_after find v(captest) at=11.9n
+let loop_cap = 100e-15 / (cap_after - cap_before) * 1e12
+echo \"loop_cap_pf = \$&loop_cap\"
+destroy all
 tran 2p 6.2n
 meas tran window_start when v(xcp.en)=[expr {$vdd / 2}] rise=3
 meas tran window_stop when v(xcp.en)=[expr {$vdd / 2}] fall=3
@@ -278,7 +319,10 @@ vcp vdd_cp 0 {vdd}
 xspd ref_p ref_n tap_n tap_p clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn aux 0 spd
 vprobe probe 0 {vdd-1.2}
 vreset ctl_reset 0 0
-xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset vbn vdd_cp 0 cp
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset band0 band1 band2 vbn vdd_cp 0 cp
 xcap vctl aux loop_cap
 .ic v(vctl)={vdd-1.1}
 
@@ -299,6 +343,7 @@ puts stderr "pump: simulation done"
 
 # collect the per-cycle steps and the sweeps
 set steps [dict create]
+set bandSteps [dict create]
 set sweeps [dict create]
 set stepLevels [dict create]
 set flags {}
@@ -306,6 +351,8 @@ foreach line [split $log \n] {
     set line [string trim $line "\" "]
     if {[regexp {^step\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> tag shift step]} {
         dict set steps $tag $shift $step
+    } elseif {[regexp {^bandstep\s+(\d)\s+(\S+)\s+(\S+)\s*$} $line -> band shift step]} {
+        dict set bandSteps $band $shift $step
     } elseif {[regexp {^flag\s+(lo|hi)\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> edge flag vctl level]} {
         lappend flags [list $edge $flag $vctl $level]
     } elseif {[regexp {^held\s+(\d+)\s+(\S+)\s*$} $line -> cycle level]} {
@@ -393,6 +440,10 @@ for {set i 5} {$i <= 20} {incr i} {
         set imbalance $value
     }
 }
+if {![dict exists $figures loop_cap_pf] || [dict get $figures loop_cap_pf] <= 0} {
+    error "pump: no loop capacitance reading in the log"
+}
+set loopCap [expr {[dict get $figures loop_cap_pf] * 1e-12}]
 set imbalancePs [expr {$imbalance * 1e-6 / 800e6 / $loopCap * 1e3 / $gain800}]
 
 # step response, per-cycle vctl steps around the error step
@@ -441,8 +492,24 @@ foreach edge {lo hi} {
     set margin($edge) [expr {$edge eq "lo" ? $threshold : -$threshold}]
 }
 
+# gain of every band at 800 MHz
+set bandGains [list $gain800]
+foreach band [lrange $bands 1 end] {
+    foreach shift {-10.0 10.0} {
+        if {![dict exists $bandSteps $band $shift] || ![string is double -strict [dict get $bandSteps $band $shift]]} {
+            error "pump: no step in band $band at $shift ps"
+        }
+    }
+    lappend bandGains [expr {([dict get $bandSteps $band -10.0] - [dict get $bandSteps $band 10.0]) / 20.0}]
+}
+
 # print the figures
 sim::report gain_mv_per_cycle_ps $gain800 %.4f
+foreach band $bands gain $bandGains {
+    sim::report gain_band${band}_mv_per_cycle_ps $gain %.4f
+}
+sim::report band7_to_band0_gain [expr {[lindex $bandGains end] / $gain800}] %.3f
+sim::report loop_cap_pf [expr {$loopCap * 1e12}] %.3f
 sim::report slew_mv_per_cycle $slew %.2f
 sim::report charge_fc_per_mv $charge %.3f
 sim::report source_ua $sourceNominal %.1f

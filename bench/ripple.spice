@@ -51,7 +51,7 @@ xline ref_p ref_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p
 * The pump's clock is held low, so its output stays steered to the held copy and vctl floats on the loop capacitor as it does between pump pulses.
 xcap vctl vdd loop_cap
 vhold_clock hold_clock 0 0
-xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n hold_clock vctl vprobe ctl_reset vbn vdd 0 cp
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n hold_clock vctl vprobe ctl_reset band0 band1 band2 vbn vdd 0 cp
 .ic v(vctl)={vdd-vsg}
 
 * detector and converters on the tap buffers, as in the core

@@ -64,7 +64,8 @@ xspd ref_p ref_n tap_n tap_p clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn v
 vctl vctl 0 {vdd-1.1}
 vprobe probe 0 {vdd-1.2}
 vreset ctl_reset 0 0
-xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset vbn vdd_cp 0 cp
+vband band 0 0
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset band band band vbn vdd_cp 0 cp
 
 .options method=trap
 

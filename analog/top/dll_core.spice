@@ -19,7 +19,7 @@ xc2c_ref buf0_p buf0_n ref_clk vbn vdd vss c2c
 * detector, pump and loop capacitor
 * The sampler's feedback input is tap 4 inverted, so its p side takes tap 4's n side.
 xspd buf0_p buf0_n buf4_n buf4_p ref_clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd vss spd
-xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n ref_clk vctl vprobe ctl_reset vbn vdd vss cp
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n ref_clk vctl vprobe ctl_reset band0 band1 band2 vbn vdd vss cp
 xcap vctl vdd loop_cap
 
 * window monitor
