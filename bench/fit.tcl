@@ -7,6 +7,8 @@ namespace eval fit {
     variable edge 75e-12
     variable start 0.5e-9
     variable cycles 3
+    variable bandErrors {10e-12 -10e-12 10e-12}
+    variable bandCycles 4
 }
 source [file join $fit::root lib sim.tcl]
 
@@ -457,6 +459,41 @@ destroy all
         }
     }
 
+    # small-signal charge of every band at mid-window
+    # The first level only brings the held nodes to a small error, so each measured level
+    # follows a step of the same size.
+    variable bandErrors
+    variable bandCycles
+    set period [expr {1.0 / 800e6}]
+    set middle [expr {([dict get $edges vlo] + [dict get $edges vhi]) / 2}]
+    set source [pulse 800e6]
+    set tap [stepped_pwl 800e6 $bandErrors $bandCycles]
+    set stop [expr {$start + ([llength $bandErrors] * $bandCycles + 1.6) * $period}]
+    append body "alter @vrefp\[pulse\] = \[ $source \]
+alter @vrefn\[pulse\] = \[ [lreplace $source 0 1 0 [number $fit::swing]] \]
+alter @vtapp\[pwl\] = \[ $tap \]
+alter @vtapn\[pwl\] = \[ [complement $tap] \]
+alter @vforce\[pwl\] = \[ 0 [number $middle] 1 [number $middle] \]
+"
+    for {set band 0} {$band < 8} {incr band} {
+        foreach bit {0 1 2} {
+            append body "alter vband$bit dc = [expr {(($band >> $bit) & 1) * $vdd}]\n"
+        }
+        append body "tran [number [expr {$period / 60}]] [number $stop]\n"
+        for {set level 1} {$level < [llength $bandErrors]} {incr level} {
+            set names {}
+            for {set k 0} {$k < $bandCycles} {incr k} {
+                set edge [expr {$start + ($level * $bandCycles + 1 + $k) * $period}]
+                append body "meas tran charge_$k integ i(vforce) from=[number $edge]\
+                    to=[number [expr {$edge + $period}]]\n"
+                lappend names "\$&charge_$k"
+            }
+            append body "echo \"pump_band $band [number [lindex $bandErrors $level]] [join $names]\"\n"
+        }
+        append body "destroy all\n"
+    }
+    append body "alter vband0 dc = 0\nalter vband1 dc = 0\nalter vband2 dc = 0\n"
+
     # Ramp vctl slowly with ctl_reset high and the inputs at rest, so only the clamp drives it.
     # A DC sweep needs gmin stepping at some points with the pump off, and the ramp does not.
     set clampFile [file join $dir clamp.txt]
@@ -473,8 +510,54 @@ let clamp_current = i(vforce)
 wrdata $clampFile vctl_v clamp_current
 .endc
 "
-    return [dict create name fit_pump runs $runs clamp $clampFile \
+    return [dict create name fit_pump runs $runs clamp $clampFile vctl_v $middle \
         deck [sim::deck "Sampler and pump charge per cycle" $body]]
+}
+
+# write the charge per cycle of every band from the pump run's log
+# Each line of the log holds a band, its phase error and the charge of each cycle at that error.
+proc fit::band_table {log path} {
+    variable bandErrors
+    variable bandCycles
+    set errors [lsort -real -unique [lrange $bandErrors 1 end]]
+    set rows [dict create]
+    foreach row [tagged $log pump_band] {
+        if {[llength $row] != $bandCycles + 2} {
+            error "fit: pump_band line has [llength $row] values, not [expr {$bandCycles + 2}]: $row"
+        }
+        set band [lindex $row 0]
+        set error [lindex $row 1]
+        if {![string is integer -strict $band] || $band < 0 || $band > 7} {
+            error "fit: pump_band line names no band from 0 to 7: $row"
+        }
+        set key [list $band [format %.4g $error]]
+        if {[dict exists $rows $key]} {
+            error "fit: the pump run printed band $band at [number $error] s twice"
+        }
+        dict set rows $key $row
+    }
+
+    # check that every band has every error
+    set header "band error_s"
+    for {set k 1} {$k <= $bandCycles} {incr k} {
+        append header " charge_${k}_c"
+    }
+    set lines [list $header]
+    for {set band 0} {$band < 8} {incr band} {
+        foreach error $errors {
+            set key [list $band [format %.4g $error]]
+            if {![dict exists $rows $key]} {
+                error "fit: the pump run printed no charge for band $band at [number $error] s"
+            }
+            lappend lines [join [dict get $rows $key]]
+        }
+    }
+    set out [open $path w]
+    puts $out [join $lines \n]
+    close $out
+    puts stderr "fit: pump charge of 8 bands at [join [lmap value $errors {format %+g [expr {$value * 1e12}]}] { and }] ps\
+        written to $path"
+    return $path
 }
 
 # find the short flop skew by bisection at each temperature
@@ -637,7 +720,7 @@ wrdata $file vctl_v at_lo_v at_hi_v
 }
 
 # write the run list for the Python fit
-proc fit::manifest {window caps lineRuns pumpRuns clampFile skews monitorJob} {
+proc fit::manifest {window caps lineRuns pumpRuns clampFile bandTable bandVctl skews monitorJob} {
     package require json::write
     variable corner
     variable vdd
@@ -680,6 +763,7 @@ proc fit::manifest {window caps lineRuns pumpRuns clampFile skews monitorJob} {
         line [json::write array {*}$lines] \
         pump [json::write array {*}$pumps] \
         clamp [json::write object file [json::write string $clampFile]] \
+        pump_band [json::write object file [json::write string $bandTable] fin_hz 800e6 vctl_v $bandVctl] \
         skew [json::write array {*}$skewRows] \
         monitor [json::write object file [json::write string [dict get $monitorJob file]] \
             reads_s [json::write array {*}[dict get $monitorJob reads]]]]
@@ -761,8 +845,9 @@ proc fit::run {} {
         lappend lineRuns {*}[dict get $job runs]
     }
     set skews [skews $skewJob [dict get $logs [dict get $skewJob name]]]
-    set manifest [manifest $window $caps $lineRuns [dict get $pumpJob runs] [dict get $pumpJob clamp] $skews \
-        $monitorJob]
+    set bandTable [band_table [dict get $logs [dict get $pumpJob name]] [file join $dir pump_bands.txt]]
+    set manifest [manifest $window $caps $lineRuns [dict get $pumpJob runs] [dict get $pumpJob clamp] \
+        $bandTable [dict get $pumpJob vctl_v] $skews $monitorJob]
     puts stderr [format "fit: block runs took %.1f minutes" [expr {([clock milliseconds] - $began) / 60000.0}]]
 
     set params [file join $dir model_params.json]

@@ -184,6 +184,55 @@ def pump_memory(levels, errors_s, linear_s=60e-12):
     return float(np.median(ratios)) if len(ratios) >= 3 else 0.0
 
 
+def read_band_table(path, bands=8):
+    """Charges per cycle of every band at each phase error, from the band table of bench/fit.tcl.
+
+    Returns, for each band from 0 up, a list of (error_s, charges) rows."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
+    except OSError as problem:
+        raise FitError(f"cannot read the band table {path}: {problem}") from problem
+    if not lines or lines[0][:2] != ["band", "error_s"] or len(lines[0]) < 5:
+        raise FitError(f"{path} does not start with a band, error and at least three charge columns")
+    width = len(lines[0])
+    table = {}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != width:
+            raise FitError(f"{path} line {number} has {len(words)} values for {width} columns")
+        try:
+            band = int(words[0])
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise FitError(f"{path} line {number} holds a value that is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise FitError(f"{path} line {number} holds a value that is not finite")
+        if not 0 <= band < bands:
+            raise FitError(f"{path} line {number} names band {band}, outside 0 to {bands - 1}")
+        table.setdefault(band, []).append((values[0], values[1:]))
+    missing = [band for band in range(bands) if band not in table]
+    if missing:
+        raise FitError(f"{path} has no charge for band {', '.join(str(band) for band in missing)}")
+    return [table[band] for band in range(bands)]
+
+
+def band_slopes(table):
+    """Settled charge per cycle per second of phase error of each band, positive where the pump corrects.
+
+    Each band needs exactly one negative and one positive error, and the slope is taken between them."""
+    slopes = []
+    for band, rows in enumerate(table):
+        errors = sorted(error for error, _ in rows)
+        if len(errors) != 2 or not errors[0] < 0 < errors[1]:
+            raise FitError(f"band {band} needs one negative and one positive phase error, not {errors}")
+        charge = {error: settled_charge(charges)[0] for error, charges in rows}
+        slope = (charge[errors[0]] - charge[errors[1]]) / (errors[1] - errors[0])
+        if not slope > 0:
+            raise FitError(f"the pump in band {band} does not correct a small error ({slope:.4g} C/s)")
+        slopes.append(slope)
+    return slopes
+
+
 def clamp_table(table, step_v=0.02):
     """Clamp current into vctl against vctl on an even grid, and the voltage where it balances."""
     ramp, first = np.unique(table["vctl_v"], return_index=True)
@@ -297,6 +346,15 @@ def fit(runs, generated):
                   f"{', '.join(f'{error * 1e12:.0f}' for error in reversed_errors)} ps", file=sys.stderr)
     memory = float(np.median(memories))
 
+    # pump gain of every band against band 0
+    if "pump_band" not in runs:
+        raise FitError("the run list has no pump band table")
+    slopes = band_slopes(read_band_table(runs["pump_band"]["file"]))
+    band_scale = [slope / slopes[0] for slope in slopes]
+    print(f"fit: pump gain at {runs['pump_band']['fin_hz'] / 1e6:.0f} MHz and {runs['pump_band']['vctl_v']:.3f} V, "
+          f"band 0 {slopes[0] / loop_cap_f * 1e-9:.4f} mV a cycle per ps, band scale "
+          f"{' '.join(f'{scale:.3f}' for scale in band_scale)}", file=sys.stderr)
+
     # clamp
     vctl, current, target_v = clamp_table(read_table(runs["clamp"]["file"]))
     up, down = clamp_slews(vctl, current, target_v, loop_cap_f, vdd_v)
@@ -341,6 +399,7 @@ def fit(runs, generated):
         "line": line,
         "pump": pump,
         "pump_memory": memory,
+        "pump_band_scale": band_scale,
     }
     check_params(params)
     return params
