@@ -149,7 +149,8 @@ proc fit::tagged {log tag} {
         if {[lindex $words 0] eq $tag} {
             set values [lrange $words 1 end]
             foreach value $values {
-                if {![string is double -strict $value]} {
+                # Tcl reads nan and inf as doubles, and ngspice prints them for a broken result.
+                if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
                     error "fit: $tag line has a value that is not a number: $line"
                 }
             }
@@ -365,7 +366,7 @@ proc fit::errors {fin} {
     return $errors
 }
 
-# measure the charge per cycle of the sampler and pump against phase error, and the clamp current
+# measure the charge per cycle of the sampler and pump against phase error, its gain in every band, and the clamp current
 # Each error is held for four cycles, so that a response that carries over from one cycle to the
 # next shows in the last three.
 proc fit::pump_job {window} {
@@ -459,7 +460,7 @@ destroy all
         }
     }
 
-    # small-signal charge of every band at mid-window
+    # measure the small-signal charge of every band at mid-window
     # The first level only brings the held nodes to a small error, so each measured level
     # follows a step of the same size.
     variable bandErrors

@@ -13,8 +13,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
 from dll import Dll, ParameterError, correction_bandwidth_hz, load_params, loop_bandwidth_hz, tap_flags  # noqa: E402
-from fit import (FitError, clamp_table, crossings, monitor_thresholds, pump_charges, pump_memory,  # noqa: E402
-                 read_table, settled_charge, staircase_delays)
+from fit import (FitError, band_slopes, clamp_table, crossings, monitor_thresholds, pump_charges,  # noqa: E402
+                 pump_memory, read_band_table, read_table, settled_charge, staircase_delays)
 from loop import correction, lock_vctl, search_band, settling_time_s, worst_bandwidth  # noqa: E402
 
 PERIOD_S = 1.25e-9
@@ -334,9 +334,65 @@ def test_tables():
     check("settling fails on a NaN", fails(lambda: settling_time_s(np.arange(30), [1.0] + [np.nan] * 29), ValueError))
 
 
+def band_rows(slopes, errors=(-10e-12, 10e-12), offset_c=0.3e-15):
+    """Band table rows whose charges close in on offset - slope * error by 0.4 a cycle."""
+    rows = ["band error_s charge_1_c charge_2_c charge_3_c charge_4_c"]
+    for band, slope in enumerate(slopes):
+        for error in errors:
+            settled = offset_c - slope * error
+            charges = [settled * (1 - 0.4 ** (k + 1)) for k in range(4)]
+            rows.append(f"{band} {error:g} " + " ".join(f"{charge:.12g}" for charge in charges))
+    return rows
+
+
+def test_band_table():
+    slopes = [2e-4 * (1 - band / 14) for band in range(8)]
+    rows = band_rows(slopes)
+    found = band_slopes(read_band_table(write("\n".join(rows) + "\n")))
+    worst = max(abs(f / s - 1) for f, s in zip(found, slopes))
+    check("band slopes are found through a settling pump and an offset", worst < 1e-6, f"{found}")
+    scale = [slope / found[0] for slope in found]
+    check("band 7 scales to half of band 0", abs(scale[7] - 0.5) < 1e-6, f"{scale[7]:.6f}")
+
+    # rows in the other order give the same slopes
+    again = band_slopes(read_band_table(write("\n".join([rows[0]] + rows[:0:-1]))))
+    check("row order does not matter", max(abs(a / f - 1) for a, f in zip(again, found)) < 1e-12)
+
+    # broken tables
+    path = write("\n".join(rows[:5] + rows[7:]))
+    check("a missing band fails", fails(lambda: read_band_table(path), FitError))
+    garbled = rows.copy()
+    garbled[6] = garbled[6].replace("e-", "x-", 1)
+    check("a garbled value fails", fails(lambda: read_band_table(write("\n".join(garbled))), FitError))
+    garbled = rows.copy()
+    garbled[6] = garbled[6] + " 1e-15"
+    check("a row with an extra value fails", fails(lambda: read_band_table(write("\n".join(garbled))), FitError))
+    garbled = rows.copy()
+    garbled[6] = "nan" + garbled[6][1:]
+    check("a band that is not a number fails", fails(lambda: read_band_table(write("\n".join(garbled))), FitError))
+    check("a missing table fails", fails(lambda: read_band_table(path + ".missing"), FitError))
+    check("a table without its header fails", fails(lambda: read_band_table(write("\n".join(rows[1:]))), FitError))
+    reversed_sign = band_rows(slopes[:3] + [-slopes[3]] + slopes[4:])
+    check("a band that corrects the wrong way fails",
+          fails(lambda: band_slopes(read_band_table(write("\n".join(reversed_sign)))), FitError))
+    one_sided = band_rows(slopes, errors=(10e-12, 20e-12))
+    check("a band without a negative error fails",
+          fails(lambda: band_slopes(read_band_table(write("\n".join(one_sided)))), FitError))
+
+    # the model applies the scale in each band
+    params = linear_params(bands=2)
+    params["pump_band_scale"] = [1.0, 0.5]
+    gains = [correction(params, band, FIN_HZ, 27.0, lock_vctl(params, band, FIN_HZ, 27.0)) for band in (0, 1)]
+    ratio = gains[1] / gains[0]
+    check("a band scale of 0.5 halves that band's correction", abs(ratio - 0.5) < 1e-6, f"{ratio:.6f}")
+    params["pump_band_scale"] = [1.0, 0.0]
+    check("a band scale of zero fails", fails(lambda: load_params(write(json.dumps(params))), ParameterError))
+
+
 if __name__ == "__main__":
     for test in (test_geometric_settling, test_saturated_start, test_bandwidth, test_flags, test_clamp_and_search,
-                 test_bad_parameters, test_staircase, test_pump_charges, test_memory_bandwidth, test_tables):
+                 test_bad_parameters, test_staircase, test_pump_charges, test_memory_bandwidth, test_tables,
+                 test_band_table):
         try:
             test()
         except Exception as problem:  # a test that crashes counts as failed

@@ -69,4 +69,49 @@ test model-8 {the vctl levels rise and include vprobe} -body {
     fit::levels [dict create vlo 0.5 vhi 0.9 vprobe 0.62] 5
 } -result {0.5 0.6 0.62 0.7 0.8 0.9}
 
+# write a pump run log with a charge line for each band and error
+proc band_log {{skip ""} {garble ""}} {
+    set log "Circuit: Sampler and pump charge per cycle\n"
+    for {set band 0} {$band < 8} {incr band} {
+        foreach error {-1e-11 1e-11} {
+            set key "$band $error"
+            if {$key eq $skip} {
+                continue
+            }
+            set charge [expr {-$error * 1e-4 * (1 - $band / 14.0)}]
+            set line "pump_band $band $error 0 $charge $charge $charge"
+            if {$key eq $garble} {
+                set line "pump_band $band $error 0 $charge 2.1E-15 "
+            }
+            append log "charge_3 = $charge from= 0 to= 1e-9\n$line\n"
+        }
+    }
+    return $log
+}
+
+test model-9 {the band table holds every band at both errors, in order} -body {
+    set path [fit::band_table [band_log] [tcltest::makeFile "" pump_bands.txt]]
+    set in [open $path]
+    set lines [split [string trim [read $in]] \n]
+    close $in
+    list [llength $lines] [lindex $lines 0] [lrange [lindex $lines 16] 0 2]
+} -result {17 {band error_s charge_1_c charge_2_c charge_3_c charge_4_c} {7 1e-11 0}}
+
+test model-10 {a band missing from the pump log fails} -body {
+    fit::band_table [band_log "5 1e-11"] [tcltest::makeFile "" pump_bands.txt]
+} -returnCodes error -match glob -result {*no charge for band 5 at 1e-11 s*}
+
+test model-11 {a garbled charge in the pump log fails} -body {
+    fit::band_table [band_log "" "3 -1e-11"] [tcltest::makeFile "" pump_bands.txt]
+} -returnCodes error -match glob -result {*pump_band line has 5 values*}
+
+test model-12 {a charge that is not a number fails} -body {
+    fit::band_table [string map {"pump_band 2 1e-11 0" "pump_band 2 1e-11 nan"} [band_log]] \
+        [tcltest::makeFile "" pump_bands.txt]
+} -returnCodes error -match glob -result {*not a number*}
+
+test model-13 {a band printed twice fails} -body {
+    fit::band_table "[band_log]pump_band 4 -1e-11 1 2 3 4\n" [tcltest::makeFile "" pump_bands.txt]
+} -returnCodes error -match glob -result {*band 4 at -1e-11 s twice*}
+
 tcltest::cleanupTests

@@ -4,9 +4,9 @@ The model in `model/` steps the loop once a reference cycle. The sampler sees th
 
     e[n] = (D(vctl[n]) mod T) - T/2
 
-The sampler and pump then put a charge `Q(e, vctl)` on the loop capacitance `C`, and a share `p` of the last cycle's charge carries into the next:
+The sampler and pump then put a charge `s_b Q(e, vctl)` on the loop capacitance `C`, where `Q` is band 0's charge and `s_b` scales it to band `b`, and a share `p` of the last cycle's charge carries into the next:
 
-    q[n] = p q[n-1] + (1 - p) Q(e[n], vctl[n])
+    q[n] = p q[n-1] + (1 - p) s_b Q(e[n], vctl[n])
     vctl[n+1] = vctl[n] + q[n] / C
 
 While `ctl_reset` is high the pump is off and the clamp's current `I(vctl)` moves `vctl` towards its target instead. Near lock the loop corrects `a = -(dD/dvctl) (dQ/de) / C` of the error each cycle. Its bandwidth is the -3 dB point of `a (1 - p) z / ((z - 1)(z - p) + a (1 - p) z)`, which is `a / (z - 1 + a)` when the pump carries nothing over.
@@ -21,6 +21,7 @@ Every parameter comes from block runs at the corner, made by `bench/fit.tcl` and
 |---|---|---|
 | `line` | `D` against `vctl` for each band, temperature and frequency, monotonic cubic in `vctl`, linear in temperature and in period between the tables | line, bias, tap buffers and interpolator inputs, `vctl` stepped every three cycles |
 | `pump` | settled charge per cycle against phase error at 600 and 800 MHz, at `vlo` and `vhi` | tap buffers, reference converter and its loads, sampler and pump, `vctl` held, error stepped every four cycles |
+| `pump_band_scale` | `s_b`, each band's small-signal charge per cycle over band 0's, one factor a band | the same blocks at 800 MHz with `vctl` at mid-window, the error held at -10 ps and at +10 ps for four cycles each in every band |
 | `pump_memory` | share `p` of a cycle's charge that carries into the next | the same run, from how the last cycles of each step close in |
 | `loop_cap_f` | all capacitance on `vctl` at mid-window | AC at 1 MHz on the loop capacitor, line, pump and monitor |
 | `window`, `vlo_v`, `vhi_v`, `vprobe_v` | window edges and probe voltage against temperature | operating point of `dl_bias` with its loads |
@@ -47,4 +48,4 @@ From Python you load a parameter file with `load_params(path)`, make a `Dll(para
 
 ## Limits
 
-The line is measured in steps of a third of the window at -40 C and 125 C, and of a quarter at the corner's temperature with one more level 40 mV below `vlo`. Dropping every other level of a finer sweep moved the interpolated delay by at most 3 ps, and the delays are within about 2 ps of a run with finer time steps. A slow band at 800 MHz can stop passing the clock before `vhi`; its table then ends at the last level that did. The pump's charge turns the wrong way when the line is more than about 0.3 of a period late, as the design failure note on that reversal describes, and the model keeps that.
+The line is measured in steps of a third of the window at -40 C and 125 C, and of a quarter at the corner's temperature with one more level 40 mV below `vlo`. Dropping every other level of a finer sweep moved the interpolated delay by at most 3 ps, and the delays are within about 2 ps of a run with finer time steps. A slow band at 800 MHz can stop passing the clock before `vhi`; its table then ends at the last level that did. The band scale is taken near lock at one frequency and one `vctl`, and the model applies it over the whole pump table, at large errors and at both window edges too. The pump's charge turns the wrong way when the line is more than about 0.3 of a period late, as the design failure note on that reversal describes, and the model keeps that.
