@@ -17,48 +17,50 @@ xoff3 sr1 en tr1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xoff4 sr2 en tr2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xoff1
 
 * feedback pair
-xinfp x fb_hold_p sf1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; standard threshold keeps 0.3 V on its drain with the inputs 0.25 V below vdd, small gate so the held nodes track fast
-xinfn y fb_hold_n sf2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches xinfp
+xinfp x fb_hold_p sf1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; standard threshold keeps 0.3 V on its drain with the inputs 0.25 V below vdd, 4.8 um2 for about 2 ps of offset
+xinfn y fb_hold_n sf2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinfp
 xdegf sf1 sf2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5   ; about 0.6 kohm, the pair gm sets the gain
 
 * reference pair, crossed
-xinrp y ref_hold_p sr1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches xinfp
-xinrn x ref_hold_n sr2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches xinfp
+xinrp y ref_hold_p sr1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinfp
+xinrn x ref_hold_n sr2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinfp
 xdegr sr1 sr2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5   ; matches xdegf
 
 * diode loads with keep-alive currents
 * The keep-alive sinks hold x and y in strong inversion between pumping times, so both settle back
 * to the same state within a cycle whatever the held values were.
-xdiodex x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; low threshold leaves the input pairs drain margin
-xdiodey y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; matches xdiodex
-xkeepx x vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; about 20 uA, long for a matched pair
-xkeepy y vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; matches xkeepx
+xdiodex x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; low threshold leaves the input pairs drain margin, long for mirror matching
+xdiodey y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches xdiodex
+xkeepx x vbn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94   ; about 20 uA, long for a matched pair
+xkeepy y vbn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94   ; matches xkeepx
 
 * source and sink mirrors, four to one in band 0 and two to one in band 7
+* The mirrors are twice the length of the first design: their mismatch against the keep-alive
+* and pumping currents was the largest share of the detector offset.
 * The output stays on vctl. Each mirror passes exactly the charge that its diode takes over a
 * cycle, so the slower sink path changes the shape of the current pulse but not its charge.
 * Slower bands lock where the line's gain is higher, so every band step takes a fourteenth of
 * the band 0 gain out of both mirrors alike.
-xsource sp x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; two units of xdiodex, the band 7 gain
-xsource0 sb0 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=0.35 ad=0.17 as=0.17 pd=1.72 ps=1.72   ; 2/7 of xdiodex, off in odd bands
-xsource1 sb1 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=0.35 ad=0.33 as=0.33 pd=2.86 ps=2.86   ; twice xsource0
-xsource2 sb2 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.29 l=0.35 ad=0.66 as=0.66 pd=5.16 ps=5.16   ; four times xsource0
+xsource sp x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; two units of xdiodex, the band 7 gain
+xsource0 sb0 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=0.7 ad=0.33 as=0.33 pd=2.86 ps=2.86   ; 2/7 of xdiodex, off in odd bands
+xsource1 sb1 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.28 l=0.7 ad=0.66 as=0.66 pd=5.14 ps=5.14   ; twice xsource0
+xsource2 sb2 x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.58 l=0.7 ad=1.33 as=1.33 pd=9.74 ps=9.74   ; four times xsource0
 xsw0 sp band0 sb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; closed while the band bit is low, a few mV at the peak
 xsw1 sp band1 sb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; twice xsw0
 xsw2 sp band2 sb2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; four times xsw0
 xsourcec vctl vcp sp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.7 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; long cascode holds the source current flat up to VDD-0.8 V
-xmirror mp y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; matches xsource
-xmirror0 mb0 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=0.35 ad=0.17 as=0.17 pd=1.72 ps=1.72   ; matches xsource0
-xmirror1 mb1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=0.35 ad=0.33 as=0.33 pd=2.86 ps=2.86   ; matches xsource1
-xmirror2 mb2 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.29 l=0.35 ad=0.66 as=0.66 pd=5.16 ps=5.16   ; matches xsource2
+xmirror mp y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches xsource
+xmirror0 mb0 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.14 l=0.7 ad=0.33 as=0.33 pd=2.86 ps=2.86   ; matches xsource0
+xmirror1 mb1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.28 l=0.7 ad=0.66 as=0.66 pd=5.14 ps=5.14   ; matches xsource1
+xmirror2 mb2 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.58 l=0.7 ad=1.33 as=1.33 pd=9.74 ps=9.74   ; matches xsource2
 xmsw0 mp band0 mb0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xsw0
 xmsw1 mp band1 mb1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; matches xsw1
 xmsw2 mp band2 mb2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches xsw2
 xmirrorc nd vcp mp vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.7 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; matches xsourcec
 xsinkdc nd vcn ns1 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.6 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; matches xsinkc
-xsinkd ns1 nd vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; low saturation voltage at 280 uA peak
+xsinkd ns1 nd vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; low saturation voltage at 280 uA peak
 xsinkc vctl vcn ns2 vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.6 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; low threshold, long, so the sink holds down to VDD-1.4 V
-xsink ns2 nd vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; matches xsinkd
+xsink ns2 nd vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; matches xsinkd
 
 * cascode bias
 xbiast vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; half a reference device, 25 uA

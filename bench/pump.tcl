@@ -50,6 +50,7 @@ xclampcap vctl_clamp aux loop_cap
 * loop capacitor alone, charged by 100 fC to read its value
 icaptest aux captest pwl(0 0 1n 0 1.001n 10u 11n 10u 11.001n 0)
 xcaptest captest aux loop_cap
+rcaptest captest aux 10g
 .options method=trap
 "
 set out [open [file join $dir pump_static.spice] w]
