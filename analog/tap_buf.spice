@@ -3,11 +3,10 @@
 .subckt tap_buf inp inn outp outn vbn vdd vss
 
 * input pair
-* The pair's offset over the tap's edge rate is the largest mismatch term of the detector path,
-* but its gate loads every tap of the line. This size has about the old 6/0.2 input capacitance
-* with 20 % less offset.
-xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; gain about 1.8
-xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; matches xinp
+* Its gate loads every tap of the line, so it stays small. A larger pair slowed the line at ss
+* until no band reached 800 MHz at the probe voltage.
+xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; small gate to keep the tap load low, gain about 2
+xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; matches xinp
 
 * tail
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; four reference devices, 0.2 mA
