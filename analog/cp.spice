@@ -31,8 +31,8 @@ xdegr sr1 sr2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5   ; matches xdegf
 * to the same state within a cycle whatever the held values were.
 xdiodex x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; low threshold leaves the input pairs drain margin, long for mirror matching
 xdiodey y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches xdiodex
-xkeepx x vbn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94   ; about 20 uA, long for a matched pair
-xkeepy y vbn vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=2 ad=0.49 as=0.49 pd=3.94 ps=3.94   ; matches xkeepx
+xkeepx x vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; about 10 uA, long for a matched pair
+xkeepy y vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; matches xkeepx
 
 * source and sink mirrors, four to one in band 0 and two to one in band 7
 * The mirrors are twice the length of the first design: their mismatch against the keep-alive
