@@ -77,8 +77,17 @@ proc sim::run {name deck} {
 
 # find the first line of a log that voids the run
 proc sim::problems {text} {
-    foreach line [split $text \n] {
+    set lines [split $text \n]
+    for {set index 0} {$index < [llength $lines]} {incr index} {
+        set line [lindex $lines $index]
         if {[is_figure $line]} {
+            continue
+        }
+
+        # A stepping method that fails hands over to the next one, so it voids the run only
+        # when no later method of the same operating point completes.
+        if {[regexp -nocase {^\s*Warning:\s+(dynamic gmin|true gmin|gmin|source) stepping failed\s*$} $line]
+                && [stepping_completes [lrange $lines [expr {$index + 1}] end]]} {
             continue
         }
         if {[regexp -nocase {error|fatal|failed|singular|too small|aborted|no convergence} $line]} {
@@ -86,6 +95,19 @@ proc sim::problems {text} {
         }
     }
     return ""
+}
+
+# tell whether a later stepping method completes before the operating point gives up
+proc sim::stepping_completes {lines} {
+    foreach line $lines {
+        if {[regexp -nocase {stepping completed} $line]} {
+            return 1
+        }
+        if {[regexp -nocase {error|fatal|singular|too small|aborted|no convergence|op failed} $line]} {
+            return 0
+        }
+    }
+    return 0
 }
 
 # tell a figure line from a message

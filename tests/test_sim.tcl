@@ -95,4 +95,16 @@ test problems-error {an error line voids the run} -body {
     sim::problems "static_error_ps = 1.25\nError: measure tx failed!"
 } -result {Error: measure tx failed!}
 
+test problems-stepping-recovered {a gmin stepping failure that true gmin stepping recovers is not a problem} -body {
+    sim::problems "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\nstatic_error_ps = 1.25"
+} -result {}
+
+test problems-stepping-lost {every stepping method failing voids the run} -body {
+    sim::problems "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\nNote: Transient op failed"
+} -result {Warning: Dynamic gmin stepping failed}
+
+test problems-stepping-then-error {a recovery that ends in an error still voids the run} -body {
+    sim::problems "Warning: Dynamic gmin stepping failed\nError: singular matrix\nNote: True gmin stepping completed"
+} -result {Warning: Dynamic gmin stepping failed}
+
 tcltest::cleanupTests

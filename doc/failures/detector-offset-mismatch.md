@@ -8,4 +8,16 @@ A scratch copy of the deck that also samples the held difference at zero phase e
 
 The offset also needs about ten reference cycles to settle from the deck's operating point. It read -18 ps for seed 7 after three cycles, -37 ps after six and -36.2 ps after eight to 24, so the runs measure cycles 9 to 12.
 
-No fix is in place. The pump and the sampler need larger matched devices, or an offset that is trimmed or chopped, before the static error row can be met with mismatch. The loop bench adds the worst offset of the 16 seeds to the static error of its nominal loop.
+## Fix
+
+Four attempts were run through the same bench, each on the 16 fixed seeds.
+
+| Attempt | Change | Worst offset (ps) | Spread, one sigma (ps) | Run |
+|---|---|---|---|---|
+| 1 | sampler pairs of 12/0.5 and 12/0.4 um with long tails and resistor loads, hold capacitors of 28 fF | 27.74 at tt | 15.2 | `signoff sim signoff/aarphi.toml offset --corner tt`, commit cd04af1 |
+| 2 | as 1, with the pump's keep-alive sinks at four times the area | 27.65 at tt | 15.2 | scratch clone of cd04af1 |
+| 3 | as 2, with the pump's mirrors at four times the area (twice the width and length) | 16.88 at tt | 9.8 | scratch clone of cd04af1 |
+| 4 | as 3, with the pump's input pairs at four times the area | 14.65 at tt, 18.75 at ss | 8.3 at tt | scratch clone of cd04af1; `signoff sim ... offset --corner ss`, commit 1e775f6 |
+| 5 | as 4, with the keep-alive current halved to 10 uA | 16.92 at ss | | scratch clone of 1e775f6 |
+
+From the spreads of attempts 2 to 4, the pump's mirrors gave about 13 ps (one sigma) of the first design's 15 ps, its input pairs about 3 ps, and the sampler and tap buffers about 4 ps together. A further attempt that doubled the mirrors' length again without their width gave offsets up to 127 ps at ss, because the higher overdrive left the input pairs without drain headroom, and it was dropped. Attempt 5 is the design. The loop bench adds the worst offset of the 16 seeds, taken in the band that the loop locks in, to the static error of its nominal loop, and the README gives the resulting static error at each corner.

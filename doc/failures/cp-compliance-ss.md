@@ -1,0 +1,9 @@
+# cp: compliance at the slow corner starts 40 mV above the bench's edge
+
+## Cause
+
+The pump bench asks the source and the sink to stay within 10% of their mid-window currents from `vctl` = VDD - 1.4 V to VDD - 0.8 V, 0.1 V beyond each edge of the planned control window. At ss (1.71 V, 125 C) it gave a window from 0.35 V to 1.07 V, against the 0.31 V that the row asks (`signoff sim signoff/aarphi.toml pump --corner ss`, commit 20f3547). The sink sets the low edge. Its current falls from 43.2 uA at mid-window to 38.6 uA at 0.31 V, 10.6% down, and it also rises by about 0.4 uA for every 40 mV of `vctl` across the window, so the limit comes from the cascode's output resistance more than from headroom. The window's own low edge `vlo` is 0.439 V at ss, inside the pump's compliance.
+
+## Fix
+
+Not fixed. Scratch sweeps of the bench's compliance deck at ss tried the sink mirror at 12/0.3 um and at 24/0.3 um in place of 24/0.6 um, and the cascode bias at 0.10 V and 0.05 V across the sink mirrors in place of 0.15 V. None moved the low edge below 0.35 V. A longer or regulated sink cascode is the likely repair.
