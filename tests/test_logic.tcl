@@ -3,8 +3,6 @@
 source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 set python [file join $root build venv bin python]
-tcltest::testConstraint venv [file executable $python]
-tcltest::testConstraint icarus [expr {[auto_execok iverilog] ne ""}]
 
 # run the driver's C tests
 test logic-1 {the driver refuses bad input and decodes its registers} -body {
@@ -14,14 +12,14 @@ test logic-1 {the driver refuses bad input and decodes its registers} -body {
 } -result {0 1 1}
 
 # run the tests of the bench's own measurements
-test logic-2 {the harness measurements give their known answers} -constraints venv -body {
+test logic-2 {the harness measurements give their known answers} -body {
     set failed [catch {exec $python -m unittest [file join $root tests logic test_harness.py] 2>@1} output]
     puts $output
     list $failed [regexp -line {^OK$} $output]
 } -result {0 1}
 
 # run the reset test
-test logic-3 {no output is unknown after reset} -constraints icarus -body {
+test logic-3 {no output is unknown after reset} -body {
     set image [file join $root build logic reset_test.vvp]
     file mkdir [file dirname $image]
     exec iverilog -g2012 -o $image -s reset_test [file join $root tests logic reset_test.sv] \

@@ -5,7 +5,6 @@ source [file join $root bench fit.tcl]
 
 # The model's tests need the venv (make venv), and fail without it.
 set python [file join $root build venv bin python]
-tcltest::testConstraint bandwidthProc [llength [info commands measure::bandwidth]]
 
 # run the model's own tests and pass on their report
 test model-1 {the model and fit tests pass} -body {
@@ -15,7 +14,7 @@ test model-1 {the model and fit tests pass} -body {
 } -result {0 1 1}
 
 # compare the Python and Tcl closed forms of the bandwidth, in MHz
-test model-2 {the bandwidth closed form agrees with the measurement library} -constraints bandwidthProc -body {
+test model-2 {the bandwidth closed form agrees with the measurement library} -body {
     set script "import sys; sys.path.insert(0, '[file join $root model]')
 from dll import correction_bandwidth_hz
 for a in (0.05, 0.25, 0.6, 0.9):

@@ -11,7 +11,7 @@ aarphi is the transmit-clock DLL of a SKY130 1.8 V SerDes lane. It takes the lan
                 ├──► dual sampler ◄─────────┘ tap 4 inverted
                 │        │ held values
                 │        ▼
-                │   gated transconductor ──► vctl ── 3 pF loop capacitor to VDD
+                │   gated transconductor ──► vctl ── 3.2 pF loop capacitor to VDD
                 │                             ├──► PMOS loads of S0 to S4
                 │                             └──► vctl monitor (window edges)
                 ├──► c2c ──► TSPC ÷8 ──► clk_logic
@@ -55,16 +55,29 @@ The line's delay is set by res_high_po loads in parallel with PMOS triode device
 
 ## Getting started
 
-You need ngspice 45, Tcl 8.6 with tcllib, GNU Make and the SKY130A kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on this machine, which runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+You need ngspice 45, Tcl 8.6 with tcllib, GNU Make, Python 3 with its venv module, Icarus Verilog and the SKY130A kit under `$PDK_ROOT`. The Python packages (NumPy, SciPy, cocotb and cocotbext-apb, pinned in `requirements.txt`) are installed into `build/venv` by the first make target that needs them. The project also needs `signoff`, the sign-off command installed on this machine, which runs every bench at the typical, slow and fast corners and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the closed loop on transistors at `CORNER=tt FIN=800e6` and prints its figures |
-| `make test` | runs the tests of the measurement library |
+| `make loop` | runs the block fit, the closed loop on transistors, the detector offset runs and the model's settling at `CORNER=tt FIN=800e6`, and prints their figures and the rows they judge |
+| `make test` | builds the Python environment in `build/venv` and runs the tests of the measurements, the model, the logic harness and the C driver |
 
-Other targets run the block benches (`make line`, `make pi`, `make detector`, `make divider`, `make sampler`, `make pump`, `make c2c`, each at `CORNER=tt` unless you set it) and the whole sign-off (`make signoff`). The targets `mismatch`, `ripple`, `layout`, `model`, `bringup` and `datasheet` belong to parts that are not built yet, and they stop with a message. `signoff/pending` lists every row and part that is not met yet, with its reason.
+`make loop` ends with a zero status when the loop has run, and lists any row that it could not judge as not measured. At other frequencies (`make loop FIN=600e6`) the fit, the offset runs and the model comparison are left out, so the rows on `model_error_pct` are listed as not measured there.
+
+| Target | Bench | Runs |
+|---|---|---|
+| `make line`, `pi`, `detector`, `divider`, `sampler`, `pump`, `c2c`, `offset` | the block benches | at `CORNER`, tt unless you set it |
+| `make model` | block fit, the fitted model's bandwidth and the RTL cases on Icarus around it | at `CORNER` |
+| `make model-params` | the fit at tt, written to `tests/cases/model_tt.json` for the logic bench | tt |
+| `make bringup` | the C driver and the register block on Icarus, around the typical model (bench `logic`) | tt |
+| `make mismatch` | the line trimmed to half a period in 16 fixed mismatch samples | tt |
+| `make ripple` | 18 mV of 50 MHz ripple on the DLL supply | ss unless you set `CORNER` |
+| `make crossings` | each block's shortest bench and the closed loop at 600 and 800 MHz at the four crossings of the ranges, outside CI | crossings |
+| `make signoff` | the whole sign-off of every configuration | tt, ss, ff |
+
+The targets `layout` and `datasheet` belong to parts that are not built yet, and they stop with a message. `signoff/pending` lists every row and part that is not met yet, with its reason.
 
 ## Folders
 
