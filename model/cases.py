@@ -48,7 +48,8 @@ def rtl_figures(params_path):
         print(f"cases: no logic harness at {harness}, so the RTL cases did not run", file=sys.stderr)
         return {}, list(RTL_FIGURES)
     print("cases: running the RTL cases around the fitted model", file=sys.stderr)
-    result = subprocess.run([sys.executable, harness, "model", "--params", params_path],
+    build = os.path.join(os.path.dirname(os.path.abspath(params_path)), "logic")
+    result = subprocess.run([sys.executable, harness, "model", "--params", params_path, "--build", build],
                             cwd=ROOT, capture_output=True, text=True, check=False)
     sys.stderr.write(result.stderr)
     figures = {}

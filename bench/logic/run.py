@@ -37,10 +37,10 @@ def case_names(module):
 
 def build_driver():
     progress("building the C driver")
-    subprocess.run(["make", "-s", "-C", os.path.join(ROOT, "sw"),
-                    f"BUILD={os.path.join(ROOT, 'build', 'sw')}",
-                    os.path.join(ROOT, "build", "sw", "libdll.so")], check=True)
-    return os.path.join(ROOT, "build", "sw", "libdll.so")
+    build = os.path.join(BUILD, "sw")
+    subprocess.run(["make", "-s", "-C", os.path.join(ROOT, "sw"), f"BUILD={build}",
+                    os.path.join(build, "libdll.so")], check=True)
+    return os.path.join(build, "libdll.so")
 
 
 def run_cases(module, params_path, only=None):
@@ -174,7 +174,13 @@ def main():
     parser.add_argument("mode", choices=("logic", "model"))
     parser.add_argument("--params", default=None, help="model parameter file (JSON)")
     parser.add_argument("--case", default=None, help="run this logic case alone")
+    parser.add_argument("--build", default=None, help="folder of this run's builds and logs")
     arguments = parser.parse_args()
+
+    # Runs side by side must not share a build folder.
+    global BUILD
+    if arguments.build is not None:
+        BUILD = os.path.abspath(arguments.build)
 
     if arguments.mode == "model" and arguments.params is None:
         parser.error("model needs --params")
