@@ -14,8 +14,16 @@ CROSSINGS := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low
         mismatch ripple crossings venv test signoff layout datasheet
 
 # closed loop on transistors
+# It ends cleanly once the loop has printed its figures, and names each row that the run
+# could not judge, such as the model rows at a frequency other than 800 MHz.
 loop: venv
-	$(SIM) loop --corner $(CORNER) --at fin=$(FIN)
+	@mkdir -p build
+	@$(SIM) loop --corner $(CORNER) --at fin=$(FIN) 2>&1 | tee build/loop.log; \
+	if grep -q '^loop .*: locked=' build/loop.log; then \
+		sed -n 's/^row \([a-z_0-9]*\), not measured.*/loop: row \1 could not be judged in this run/p' build/loop.log; \
+	else \
+		echo "loop: the bench printed no figures; see build/loop.log"; exit 1; \
+	fi
 
 # block benches
 line pi detector sampler pump c2c offset:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of aarphi was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults that they could show. A second review of the plan added DR-11 to DR-16. Every case below is kept with the run that covers it. Where that run belongs to a part that is not built yet, it is named as planned and the case stands in ``signoff/pending``.
+The plan of aarphi was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults that they could show. A second review of the plan added DR-11 to DR-16, and a review of the first closed loop (commit 3541160) added DR-17 to DR-26. Every case below is kept with the run that covers it. Where that run belongs to a part that is not built yet, it is named as planned and the case stands in ``signoff/pending``.
 
 Severity is high where the case loses lock, misses a binding row or reports a false status, and medium where it eats a budget.
 
@@ -23,7 +23,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - Loop bandwidth above 40 MHz when the correction per cycle reaches 28 to 37%.
      - high
      - Loop capacitor of 3 pF and a pump whose gain holds the correction between 0.05 and 0.2. Bandwidth is taken from the exact sampled response.
-     - ``loop`` prints ``correction_per_cycle`` from the settling with the 3 pF ``loop_cap``: 0.135 at tt, 0.046 at ss and 0.208 at ff (CI's sign-off run of commit a69abdc, schematic). The ss and ff figures lie just outside the planned 0.05 to 0.2 and are listed in ``signoff/pending``. Row ``loop_bandwidth`` needs the model (planned, pending).
+     - Superseded by DR-17: the loop capacitor is now 3.2 pF and the pump's gain follows the band. ``loop`` prints ``correction_per_cycle`` and ``bandwidth_mhz`` from the settling, and row ``loop_bandwidth`` judges the fitted model. Earlier: ``loop`` with the 3 pF ``loop_cap`` gave 0.135 at tt, 0.046 at ss and 0.208 at ff (CI's sign-off run of commit a69abdc, schematic). The ss and ff figures lay just outside the planned 0.05 to 0.2 and are listed in ``signoff/pending``. Row ``loop_bandwidth`` needs the model (planned, pending).
    * - DR-3
      - Calibration locks below the control window when ``ctl_reset`` pulls ``vctl`` to ground, where the pump is unbalanced.
      - high
@@ -33,7 +33,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - The lock detector cannot see a railed loop, and three probes cannot tell nine outcomes apart.
      - high
      - ``vctl_mon`` flags ``vctl`` at either window edge and gates ``LOCKED``. The search uses four probes.
-     - ``vctl_mon`` is built. Detector rows run on the tap flops. Logic cases for a railed manual band, an input above and below the range, and rows ``false_lock`` and ``preset_locks``, are planned and pending.
+     - ``vctl_mon`` gates ``LOCKED`` in the RTL. Logic bench cases ``manual_band_rail``, ``below_range_550``, ``above_range_850`` and ``false_lock_flags`` pass (``make bringup``, commit 393108d). Model rows ``false_lock`` (0) and ``preset_locks`` (16 of 16) at tt and ss (``signoff sim signoff/aarphi.toml model``, commit 6da0969). Planted fault ``lock_without_window`` removes the window from the lock condition and fails ``logic_failures``.
    * - DR-5
      - A short flop timed from the reference's falling edge loses its skew to duty-cycle error.
      - medium
@@ -43,22 +43,22 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - A missing reference freezes calibration and leaves ``LOCKED`` set.
      - high
      - Sticky request with a synchronised acknowledge, and a reference monitor on the APB clock.
-     - Logic bench cases (planned, pending).
+     - Logic bench cases ``no_reference``, ``reference_lost`` and ``late_reference`` pass (``make bringup``, commit 393108d).
    * - DR-7
      - The interpolator code tears across clocks and makes a runt pulse.
      - medium
      - Held register with a toggle handshake, and the code steps one LSB a logic cycle.
-     - Logic bench case (planned, pending). The pi bench prints the ``tx_clk`` pulse width.
+     - Logic bench case ``phase_sweep`` passes (``make bringup``, commit 393108d). The pi bench prints the ``tx_clk`` pulse width.
    * - DR-8
      - Unequal tap loads make the tap 3 to tap 4 spacing short, and a mux pair that loads more when selected moves the spacings with the code.
      - medium
      - A dummy stage after S4, dummy mux pairs on tap 0, and mux inputs whose load does not depend on selection.
-     - line bench prints the nominal spacings: worst error 2.81 ps at tt, 2.80 ps at ss, 2.63 ps at ff (CI's sign-off run of commit a69abdc, schematic). The pi bench's mux input capacitance is 5.583 fF selected against 5.555 fF idle at tt. Row ``phase_spacing`` needs the mismatch bench (planned, pending).
+     - line bench prints the nominal spacings: worst error 2.81 ps at tt, 2.80 ps at ss, 2.63 ps at ff (CI's sign-off run of commit a69abdc, schematic). The pi bench's mux input capacitance is 5.583 fF selected against 5.555 fF idle at tt. Row ``phase_spacing`` on the mismatch bench misses with 30.5 ps against 10 (CI's sign-off run of commit 5bd765d) and stands in ``signoff/pending``.
    * - DR-9
      - A ripple bench without the loop capacitor passes all the ripple to the PMOS gates.
      - medium
      - The ripple bench carries ``loop_cap`` to VDD and the pump's output in its hold state.
-     - Row ``supply_ripple`` (ripple bench planned, pending).
+     - Row ``supply_ripple`` on the ripple bench: 0.56 ps added at ss, 0.87 ps at tt (``make ripple``, commit 45a6c7e, with the 3 pF ``loop_cap``).
    * - DR-10
      - CI time counted the mismatch run at three corners and left out the drawn line.
      - medium
@@ -68,7 +68,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - A band chosen at one temperature can lose lock as the chip drifts to the other extreme, because the resistor and the PMOS loads move the delay by more than the window has left.
      - high
      - The line bench reports the delay drift from -40 C to 125 C at a fixed ``vctl``. The search will probe at an inner ``vctl`` that reserves the drift both ways, with model cases that calibrate at one extreme and drift to the other.
-     - line bench at tt: band 4 moves by 71.7 ps (10.3%) from -40 C to 125 C, 15% of that band's tuning range (CI's sign-off run of commit a69abdc, schematic). Model drift cases (planned, pending).
+     - line bench at tt: band 4 moves by 71.7 ps (10.3%) from -40 C to 125 C, 15% of that band's tuning range (CI's sign-off run of commit a69abdc, schematic). The search probes at ``vprobe``, a fifth of the window above ``vlo``. The model's drift cases (calibrate at one extreme, drift to the other, at 600, 700 and 800 MHz) hold 0 of 6 at tt and 1 of 6 at ss (``signoff sim signoff/aarphi.toml model``, commit 6da0969), so this case stands in ``signoff/pending``.
    * - DR-12
      - The sampling clock's delay lowers the detector's gain and gives a second zero crossing at twice the clock delay, so the sign can reverse inside the search's range.
      - high
@@ -78,7 +78,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - The loop bench uses nominal devices, so the static error misses the sampler, transconductor and tap-buffer offsets that dominate its budget.
      - high
      - A short fixed-seed mismatch run of the tap buffers, samplers and transconductor, whose worst timing offset is added to the loop's static error before both rows are judged.
-     - Mismatch run (planned, pending).
+     - ``loop`` runs the offset deck on 16 fixed seeds in its own band and adds the worst offset to the nominal static error: 2.72 + 15.71 = 18.43 ps at tt, 5.56 + 16.71 = 22.27 ps at ss, 0.17 + 17.15 = 17.33 ps at ff, against 25 (``signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6``, commit 6da0969). The attempts that brought the offset down are in the design failure note on the detector path's offset under mismatch.
    * - DR-14
      - Deterministic jitter timed against tap 0 at code 4 cancels the share of S0 and half the line, and reads half the real output jitter.
      - medium
@@ -93,4 +93,54 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - Firmware that restarts calibration can read the previous ``CAL_DONE`` and ``LOCKED`` as the new result.
      - high
      - A ``CAL_START`` write sets ``CAL_BUSY`` and clears ``CAL_DONE``, ``CAL_FAIL`` and ``LOCKED`` in the APB domain at once, until the sequencer acknowledges that request.
-     - Logic bench case (planned, pending).
+     - Logic bench case ``restart_locked`` passes (``make bringup``, commit 393108d).
+   * - DR-17
+     - The per-cycle correction runs from 0.04 (ss, 800 MHz) to about 0.6 (tt, 700 MHz, band 5), where the sampled loop's bandwidth is near 90 MHz.
+     - high
+     - The pump's enable is a fixed time from the sampling edge, its mirrors shed a unit for each band step (four units in band 0, two in band 7), and the loop capacitor is 3.2 pF.
+     - ``loop`` ``bandwidth_mhz`` at 800 MHz: 21.9 at tt, 8.9 at ss, 15.2 at ff (``signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6``, commit 6da0969); at 600 MHz: @BW600@. Model row ``loop_bandwidth``, the highest over every band that the search can pick from 600 to 800 MHz: 25.5 MHz at tt, 16.1 MHz at ss, @MODELFF@ (``signoff sim signoff/aarphi.toml model --corner C``, commit 6da0969). The correction per cycle still spans @CORRSPAN@, wider than the planned 0.05 to 0.25, and stands in ``signoff/pending``.
+   * - DR-18
+     - The loop rings: 25% overshoot at ff 600 MHz and 62% at ss, -40 C, 1.71 V, 800 MHz, where a node of the detector path carries charge between cycles.
+     - high
+     - The pump's diode loads carry a keep-alive current, so they return to the same state within a cycle, and the sampler's held nodes settle within the track phase at every corner.
+     - ``loop`` ``overshoot_pct`` (project rows ``loop_overshoot`` and ``loop_overshoot_600``, at most 5%): 0 at tt, ss and ff at 800 MHz (commit 6da0969) and @OS600@ at 600 MHz. The crossings' loop runs are in the crossings record.
+   * - DR-19
+     - ``make loop FIN=700e6`` at tt locks and then exits 1, because ``correction_per_cycle`` finds too few cycles between its floor and ceiling.
+     - medium
+     - The correction is fitted from every cycle of the settling that lies clear of the static error, and a figure that no row needs never stops the bench.
+     - ``make loop FIN=700e6`` at tt: @R700@.
+   * - DR-20
+     - The loop starts 4% to 7% of a period from lock, not 10%, when the band cannot reach 0.4 of a period at ``vlo``.
+     - medium
+     - The preset takes 0.4 or 0.6 of a period, whichever the chosen band reaches inside the window, and the window's edge only when it reaches neither.
+     - ``loop`` ``start_error_ps`` at 800 MHz: -124.81 at tt, -112.86 at ss (band 0 reaches neither, so the preset takes ``vlo``), -124.56 at ff (commit 6da0969). At tt 600 MHz the band reaches neither either, and the start is listed in ``signoff/pending``.
+   * - DR-21
+     - The converter, the pump and the window monitor have no row and never run at ss and ff. The converter's duty cycle is 53% at ss, -40 C.
+     - medium
+     - Project rows ``converter_duty`` (45 to 55%), ``pump_compliance`` and ``monitor_low_edge``, ``monitor_high_edge`` (0 to 40 mV inside the window).
+     - ``converter_duty`` 49.41% at ss (``signoff sim signoff/aarphi.toml c2c --corner ss``, commit cd04af1). Pump and monitor at ss: compliance 0.31 to 1.15 V, monitor 22.5 and 17.5 mV inside ``vlo`` and ``vhi`` (``signoff sim signoff/aarphi.toml pump --corner ss``, commit 6da0969).
+   * - DR-22
+     - An overshoot counted past zero fails a monotonic approach to -1.7 ps, reads 5.2% for a start above half a period that settles at -6.5 ps, and 2.4% for a loop that rings 8 ps past its -5 ps mean.
+     - high
+     - Overshoot is taken past the settled mean of the last ten cycles, in the direction of travel, in % of the step to that mean, and is 0 for a monotonic approach.
+     - ``make test``: tests ``overshoot-monotonic``, ``overshoot-through-zero`` and ``overshoot-ringing`` of the measurement library, with the three signals of the case.
+   * - DR-23
+     - A 550 MHz input locks at tt, where the slowest band reaches 375 MHz, so calibration reports no failure below the range, and the same input rails at ff.
+     - high
+     - The reference monitor counts ``clk_logic`` over a fixed APB window, and calibration fails with a below-range or above-range reason outside 600 to 800 MHz with a guard for the APB clock's tolerance.
+     - Logic bench cases ``below_range_550`` and ``above_range_850``, row ``calibration_failure`` (``make bringup``, commit 393108d).
+   * - DR-24
+     - ``CAL_START`` written before the reference starts ends with ``LOCKED``, ``CAL_DONE`` and ``CAL_FAIL`` with ``NO_REF`` all set.
+     - high
+     - Reference presence is a live status bit, and the sequencer's acknowledge clears ``CAL_FAIL`` and its reason.
+     - Logic bench case ``late_reference``: ``CAL_START`` with no reference and the reference 5 us later ends locked with ``CAL_FAIL`` clear (``make bringup``, commit 393108d).
+   * - DR-25
+     - With the probe moved inward for drift, the stage passes ``band_high`` taken at ``vlo`` and yet the search at ss 800 MHz rejects an in-range input.
+     - high
+     - ``f_high_mhz`` is taken at the probe voltage with the largest skew, and the drawn stage's row ``stage_fast_delay`` is at most 131 ps at 1.25 V gate-source.
+     - line bench ``f_high_mhz`` at ss: 829.9 MHz (``signoff sim signoff/aarphi.toml line --corner ss``, commit 20f3547). Row ``stage_fast_delay`` belongs to the drawn line and stands in ``signoff/pending``.
+   * - DR-26
+     - Rows at 600 and 800 MHz with ``at`` on both run the loop three times a corner, and every loop run repeating the fit and the offset runs puts CI near 290 CPU-minutes.
+     - medium
+     - The 600 MHz rows carry ``at``, their 800 MHz twins share the default run, and only the 800 MHz run fits the model and runs the offsets, once a corner.
+     - CI wall and CPU time in each closing note.
