@@ -58,7 +58,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - A ripple bench without the loop capacitor passes all the ripple to the PMOS gates.
      - medium
      - The ripple bench carries ``loop_cap`` to VDD and the pump's output in its hold state.
-     - Row ``supply_ripple`` on the ripple bench: 0.56 ps added at ss, 0.87 ps at tt (``make ripple``, commit 45a6c7e, with the 3 pF ``loop_cap``).
+     - Row ``supply_ripple`` on the ripple bench: 0.52 ps added at ss (``signoff sim signoff/aarphi.toml ripple --corner ss``, commit 4bdd9da).
    * - DR-10
      - CI time counted the mismatch run at three corners and left out the drawn line.
      - medium
@@ -98,17 +98,17 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - The per-cycle correction runs from 0.04 (ss, 800 MHz) to about 0.6 (tt, 700 MHz, band 5), where the sampled loop's bandwidth is near 90 MHz.
      - high
      - The pump's enable is a fixed time from the sampling edge, its mirrors shed a unit for each band step (four units in band 0, two in band 7), and the loop capacitor is 3.2 pF.
-     - ``loop`` ``bandwidth_mhz`` at 800 MHz: 21.9 at tt, 8.9 at ss, 15.2 at ff (``signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6``, commit 6da0969); at 600 MHz: @BW600@. Model row ``loop_bandwidth``, the highest over every band that the search can pick from 600 to 800 MHz: 25.5 MHz at tt, 16.1 MHz at ss, @MODELFF@ (``signoff sim signoff/aarphi.toml model --corner C``, commit 6da0969). The correction per cycle still spans @CORRSPAN@, wider than the planned 0.05 to 0.25, and stands in ``signoff/pending``.
+     - ``loop`` ``bandwidth_mhz`` at 800 MHz: 21.9 at tt, 8.9 at ss, 15.2 at ff (``signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6``, commit 6da0969); at 600 MHz: 2.7 at tt, 9.3 at ss, 27.5 at ff (commit 4bdd9da, the same circuits). Model row ``loop_bandwidth``, the highest over every band that the search can pick from 600 to 800 MHz: 25.5 MHz at tt and 16.1 MHz at ss (``signoff sim signoff/aarphi.toml model --corner C``, commit 6da0969) and 25.0 MHz at ff (commit 4bdd9da, the same circuits). The correction per cycle still spans 0.028 (tt, 600 MHz, band 6) to 0.249 (ff, 600 MHz, band 7) in the closed loop, wider than the planned 0.05 to 0.25, and stands in ``signoff/pending``.
    * - DR-18
      - The loop rings: 25% overshoot at ff 600 MHz and 62% at ss, -40 C, 1.71 V, 800 MHz, where a node of the detector path carries charge between cycles.
      - high
      - The pump's diode loads carry a keep-alive current, so they return to the same state within a cycle, and the sampler's held nodes settle within the track phase at every corner.
-     - ``loop`` ``overshoot_pct`` (project rows ``loop_overshoot`` and ``loop_overshoot_600``, at most 5%): 0 at tt, ss and ff at 800 MHz (commit 6da0969) and @OS600@ at 600 MHz. The crossings' loop runs are in the crossings record.
+     - ``loop`` ``overshoot_pct`` (project rows ``loop_overshoot`` and ``loop_overshoot_600``, at most 5%): 0 at tt, ss and ff at 800 MHz (commit 6da0969) and 0 at tt, ss and ff (commit 4bdd9da) at 600 MHz. The crossings' loop runs are in the crossings record.
    * - DR-19
      - ``make loop FIN=700e6`` at tt locks and then exits 1, because ``correction_per_cycle`` finds too few cycles between its floor and ceiling.
      - medium
      - The correction is fitted from every cycle of the settling that lies clear of the static error, and a figure that no row needs never stops the bench.
-     - ``make loop FIN=700e6`` at tt: @R700@.
+     - ``make loop FIN=700e6`` at tt: the loop locks with a static error of 2.02 ps, a correction of 0.0337 a cycle (3.8 MHz) and no overshoot, from a start 48.6 ps above lock in band 4 (commit 6da0969). ``signoff sim`` still exits 1 there, because ``model_agreement`` has no figure away from 800 MHz, so ``make loop`` ends cleanly once the loop has printed its figures and names each row that it could not judge.
    * - DR-20
      - The loop starts 4% to 7% of a period from lock, not 10%, when the band cannot reach 0.4 of a period at ``vlo``.
      - medium

@@ -21,33 +21,53 @@ aarphi is the transmit-clock DLL of a SKY130 1.8 V SerDes lane. It takes the lan
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists of `analog/`, no layout yet); none is from a model, which is not built yet. Unless a row says otherwise, the figures come from CI's whole sign-off run, `signoff run signoff/aarphi.toml`, on a clean clone of commit a69abdc (2026-12-20). That run ends SIGNOFF OPEN: every row that fails is on `signoff/pending`, so nothing is signed off yet. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors).
+Every figure below is from the schematic (transistor netlists of `analog/`, no layout yet) or from the phase-domain model fitted to block runs on those schematics. Each comes from a `signoff sim` run at the commit that the table names, all with the same circuits as this release except where a note says otherwise. CI's whole sign-off run judges every row at tt, ss and ff. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). Nothing is signed off yet: `signoff/pending` lists what is still open.
 
-| Figure | Limit | tt | ss | ff | Bench |
+### Closed loop
+
+`signoff sim signoff/aarphi.toml loop --corner C --at fin=F`, commit 6da0969 at 800 MHz and commit 4bdd9da, with the same circuits, at 600 MHz. The loop starts 10% of a period from lock where the band allows it and runs 160 reference cycles.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| locked at 800 MHz | 1 | 1 | 1 | 1 |
+| static phase error at 800 MHz, nominal loop plus worst detector offset of 16 seeds (ps) | at most 25 (stretch 10) | 18.43 (2.72 + 15.71) | 22.27 (5.56 + 16.71) | 17.33 (0.17 + 17.15) |
+| deterministic jitter of `tx_clk`, code 32 (ps pp) | at most 10 | 0.03 | 0.02 | 0.04 |
+| power of every analog block in lock at 800 MHz (mW) | at most 18 at tt | 16.33 | 13.03 | 20.00 |
+| band, `vctl` at lock and the window `vlo` to `vhi` at 800 MHz (V) | inside the window | 2, 0.797 (0.482 to 0.919) | 0, 0.712 (0.439 to 0.861) | 7, 0.808 (0.545 to 0.991) |
+| start error at 800 MHz (ps) | 10% of the period | -124.8 | -112.9 | -124.6 |
+| correction per cycle at 800 and 600 MHz | plan: 0.05 to 0.25 | 0.158, 0.028 | 0.067, 0.093 | 0.113, 0.249 |
+| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 21.9, 2.7 | 8.9, 9.3 | 15.2, 27.5 |
+| overshoot at 800 and 600 MHz (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 |
+| model against transistors on the settling time at 800 MHz (%) | at most 20 | 11.5 | 11.2 | 3.9 |
+
+At tt 700 MHz (`make loop FIN=700e6`, commit 6da0969) the loop locks in band 4 with a static error of 2.02 ps and a correction of 0.034 a cycle.
+
+### Model and logic
+
+| Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| closed loop locked at 800 MHz | 1 | 1 | 1 | 1 | `loop` |
-| static phase error, tap 0 to tap 4 less half a period (ps) | at most 25 (stretch 10) | 0.83 | 0.28 | 0.81 | `loop` |
-| deterministic jitter of `tx_clk` against S0's input, code 32 (ps pp) | at most 10 | 0.03 | 0.17 | 0.04 | `loop` |
-| power of every analog block in lock (mW) | at most 18 at tt | 16.00 | 12.69 | 19.72 | `loop` |
-| `vctl` at lock, with the window `vlo` to `vhi` (V) | inside the window | 0.723 (0.490 to 0.919) | 0.705 (0.447 to 0.860) | 0.807 (0.553 to 0.991) | `loop` |
-| correction per cycle, from the settling | plan: 0.05 to 0.2 | 0.135 | 0.046 | 0.208 | `loop` |
-| lowest frequency of the slowest band (MHz) | at most 600 | 374.7 | 278.8 | 539.6 | `line` |
-| highest frequency of the fastest band, with an 80 ps short-flop skew (MHz) | at least 800 | 1169.3 | 879.1 | 1574.1 | `line` |
-| smallest overlap of adjacent bands (%) | at least 10 | 52.6 | 40.1 | 61.2 | `line` |
-| band span, slowest delay at `vhi` over fastest at `vlo` | project row: at least 3.1 | 3.839 | 3.669 | 3.899 | `line` |
-| smallest tuning ratio of a band inside the window | plan: 1.5 | 1.727 | 1.603 | 1.808 | `line` |
-| nominal spacing error of the line trimmed to half a period (ps) | mismatch row pending | 2.81 | 2.80 | 2.63 | `line` |
-| interpolator monotonic over 64 codes | 1 | 1 | 1 | 1 | `pi` |
-| interpolator INL at 800 MHz (ps) | at most 19.5 | 3.48 | 2.55 | 5.00 | `pi` |
-| tap flops: harmonic flag, short flag, false flags | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | `detector` |
-| short-flop skew (ps) | plan: 40 to 80 | 61.6 | 72.2 | 49.7 | `detector` |
-| divider ratio at 600 and 800 MHz | 8 | 8 | 8 | 8 | `divider` |
-| sampler sign from -0.4 to 0.4 of a period, 600 and 800 MHz | project row: 1 | 1 | 1 | 1 | `sampler` |
-| sampler's remaining clock delay (ps) | project row: at most 50 | 17.4 | 42.5 | 24.2 | `sampler` |
-| converter delay and duty cycle at 800 MHz | | 241.7 ps, 50.3% | | | `c2c`, `make c2c` at tt only |
-| pump gain at 800 MHz (mV a cycle per ps), compliance window (V) | | 0.177, 0.22 to 1.22 | | | `pump`, `make pump` at tt only |
+| highest loop bandwidth over the bands, 600 to 800 MHz (MHz) | at most 40 | 25.5 | 16.1 | 25.0 | `signoff sim signoff/aarphi.toml model --corner C`, commit 6da0969 (ff at 4bdd9da) |
+| correction per cycle over the same lock points | | 0.044 to 0.179 | 0.039 to 0.145 | 0.047 to 0.190 | same |
+| lock time from reset release, worst of 16 presets (us) | at most 4 | 2.84 | 2.84 | 2.84 | same |
+| false locks, presets that lock (of 16) | 0, 16 | 0, 16 | 0, 16 | 0, 16 | same |
+| drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | not all, worst error 23.0 ps | 6 | 4, the two at 800 MHz lose lock | same |
+| logic cases, failures, unknown outputs after reset | | 20, 0, 0 | | | `make bringup`, commit 393108d |
 
-The converter and pump benches were run at tt alone with `signoff sim` on the same schematics (commit a69abdc); no row of the configuration uses them yet, so `signoff run` does not run them. The closed-loop transient runs 130 reference cycles at 200 steps a cycle and took 14.6 to 15.2 minutes of ngspice analysis time a corner in that run.
+### Blocks
+
+| Figure | Limit | Value | Run |
+|---|---|---|---|
+| highest frequency of the fastest band at the probe voltage, with an 80 ps skew, ss (MHz) | at least 800 | 829.9 | `signoff sim signoff/aarphi.toml line --corner ss`, commit 20f3547 |
+| lowest frequency of the slowest band, ss (MHz) | at most 600 | 278.5 | same |
+| pump gain in band 0 and band 7 over band 0, ss (mV a cycle per ps) | | 0.121, 0.581 | `signoff sim signoff/aarphi.toml pump --corner ss`, commit 6da0969 |
+| pump compliance window, ss (V) | VDD - 1.4 to VDD - 0.8 V | 0.31 to 1.15 | same |
+| window monitor thresholds inside `vlo` and `vhi`, ss (mV) | 0 to 40 | 22.5, 17.5 | same |
+| converter duty cycle at 800 MHz, ss (%) | 45 to 55 | 49.41 | `signoff sim signoff/aarphi.toml c2c --corner ss`, commit cd04af1 |
+| sampler's remaining clock delay, ff (ps) | at most 50 | 18.9 | `signoff sim signoff/aarphi.toml sampler --corner ff`, commit cd04af1 |
+| added timing ripple at the 180 degree tap, ss (ps pp) | at most 5 | 0.52 | `signoff sim signoff/aarphi.toml ripple --corner ss`, commit 4bdd9da |
+| adjacent phase spacing under mismatch, worst of 16 (ps) | at most 10 | 30.5 | CI's sign-off run of commit 5bd765d; pending |
+
+The runs at the crossings of the ranges have their own record, Crossings, in the doc folder.
 
 ## What sets it apart
 
