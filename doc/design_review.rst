@@ -73,7 +73,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - The sampling clock's delay lowers the detector's gain and gives a second zero crossing at twice the clock delay, so the sign can reverse inside the search's range.
      - high
      - Both sampled signals pass through matched CML buffers inside ``spd``, so they cross near the sampling edge, and the remaining clock delay is bounded.
-     - sampler bench, project rows ``sampler_sign`` and ``sampler_clock_delay`` (at most 50 ps): sign correct at every corner, remaining clock delay 17.4, 42.5 and 24.2 ps at tt, ss and ff (CI's sign-off run of commit a69abdc, schematic).
+     - sampler bench, project rows ``sampler_sign`` and ``sampler_clock_delay`` (at most 50 ps): with the sampler matched for offset, the remaining clock delay is 43.4 ps at tt (``signoff sim signoff/aarphi.toml sampler --corner tt``, commit 4bdd9da) and 18.9 ps at ff (commit cd04af1), but at ss the held edge is 68.7 ps late and the sign is wrong at 0.4 of a period at 600 MHz (commit 4bdd9da), so both rows stand in ``signoff/pending`` at ss. Earlier, with the first sampler: 17.4, 42.5 and 24.2 ps (CI's sign-off run of commit a69abdc).
    * - DR-13
      - The loop bench uses nominal devices, so the static error misses the sampler, transconductor and tap-buffer offsets that dominate its budget.
      - high
