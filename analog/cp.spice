@@ -17,7 +17,7 @@ xoff3 sr1 en tr1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xoff4 sr2 en tr2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xoff1
 
 * feedback pair
-xinfp x fb_hold_p sf1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; standard threshold keeps 0.3 V on its drain with the inputs 0.25 V below vdd, 4.8 um2 for about 2 ps of offset
+xinfp x fb_hold_p sf1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; standard threshold keeps 0.3 V on its drain with the inputs 0.25 V below vdd, four times the first area for matching
 xinfn y fb_hold_n sf2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinfp
 xdegf sf1 sf2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5   ; about 0.6 kohm, the pair gm sets the gain
 
@@ -31,11 +31,11 @@ xdegr sr1 sr2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5   ; matches xdegf
 * to the same state within a cycle whatever the held values were.
 xdiodex x x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; low threshold leaves the input pairs drain margin, long for mirror matching
 xdiodey y y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches xdiodex
-xkeepx x vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; about 10 uA, long for a matched pair
+xkeepx x vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; 7 uA at tt, long for a matched pair
 xkeepy y vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; matches xkeepx
 
 * source and sink mirrors, four to one in band 0 and two to one in band 7
-* The mirrors are twice the length of the first design: their mismatch against the keep-alive
+* The mirrors have twice the width and length of the first design: their mismatch against the keep-alive
 * and pumping currents was the largest share of the detector offset.
 * The output stays on vctl. Each mirror passes exactly the charge that its diode takes over a
 * cycle, so the slower sink path changes the shape of the current pulse but not its charge.

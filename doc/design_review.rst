@@ -73,7 +73,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - The sampling clock's delay lowers the detector's gain and gives a second zero crossing at twice the clock delay, so the sign can reverse inside the search's range.
      - high
      - Both sampled signals pass through matched CML buffers inside ``spd``, so they cross near the sampling edge, and the remaining clock delay is bounded.
-     - sampler bench, project rows ``sampler_sign`` and ``sampler_clock_delay`` (at most 50 ps): with the sampler matched for offset, the remaining clock delay is 43.4 ps at tt (``signoff sim signoff/aarphi.toml sampler --corner tt``, commit 4bdd9da) and 18.9 ps at ff (commit cd04af1), but at ss the held edge is 68.7 ps late and the sign is wrong at 0.4 of a period at 600 MHz (commit 4bdd9da), so both rows stand in ``signoff/pending`` at ss. Earlier, with the first sampler: 17.4, 42.5 and 24.2 ps (CI's sign-off run of commit a69abdc).
+     - sampler bench, project rows ``sampler_sign`` and ``sampler_clock_delay`` (at most 50 ps): with the sampler matched for offset, the remaining clock delay is 43.4 ps at tt (``signoff sim signoff/aarphi.toml sampler --corner tt``, commit 4bdd9da) and 11.4 ps at ff (.ci/run on a clean clone of commit 41a190d), but at ss the held edge is 68.7 ps late and the sign is wrong at 0.4 of a period at 600 MHz (commit 4bdd9da), so both rows stand in ``signoff/pending`` at ss. Earlier, with the first sampler: 17.4, 42.5 and 24.2 ps (CI's sign-off run of commit a69abdc).
    * - DR-13
      - The loop bench uses nominal devices, so the static error misses the sampler, transconductor and tap-buffer offsets that dominate its budget.
      - high
@@ -108,7 +108,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - ``make loop FIN=700e6`` at tt locks and then exits 1, because ``correction_per_cycle`` finds too few cycles between its floor and ceiling.
      - medium
      - The correction is fitted from every cycle of the settling that lies clear of the static error, and a figure that no row needs never stops the bench.
-     - ``make loop FIN=700e6`` at tt: the loop locks with a static error of 2.02 ps, a correction of 0.0337 a cycle (3.8 MHz) and no overshoot, from a start 48.6 ps above lock in band 4 (commit 6da0969). ``signoff sim`` still exits 1 there, because ``model_agreement`` has no figure away from 800 MHz, so ``make loop`` ends cleanly once the loop has printed its figures and names each row that it could not judge.
+     - ``make loop FIN=700e6`` at tt: the loop locks with a static error of 2.02 ps, a correction of 0.0337 a cycle (3.8 MHz) and no overshoot, from a start 48.6 ps above lock in band 4 (commit ee63e39). ``signoff sim`` still exits 1 there, because ``model_agreement`` has no figure away from 800 MHz, so ``make loop`` ends cleanly once the loop has printed its figures and names each row that it could not judge (commit fbd5f8f; its closing step was checked on the log of that 700 MHz run, and the loop was not run again).
    * - DR-20
      - The loop starts 4% to 7% of a period from lock, not 10%, when the band cannot reach 0.4 of a period at ``vlo``.
      - medium

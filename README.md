@@ -40,7 +40,7 @@ Every figure below is from the schematic (transistor netlists of `analog/`, no l
 | overshoot at 800 and 600 MHz (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 |
 | model against transistors on the settling time at 800 MHz (%) | at most 20 | 11.5 | 11.2 | 3.9 |
 
-At tt 700 MHz (`make loop FIN=700e6`, commit 6da0969) the loop locks in band 4 with a static error of 2.02 ps and a correction of 0.034 a cycle.
+At tt 700 MHz (`make loop FIN=700e6`, commit ee63e39) the loop locks in band 4 with a static error of 2.02 ps and a correction of 0.034 a cycle.
 
 ### Model and logic
 
@@ -63,11 +63,11 @@ At tt 700 MHz (`make loop FIN=700e6`, commit 6da0969) the loop locks in band 4 w
 | pump compliance window, ss (V) | VDD - 1.4 to VDD - 0.8 V | 0.31 to 1.15 | same |
 | window monitor thresholds inside `vlo` and `vhi`, ss (mV) | 0 to 40 | 22.5, 17.5 | same |
 | converter duty cycle at 800 MHz, ss (%) | 45 to 55 | 49.41 | `signoff sim signoff/aarphi.toml c2c --corner ss`, commit cd04af1 |
-| sampler's remaining clock delay, ff (ps) | at most 50 | 18.9 | `signoff sim signoff/aarphi.toml sampler --corner ff`, commit cd04af1 |
+| sampler's remaining clock delay, ff (ps) | at most 50 | 11.4 | `.ci/run` on a clean clone of commit 41a190d |
 | sampler's remaining clock delay, tt and ss (ps) | at most 50 | 43.4, 68.7 (late, and the sign wrong at 0.4 of a period at 600 MHz); pending at ss | `signoff sim signoff/aarphi.toml sampler --corner C`, commit 4bdd9da |
 | converter duty cycle at 800 MHz, ff (%) | 45 to 55 | 49.32 | `signoff sim signoff/aarphi.toml c2c --corner ff`, commit 4bdd9da |
 | added timing ripple at the 180 degree tap, ss (ps pp) | at most 5 | 0.52 | `signoff sim signoff/aarphi.toml ripple --corner ss`, commit 4bdd9da |
-| adjacent phase spacing under mismatch, worst of 16 (ps) | at most 10 | 30.5 | CI's sign-off run of commit 5bd765d; pending |
+| adjacent phase spacing under mismatch, worst of 16 (ps) | at most 10 | 30.57 | `.ci/run` on a clean clone of commit 41a190d; pending |
 
 The runs at the crossings of the ranges have their own record, Crossings, in the doc folder.
 

@@ -6,4 +6,4 @@ The pump bench asks the source and the sink to stay within 10% of their mid-wind
 
 ## Fix
 
-Scratch sweeps of the bench's compliance deck at ss tried the sink mirror at 12/0.3 um and at 24/0.3 um in place of 24/0.6 um, and the cascode bias at 0.10 V and 0.05 V across the sink mirrors in place of 0.15 V. None moved the low edge below 0.35 V. Halving the keep-alive current to 10 uA, made for the detector offset, also lowered the standing current in the sink's cascode, and the pump bench then gave a window from 0.31 V to 1.15 V at ss, which meets the row (`signoff sim signoff/aarphi.toml pump --corner ss`, commit 6da0969). The low edge has no margin left, and a longer or regulated sink cascode is the repair if it moves again.
+Scratch sweeps of the bench's compliance deck at ss tried the sink mirror at 12/0.3 um and at 24/0.3 um in place of 24/0.6 um, and the cascode bias at 0.10 V and 0.05 V across the sink mirrors in place of 0.15 V. None moved the low edge below 0.35 V. Lengthening the keep-alive sinks, which took their current from 12.5 uA to 7.0 uA at tt for the detector offset, also lowered the standing current in the sink's cascode, and the pump bench then gave a window from 0.31 V to 1.15 V at ss, which meets the row (`signoff sim signoff/aarphi.toml pump --corner ss`, commit 6da0969). The low edge has no margin left, and a longer or regulated sink cascode is the repair if it moves again.

@@ -18,6 +18,6 @@ Four attempts were run through the same bench, each on the 16 fixed seeds.
 | 2 | as 1, with the pump's keep-alive sinks at four times the area | 27.65 at tt | 15.2 | scratch clone of cd04af1 |
 | 3 | as 2, with the pump's mirrors at four times the area (twice the width and length) | 16.88 at tt | 9.8 | scratch clone of cd04af1 |
 | 4 | as 3, with the pump's input pairs at four times the area | 14.65 at tt, 18.75 at ss | 8.3 at tt | scratch clone of cd04af1; `signoff sim ... offset --corner ss`, commit 1e775f6 |
-| 5 | as 4, with the keep-alive current halved to 10 uA | 16.92 at ss | | scratch clone of 1e775f6 |
+| 5 | as 4, with the keep-alive sinks twice as long, 7.0 uA in place of 12.5 uA at tt | 16.92 at ss | | scratch clone of 1e775f6 |
 
 From the spreads of attempts 2 to 4, the pump's mirrors gave about 13 ps (one sigma) of the first design's 15 ps, its input pairs about 3 ps, and the sampler and tap buffers about 4 ps together. A further attempt that doubled the mirrors' length again without their width gave offsets up to 127 ps at ss, because the higher overdrive left the input pairs without drain headroom, and it was dropped. Attempt 5 is the design. The loop bench adds the worst offset of the 16 seeds, taken in the band that the loop locks in, to the static error of its nominal loop, and the README gives the resulting static error at each corner.
