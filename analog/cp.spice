@@ -16,15 +16,18 @@ xoff2 sf2 en tf2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xoff3 sr1 en tr1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xoff1
 xoff4 sr2 en tr2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xoff1
 
-* feedback pair
-xinfp x fb_hold_p sf1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; standard threshold keeps 0.3 V on its drain with the inputs 0.25 V below vdd, four times the first area for matching
-xinfn y fb_hold_n sf2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinfp
-xdegf sf1 sf2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5   ; about 0.6 kohm, the pair gm sets the gain
+* true-side pair, tap against reference
+* Each pair compares like sides of the two held paths, so it sits at balance in lock whatever
+* the sampling edge's remaining delay. Pairing a path's own two sides left both pairs up to
+* 130 mV off balance at ff, -40 C, high RC, where they were close to fully steered.
+xinpf x fb_hold_p sf1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; standard threshold keeps 0.3 V on its drain with the inputs 0.25 V below vdd, four times the first area for matching
+xinpr y ref_hold_p sf2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinpf
+xdegp sf1 sf2 vss sky130_fd_pr__res_high_po w=0.35 l=4   ; about 3.8 kohm, sets the gain and keeps it from following the pair gm over the corners
 
-* reference pair, crossed
-xinrp y ref_hold_p sr1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinfp
-xinrn x ref_hold_n sr2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinfp
-xdegr sr1 sr2 vss sky130_fd_pr__res_high_po w=0.35 l=0.5   ; matches xdegf
+* complement-side pair
+xinnf y fb_hold_n sr1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinpf
+xinnr x ref_hold_n sr2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinpf
+xdegn sr1 sr2 vss sky130_fd_pr__res_high_po w=0.35 l=4   ; matches xdegp
 
 * diode loads with keep-alive currents
 * The keep-alive sinks hold x and y in strong inversion between pumping times, so both settle back
