@@ -5,29 +5,29 @@
 * tails, half a reference device each
 * At 50 uA a tail the sink mirror ran out of headroom at the current peaks and the pump gained
 * an offset of 8 ps, so the tails stay at 25 uA.
-xtailf1 tf1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 25 uA, on only in the pumping time
-xtailf2 tf2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xtailf1
-xtailr1 tr1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xtailf1
-xtailr2 tr2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xtailf1
+xtailpa tpa vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; 25 uA, on only in the pumping time
+xtailpb tpb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xtailpa
+xtailna tna vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xtailpa
+xtailnb tnb vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xtailpa
 
 * tail switches, closed only in the pumping time
-xoff1 sf1 en tf1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; small drop at 25 uA
-xoff2 sf2 en tf2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xoff1
-xoff3 sr1 en tr1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xoff1
-xoff4 sr2 en tr2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xoff1
+xoff1 spa en tpa vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; small drop at 25 uA
+xoff2 spb en tpb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xoff1
+xoff3 sna en tna vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xoff1
+xoff4 snb en tnb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches xoff1
 
 * true-side pair, tap against reference
 * Each pair compares like sides of the two held paths, so it sits at balance in lock whatever
 * the sampling edge's remaining delay. Pairing a path's own two sides left both pairs up to
 * 130 mV off balance at ff, -40 C, high RC, where they were close to fully steered.
-xinpf x fb_hold_p sf1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; standard threshold keeps 0.3 V on its drain with the inputs 0.25 V below vdd, four times the first area for matching
-xinpr y ref_hold_p sf2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinpf
-xdegp sf1 sf2 vss sky130_fd_pr__res_high_po w=0.35 l=4   ; about 3.8 kohm, sets the gain and keeps it from following the pair gm over the corners
+xinpf x fb_hold_p spa vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; standard threshold keeps 0.3 V on its drain with the inputs 0.25 V below vdd, four times the first area for matching
+xinpr y ref_hold_p spb vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinpf
+xdegp spa spb vss sky130_fd_pr__res_high_po w=0.35 l=4   ; about 3.8 kohm, sets the gain and keeps it from following the pair gm over the corners
 
 * complement-side pair
-xinnf y fb_hold_n sr1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinpf
-xinnr x ref_hold_n sr2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinpf
-xdegn sr1 sr2 vss sky130_fd_pr__res_high_po w=0.35 l=4   ; matches xdegp
+xinnf y fb_hold_n sna vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinpf
+xinnr x ref_hold_n snb vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xinpf
+xdegn sna snb vss sky130_fd_pr__res_high_po w=0.35 l=4   ; matches xdegp
 
 * diode loads with keep-alive currents
 * The keep-alive sinks hold x and y in strong inversion between pumping times, so both settle back

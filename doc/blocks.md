@@ -28,7 +28,7 @@ A bench that runs without `dl_bias` makes `vbn` with a 50 uA source into a diode
 | `tap_buf` | `inp inn outp outn vbn vdd vss` | |
 | `c2c` | `inp inn out vbn vdd vss` | `out` rises when `inp - inn` rises |
 | `spd` | `ref_p ref_n fb_p fb_n clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd vss` | `fb` is the inverted tap 4, so the parent connects `fb_p` to tap 4's `n` side; both inputs pass matched CML delay buffers ahead of the samplers, so that they cross near the sampling edge; the samplers track while `clk` is low and hold levels within 0.5 V of `vdd` |
-| `cp` | `ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vprobe ctl_reset band0 band1 band2 vbn vdd vss` | pumps for a fixed time of about 450 ps at tt after each rising `clk` edge, ended early by the falling edge; `ctl_reset` clamps `vctl` to `vprobe`; the band bits take the line's band code, and the pump's gain falls with the band code, from four mirror units in band 0 to two in band 7 |
+| `cp` | `ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vprobe ctl_reset band0 band1 band2 vbn vdd vss` | pumps for a fixed time of about 450 ps at tt after each rising `clk` edge, ended early by the falling edge; each input pair compares like sides of the two held paths (`fb_hold_p` with `ref_hold_p`, `fb_hold_n` with `ref_hold_n`), so both sit at balance in lock wherever the sampling edge falls; `ctl_reset` clamps `vctl` to `vprobe`; the band bits take the line's band code, and the pump's gain falls with the band code, from four mirror units in band 0 to two in band 7 |
 | `loop_cap` | `vctl vdd` | 3.2 pF of MIM capacitor |
 | `vctl_mon` | `vctl vlo vhi clk at_lo at_hi vdd vss` | |
 | `pi` | `tap0_p tap0_n ... tap4_p tap4_n sel_even0 sel_even1 sel_odd0 sel_odd1 weight0 ... weight7 outp outn vbn vdd vss` | tap 0 drives only dummy mux pairs |
