@@ -307,7 +307,7 @@ set loadPath [file join $dir pi_load.spice]
 set top "
 .include [file join $pibench::here ref_source.spice]
 .param fin=$fin
-.options method=trap
+.options method=trap klu
 vsupply vdd 0 {vdd}
 "
 set body "$top
