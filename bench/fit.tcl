@@ -126,19 +126,34 @@ proc fit::staircase_pwl {fin levels} {
     return $points
 }
 
-# read the corner and choose the temperatures
-proc fit::setup {} {
+# read the corner and choose the temperatures, frequencies and bands
+# A settling fit serves one band at one frequency and the corner's temperature. The model starts
+# every loop in band 0, so the line table keeps band 0 too. The pump runs keep both frequencies,
+# because the carry-over is the median over all four of them, and the window run keeps every
+# temperature, because the loop capacitance is read at the middle of the last window it finds.
+proc fit::setup {settling} {
     variable corner [sim::corner]
     variable dir [dict get $corner dir]
     variable vdd [dict get $corner vdd]
     variable tempCorner [dict get $corner temp]
-    variable temps [lsort -real -unique [list -40 $tempCorner 125]]
+    variable windowTemps [lsort -real -unique [list -40 $tempCorner 125]]
+    variable temps $windowTemps
+    variable frequencies
+    variable lineFrequencies $frequencies
+    variable bands {0 1 2 3 4 5 6 7}
+    if {[llength $settling] > 0} {
+        lassign $settling band fin
+        set temps [list $tempCorner]
+        set lineFrequencies [list $fin]
+        set bands [lsort -integer -unique [list 0 $band]]
+    }
     variable python [file join $fit::root build venv bin python]
     if {![file executable $python]} {
         error "fit: no Python environment at $python (make venv)"
     }
     file mkdir $dir
-    puts stderr "fit: corner [dict get $corner name], vdd $vdd V, temperatures [join $temps {, }] C"
+    puts stderr "fit: corner [dict get $corner name], vdd $vdd V, temperatures [join $temps {, }] C,\
+        line at [join [lmap value $lineFrequencies {format %.0f [expr {$value / 1e6}]}] { and }] MHz in band [join $bands {, }]"
 }
 
 # collect tagged lines of a log
@@ -164,7 +179,7 @@ proc fit::tagged {log tag} {
 # Every block that the core hangs on vctl is here, with the line's reference at rest.
 proc fit::window_run {} {
     variable vdd
-    variable temps
+    variable windowTemps
     variable tempCorner
     set probe [has_port dl_bias vprobe]
     set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
@@ -190,7 +205,7 @@ xmon vctl vlo vhi 0 at_lo at_hi vdd 0 vctl_mon
 .control
 set num_threads=1
 "
-    foreach temp $temps {
+    foreach temp $windowTemps {
         append body "option temp=$temp
 op
 let probe_v = [expr {$probe ? "v(vprobe)" : "0"}]
@@ -218,7 +233,7 @@ echo \"capacitance \$middle_text \$&cap\"
         }
         dict set window $temp [dict create vlo $low vhi $high vprobe $probeV]
     }
-    foreach temp $temps {
+    foreach temp $windowTemps {
         if {![dict exists $window $temp]} {
             error "fit: the window run printed no edges at $temp C"
         }
@@ -227,7 +242,7 @@ echo \"capacitance \$middle_text \$&cap\"
     if {[llength $caps] != 1} {
         error "fit: the window run printed [llength $caps] capacitances, not one"
     }
-    foreach temp $temps {
+    foreach temp $windowTemps {
         set edges [dict get $window $temp]
         puts stderr [format "fit: window at %g C: vlo %.4f V, vhi %.4f V%s" $temp \
             [dict get $edges vlo] [dict get $edges vhi] \
@@ -268,7 +283,8 @@ proc fit::line_jobs {window} {
     variable vdd
     variable temps
     variable tempCorner
-    variable frequencies
+    variable lineFrequencies
+    variable bands
     variable dir
     variable start
     variable cycles
@@ -314,7 +330,7 @@ cpi_n pi_n 0 10f
     append body ".options method=trap klu\n"
 
     set jobs {}
-    foreach fin $frequencies {
+    foreach fin $lineFrequencies {
         set runs {}
         set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
         set period [expr {1.0 / $fin}]
@@ -327,7 +343,7 @@ cpi_n pi_n 0 10f
             set stop [expr {$start + ([llength $levels] * $cycles + 0.3) * $period}]
             append control "option temp=$temp\n"
             append control "alter @vctl\[pwl\] = \[ [staircase_pwl $fin $levels] \]\n"
-            for {set band 0} {$band < 8} {incr band} {
+            foreach band $bands {
                 set file [file join $dir [format "line_%d_%g_%d.txt" [expr {round($fin / 1e6)}] $temp $band]]
                 foreach bit {0 1 2} {
                     append control "alter vband$bit dc = [expr {(($band >> $bit) & 1) * $vdd}]\n"
@@ -828,11 +844,12 @@ proc fit::run_decks {jobs {workers 2}} {
 }
 
 # run the blocks and fit the model, returning the parameter file
-proc fit::run {} {
+# Given a band and a frequency, it fits only what the model's settling there needs.
+proc fit::run {{settling {}}} {
     variable root
     variable python
     variable dir
-    setup
+    setup $settling
     set began [clock milliseconds]
     lassign [window_run] window caps
     set lineJobs [line_jobs $window]

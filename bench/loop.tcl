@@ -371,17 +371,17 @@ proc loop_figures {data period vdd fin} {
     return [list $figures $missing]
 }
 
-# The run at 800 MHz also fits the model and runs the detector offsets. Runs
-# at other frequencies take the transistor loop alone.
-set full [expr {abs($fin - 800e6) < 1e3}]
-if {$full && [catch {fit::run} params]} {
-    puts stderr $params
-    exit 1
-}
-
 # choose the band and the start
 lassign [choose_band] band levels
 set preset [preset_vctl $band]
+
+# The run at 800 MHz also fits the model where it settles and runs the
+# detector offsets. Runs at other frequencies take the transistor loop alone.
+set full [expr {abs($fin - 800e6) < 1e3}]
+if {$full && [catch {fit::run [list $band $fin]} params]} {
+    puts stderr $params
+    exit 1
+}
 
 # run the closed loop
 puts stderr "loop: closed loop, $cycles cycles at $steps steps a cycle, band $band"
