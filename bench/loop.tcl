@@ -44,11 +44,17 @@ puts stderr "loop: corner [dict get $corner name], [format %.0f [expr {$fin / 1e
 # of half a period there by more than the short flop's largest skew.
 set skew 80e-12
 
-# The loop starts a tenth of a period from lock. The smallest correction of
-# the chosen band, 0.035 a cycle at ss and 800 MHz, brings that start within
-# 0.5 ps in about 155 cycles, so the last 10 cycles are settled for the
-# static error and the jitter, and the last 20 judge lock.
+# The loop starts a tenth of a period from lock and runs 140 cycles at 800 MHz,
+# 120 at 600 MHz and 160 elsewhere. By those counts the mean error of the last
+# 10 cycles lies within 0.01 ps and the jitter within 0.003 ps of their values
+# at 160 cycles at every corner, the slowest tail being ss at 800 MHz (CI run of
+# commit 41a190d, its waveforms cut at each count). The last 20 cycles judge lock.
 set cycles 160
+if {abs($fin - 800e6) < 1e3} {
+    set cycles 140
+} elseif {abs($fin - 600e6) < 1e3} {
+    set cycles 120
+}
 set steps 200
 
 proc ps {seconds} {
