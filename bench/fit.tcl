@@ -331,13 +331,13 @@ cpi_n pi_n 0 10f
 
     set jobs {}
     foreach fin $lineFrequencies {
-        set runs {}
-        set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
         set period [expr {1.0 / $fin}]
         set source [pulse $fin]
-        append control "alter @vrefp\[pulse\] = \[ $source \]\n"
-        append control "alter @vrefn\[pulse\] = \[ [lreplace $source 0 1 0 [number $fit::swing]] \]\n"
         foreach temp $temps {
+            set runs {}
+            set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            append control "alter @vrefp\[pulse\] = \[ $source \]\n"
+            append control "alter @vrefn\[pulse\] = \[ [lreplace $source 0 1 0 [number $fit::swing]] \]\n"
             set count [expr {$temp == $tempCorner ? 6 : 4}]
             set levels [levels [dict get $window $temp] $count]
             set stop [expr {$start + ([llength $levels] * $cycles + 0.3) * $period}]
@@ -357,11 +357,11 @@ destroy all
                 lappend runs [dict create file $file fin_hz $fin temp_c $temp band $band \
                     vctl_v $levels start_s $start cycles $cycles]
             }
+            append control ".endc\n"
+            set name [format "fit_line_%d_%s" [expr {round($fin / 1e6)}] [string map {- m} $temp]]
+            lappend jobs [dict create name $name runs $runs \
+                deck [sim::deck "Line delay against vctl" "$body\n$control" {dl_line}]]
         }
-        append control ".endc\n"
-        set name [format "fit_line_%d" [expr {round($fin / 1e6)}]]
-        lappend jobs [dict create name $name runs $runs \
-            deck [sim::deck "Line delay against vctl" "$body\n$control" {dl_line}]]
     }
     return $jobs
 }
@@ -791,64 +791,16 @@ proc fit::manifest {window caps lineRuns pumpRuns clampFile bandTable bandVctl s
     return $path
 }
 
-# run decks two at a time and return their logs by name
-# Each deck is checked as sim::run checks its own, and any failure stops the fit once all have ended.
-proc fit::run_decks {jobs {workers 2}} {
-    variable dir
-    variable finished
-    set queue $jobs
-    set running 0
-    set logs [dict create]
-    set failures {}
-    while {[llength $queue] > 0 || $running > 0} {
-        while {[llength $queue] > 0 && $running < $workers} {
-            set job [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set name [dict get $job name]
-            set path [file join $dir $name.spice]
-            set out [open $path w]
-            puts $out [dict get $job deck]
-            close $out
-            puts stderr "sim: running $name in $dir"
-            set channel [open "|ngspice -b $path 2>@1" r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list set fit::finished [list $name $channel]]
-            dict set logs $name ""
-            incr running
-        }
-        vwait fit::finished
-        lassign $finished name channel
-        dict append logs $name [read $channel]
-        if {![eof $channel]} {
-            continue
-        }
-        incr running -1
-        set log [file join $dir $name.log]
-        set text [dict get $logs $name]
-        set out [open $log w]
-        puts -nonewline $out $text
-        close $out
-        if {[catch {close $channel} message]} {
-            lappend failures "ngspice failed on $name: $message (log $log)"
-            continue
-        }
-        set problem [sim::problems $text]
-        if {$problem ne ""} {
-            lappend failures "$name: $problem (log $log)"
-        }
-    }
-    if {[llength $failures] > 0} {
-        error "fit: [join $failures {; }]"
-    }
-    return $logs
-}
-
-# run the blocks and fit the model, returning the parameter file
-# Given a band and a frequency, it fits only what the model's settling there needs.
-proc fit::run {{settling {}}} {
-    variable root
-    variable python
-    variable dir
+# write the block runs, after the window run whose edges they read
+# The pump run comes first, since it takes longest.
+proc fit::prepare {{settling {}}} {
+    variable began
+    variable window
+    variable caps
+    variable lineJobs
+    variable pumpJob
+    variable skewJob
+    variable monitorJob
     setup $settling
     set began [clock milliseconds]
     lassign [window_run] window caps
@@ -856,8 +808,22 @@ proc fit::run {{settling {}}} {
     set pumpJob [pump_job $window]
     set skewJob [skew_job]
     set monitorJob [monitor_job $window]
-    puts stderr "fit: line staircases at [llength $lineJobs] frequencies, sampler and pump, short flop skew, window monitor"
-    set logs [run_decks [list {*}$lineJobs $pumpJob $skewJob $monitorJob]]
+    puts stderr "fit: line staircases in [llength $lineJobs] runs, sampler and pump, short flop skew, window monitor"
+    return [list $pumpJob {*}$lineJobs $skewJob $monitorJob]
+}
+
+# fit the model to the logs of the block runs, returning the parameter file
+proc fit::finish {logs} {
+    variable root
+    variable python
+    variable dir
+    variable began
+    variable window
+    variable caps
+    variable lineJobs
+    variable pumpJob
+    variable skewJob
+    variable monitorJob
     set lineRuns {}
     foreach job $lineJobs {
         lappend lineRuns {*}[dict get $job runs]
@@ -875,6 +841,12 @@ proc fit::run {{settling {}}} {
         error "fit: the Python fit failed: $message"
     }
     return $params
+}
+
+# run the blocks and fit the model, returning the parameter file
+# Given a band and a frequency, it fits only what the model's settling there needs.
+proc fit::run {{settling {}}} {
+    finish [sim::run_many [prepare $settling]]
 }
 
 # name the commit of the project

@@ -384,16 +384,25 @@ set preset [preset_vctl $band]
 # The run at 800 MHz also fits the model where it settles and runs the
 # detector offsets. Runs at other frequencies take the transistor loop alone.
 set full [expr {abs($fin - 800e6) < 1e3}]
-if {$full && [catch {fit::run [list $band $fin]} params]} {
+set jobs [list [dict create name loop deck [loop_deck $band $preset]]]
+if {$full} {
+    if {[catch {fit::prepare [list $band $fin]} fitJobs]} {
+        puts stderr $fitJobs
+        exit 1
+    }
+    lappend jobs {*}$fitJobs
+}
+
+# run the closed loop, and the fit's block runs beside it on spare cores
+puts stderr "loop: closed loop, $cycles cycles at $steps steps a cycle, band $band"
+set began [clock milliseconds]
+set logs [sim::run_many $jobs]
+puts stderr [format "loop: closed loop and block runs took %.1f minutes" \
+    [expr {([clock milliseconds] - $began) / 60000.0}]]
+if {$full && [catch {fit::finish $logs} params]} {
     puts stderr $params
     exit 1
 }
-
-# run the closed loop
-puts stderr "loop: closed loop, $cycles cycles at $steps steps a cycle, band $band"
-set began [clock milliseconds]
-sim::run loop [loop_deck $band $preset]
-puts stderr [format "loop: closed loop took %.1f minutes" [expr {([clock milliseconds] - $began) / 60000.0}]]
 
 # print the figures
 lassign [loop_figures [sim::wrdata [file join $dir loop.txt]] $period $vdd $fin] figures missing

@@ -2,6 +2,8 @@
 
 namespace eval sim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable simulator {ngspice -b}
+    variable proc /proc
 }
 
 # read a setting from the environment
@@ -73,6 +75,111 @@ proc sim::run {name deck} {
         error "sim: $name: $problem (log $log)"
     }
     return $text
+}
+
+# count the cores that no running process holds
+# The calling process is running while it looks, so one running process is its own. With no
+# process list to read, no core counts as spare.
+proc sim::spare_cores {{cores ""}} {
+    variable proc
+    if {$cores eq "" && [catch {exec nproc} cores]} {
+        error "sim: cannot count the cores: $cores"
+    }
+    if {![string is integer -strict $cores] || $cores < 1} {
+        error "sim: $cores is not a count of cores"
+    }
+    set read 0
+    set running 0
+    foreach path [glob -nocomplain -directory $proc {[0-9]*}] {
+        if {[catch {open [file join $path stat]} in]} {
+            continue
+        }
+        set text [read $in]
+        close $in
+        incr read
+
+        # The state follows the command name, which is in parentheses and may hold some.
+        if {[regexp {\)\s+(\S)\s[^)]*$} $text -> state] && $state eq "R"} {
+            incr running
+        }
+    }
+    if {$read == 0} {
+        return 0
+    }
+    expr {max(0, $cores - max(0, $running - 1))}
+}
+
+# run decks side by side in the run folder and return their logs by name
+# The first deck always starts, and another joins only while a core is spare, so a bench never
+# takes more than its share of a machine that signoff keeps busy. SIM_WORKERS, where it is set,
+# lowers the number side by side. Each log is checked as sim::run checks its own, and any
+# failure is raised once every deck has ended.
+proc sim::run_many {jobs {most 4}} {
+    variable simulator
+    variable finished
+    set dir [env SIGNOFF_DIR]
+    set limit [env SIM_WORKERS $most]
+    if {![string is integer -strict $limit] || $limit < 1} {
+        error "sim: SIM_WORKERS must be a whole number of at least 1, not $limit"
+    }
+    set most [expr {min($most, $limit)}]
+    set queue $jobs
+    set running 0
+    set logs [dict create]
+    set failures {}
+    while {[llength $queue] > 0 || $running > 0} {
+        while {[llength $queue] > 0 && $running < $most && ($running == 0 || [spare_cores] > 0)} {
+            set job [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set name [dict get $job name]
+            set path [file join $dir $name.spice]
+            set out [open $path w]
+            puts $out [dict get $job deck]
+            close $out
+            puts stderr "sim: running $name in $dir"
+            set channel [open |[list {*}$simulator $path 2>@1] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list set sim::finished [list $name $channel]]
+            dict set logs $name ""
+            incr running
+        }
+
+        # Look for a spare core again every ten seconds while decks wait.
+        set poll ""
+        if {[llength $queue] > 0 && $running < $most} {
+            set poll [after 10000 [list set sim::finished {}]]
+        }
+        vwait sim::finished
+        after cancel $poll
+        if {[llength $finished] == 0} {
+            continue
+        }
+        lassign $finished name channel
+        dict append logs $name [read $channel]
+        if {![eof $channel]} {
+            continue
+        }
+        incr running -1
+        set log [file join $dir $name.log]
+        set text [dict get $logs $name]
+        set out [open $log w]
+        puts -nonewline $out $text
+        close $out
+        # A pipe reports its exit status only when it is closed in blocking mode.
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {
+            lappend failures "ngspice failed on $name: $message (log $log)"
+            continue
+        }
+        set problem [problems $text]
+        if {$problem ne ""} {
+            lappend failures "$name: $problem (log $log)"
+        }
+    }
+    if {[llength $failures] > 0} {
+        error "sim: [join $failures {; }]"
+    }
+    return $logs
 }
 
 # find the first line of a log that voids the run

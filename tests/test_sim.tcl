@@ -107,4 +107,113 @@ test problems-stepping-then-error {a recovery that ends in an error still voids 
     sim::problems "Warning: Dynamic gmin stepping failed\nError: singular matrix\nNote: True gmin stepping completed"
 } -result {Warning: Dynamic gmin stepping failed}
 
+# work in a folder of its own, away from the project's files
+close [file tempfile scratch sim_test]
+file delete $scratch
+file mkdir $scratch
+
+# spare cores
+proc fake_processes {states} {
+    set root [file join $::scratch proc_[incr ::fakes]]
+    file mkdir $root
+    set id 100
+    foreach {name state} $states {
+        file mkdir [file join $root $id]
+        set out [open [file join $root $id stat] w]
+        puts $out "$id ($name) $state 1 $id $id 0 -1 4194560"
+        close $out
+        incr id
+    }
+    return $root
+}
+
+test spare-some {running processes other than the caller take cores} -setup {
+    set sim::proc [fake_processes {tclsh R ngspice R ngspice R {tcl sh} S python3 S}]
+} -body {
+    sim::spare_cores 8
+} -cleanup {
+    set sim::proc /proc
+} -result 6
+
+test spare-parentheses {a command name with a parenthesis and a space is read to its last one} -setup {
+    set sim::proc [fake_processes {tclsh R {a) R} S {b) S} R}]
+} -body {
+    sim::spare_cores 4
+} -cleanup {
+    set sim::proc /proc
+} -result 3
+
+test spare-full {a busy machine has no spare core} -setup {
+    set sim::proc [fake_processes {tclsh R ngspice R ngspice R ngspice R}]
+} -body {
+    sim::spare_cores 2
+} -cleanup {
+    set sim::proc /proc
+} -result 0
+
+test spare-no-list {no process list gives no spare core} -setup {
+    set sim::proc [file join $scratch no_such_proc]
+} -body {
+    sim::spare_cores 8
+} -cleanup {
+    set sim::proc /proc
+} -result 0
+
+test spare-bad-count {a core count that is not a number fails} -body {
+    sim::spare_cores eight
+} -returnCodes error -match glob -result {*not a count of cores*}
+
+# decks side by side
+proc stand_in_jobs {scripts} {
+    set jobs {}
+    foreach {name script} $scripts {
+        lappend jobs [dict create name $name deck $script]
+    }
+    return $jobs
+}
+
+test many-logs {every deck's output comes back under its name and in its log file} -setup {
+    set ::env(SIGNOFF_DIR) [file join $scratch many_logs]
+    file mkdir $::env(SIGNOFF_DIR)
+    set sim::simulator [list [info nameofexecutable]]
+} -body {
+    set logs [sim::run_many [stand_in_jobs {first {puts "first_value = 1"} second {puts "second_value = 2"}}] 2]
+    list [lsort [dict keys $logs]] [string trim [dict get $logs second]] \
+        [string trim [slurp [file join $::env(SIGNOFF_DIR) first.log]]]
+} -cleanup {
+    set sim::simulator {ngspice -b}
+} -result {{first second} {second_value = 2} {first_value = 1}}
+
+test many-problem {a log with an error line fails once every deck has ended} -setup {
+    set ::env(SIGNOFF_DIR) [file join $scratch many_problem]
+    file mkdir $::env(SIGNOFF_DIR)
+    set sim::simulator [list [info nameofexecutable]]
+} -body {
+    catch {sim::run_many [stand_in_jobs {broken {puts "Error: no such vector"} later {puts "later_value = 3"}}] 1} message
+    list $message [file exists [file join $::env(SIGNOFF_DIR) later.log]]
+} -cleanup {
+    set sim::simulator {ngspice -b}
+} -match glob -result {{sim: broken: Error: no such vector*} 1}
+
+test many-exit {a simulator that exits with an error fails} -setup {
+    set ::env(SIGNOFF_DIR) [file join $scratch many_exit]
+    file mkdir $::env(SIGNOFF_DIR)
+    set sim::simulator [list [info nameofexecutable]]
+} -body {
+    sim::run_many [stand_in_jobs {ok {puts "ok_value = 1"} crash {exit 3}}] 2
+} -cleanup {
+    set sim::simulator {ngspice -b}
+} -returnCodes error -match glob -result {*failed on crash*}
+
+test many-workers-garbled {a garbled SIM_WORKERS fails} -setup {
+    set ::env(SIGNOFF_DIR) [file join $scratch many_workers]
+    file mkdir $::env(SIGNOFF_DIR)
+    set ::env(SIM_WORKERS) two
+} -body {
+    sim::run_many [stand_in_jobs {ok {puts "ok_value = 1"}}]
+} -cleanup {
+    unset ::env(SIM_WORKERS)
+} -returnCodes error -match glob -result {*SIM_WORKERS must be a whole number*}
+
+file delete -force $scratch
 tcltest::cleanupTests
