@@ -75,8 +75,25 @@ vctl_source vdd vctl {vsg}
 .control
 set num_threads=1
 
-* charge into vctl per cycle at tap 4 early, on time and late
-foreach side 0 1 2
+* charge into vctl per cycle with tap 4 on time, then on the side where a
+* charge that rises with the shift crosses zero, and on the other side only
+* when the first two do not bracket the zero
+set sides = 1
+let shift = 0
+alterparam shift = $&shift
+reset
+tran $&tstep $&tstop
+meas tran charge integ i(vctl_source) from=$&tstart to=$&tstop
+let charge_fc = charge/cycles*1e15
+echo "offset_point 0 $&charge_fc"
+set charge_1 = "$&charge_fc"
+set first = 2
+set second = 0
+if $charge_1 > 0
+  set first = 0
+  set second = 2
+end
+foreach side $first $second
   let shift = ($side - 1)*step
   alterparam shift = $&shift
   reset
@@ -86,23 +103,37 @@ foreach side 0 1 2
   let shift_ps = shift*1e12
   echo "offset_point $&shift_ps $&charge_fc"
   set charge_{$side} = "$&charge_fc"
+  set sides = {$sides}{$side}
+  if $charge_1 * $&charge_fc <= 0
+    break
+  end
 end
 
-* interpolate the shift of zero charge
-set low = $charge_0
-set middle = $charge_1
-set high = $charge_2
+* interpolate the shift of zero charge, between two points where they bracket it
 let span = step*1e12
-if $low * $middle <= 0
+set middle = $charge_1
+if $sides = 10
+  set low = $charge_0
   let offset = -span - $low * span/($middle - $low)
-else
-  if $middle * $high <= 0
-    let offset = -$middle * span/($high - $middle)
+end
+if $sides = 12
+  set high = $charge_2
+  let offset = -$middle * span/($high - $middle)
+end
+if $sides > 99
+  set low = $charge_0
+  set high = $charge_2
+  if $low * $middle <= 0
+    let offset = -span - $low * span/($middle - $low)
   else
-    if abs($low) < abs($high)
-      let offset = -span - $low * span/($middle - $low)
-    else
+    if $middle * $high <= 0
       let offset = -$middle * span/($high - $middle)
+    else
+      if abs($low) < abs($high)
+        let offset = -span - $low * span/($middle - $low)
+      else
+        let offset = -$middle * span/($high - $middle)
+      end
     end
   end
 end

@@ -37,11 +37,11 @@ proc offset::points {log} {
             lappend charges [lindex $words 2]
         }
     }
-    if {[llength $shifts] < 3 || [llength $shifts] > 4} {
-        error "offset: the log holds [llength $shifts] charge points, not 3 or 4"
+    if {[llength $shifts] < 2 || [llength $shifts] > 4} {
+        error "offset: the log holds [llength $shifts] charge points, not 2 to 4"
     }
 
-    # put a fourth point in order
+    # put the points in order
     set order [lsort -real -indices $shifts]
     set shifts [lmap index $order {lindex $shifts $index}]
     set charges [lmap index $order {lindex $charges $index}]
@@ -69,16 +69,21 @@ proc offset::worst_ps {{band 3} {vsg 1.1} {fin ""}} {
     puts stderr [format "offset: %d seeds at %.0f MHz, band %d, vsg %.3f V" \
         [llength $seeds] [expr {$fin / 1e6}] $band $vsg]
 
-    set offsets {}
+    # prepare the deck of each seed
+    set jobs {}
     foreach seed $seeds {
-        # prepare the deck of this seed
         set header [file join $dir offset_header_$seed.spice]
         header $base $seed $header
         set text [deck::prepare $plain [file join $root bench] $header $netlist]
         set text [deck::params $text [dict create fin $fin band $band vsg $vsg]]
+        lappend jobs [dict create name offset_$seed deck $text]
+    }
 
-        # run it and find the zero of the charge
-        lassign [points [sim::run offset_$seed $text]] shifts charges printed
+    # run them on spare cores and find the zero of the charge of each
+    set logs [sim::run_many $jobs]
+    set offsets {}
+    foreach seed $seeds {
+        lassign [points [dict get $logs offset_$seed]] shifts charges printed
         set offset [timing::zero_crossing $shifts $charges]
         if {abs($offset - $printed) > 0.01} {
             error [format "offset: seed %d gives %.3f ps here and %.3f ps in the deck" $seed $offset $printed]

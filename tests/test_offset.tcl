@@ -36,9 +36,14 @@ test points-offset {the points give the offset of zero charge} -body {
     timing::zero_crossing $shifts $charges
 } -match micro -result 17.361111
 
-test points-short {a log with two points fails} -body {
-    offset::points "offset_point -10 -19.82\noffset_point 0 -12.5\noffset_ps = 17.3\n"
-} -returnCodes error -match glob -result {*2 charge points*}
+test points-two {two points that bracket the zero come back in order} -body {
+    lassign [offset::points "offset_point 0 0.761\noffset_point -10 -3.637\noffset_ps = -1.73\n"] shifts charges printed
+    list $shifts $charges $printed [format %.4f [timing::zero_crossing $shifts $charges]]
+} -result {{-10 0} {-3.637 0.761} -1.73 -1.7303}
+
+test points-short {a log with one point fails} -body {
+    offset::points "offset_point 0 -12.5\noffset_ps = 17.3\n"
+} -returnCodes error -match glob -result {*1 charge points*}
 
 test points-no-offset {a log without the deck's offset fails} -body {
     offset::points "offset_point -10 -19.82\noffset_point 0 -12.5\noffset_point 10 -5.3\n"
