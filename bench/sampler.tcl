@@ -23,13 +23,15 @@ proc shiftPoints {fin fine} {
 }
 
 # write one transient per frequency and error
-set runs ""
+set runs [dict create]
 set expected 0
 foreach fin $frequencies {
     set period [expr {1.0 / $fin}]
+    set tag [expr {round($fin / 1e6)}]
+    dict set runs $tag ""
     foreach shift [shiftPoints $fin $fine] {
         incr expected
-        append runs "
+        dict append runs $tag "
 alterparam fin=$fin
 alterparam shift=${shift}e-12
 reset
@@ -41,7 +43,7 @@ let t_read = t_clock + [expr {0.25 * $period}]
 meas tran fb_value find fb_held at=\$&t_read
 meas tran ref_value find ref_held at=\$&t_read
 meas tran spd_supply avg i(vspd) from=\$&t_clock to=[expr {7 * $period}]
-echo \"point [expr {round($fin / 1e6)}] $shift \$&fb_value \$&ref_value \$&spd_supply\"
+echo \"point $tag $shift \$&fb_value \$&ref_value \$&spd_supply\"
 destroy all
 "
     }
@@ -68,16 +70,15 @@ vband band 0 0
 xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset band band band vbn vdd_cp 0 cp
 
 .options method=trap
-
-.control
-set num_threads=1
-$runs
-.endc
-.end
 "
 
-# run every point in one process
-set log [sim::run sampler [sim::deck "Dual sampler gain and sign" $body]]
+# run each frequency in a process of its own, side by side on spare cores
+set jobs {}
+dict for {tag run} $runs {
+    set control ".control\nset num_threads=1\n$run\n.endc\n.end\n"
+    lappend jobs [dict create name sampler_$tag deck [sim::deck "Dual sampler gain and sign" "$body$control"]]
+}
+set log [join [dict values [sim::run_many $jobs]] \n]
 puts stderr "sampler: simulation done"
 
 # collect the held differences
