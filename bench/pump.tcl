@@ -53,9 +53,6 @@ xcaptest captest aux loop_cap
 rcaptest captest aux 10g
 .options method=trap
 "
-set out [open [file join $dir pump_static.spice] w]
-puts $out [sim::deck "Pump compliance sweeps" $staticBody]
-close $out
 
 # write the window monitor on a staircase around each edge
 set steps {}
@@ -170,11 +167,7 @@ xcap vctl aux loop_cap
 .ic v(vctl)={vdd-1.1}
 .options method=trap klu
 "
-set out [open [file join $dir pump_step.spice] w]
-puts $out [sim::deck "Pump step test" $stepBody]
-close $out
 set stepRun "
-source [file join $dir pump_step.spice]
 tran [expr {$stepPeriod / 200}] $stepStop
 "
 for {set cycle 3} {$cycle < $k} {incr cycle} {
@@ -246,10 +239,7 @@ destroy all
     }
     return $text
 }
-set static "
-set wr_singlescale
-set wr_vecnames
-source [file join $dir pump_static.spice]
+set sweepsFirst "
 op
 let cp_current = -i(vcp) * 1e6
 echo \"cp_current_ua = \$&cp_current\"
@@ -273,6 +263,10 @@ alter vfbn dc=[expr {$vdd - 0.245}]
 alter vfbp dc=[expr {$vdd}]
 alter vfbn dc=[expr {$vdd - 0.5}]
 [sweep source]
+"
+
+# The clamp starts where the balanced sweep leaves vctl.
+set sweepsSecond "
 alter vfbp dc=[expr {$vdd - 0.5}]
 alter vfbn dc=[expr {$vdd}]
 [sweep sink]
@@ -287,7 +281,8 @@ let clamp_ns = (clamp_done - 1e-9) * 1e9
 let clamp_mv = clamp_final * 1e3
 echo \"clamp_ns = \$&clamp_ns\"
 echo \"clamp_offset_mv = \$&clamp_mv\"
-$stepRun
+"
+append stepRun "
 source [file join $dir pump_monitor.spice]
 tran 0.05n [expr {$time}]
 meas tran monitor_supply avg i(vmon) from=0 to=[expr {$time}]
@@ -297,7 +292,7 @@ echo \"monitor_current_ua = \$&monitor_current\"
 foreach read $reads {
     lassign $read edge step at
     set name [format "%s_%s" $edge [expr {round($step * 1e3) + 100}]]
-    append static "
+    append stepRun "
 meas tran flag_$name find v(at_$edge) at=$at
 meas tran edge_$name avg v(v$edge) from=[expr {$at - 15e-9}] to=$at
 meas tran vctl_$name find v(vctl) at=$at
@@ -328,17 +323,18 @@ xcap vctl aux loop_cap
 .ic v(vctl)={vdd-1.1}
 
 .options method=trap
-
-.control
-set num_threads=1
-$loopRuns
-$static
-.endc
-.end
 "
 
-# run everything in one process
-set log [sim::run pump [sim::deck "Pump gain, compliance and monitor" $body]]
+# run the gain, the two halves of the sweeps, and the step test with the monitor side by side on spare cores
+proc control {text} {
+    return "\n.control\nset num_threads=1\n$text\n.endc\n.end\n"
+}
+set jobs [list \
+    [dict create name pump_gain deck [sim::deck "Pump gain" "$body[control $loopRuns]"]] \
+    [dict create name pump_sweeps_first deck [sim::deck "Pump compliance sweeps" "$staticBody[control $sweepsFirst]"]] \
+    [dict create name pump_sweeps_second deck [sim::deck "Pump compliance sweeps and clamp" "$staticBody[control $sweepsSecond]"]] \
+    [dict create name pump_step deck [sim::deck "Pump step test and window monitor" "$stepBody[control $stepRun]"]]]
+set log [join [dict values [sim::run_many $jobs]] \n]
 set figures [sim::figures $log]
 puts stderr "pump: simulation done"
 
