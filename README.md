@@ -101,6 +101,21 @@ Two commands do all the set-up on a fresh machine:
 
 The targets `layout` and `datasheet` belong to parts that are not built yet, and they stop with a message. `signoff/pending` lists every row and part that is not met yet, with its reason.
 
+## CI time
+
+CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration. signoff gives each bench a run of its own for every corner, `at` point and mismatch sample, keeps one run on each core, and starts them in the order of the rows, so the closed loop at 600 MHz and the pump bench, whose rows come last, start last. A bench whose decks do not depend on each other runs them side by side, but it starts a second deck only while a core is spare. It then takes no more than its own share while signoff keeps every core busy, and it finishes sooner once cores fall idle near the end of the run. Set `SIM_WORKERS=1` to run such decks one at a time, for example when you run several benches by hand.
+
+| Bench | Decks that can run side by side |
+|---|---|
+| loop at 800 MHz | the closed loop and its settling fit, then the 16 detector offset seeds |
+| model | the fit's pump run, its six line runs (one for each frequency and temperature), the skew and the window monitor |
+| sampler | 800 and 600 MHz |
+| pump | the gain runs, each half of the compliance sweeps, and the step test with the window monitor |
+
+The loop bench fits only what the model's settling needs, which is the line at 800 MHz and the corner's temperature in band 0 and the chosen band, while the model bench fits every band, frequency and temperature. The closed loop runs 140 reference cycles at 800 MHz and 120 at 600 MHz. Cut at those counts, CI's loop waveforms give the static error and the jitter within 0.01 ps of their values at 160 cycles at every corner.
+
+CI of commit 41a190d took 58.7 minutes on 8 cores and about 351 CPU-minutes, 47.7 minutes of them in the spec check and 10.2 in the faults check. Each bench changed since, run at tt on its own, gives the same figures as that run, except the closed loop, whose shorter runs move its static loop error from 2.72 to 2.73 ps, its power from 16.329 to 16.333 mW and its model agreement from 11.5 to 11.4 % at 800 MHz, and its static error from 0.02 to 0.01 ps at 600 MHz. An estimate from those runs, with the rows in the same order, puts the next CI near 45 minutes and 300 CPU-minutes, about 36 minutes in the spec check and 8 in the faults check. That estimate has not been checked by a CI run yet. The closed loops at 800 and 600 MHz, the model's fit and the pump bench still take most of the time.
+
 ## Folders
 
 | Folder | Contents |
