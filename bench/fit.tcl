@@ -126,19 +126,34 @@ proc fit::staircase_pwl {fin levels} {
     return $points
 }
 
-# read the corner and choose the temperatures
-proc fit::setup {} {
+# read the corner and choose the temperatures, frequencies and bands
+# A settling fit serves one band at one frequency and the corner's temperature. The model starts
+# every loop in band 0, so the line table keeps band 0 too. The pump runs keep both frequencies,
+# because the carry-over is the median over all four of them, and the window run keeps every
+# temperature, because the loop capacitance is read at the middle of the last window it finds.
+proc fit::setup {settling} {
     variable corner [sim::corner]
     variable dir [dict get $corner dir]
     variable vdd [dict get $corner vdd]
     variable tempCorner [dict get $corner temp]
-    variable temps [lsort -real -unique [list -40 $tempCorner 125]]
+    variable windowTemps [lsort -real -unique [list -40 $tempCorner 125]]
+    variable temps $windowTemps
+    variable frequencies
+    variable lineFrequencies $frequencies
+    variable bands {0 1 2 3 4 5 6 7}
+    if {[llength $settling] > 0} {
+        lassign $settling band fin
+        set temps [list $tempCorner]
+        set lineFrequencies [list $fin]
+        set bands [lsort -integer -unique [list 0 $band]]
+    }
     variable python [file join $fit::root build venv bin python]
     if {![file executable $python]} {
         error "fit: no Python environment at $python (make venv)"
     }
     file mkdir $dir
-    puts stderr "fit: corner [dict get $corner name], vdd $vdd V, temperatures [join $temps {, }] C"
+    puts stderr "fit: corner [dict get $corner name], vdd $vdd V, temperatures [join $temps {, }] C,\
+        line at [join [lmap value $lineFrequencies {format %.0f [expr {$value / 1e6}]}] { and }] MHz in band [join $bands {, }]"
 }
 
 # collect tagged lines of a log
@@ -164,7 +179,7 @@ proc fit::tagged {log tag} {
 # Every block that the core hangs on vctl is here, with the line's reference at rest.
 proc fit::window_run {} {
     variable vdd
-    variable temps
+    variable windowTemps
     variable tempCorner
     set probe [has_port dl_bias vprobe]
     set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
@@ -190,7 +205,7 @@ xmon vctl vlo vhi 0 at_lo at_hi vdd 0 vctl_mon
 .control
 set num_threads=1
 "
-    foreach temp $temps {
+    foreach temp $windowTemps {
         append body "option temp=$temp
 op
 let probe_v = [expr {$probe ? "v(vprobe)" : "0"}]
@@ -218,7 +233,7 @@ echo \"capacitance \$middle_text \$&cap\"
         }
         dict set window $temp [dict create vlo $low vhi $high vprobe $probeV]
     }
-    foreach temp $temps {
+    foreach temp $windowTemps {
         if {![dict exists $window $temp]} {
             error "fit: the window run printed no edges at $temp C"
         }
@@ -227,7 +242,7 @@ echo \"capacitance \$middle_text \$&cap\"
     if {[llength $caps] != 1} {
         error "fit: the window run printed [llength $caps] capacitances, not one"
     }
-    foreach temp $temps {
+    foreach temp $windowTemps {
         set edges [dict get $window $temp]
         puts stderr [format "fit: window at %g C: vlo %.4f V, vhi %.4f V%s" $temp \
             [dict get $edges vlo] [dict get $edges vhi] \
@@ -268,7 +283,8 @@ proc fit::line_jobs {window} {
     variable vdd
     variable temps
     variable tempCorner
-    variable frequencies
+    variable lineFrequencies
+    variable bands
     variable dir
     variable start
     variable cycles
@@ -314,20 +330,20 @@ cpi_n pi_n 0 10f
     append body ".options method=trap klu\n"
 
     set jobs {}
-    foreach fin $frequencies {
-        set runs {}
-        set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    foreach fin $lineFrequencies {
         set period [expr {1.0 / $fin}]
         set source [pulse $fin]
-        append control "alter @vrefp\[pulse\] = \[ $source \]\n"
-        append control "alter @vrefn\[pulse\] = \[ [lreplace $source 0 1 0 [number $fit::swing]] \]\n"
         foreach temp $temps {
+            set runs {}
+            set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+            append control "alter @vrefp\[pulse\] = \[ $source \]\n"
+            append control "alter @vrefn\[pulse\] = \[ [lreplace $source 0 1 0 [number $fit::swing]] \]\n"
             set count [expr {$temp == $tempCorner ? 6 : 4}]
             set levels [levels [dict get $window $temp] $count]
             set stop [expr {$start + ([llength $levels] * $cycles + 0.3) * $period}]
             append control "option temp=$temp\n"
             append control "alter @vctl\[pwl\] = \[ [staircase_pwl $fin $levels] \]\n"
-            for {set band 0} {$band < 8} {incr band} {
+            foreach band $bands {
                 set file [file join $dir [format "line_%d_%g_%d.txt" [expr {round($fin / 1e6)}] $temp $band]]
                 foreach bit {0 1 2} {
                     append control "alter vband$bit dc = [expr {(($band >> $bit) & 1) * $vdd}]\n"
@@ -341,11 +357,11 @@ destroy all
                 lappend runs [dict create file $file fin_hz $fin temp_c $temp band $band \
                     vctl_v $levels start_s $start cycles $cycles]
             }
+            append control ".endc\n"
+            set name [format "fit_line_%d_%s" [expr {round($fin / 1e6)}] [string map {- m} $temp]]
+            lappend jobs [dict create name $name runs $runs \
+                deck [sim::deck "Line delay against vctl" "$body\n$control" {dl_line}]]
         }
-        append control ".endc\n"
-        set name [format "fit_line_%d" [expr {round($fin / 1e6)}]]
-        lappend jobs [dict create name $name runs $runs \
-            deck [sim::deck "Line delay against vctl" "$body\n$control" {dl_line}]]
     }
     return $jobs
 }
@@ -775,72 +791,39 @@ proc fit::manifest {window caps lineRuns pumpRuns clampFile bandTable bandVctl s
     return $path
 }
 
-# run decks two at a time and return their logs by name
-# Each deck is checked as sim::run checks its own, and any failure stops the fit once all have ended.
-proc fit::run_decks {jobs {workers 2}} {
-    variable dir
-    variable finished
-    set queue $jobs
-    set running 0
-    set logs [dict create]
-    set failures {}
-    while {[llength $queue] > 0 || $running > 0} {
-        while {[llength $queue] > 0 && $running < $workers} {
-            set job [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set name [dict get $job name]
-            set path [file join $dir $name.spice]
-            set out [open $path w]
-            puts $out [dict get $job deck]
-            close $out
-            puts stderr "sim: running $name in $dir"
-            set channel [open "|ngspice -b $path 2>@1" r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list set fit::finished [list $name $channel]]
-            dict set logs $name ""
-            incr running
-        }
-        vwait fit::finished
-        lassign $finished name channel
-        dict append logs $name [read $channel]
-        if {![eof $channel]} {
-            continue
-        }
-        incr running -1
-        set log [file join $dir $name.log]
-        set text [dict get $logs $name]
-        set out [open $log w]
-        puts -nonewline $out $text
-        close $out
-        if {[catch {close $channel} message]} {
-            lappend failures "ngspice failed on $name: $message (log $log)"
-            continue
-        }
-        set problem [sim::problems $text]
-        if {$problem ne ""} {
-            lappend failures "$name: $problem (log $log)"
-        }
-    }
-    if {[llength $failures] > 0} {
-        error "fit: [join $failures {; }]"
-    }
-    return $logs
-}
-
-# run the blocks and fit the model, returning the parameter file
-proc fit::run {} {
-    variable root
-    variable python
-    variable dir
-    setup
+# write the block runs, after the window run whose edges they read
+# The pump run comes first, since it takes longest.
+proc fit::prepare {{settling {}}} {
+    variable began
+    variable window
+    variable caps
+    variable lineJobs
+    variable pumpJob
+    variable skewJob
+    variable monitorJob
+    setup $settling
     set began [clock milliseconds]
     lassign [window_run] window caps
     set lineJobs [line_jobs $window]
     set pumpJob [pump_job $window]
     set skewJob [skew_job]
     set monitorJob [monitor_job $window]
-    puts stderr "fit: line staircases at [llength $lineJobs] frequencies, sampler and pump, short flop skew, window monitor"
-    set logs [run_decks [list {*}$lineJobs $pumpJob $skewJob $monitorJob]]
+    puts stderr "fit: line staircases in [llength $lineJobs] runs, sampler and pump, short flop skew, window monitor"
+    return [list $pumpJob {*}$lineJobs $skewJob $monitorJob]
+}
+
+# fit the model to the logs of the block runs, returning the parameter file
+proc fit::finish {logs} {
+    variable root
+    variable python
+    variable dir
+    variable began
+    variable window
+    variable caps
+    variable lineJobs
+    variable pumpJob
+    variable skewJob
+    variable monitorJob
     set lineRuns {}
     foreach job $lineJobs {
         lappend lineRuns {*}[dict get $job runs]
@@ -858,6 +841,12 @@ proc fit::run {} {
         error "fit: the Python fit failed: $message"
     }
     return $params
+}
+
+# run the blocks and fit the model, returning the parameter file
+# Given a band and a frequency, it fits only what the model's settling there needs.
+proc fit::run {{settling {}}} {
+    finish [sim::run_many [prepare $settling]]
 }
 
 # name the commit of the project

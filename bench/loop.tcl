@@ -44,11 +44,17 @@ puts stderr "loop: corner [dict get $corner name], [format %.0f [expr {$fin / 1e
 # of half a period there by more than the short flop's largest skew.
 set skew 80e-12
 
-# The loop starts a tenth of a period from lock. The smallest correction of
-# the chosen band, 0.035 a cycle at ss and 800 MHz, brings that start within
-# 0.5 ps in about 155 cycles, so the last 10 cycles are settled for the
-# static error and the jitter, and the last 20 judge lock.
+# The loop starts a tenth of a period from lock and runs 140 cycles at 800 MHz,
+# 120 at 600 MHz and 160 elsewhere. By those counts the mean error of the last
+# 10 cycles lies within 0.01 ps and the jitter within 0.003 ps of their values
+# at 160 cycles at every corner, the slowest tail being ss at 800 MHz (CI run of
+# commit 41a190d, its waveforms cut at each count). The last 20 cycles judge lock.
 set cycles 160
+if {abs($fin - 800e6) < 1e3} {
+    set cycles 140
+} elseif {abs($fin - 600e6) < 1e3} {
+    set cycles 120
+}
 set steps 200
 
 proc ps {seconds} {
@@ -371,23 +377,32 @@ proc loop_figures {data period vdd fin} {
     return [list $figures $missing]
 }
 
-# The run at 800 MHz also fits the model and runs the detector offsets. Runs
-# at other frequencies take the transistor loop alone.
-set full [expr {abs($fin - 800e6) < 1e3}]
-if {$full && [catch {fit::run} params]} {
-    puts stderr $params
-    exit 1
-}
-
 # choose the band and the start
 lassign [choose_band] band levels
 set preset [preset_vctl $band]
 
-# run the closed loop
+# The run at 800 MHz also fits the model where it settles and runs the
+# detector offsets. Runs at other frequencies take the transistor loop alone.
+set full [expr {abs($fin - 800e6) < 1e3}]
+set jobs [list [dict create name loop deck [loop_deck $band $preset]]]
+if {$full} {
+    if {[catch {fit::prepare [list $band $fin]} fitJobs]} {
+        puts stderr $fitJobs
+        exit 1
+    }
+    lappend jobs {*}$fitJobs
+}
+
+# run the closed loop, and the fit's block runs beside it on spare cores
 puts stderr "loop: closed loop, $cycles cycles at $steps steps a cycle, band $band"
 set began [clock milliseconds]
-sim::run loop [loop_deck $band $preset]
-puts stderr [format "loop: closed loop took %.1f minutes" [expr {([clock milliseconds] - $began) / 60000.0}]]
+set logs [sim::run_many $jobs]
+puts stderr [format "loop: closed loop and block runs took %.1f minutes" \
+    [expr {([clock milliseconds] - $began) / 60000.0}]]
+if {$full && [catch {fit::finish $logs} params]} {
+    puts stderr $params
+    exit 1
+}
 
 # print the figures
 lassign [loop_figures [sim::wrdata [file join $dir loop.txt]] $period $vdd $fin] figures missing
