@@ -98,7 +98,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - The per-cycle correction runs from 0.04 (ss, 800 MHz) to about 0.6 (tt, 700 MHz, band 5), where the sampled loop's bandwidth is near 90 MHz.
      - high
      - The pump's enable is a fixed time from the sampling edge, its mirrors shed a unit for each band step (four units in band 0, two in band 7), and the loop capacitor is 3.2 pF.
-     - ``loop`` ``bandwidth_mhz`` at 800 MHz: 21.9 at tt, 8.9 at ss, 15.2 at ff (``signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6``, commit 6da0969); at 600 MHz: 2.7 at tt, 9.3 at ss, 27.5 at ff (commit 4bdd9da, the same circuits). Model row ``loop_bandwidth``, the highest over every band that the search can pick from 600 to 800 MHz: 25.5 MHz at tt and 16.1 MHz at ss (``signoff sim signoff/aarphi.toml model --corner C``, commit 6da0969) and 25.0 MHz at ff (commit 4bdd9da, the same circuits). The correction per cycle still spans 0.028 (tt, 600 MHz, band 6) to 0.249 (ff, 600 MHz, band 7) in the closed loop, wider than the planned 0.05 to 0.25, and stands in ``signoff/pending``.
+     - ``loop`` ``bandwidth_mhz`` at 800 MHz: 21.9 at tt, 8.9 at ss, 15.2 at ff (``signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6``, commit 6da0969); at 600 MHz: 2.7 at tt, 9.3 at ss, 27.5 at ff (commit 4bdd9da, the same circuits). Model row ``loop_bandwidth``, the highest over every band that the search can pick from 600 to 800 MHz: 25.5 MHz at tt and 16.1 MHz at ss (``signoff sim signoff/aarphi.toml model --corner C``, commit 6da0969) and 25.0 MHz at ff (commit 4bdd9da, the same circuits). The correction per cycle still spans 0.028 (tt, 600 MHz, band 6) to 0.249 (ff, 600 MHz, band 7) in the closed loop, wider than the planned 0.05 to 0.25, and stands in ``signoff/pending``. The pump's pairs now compare like sides of the held paths, which keeps them at balance in lock: at ss, -40 C, 1.71 V, high RC the correction fell from 0.467 to 0.247 (36.3 MHz) at 800 MHz and from 0.544 to 0.314 (36.4 MHz) at 600 MHz, and at tt 800 MHz it reads 0.150 (20.7 MHz), with no overshoot (``signoff sim`` of a configuration with the crossing corners and ``signoff sim signoff/aarphi.toml loop --corner tt --at fin=800e6``, commit 814863d).
    * - DR-18
      - The loop rings: 25% overshoot at ff 600 MHz and 62% at ss, -40 C, 1.71 V, 800 MHz, where a node of the detector path carries charge between cycles.
      - high

@@ -25,22 +25,22 @@ Every figure below is from the schematic (transistor netlists of `analog/`, no l
 
 ### Closed loop
 
-`signoff sim signoff/aarphi.toml loop --corner C --at fin=F`, commit 6da0969 at 800 MHz and commit 4bdd9da, with the same circuits, at 600 MHz. The loop starts 10% of a period from lock where the band allows it and runs 160 reference cycles.
+`signoff sim signoff/aarphi.toml loop --corner C --at fin=F --out build/runs/NAME`, commit 814863d (the pump with paired like sides), except tt at 600 MHz, which comes from commit 4bdd9da with the previous pump. The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz (160 at commit 4bdd9da).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | locked at 800 MHz | 1 | 1 | 1 | 1 |
-| static phase error at 800 MHz, nominal loop plus worst detector offset of 16 seeds (ps) | at most 25 (stretch 10) | 18.43 (2.72 + 15.71) | 22.27 (5.56 + 16.71) | 17.33 (0.17 + 17.15) |
-| deterministic jitter of `tx_clk`, code 32 (ps pp) | at most 10 | 0.03 | 0.02 | 0.04 |
+| static phase error at 800 MHz, nominal loop plus worst detector offset of 16 seeds (ps) | at most 25 (stretch 10) | 17.72 (3.15 + 14.57) | 21.48 (5.65 + 15.84) | 17.24 (0.56 + 16.68) |
+| deterministic jitter of `tx_clk`, code 32 (ps pp) | at most 10 | 0.03 | 0.03 | 0.04 |
 | power of every analog block in lock at 800 MHz (mW) | at most 18 at tt | 16.33 | 13.03 | 20.00 |
-| band, `vctl` at lock and the window `vlo` to `vhi` at 800 MHz (V) | inside the window | 2, 0.797 (0.482 to 0.919) | 0, 0.712 (0.439 to 0.861) | 7, 0.808 (0.545 to 0.991) |
-| start error at 800 MHz (ps) | 10% of the period | -124.8 | -112.9 | -124.6 |
-| correction per cycle at 800 and 600 MHz | plan: 0.05 to 0.25 | 0.158, 0.028 | 0.067, 0.093 | 0.113, 0.249 |
-| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 21.9, 2.7 | 8.9, 9.3 | 15.2, 27.5 |
+| band, `vctl` at lock and the window `vlo` to `vhi` at 800 MHz (V) | inside the window | 2, 0.798 (0.482 to 0.919) | 0, 0.712 (0.439 to 0.861) | 7, 0.809 (0.545 to 0.991) |
+| start error at 800 MHz (ps) | 10% of the period | -124.9 | -112.9 | -124.7 |
+| correction per cycle at 800 and 600 MHz | plan: 0.05 to 0.25 | 0.150, 0.028 | 0.064, 0.091 | 0.113, 0.249 |
+| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 20.7, 2.7 | 8.5, 9.1 | 15.3, 27.5 |
 | overshoot at 800 and 600 MHz (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 |
-| model against transistors on the settling time at 800 MHz (%) | at most 20 | 11.5 | 11.2 | 3.9 |
+| model against transistors on the settling time at 800 MHz (%) | at most 20 | 7.6 | 7.6 | 3.7 |
 
-At tt 700 MHz (`make loop FIN=700e6`, commit ee63e39) the loop locks in band 4 with a static error of 2.02 ps and a correction of 0.034 a cycle.
+At tt 700 MHz (`make loop FIN=700e6`, commit ee63e39, previous pump) the loop locks in band 4 with a static error of 2.02 ps and a correction of 0.034 a cycle. The worst detector offset of 16 seeds moves by about 5 ps when the mismatch draws fall on other devices, so the static error row at ss has less margin than its figure suggests (see the failure note on the band search and drift).
 
 ### Model and logic
 

@@ -2,18 +2,25 @@
 
 ## Cause
 
-The correction per cycle is the pump's step per ps of error, Kpd, times the line's gain at the lock point, Kdl. Kdl was mapped on the line block (bands 0 to 7, eight control levels across the window, 600, 700 and 800 MHz) at every corner and crossing, and Kpd was taken from the pump bench. At a fixed lock frequency Kdl follows 1 / (Vov + 1 / (beta R)) of the PMOS loads, so it rises towards `vhi` and rises steeply where the PMOS threshold is high, at -40 C and at the slow corner. Over the lock points that 600 to 800 MHz can reach, Kdl ran from 325 ps/V (ff, 125 C, 1.71 V, 800 MHz, `vlo`) to 1499 ps/V (ss, -40 C, 1.71 V, 600 MHz, mid-window), a spread of 4.6 to 1 from the line alone.
+The closed loop's correction per cycle ran from 0.0066 (ff, -40 C, 1.89 V, high RC, 600 MHz) to 0.544 (ss, -40 C, 1.71 V, high RC, 600 MHz) in `make crossings` at commit 4bdd9da, and was 0.028 at tt and 600 MHz (loop bench at commit 6da0969). An open-loop estimate, the pump's step per ps of error times the line's gain at the lock point, had put the slow and cold crossing at 0.069 to 0.104. Three separate things made up these extremes, and only the third is a spread of the gain itself.
 
-| Corner | Kdl at 800 MHz (ps/V) | Kdl at 600 MHz (ps/V) | Kpd at 800 / 600 MHz (mV a cycle per ps) | a at 800 MHz | a at 600 MHz |
-|---|---|---|---|---|---|
-| tt | 427 to 776 | 746 to 1116 | 0.079 / 0.089 | 0.034 to 0.061 | 0.066 to 0.099 |
-| ss | 439 to 539 | 546 to 903 | 0.065 / 0.081 | 0.028 to 0.035 | 0.044 to 0.074 |
-| ff | 687 to 924 | 1242 to 1276 | 0.061 / 0.064 | 0.042 to 0.056 | 0.079 to 0.082 |
-| ss, -40 C, 1.71 V | 702 to 1062 | 944 to 1499 | 0.098 at 800 | 0.069 to 0.104 | |
-| ff, 125 C, 1.71 V | 325 to 431 | 571 to 655 | | | |
+The open-loop estimate took half the pump's gain. The pump bench at ss, -40 C, 1.71 V gives 0.208 mV a cycle per ps at 800 MHz (`signoff sim` of a scratch configuration with the crossing corners, circuits of commit ad3f775), not 0.098. On the whole `vctl` node of 4.03 pF and with the line's 1.01 ps/mV at the lock point, that is a settled correction of 0.19, inside the planned range.
 
-The pumping time from the inverter chain is longer where the line is hot and slow (589 ps at ss against 447 ps at tt and 322 ps at ff), which takes back part of the spread, but the sampler's gain and the transconductance rise at -40 C together with Kdl. The open-loop correction therefore spans about 6 to 1 over the corners and crossings, against the 5 to 1 that 0.05 to 0.25 allows, and no single pump gain fits both ends. The present gain keeps the top end under 0.25, so the bandwidth stays well under 40 MHz, and leaves ss and ff at 800 MHz below 0.05, where the loop settles more slowly.
+The pump's charge reaches the line mostly a cycle late and carries into the cycles after (`cp-late-charge.md`), so the loop is of second order. At ss, -40 C, 1.71 V its poles are complex, 0.76 ± 0.19j at 800 MHz and 0.66 ± 0.22j at 600 MHz (fits to the crossing runs' settling), and with the error still 1.5 ps short of its settled value `vctl` rose by 2.55 mV, then by 1.45 and 0.60 mV in the two cycles after the error had passed it. The bench fits a first-order correction to pairs of successive errors, leaving out pairs above half the largest step over the correction. With a largest step of 11.6 ps that kept only the cycles within 12.3 ps of the end, where the error turns around, and the fit read 0.467 (82.9 MHz). The -3 dB point of the fitted second-order response is about 44 MHz.
+
+At tt and 600 MHz and at ff, -40 C, 1.89 V, high RC and 600 MHz the loop starts above half a period, and the first cycle's error is wrong: 62.2 ps against 147.6 ps in the next cycle at tt, and 79.7 against 154.9 ps at the crossing. That first pair sets the fit's largest step to 85 and 75 ps, so no slewing cycle is left out, and the fit reads the slew of 6.3 and 1.5 ps a cycle as a linear settling. Over the cycles within 40 ps of the end, a first-order fit gives 0.101 at tt and 0.034 at the crossing.
+
+What remains is a real spread of the settled correction, from 0.030 to 0.189 over the sign-off corners and the crossings at 600 and 800 MHz (a scratch step test of sampler and pump at each loop's lock point, with the line's gain and the `vctl` capacitance from the same corner's loop run). The low end came from the pump's input pairs, which the sampling point held off balance (`cp-pair-balance.md`). Its gain at ff, -40 C, 1.89 V, high RC was a third of that at tt. The high end is the line: over the lock points of the chosen bands its gain runs from 0.43 ps/mV (ff, 125 C, 1.71 V, low RC, 800 MHz) to 1.47 ps/mV (ss, -40 C, 1.71 V, high RC, 600 MHz). It is highest where the PMOS threshold is high and at the top of the window, as the line's gain follows 1 / (Vov + 1 / (beta R)) of its PMOS loads.
+
+Within one corner and frequency, a slower band locks lower in the window, where the PMOS load dominates, and has the lower gain: at tt and 800 MHz from 0.78 ps/mV in band 1 to 0.38 ps/mV in band 6. The pump's band scaling, which takes gain away from the slower bands, therefore widens the spread over the bands of one corner by about 1.4 to 1. Over the corners it narrows it, because the fast and cold corner, where the line's gain is high, locks in band 7. With the paired pump of `cp-pair-balance.md`, a flat band scaling would widen the spread over the chosen lock points from 4.0 to 5.6 to 1, and a scaling that follows the band capacitance to 8.8 to 1, so it was left as it is.
 
 ## Fix
 
-Not fixed. A pump whose transconductance follows the line's effective overdrive, for example through a replica of the stage load with its gate at `vctl` in the pump's degeneration or tail, would cancel most of the window and temperature terms and leave about 2.5 to 1 from frequency and PMOS mobility. That needs a level shift in front of a p-input transconductor, which has not been designed yet.
+The pump's pairs now compare like sides of the held paths and have more degeneration (`cp-pair-balance.md`). The settled correction spans 0.052 to 0.200 over the same lock points, 3.8 to 1. The closed loops after the change:
+
+| Corner | Before: a, MHz, overshoot | After: a, MHz, overshoot |
+|---|---|---|
+| tt, 800 MHz | 0.158, 21.9, 0 | 0.150, 20.7, 0 |
+| ss, -40 C, 1.71 V, high RC, 800 MHz | 0.467, 82.9, 2.1% | 0.247, 36.3, 0 |
+
+The pump's late charge is not fixed, and a pump gain that follows the line's gain is not built. The line's own gain varies by 3.4 to 1 over the chosen lock points. A pump that follows a replica of the load conductance would take out the window position and the band, but not the PMOS beta, which moves the gain by about 2 to 1 from -40 C to 125 C, so the stage would have to hold its gain at the lock point within about 2 to 1 over temperature for the pump to keep 0.05 to 0.25 with margin.
