@@ -25,7 +25,7 @@ Every figure below is from the schematic (transistor netlists of `analog/`, no l
 
 ### Closed loop
 
-`signoff sim signoff/aarphi.toml loop --corner C --at fin=F --out build/runs/NAME`, commit 814863d (the pump with paired like sides), except tt at 600 MHz, which comes from commit 4bdd9da with the previous pump. The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz (160 at commit 4bdd9da).
+`signoff sim signoff/aarphi.toml loop --corner C --at fin=F --out build/runs/NAME`, commit 814863d (the pump with paired like sides), except tt at 600 MHz, which comes from `.ci/run` on a clean clone of commit c1720c0 with the same circuits. That CI run gave the same figures as the table at the other corners, within 0.01 ps. The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz (160 at commit 4bdd9da).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -35,8 +35,8 @@ Every figure below is from the schematic (transistor netlists of `analog/`, no l
 | power of every analog block in lock at 800 MHz (mW) | at most 18 at tt | 16.33 | 13.03 | 20.00 |
 | band, `vctl` at lock and the window `vlo` to `vhi` at 800 MHz (V) | inside the window | 2, 0.798 (0.482 to 0.919) | 0, 0.712 (0.439 to 0.861) | 7, 0.809 (0.545 to 0.991) |
 | start error at 800 MHz (ps) | 10% of the period | -124.9 | -112.9 | -124.7 |
-| correction per cycle at 800 and 600 MHz | plan: 0.05 to 0.25 | 0.150, 0.028 | 0.064, 0.091 | 0.113, 0.249 |
-| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 20.7, 2.7 | 8.5, 9.1 | 15.3, 27.5 |
+| correction per cycle at 800 and 600 MHz | plan: 0.05 to 0.25 | 0.150, 0.057 | 0.064, 0.091 | 0.113, 0.249 |
+| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 20.7, 5.6 | 8.5, 9.1 | 15.3, 27.5 |
 | overshoot at 800 and 600 MHz (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 |
 | model against transistors on the settling time at 800 MHz (%) | at most 20 | 7.6 | 7.6 | 3.7 |
 
@@ -46,8 +46,8 @@ At tt 700 MHz (`make loop FIN=700e6`, commit ee63e39, previous pump) the loop lo
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| highest loop bandwidth over the bands, 600 to 800 MHz (MHz) | at most 40 | 25.5 | 16.1 | 25.0 | `signoff sim signoff/aarphi.toml model --corner C`, commit 6da0969 (ff at 4bdd9da) |
-| correction per cycle over the same lock points | | 0.044 to 0.179 | 0.039 to 0.145 | 0.047 to 0.190 | same |
+| highest loop bandwidth over the bands, 600 to 800 MHz (MHz) | at most 40 | 28.3 | 18.0 | 28.9 | `.ci/run` on a clean clone of commit c1720c0 |
+| correction per cycle over the same lock points | | 0.053 to 0.204 | 0.041 to 0.160 | 0.052 to 0.212 | same |
 | lock time from reset release, worst of 16 presets (us) | at most 4 | 2.84 | 2.84 | 2.84 | same |
 | false locks, presets that lock (of 16) | 0, 16 | 0, 16 | 0, 16 | 0, 16 | same |
 | drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | not all, worst error 23.0 ps | 6 | 4, the two at 800 MHz lose lock | same |
@@ -63,8 +63,7 @@ At tt 700 MHz (`make loop FIN=700e6`, commit ee63e39, previous pump) the loop lo
 | pump compliance window, ss (V) | VDD - 1.4 to VDD - 0.8 V | 0.31 to 1.15 | same |
 | window monitor thresholds inside `vlo` and `vhi`, ss (mV) | 0 to 40 | 22.5, 17.5 | same |
 | converter duty cycle at 800 MHz, ss (%) | 45 to 55 | 49.41 | `signoff sim signoff/aarphi.toml c2c --corner ss`, commit cd04af1 |
-| sampler's remaining clock delay, ff (ps) | at most 50 | 11.4 | `.ci/run` on a clean clone of commit 41a190d |
-| sampler's remaining clock delay, tt and ss (ps) | at most 50 | 43.4, 68.7 (late, and the sign wrong at 0.4 of a period at 600 MHz); pending at ss | `signoff sim signoff/aarphi.toml sampler --corner C`, commit 4bdd9da |
+| sampler's remaining clock delay, tt, ss and ff (ps) | at most 50 | 25.1, 51.5 (late, and the sign wrong at 600 MHz; pending at ss), 10.2 | `.ci/run` on a clean clone of commit c1720c0, the sampler loaded by the paired pump |
 | converter duty cycle at 800 MHz, ff (%) | 45 to 55 | 49.32 | `signoff sim signoff/aarphi.toml c2c --corner ff`, commit 4bdd9da |
 | added timing ripple at the 180 degree tap, ss (ps pp) | at most 5 | 0.52 | `signoff sim signoff/aarphi.toml ripple --corner ss`, commit 4bdd9da |
 | adjacent phase spacing under mismatch, worst of 16 (ps) | at most 10 | 30.57 | `.ci/run` on a clean clone of commit 41a190d; pending |
