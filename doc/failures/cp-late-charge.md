@@ -14,7 +14,7 @@ The sampler adds a smaller share of its own. After a step, its held difference r
 
 ## Attempts
 
-Each was a scratch copy of the pump with paired like sides (see `cp-pair-balance.md`) and the first degeneration of about 0.6 kohm, run through the same step test. The first number is the share that acts on the next sample, then the settled correction.
+Each was a scratch copy of the pump with paired like sides (see the note on the pump's pair balance) and the first degeneration of about 0.6 kohm, run through the same step test. The first number is the share that acts on the next sample, then the settled correction.
 
 | Change | tt, 800 MHz | ss, -40 C, 1.71 V, 800 MHz | ff, 600 MHz | ff, 125 C, 1.71 V, 800 MHz |
 |---|---|---|---|---|

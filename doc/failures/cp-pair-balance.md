@@ -10,7 +10,7 @@ Each of the pump's two input pairs compared the two sides of one held path, `fb_
 | tt, 600 MHz (6, 0.716 V) | 0.378 | -14.8, +24.8 |
 | ff, -40 C, 1.89 V, high RC, 600 MHz (7, 0.818 V) | 0.132 | -3.5, +12.9 |
 
-The closed loop at that crossing (`make crossings` at commit 4bdd9da) slewed down by only 1.5 ps a cycle and settled at about 0.03 of the error a cycle. The short downward step of `cp-saturated-slew.md` has the same cause: the pump bench at tt gives a saturated step of +30.05 and -8.03 mV a cycle at 800 MHz (`signoff sim` of a scratch configuration with the circuits of commit ad3f775).
+The closed loop at that crossing (`make crossings` at commit 4bdd9da) slewed down by only 1.5 ps a cycle and settled at about 0.03 of the error a cycle. The short downward step of the note on the pump's saturated slew has the same cause: the pump bench at tt gives a saturated step of +30.05 and -8.03 mV a cycle at 800 MHz (`signoff sim` of a scratch configuration with the circuits of commit ad3f775).
 
 ## Fix
 
@@ -54,7 +54,7 @@ The closed loops after the change (`signoff sim signoff/aarphi.toml loop`, and a
 | ss, 125 C, 1.71 V, low RC, 800 MHz | 0.088 to 0.065 | 11.8 to 8.5 | 0 to 0 | 20.87 to 22.18 (4.56 + 17.62) | 17.56 to 17.56 |
 | ss, 125 C, 1.71 V, low RC, 600 MHz | 0.126 to 0.090 | 12.9 to 9.0 | 0 to 0 | | 17.18 to 17.18 |
 
-At tt and 600 MHz and at ff, -40 C, 1.89 V, high RC and 600 MHz the loop bench's figure still reads the first cycle's wrong error (see `loop-gain-corners.md`). A first-order fit over the cycles within 40 ps of the end gives 0.132 at tt and 0.088 at that crossing, where the loop now slews by 10 ps a cycle. The loop at ff, -40 C, 1.89 V, high RC and 800 MHz still does not run, because the block fit finds no usable level in band 6 at 125 C, which the pump does not enter.
+At tt and 600 MHz and at ff, -40 C, 1.89 V, high RC and 600 MHz the loop bench's figure still reads the first cycle's wrong error (see the note on the loop gain at the corners). A first-order fit over the cycles within 40 ps of the end gives 0.132 at tt and 0.088 at that crossing, where the loop now slews by 10 ps a cycle. The loop at ff, -40 C, 1.89 V, high RC and 800 MHz still does not run, because the block fit finds no usable level in band 6 at 125 C, which the pump does not enter.
 
 The worst detector offset of the 16 mismatch seeds fell by 0.3 to 1.1 ps at tt, ss, ff and ff, 125 C, 1.71 V, and rose by 2.1 and 1.1 ps at the two slow crossings, as the table shows. The model's settling differs from the transistors' at 800 MHz by 7.6% at tt (11.5% before), 7.6% at ss (11.2%), 3.7% at ff (3.9%), 20.6% at ss, -40 C, 1.71 V, high RC (14.6%), 0.2% at ff, 125 C, 1.71 V (1.6%) and 5.5% at ss, 125 C, 1.71 V, low RC (0.7%).
 

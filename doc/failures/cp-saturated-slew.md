@@ -6,4 +6,4 @@ At ss and 600 MHz the sampling edge comes about 40 ps before the reference cross
 
 The loop climbs from `vlo` to lock, which is the upward direction, so the short downward step only slows the recovery from an overshoot. With the line gain of about 760 ps/V from the line quick run, 2.75 mV moves the line by about 2 ps a cycle. Moving the delay trim so that the ss edge sits nearer the crossing, or a larger tail current in the transconductor, are the next things to try.
 
-The steering came from pairing each path's own two sides in the transconductor, so that the sampling point held both pairs off balance in lock. With the pairs comparing like sides (`cp-pair-balance.md`), the pump bench at ss gives a saturated downward step of 10.03 mV a cycle at 600 MHz and 7.31 mV at 800 MHz, against 4.47 and 3.44 mV for the same bench on the circuits of commit ad3f775 (`signoff sim signoff/aarphi.toml pump --corner ss` at commit 472b35c, and a scratch configuration for the earlier circuits).
+The steering came from pairing each path's own two sides in the transconductor, so that the sampling point held both pairs off balance in lock. With the pairs comparing like sides (the note on the pump's pair balance), the pump bench at ss gives a saturated downward step of 10.03 mV a cycle at 600 MHz and 7.31 mV at 800 MHz, against 4.47 and 3.44 mV for the same bench on the circuits of commit ad3f775 (`signoff sim signoff/aarphi.toml pump --corner ss` at commit 472b35c, and a scratch configuration for the earlier circuits).
