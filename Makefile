@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 MODEL_RUN := build/signoff/aarphi.sim.model/spec/model/tt
 CROSSINGS := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low
 
-.PHONY: loop line pi detector divider sampler pump c2c offset model model-params bringup \
+.PHONY: loop line pi detector divider sampler pump c2c offset offset-shares model model-params bringup \
         mismatch ripple crossings venv test signoff layout datasheet
 
 # closed loop on transistors
@@ -31,6 +31,11 @@ line pi detector sampler pump c2c offset:
 
 divider:
 	$(SIM) divider --corner $(CORNER) --at fin=$(FIN)
+
+# share of each device in the detector offset, one device at a time by its one-sigma mismatch
+offset-shares: venv
+	$(SIM) offset --corner $(CORNER) --out build/shares
+	$(PYTHON) bench/offset_shares.py build/shares/spec/offset/$(CORNER) --workers $(JOBS)
 
 # block fit, model and RTL cases
 model: venv

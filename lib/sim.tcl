@@ -205,6 +205,8 @@ proc sim::problems {text} {
 }
 
 # tell whether a later stepping method completes before the operating point gives up
+# ngspice's transient method, tried when every stepping method fails, leaves out
+# the .ic lines, so it does not count.
 proc sim::stepping_completes {lines} {
     foreach line $lines {
         if {[regexp -nocase {stepping completed} $line]} {

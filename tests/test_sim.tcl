@@ -103,6 +103,10 @@ test problems-stepping-lost {every stepping method failing voids the run} -body 
     sim::problems "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\nNote: Transient op failed"
 } -result {Warning: Dynamic gmin stepping failed}
 
+test problems-stepping-transient-op {the transient operating point after every failed stepping method voids the run, because it leaves out the .ic lines} -body {
+    sim::problems "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\nstatic_error_ps = 1.25"
+} -result {Warning: Dynamic gmin stepping failed}
+
 test problems-stepping-then-error {a recovery that ends in an error still voids the run} -body {
     sim::problems "Warning: Dynamic gmin stepping failed\nError: singular matrix\nNote: True gmin stepping completed"
 } -result {Warning: Dynamic gmin stepping failed}

@@ -90,6 +90,7 @@ Two commands do all the set-up on a fresh machine:
 | Target | Bench | Runs |
 |---|---|---|
 | `make line`, `pi`, `detector`, `divider`, `sampler`, `pump`, `c2c`, `offset` | the block benches | at `CORNER`, tt unless you set it |
+| `make offset-shares` | the offset bench, then the detector offset's share of each device, moving one device at a time by its one-sigma mismatch (`bench/offset_shares.py`) | at `CORNER` |
 | `make model` | block fit, the fitted model's bandwidth and the RTL cases on Icarus around it | at `CORNER` |
 | `make model-params` | the fit at tt, written to `tests/cases/model_tt.json` for the logic bench | tt |
 | `make bringup` | the C driver and the register block on Icarus, around the typical model (bench `logic`) | tt |

@@ -60,3 +60,5 @@ The lowest `vlo` at the crossings is 0.333 V, at ss transistors with low resisto
 ## Not in this release
 
 The PTAT window was built and run as above, and it is not in this release: `analog/dl_bias.spice` keeps the window of the previous release. With it merged beside the paired pump, the loop bench at 800 MHz gave a worst detector offset of 22.52 ps at ss and 20.05 ps at tt over the 16 mismatch seeds, so the static error row read 28.15 ps at ss against its limit of 25 ps (`signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6`, the merge of the PTAT window, the paired pump and the bench changes of this round). The paired pump alone gave 15.84 and 14.57 ps (commit 814863d). The PTAT cell adds devices to `dl_bias`, which the offset bench draws mismatch for, so the same seeds fall on other devices; the offset itself was not found to depend on the window. The model bench at that merge held all 6 drift cases at tt, ss and ff (`signoff sim signoff/aarphi.toml model --corner C`). The worst of 16 seeds moves by about 5 ps when the draws move, so the static error row has too little margin at ss to take the PTAT window until the detector offset comes down.
+
+A second merge, of the PTAT window with the rebuilt sampler (with its common-mode resistors) and the paired pump, ran again at every corner (commit 6fc35c2, on a branch that is not merged; `signoff sim signoff/aarphi.toml model --corner C` and `loop --corner C --at fin=800e6`). The model held all 6 drift cases at tt, ss and ff, with margins of 57.0, 105.4 and 29.8 mV to the monitor's thresholds, and its bandwidth stayed at 23.2, 17.4 and 27.0 MHz. The closed loop's static error read 18.32 ps at tt (2.97 + 15.35) and 26.86 ps at ss (5.78 + 21.09), so the static error row failed at ss again, and the window stays out until the detector offset comes down (note on the detector offset under mismatch). That merge also needed more Newton steps for the loop deck's operating point at ff, -40 C (note on the recovered operating point).

@@ -27,3 +27,9 @@ The detector offset runs (`signoff sim signoff/aarphi.toml offset --corner tt`, 
 ## Not in this release
 
 The rebuilt sampler is not in this release, and `analog/spd.spice` keeps the matched sampler of the previous one, so `sampler_sign` and `sampler_clock_delay` stay in `signoff/pending` at ss. Its new devices move the fixed mismatch seeds onto other devices, and the worst of the 16 seeds at tt rose from 14.87 to 21.34 ps, which with the nominal static error of about 3 ps leaves the static error row at tt within 1 ps of its 25 ps limit. The closed loop and the offset runs at ss and ff were not run with it. The spread of 32 further seeds shows that the sampler change does not widen the offset, but that the detector offset's one-sigma value of about 10 ps puts the worst of 16 seeds near the limit whichever devices the draws fall on. The offset has to come down before either this sampler or the PTAT window of the drift note can go in.
+
+## With the paired pump: the held level, not yet merged
+
+The rebuild was made beside the pump of its time. Put beside the paired pump, whose input pairs compare like sides of the two paths, it held its nodes from 1.47 V up to the supply, 1.81 V, at tt, and the pairs' sources rose to between 0.76 and 1.05 V against about 1.0 V on their drains. The pairs ran near triode, and the pump's charge per picosecond of error fell from 0.667 to 0.454 fC (scratch copies of the offset deck without mismatch, with the pump of attempt 10 in the note on the detector offset). A resistor of about 1.3 kohm from the supply to the top of each second stage's loads, carrying that stage's whole tail, puts the held nodes between 1.17 and 1.48 V and gives the pairs about 0.25 V of drain headroom; the slope came back to 0.634 fC/ps. A common-mode difference between the two paths' resistors moves both pairs alike, toward `x` in one and toward `y` in the other, so it cancels at the output, and the p switches keep at least 1.1 V of gate drive at 1.17 V.
+
+With the resistors, the sampler bench gives a clock delay of -1.1 and -7.0 ps at tt, -13.0 and -23.2 ps at ss and +18.6 and +16.8 ps at ff, at 800 and 600 MHz, with the right sign everywhere, and gains of 2.577, 2.550, 2.369, 2.415, 2.587 and 2.578 mV/ps (`signoff sim signoff/aarphi.toml sampler --corner C`, commit 06b4c23, on a branch that is not merged). But the closed loop with this sampler beside the paired pump gave static errors of 22.09 ps at tt (2.97 + 19.12), 32.01 ps at ss (5.79 + 26.22) and 19.81 ps at ff (0.65 + 19.16) (`signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6`, commit 2ec2aaf, on a branch that is not merged), so it stays out, for the reason in the section above.
