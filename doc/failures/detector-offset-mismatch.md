@@ -35,7 +35,7 @@ A scratch copy of the offset deck at that commit, with mismatch off, moved one d
 | sampler | 1.70 | load resistors 0.52, first-stage pairs 0.47 |
 | reference converter | 0.01 | |
 
-The low-threshold p devices of the pump's mirrors mismatch about three times as much as n devices of the same area, and the diode's mismatch reaches every source unit. The pump passes far more charge through its mirrors at balance, from the tails and the keep-alive current, than it steers per picosecond of error: the diode `xdiodex` carries 23.9 uA on average at tt, about 30 fC a cycle, and band 3's source units three times that, so a mismatch of 1% in the mirror ratio is an offset of about 1.6 ps against the slope of 0.587 fC/ps (average from a scratch copy of the same deck).
+The low-threshold p devices of the pump's mirrors mismatch about three times as much as n devices of the same area, and the diode's mismatch reaches every source unit. The pump passes far more charge through its mirrors at balance, from the tails and the keep-alive current, than it steers per picosecond of error: the diode `xdiodex` carries 23.9 uA on average at tt, about 30 fC a cycle, and band 3's source units three times that, so a mismatch of 1% in the mirror ratio is an offset of about 1.5 ps against the slope of 0.587 fC/ps (average from a scratch copy of the same deck).
 
 The same scratch deck gave the pump's share for each change below (pump alone, same slope read from each deck):
 
