@@ -114,7 +114,7 @@ CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration. s
 
 The loop bench fits only what the model's settling needs, which is the line at 800 MHz and the corner's temperature in band 0 and the chosen band, while the model bench fits every band, frequency and temperature. The closed loop runs 140 reference cycles at 800 MHz and 120 at 600 MHz. Cut at those counts, CI's loop waveforms give the static error and the jitter within 0.01 ps of their values at 160 cycles at every corner.
 
-CI of commit 41a190d took 58.7 minutes on 8 cores and about 351 CPU-minutes, 47.7 minutes of them in the spec check and 10.2 in the faults check. Each bench changed since, run at tt on its own, gives the same figures as that run, except the closed loop, whose shorter runs move its static loop error from 2.72 to 2.73 ps, its power from 16.329 to 16.333 mW and its model agreement from 11.5 to 11.4 % at 800 MHz, and its static error from 0.02 to 0.01 ps at 600 MHz. An estimate from those runs, with the rows in the same order, puts the next CI near 45 minutes and 300 CPU-minutes, about 36 minutes in the spec check and 8 in the faults check. That estimate has not been checked by a CI run yet. The closed loops at 800 and 600 MHz, the model's fit and the pump bench still take most of the time.
+CI of commit 41a190d took 58.7 minutes on 8 cores and about 351 CPU-minutes, 47.7 minutes of them in the spec check and 10.2 in the faults check. Each bench changed since, run at tt on its own, gives the same figures as that run, except the closed loop, whose shorter runs move its static loop error from 2.72 to 2.73 ps, its power from 16.329 to 16.333 mW and its model agreement from 11.5 to 11.4 % at 800 MHz, and its static error from 0.02 to 0.01 ps at 600 MHz. An estimate from those runs, with the rows in the same order, puts the next CI near 45 minutes and 300 CPU-minutes, about 36 minutes in the spec check and 8 in the faults check. CI of commit 096ad02, on a clean clone with an empty HOME and nothing else running, took 62.1 minutes on 8 cores and about 319 CPU-minutes, 44.5 minutes of them in the spec check and 16.4 in the faults check, so the estimate held for the spec check and not for the faults check. The closed loops at 800 and 600 MHz, the model's fit and the pump bench still take most of the time, and CI's aim of 30 minutes is not met.
 
 ## Folders
 
