@@ -24,7 +24,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 # kit parameter of each device's one-sigma mismatch, in models_global.spice
 COEFFICIENTS = {
@@ -135,17 +134,42 @@ echo "share_charge $&charge_fc"
 """
 
 
-def run(path, environment):
-    log = path[:-len(".spice")] + ".log"
-    with open(log, "w", encoding="utf-8") as out:
-        status = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT,
-                                env=environment).returncode
-    with open(log, encoding="utf-8") as handle:
-        text = handle.read()
-    match = re.search(r"^share_charge\s+(\S+)\s*$", text, re.M)
-    if status != 0 or not match:
-        raise ShareError(f"ngspice gave no charge for {path} (log {log})")
-    return float(match.group(1))
+# The decks go through the project's runner, lib/sim.tcl, so each log is checked as every
+# bench's is, and a deck starts only while a core is spare.
+RUNNER = """source [file join [lindex $argv 0] lib sim.tcl]
+set jobs {}
+foreach name [lrange $argv 2 end] {
+    set in [open [file join $::env(SIGNOFF_DIR) $name.spice]]
+    lappend jobs [dict create name $name deck [read $in]]
+    close $in
+}
+set logs [sim::run_many $jobs [lindex $argv 1]]
+foreach name [lrange $argv 2 end] {
+    if {![regexp -line {^share_charge\\s+(\\S+)\\s*$} [dict get $logs $name] -> charge]} {
+        error "offset_shares: $name printed no charge"
+    }
+    puts "$name $charge"
+}
+"""
+
+
+def run_all(names, folder, workers, spiceinit):
+    """Charge per cycle of each deck in the folder, by name."""
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    environment = dict(os.environ, SIGNOFF_DIR=folder, SPICE_USERINIT_DIR=spiceinit)
+    done = subprocess.run(["tclsh", "/dev/stdin", root, str(max(1, workers)), *names], input=RUNNER,
+                          capture_output=True, text=True, env=environment)
+    if done.returncode != 0:
+        lines = [line for line in done.stderr.splitlines() if line.strip() and not line.startswith("sim: running")]
+        raise ShareError(f"the runner failed: {lines[0] if lines else f'exit status {done.returncode}'}")
+    charges = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split()
+        charges[name] = float(value)
+    missing = [name for name in names if name not in charges]
+    if missing:
+        raise ShareError(f"the runner gave no charge for {', '.join(missing)}")
+    return charges
 
 
 def main():
@@ -208,9 +232,7 @@ def main():
             sigmas[name] = (kind, sigma)
             write(name, cells.replace(blocks[block], moved(blocks[block], number, kind, sigma)), "0")
 
-    environment = dict(os.environ, SPICE_USERINIT_DIR=spiceinit)
-    with ThreadPoolExecutor(max_workers=max(1, arguments.workers)) as pool:
-        charges = dict(zip(jobs, pool.map(lambda path: run(path, environment), jobs.values())))
+    charges = run_all(list(jobs), out, arguments.workers, spiceinit)
 
     slope = (charges["late"] - charges["early"]) / (2 * arguments.step_ps)
     if not slope > 0:

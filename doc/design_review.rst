@@ -78,7 +78,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - The loop bench uses nominal devices, so the static error misses the sampler, transconductor and tap-buffer offsets that dominate its budget.
      - high
      - A short fixed-seed mismatch run of the tap buffers, samplers and transconductor, whose worst timing offset is added to the loop's static error before both rows are judged.
-     - ``loop`` runs the offset deck on 16 fixed seeds in its own band and adds the worst offset to the nominal static error: 2.72 + 15.71 = 18.43 ps at tt, 5.56 + 16.71 = 22.27 ps at ss, 0.17 + 17.15 = 17.33 ps at ff, against 25 (``signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6``, commit 6da0969). The attempts that brought the offset down are in the design failure note on the detector path's offset under mismatch. ``make offset-shares`` at tt splits the offset's one-sigma value of 8.49 ps by device: the pump 7.62 ps, of which its two mirror diodes give 4.19 ps each, each tap buffer 2.37 ps and the sampler 1.70 ps (commit d8b44b2). A pump with diodes of four times the area halved the pump's share, but slowed the recovery of its mirror nodes, and the rebuilt sampler and the PTAT window each moved the fixed seeds enough to fail the static error row at ss, so all three stay out of this release (same note).
+     - ``loop`` runs the offset deck on 16 fixed seeds in its own band and adds the worst offset to the nominal static error: 2.72 + 15.71 = 18.43 ps at tt, 5.56 + 16.71 = 22.27 ps at ss, 0.17 + 17.15 = 17.33 ps at ff, against 25 (``signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6``, commit 6da0969). The attempts that brought the offset down are in the design failure note on the detector path's offset under mismatch. ``make offset-shares`` at tt splits the offset's one-sigma value of 8.49 ps by device: the pump 7.62 ps, of which its two mirror diodes give 4.19 ps each, each tap buffer 2.37 ps and the sampler 1.70 ps (commit d8b44b2, schematic). A pump with diodes of four times the area halved the pump's share, but slowed the recovery of its mirror nodes, and the rebuilt sampler and the PTAT window each moved the fixed seeds enough to fail the static error row at ss, so all three stay out of this release (same note).
    * - DR-14
      - Deterministic jitter timed against tap 0 at code 4 cancels the share of S0 and half the line, and reads half the real output jitter.
      - medium
