@@ -85,7 +85,7 @@ if {[catch {exec $python bench/logic/run.py logic 2>@stderr} caseLog]} {
     fail "cocotb cases ended abnormally"
 }
 set caseFigures [figures $caseLog]
-foreach name {cases failures bringup_locked below_range_reported} {
+foreach name {cases failures bringup_locked below_range_reported above_range_reported} {
     if {![dict exists $caseFigures $name]} {
         fail "cocotb cases printed no $name"
     }
@@ -107,6 +107,7 @@ if {$driverFailed != 0 || $driverPassed == 0} {
 puts "cases = [expr {[dict get $caseFigures cases] + 3}]"
 puts "failures = $failures"
 puts "below_range_reported = [dict get $caseFigures below_range_reported]"
+puts "above_range_reported = [dict get $caseFigures above_range_reported]"
 puts "reset_unknowns = $resetUnknowns"
 puts "bringup_locked = [dict get $caseFigures bringup_locked]"
 puts "driver_tests_passed = $driverPassed"
@@ -114,7 +115,7 @@ puts "driver_tests_failed = $driverFailed"
 puts "harness_tests_run = $harnessRun"
 puts "harness_tests_failed = $harnessFailed"
 dict for {name value} $caseFigures {
-    if {$name ni {cases failures bringup_locked below_range_reported}} {
+    if {$name ni {cases failures bringup_locked below_range_reported above_range_reported}} {
         puts "$name = $value"
     }
 }

@@ -52,7 +52,7 @@ module apb_regs #(
   localparam logic [1:0] PhaseIdle = 2'd0, PhaseTrack = 2'd2, PhaseFail = 2'd3;
 
   localparam logic [2:0] ReasonNone = 3'd0, ReasonNoRef = 3'd1, ReasonBelow = 3'd2,
-                         ReasonAbove = 3'd3;
+                         ReasonAbove = 3'd3, ReasonNoLock = 3'd6;
 
   logic        write, setup_read, start_write, accepted, present_before;
   logic [5:0]  word;
@@ -64,8 +64,9 @@ module apb_regs #(
   logic [31:0] read_word;
 
   assign word        = paddr[7:2];
+  // take writes to mapped words alone
   assign mapped      = word <= AddrPclkFreq && paddr[1:0] == 2'b00;
-  assign write       = psel && penable && pwrite;
+  assign write       = psel && penable && pwrite && mapped;
   assign setup_read  = psel && !penable && !pwrite;
   assign start_write = write && word == AddrCtrl && pwdata[1];
 
@@ -168,8 +169,16 @@ module apb_regs #(
             cal_fail <= 1'b1;
             reason   <= seq_reason;
           end else if (verdict_valid && seq_phase == PhaseTrack) begin
-            running  <= 1'b0;
-            cal_done <= 1'b1;
+            // finish done only with the line still locked
+            running <= 1'b0;
+            if (seq_locked && !seq_false_lock) begin
+              cal_done <= 1'b1;
+            end else begin
+              cal_fail   <= 1'b1;
+              reason     <= ReasonNoLock;
+              false_lock <= seq_false_lock;
+              abort      <= 1'b1;
+            end
           end
         end
       end

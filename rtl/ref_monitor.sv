@@ -100,8 +100,10 @@ module ref_monitor #(
     end
 
   // compare count times APB frequency with the window times each limit
-  // The sums take one frequency bit an APB cycle, which is 12 cycles against
-  // a 2 us window and saves two multipliers. Step 12 holds the result.
+  // The sums take one frequency bit an APB cycle, which saves two multipliers,
+  // and step 12 holds the result. A compare starts only once the last one has
+  // ended, because a window shorter than the compare would otherwise restart
+  // it at every window and no verdict would ever come.
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
       step       <= 4'd13;
@@ -113,7 +115,7 @@ module ref_monitor #(
       high_sum   <= '0;
     end else if (restart) begin
       step <= 4'd13;
-    end else if (judge) begin
+    end else if (judge && step == 4'd13) begin
       step       <= 4'd0;
       multiplier <= pclk_freq;
       count_term <= 21'(window_count);

@@ -2,10 +2,6 @@
 
 #include "dll.h"
 
-/* APB clock limits of the PCLK_FREQ field, in sixteenths of a MHz */
-#define PCLK_FREQ_MIN 16u
-#define PCLK_FREQ_MAX 4095u
-
 static int bus_ok(const struct dll_bus *bus)
 {
     return bus != 0 && bus->read32 != 0 && bus->write32 != 0;
@@ -24,10 +20,11 @@ int dll_enable(const struct dll_bus *bus, uint32_t pclk_hz)
     if (!bus_ok(bus))
         return DLL_ERR_ARG;
 
+    if (pclk_hz < DLL_PCLK_HZ_MIN || pclk_hz > DLL_PCLK_HZ_MAX)
+        return DLL_ERR_ARG;
+
     /* round the APB clock to sixteenths of a MHz */
     freq = (uint32_t)(((uint64_t)pclk_hz * 16u + 500000u) / 1000000u);
-    if (freq < PCLK_FREQ_MIN || freq > PCLK_FREQ_MAX)
-        return DLL_ERR_ARG;
 
     bus->write32(DLL_PCLK_FREQ, freq);
     bus->write32(DLL_CTRL, ctrl_settings(bus) | DLL_CTRL_EN);
@@ -64,6 +61,13 @@ int dll_calibrate(const struct dll_bus *bus, unsigned max_polls, unsigned *reaso
         return DLL_ERR_TIMEOUT;
     if ((status & DLL_STATUS_CAL_FAIL) || !(status & DLL_STATUS_CAL_DONE))
         return DLL_ERR_FAIL;
+
+    /* a line that left lock after CAL_DONE carries no reason of its own */
+    if (!(status & DLL_STATUS_LOCKED)) {
+        if (*reason == DLL_REASON_NONE)
+            *reason = DLL_REASON_NO_LOCK;
+        return DLL_ERR_FAIL;
+    }
     return DLL_OK;
 }
 

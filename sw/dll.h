@@ -49,6 +49,13 @@ enum dll_error {
     DLL_ERR_FAIL = -3
 };
 
+/* APB clock range of dll_enable
+ * At 8 MHz the frequency window is 16 APB cycles, which holds the range compare
+ * of 14. Below it the field's rounding grows past what the 3% range guard has
+ * left once it has covered an APB clock 1% off and the count's quantization. */
+#define DLL_PCLK_HZ_MIN  8000000u
+#define DLL_PCLK_HZ_MAX  255968749u
+
 #define DLL_ID_VALUE     0x444C4C01u
 #define DLL_PHASE_CODES  64u
 #define DLL_BANDS        8u

@@ -95,6 +95,21 @@ int main(void)
     rc = dll_enable(&bus, 300000000u);
     check(rc == DLL_ERR_ARG && writes == 0, "APB clock of 300 MHz is refused and writes nothing");
     reset_fake();
+    rc = dll_enable(&bus, 1000000u);
+    check(rc == DLL_ERR_ARG && writes == 0, "APB clock of 1 MHz is refused and writes nothing");
+    reset_fake();
+    rc = dll_enable(&bus, DLL_PCLK_HZ_MIN - 1u);
+    check(rc == DLL_ERR_ARG && writes == 0, "APB clock just under 8 MHz is refused and writes nothing");
+    reset_fake();
+    rc = dll_enable(&bus, DLL_PCLK_HZ_MIN);
+    check(rc == DLL_OK && writes == 2 && written_values[0] == 128, "8 MHz APB clock writes 128");
+    reset_fake();
+    rc = dll_enable(&bus, DLL_PCLK_HZ_MAX);
+    check(rc == DLL_OK && written_values[0] == 4095, "255.97 MHz APB clock writes 4095");
+    reset_fake();
+    rc = dll_enable(&bus, DLL_PCLK_HZ_MAX + 1u);
+    check(rc == DLL_ERR_ARG && writes == 0, "APB clock past the field is refused and writes nothing");
+    reset_fake();
     rc = dll_enable(&bus, 50000000u);
     check(rc == DLL_OK && writes == 2 && written_offsets[0] == DLL_PCLK_FREQ &&
           written_values[0] == 800 && written_offsets[1] == DLL_CTRL &&
@@ -137,6 +152,24 @@ int main(void)
     final_status = DLL_STATUS_CAL_DONE | DLL_STATUS_LOCKED;
     rc = dll_calibrate(&bus, 25, &reason);
     check(rc == DLL_OK && reason == DLL_REASON_NONE, "a calibration that ends locked returns OK");
+    reset_fake();
+    busy_reads = 2;
+    final_status = DLL_STATUS_CAL_DONE;
+    rc = dll_calibrate(&bus, 25, &reason);
+    check(rc == DLL_ERR_FAIL && reason == DLL_REASON_NO_LOCK,
+          "CAL_DONE without LOCKED fails with NO_LOCK");
+    reset_fake();
+    busy_reads = 2;
+    final_status = DLL_STATUS_CAL_DONE | DLL_STATUS_FALSE_LOCK;
+    rc = dll_calibrate(&bus, 25, &reason);
+    check(rc == DLL_ERR_FAIL && reason == DLL_REASON_NO_LOCK,
+          "CAL_DONE with FALSE_LOCK and LOCKED clear fails");
+    reset_fake();
+    busy_reads = 2;
+    final_status = DLL_STATUS_CAL_FAIL | DLL_STATUS_FALSE_LOCK | (DLL_REASON_NO_LOCK << 5);
+    rc = dll_calibrate(&bus, 25, &reason);
+    check(rc == DLL_ERR_FAIL && reason == DLL_REASON_NO_LOCK,
+          "a line lost before the range verdict fails with NO_LOCK");
 
     /* status fields */
     reset_fake();

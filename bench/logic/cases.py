@@ -5,16 +5,19 @@ import random
 import cocotb
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
-from harness import (ABOVE_RANGE, BELOW_RANGE, CAL_BUSY, CAL_DONE, CAL_FAIL, CAL_START, CTRL,
-                     DLL_ERR_ARG, DLL_ERR_FAIL, DLL_ERR_TIMEOUT, DLL_OK, EN, FALSE_LOCK, ID,
-                     ID_VALUE, LOCKED, NO_BAND, NO_LOCK, NO_REF, PCLK_FREQ, REF_PRESENT, STATUS,
-                     VHI_TIMEOUT, Bench, StaticLine, Watch, band_of, bridge, model_line,
-                     reason_of, record)
-from measure import decode_phase, toward
+from harness import (ABOVE_RANGE, BAND, BELOW_RANGE, CAL_BUSY, CAL_DONE, CAL_FAIL, CAL_START,
+                     CTRL, DLL_ERR_ARG, DLL_ERR_FAIL, DLL_ERR_TIMEOUT, DLL_OK, EN, FALSE_LOCK, ID,
+                     ID_VALUE, LOCK_CFG, LOCKED, NO_BAND, NO_LOCK, NO_REF, PCLK_FREQ, PHASE,
+                     REF_PRESENT, STATUS, VHI_TIMEOUT, Bench, StaticLine, Watch, band_of, bridge,
+                     driver_accepts_pclk, model_line, reason_of, record)
+from measure import decode_phase, lowest_accepted, toward
 
 POLLS = 4000
 SEED = 20260
 LOCK_WINDOW = 1 / 16
+TRACK = 5
+PCLK_OFFSET = 0.01
+RANGE_BUDGET_US = 40
 
 
 async def bring_up(bench, polls=POLLS):
@@ -451,6 +454,154 @@ async def range_edges(dut):
             verdicts.append(code)
             bench.stop()
     record("range_edges", runs=len(verdicts))
+
+
+def polls_for(bench, time_us):
+    """Driver polls that take at least time_us, at two APB cycles or more a poll."""
+    return max(20, round(time_us * 1e-6 * bench.pclk_hz / 2))
+
+
+async def range_run(dut, fin_mhz, pclk_hz, pclk_offset, seed):
+    """Bring up at fin_mhz with the driver told pclk_hz and the APB clock pclk_offset off."""
+    fin_hz = fin_mhz * 1e6
+    line, _ = model_line(fin_hz)
+    bench = Bench(dut, pclk_hz=pclk_hz, seed=seed, pclk_offset=pclk_offset)
+    await bench.start(line, fin_hz)
+    code, reason = await bring_up(bench, polls=polls_for(bench, RANGE_BUDGET_US))
+    status = await bench.apb.read(STATUS)
+    count = (await bench.apb.read(PCLK_FREQ) >> 16) & 0xFFF
+    dut._log.info("%d MHz input, APB clock %.4f MHz told %.4f MHz: driver %d, reason %d, "
+                  "status 0x%03x, count %d", fin_mhz, pclk_hz * (1 + pclk_offset) / 1e6,
+                  pclk_hz / 1e6, code, reason, status, count)
+    bench.stop()
+    return code, reason, status, count, line
+
+
+async def in_range_runs(dut, pclk_hz, seed):
+    """600 and 800 MHz with the APB clock 1% fast and 1% slow must both end locked."""
+    counts = {}
+    for fin_mhz in (600, 800):
+        for offset in (PCLK_OFFSET, -PCLK_OFFSET):
+            code, reason, status, count, line = await range_run(dut, fin_mhz, pclk_hz, offset,
+                                                                seed)
+            assert code == DLL_OK, (fin_mhz, offset, code, reason)
+            assert status & LOCKED and status & CAL_DONE and not status & CAL_FAIL, hex(status)
+            assert_locked_at_half_period(line, fin_mhz * 1e6)
+            counts[(fin_mhz, offset)] = count
+    return counts
+
+
+@cocotb.test(timeout_time=80, timeout_unit="us")
+async def pclk_tolerance(dut):
+    counts = await in_range_runs(dut, 50e6, SEED + 13)
+    record("pclk_tolerance", count_600_fast=counts[(600, PCLK_OFFSET)],
+           count_600_slow=counts[(600, -PCLK_OFFSET)], count_800_fast=counts[(800, PCLK_OFFSET)],
+           count_800_slow=counts[(800, -PCLK_OFFSET)])
+
+
+@cocotb.test(timeout_time=500, timeout_unit="us")
+async def lowest_pclk(dut):
+    # ask the driver for its lowest APB clock
+    lowest_hz = lowest_accepted(driver_accepts_pclk, 1, 50_000_000)
+    dut._log.info("lowest APB clock that the driver takes: %d Hz", lowest_hz)
+
+    # in range with the clock 1% off, and a verdict on each side
+    counts = await in_range_runs(dut, lowest_hz, SEED + 14)
+    for fin_mhz, expected in ((550, BELOW_RANGE), (850, ABOVE_RANGE)):
+        code, reason, status, count, _ = await range_run(dut, fin_mhz, lowest_hz, 0.0,
+                                                         SEED + 14)
+        assert code == DLL_ERR_FAIL and reason == expected, (fin_mhz, code, reason)
+        assert not status & LOCKED, hex(status)
+    record("lowest_pclk", lowest_mhz=lowest_hz / 1e6, count_600_fast=counts[(600, PCLK_OFFSET)],
+           count_800_slow=counts[(800, -PCLK_OFFSET)])
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def short_window(dut):
+    # a 1 MHz APB clock written straight to PCLK_FREQ makes a window of 2 APB cycles
+    fin_hz = 700e6
+    bench = Bench(dut, pclk_hz=1e6, seed=SEED + 15)
+    await bench.start(StaticLine(4, fin_hz), fin_hz)
+    await bench.apb.write(PCLK_FREQ, 16)
+    await bench.apb.write(CTRL, EN | CAL_START)
+    start_ns = bench.now_ns()
+    status = CAL_BUSY
+    while status & CAL_BUSY and bench.now_ns() - start_ns < 60_000:
+        status = await bench.apb.read(STATUS)
+    count = (await bench.apb.read(PCLK_FREQ) >> 16) & 0xFFF
+    dut._log.info("1 MHz APB clock: status 0x%03x after %.1f us, count %d", status,
+                  (bench.now_ns() - start_ns) / 1000, count)
+    assert not status & CAL_BUSY, "no verdict within 60 us"
+    assert status & CAL_DONE and status & LOCKED, hex(status)
+    assert abs(count - 175) <= 2, f"window count {count}, expected 175"
+    record("short_window", verdict_us=(bench.now_ns() - start_ns) / 1000, window_count=count)
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def lock_lost_before_verdict(dut):
+    fin_hz = 700e6
+    line, _ = model_line(fin_hz)
+    bench = Bench(dut, seed=SEED + 16)
+    await bench.start(line, fin_hz)
+    watch = Watch(dut)
+    times = {}
+
+    # force the taps to a harmonic reading once the sequencer tracks
+    async def force_at_track():
+        while int(dut.start_up.state.value) != TRACK:
+            await dut.start_up.state.value_change
+        times["forced"] = bench.now_ns()
+        times["verdict_before"] = int(dut.monitor.verdict_valid.value)
+        bench.reference.forced["harm"] = (0, 1, 0)
+        await RisingEdge(dut.monitor.verdict_valid)
+        times["verdict"] = bench.now_ns()
+
+    cocotb.start_soon(force_at_track())
+    code, reason = await bring_up(bench)
+    status = await bench.apb.read(STATUS)
+    dut._log.info("taps forced to 010 in Track: driver %d, reason %d, status 0x%03x", code,
+                  reason, status)
+    assert "verdict" in times and times["verdict_before"] == 0, "the verdict came first"
+    assert code == DLL_ERR_FAIL and reason == NO_LOCK, (code, reason)
+    assert status & CAL_FAIL and status & FALSE_LOCK, hex(status)
+    assert not status & (CAL_DONE | LOCKED), hex(status)
+    assert not watch.ever_locked(), "LOCKED rose"
+    await ClockCycles(dut.pclk, 20)
+    assert int(dut.ctl_reset.value) == 1, "line not parked after the failure"
+
+    # a clean line calibrates again
+    del bench.reference.forced["harm"]
+    code, reason = await calibrate(bench)
+    assert code == DLL_OK, (code, reason)
+    record("lock_lost_before_verdict", reason=reason_of(status),
+           lead_ns=times["verdict"] - times["forced"])
+
+
+@cocotb.test(timeout_time=20, timeout_unit="us")
+async def unaligned_write(dut):
+    fin_hz = 700e6
+    bench = Bench(dut, seed=SEED + 17)
+    await bench.start(StaticLine(4, fin_hz), fin_hz)
+    offsets = (CTRL, STATUS, BAND, PHASE, LOCK_CFG, PCLK_FREQ)
+    before = [await bench.apb.read(offset) for offset in offsets]
+
+    # write each register's unaligned offsets and an unmapped word
+    writes = [(CTRL + 2, 0x3), (CTRL + 1, 0xF), (CTRL + 3, 0x3), (BAND + 1, 0x7),
+              (PHASE + 2, 0x3F), (LOCK_CFG + 1, 0x0FFFFFFF), (PCLK_FREQ + 3, 0x10), (0x40, 0x3)]
+    for offset, value in writes:
+        await bench.apb.master.write(offset, value, error_expected=True)
+    await ClockCycles(dut.pclk, 40)
+    after = [await bench.apb.read(offset) for offset in offsets]
+    dut._log.info("registers before %s, after %s", [hex(v) for v in before],
+                  [hex(v) for v in after])
+    assert after == before, f"{[hex(v) for v in after]} after writes in error"
+    assert int(dut.en.value) == 0 and int(dut.registers.cal_pending.value) == 0
+
+    # an unaligned read answers an error and zero, and an aligned write still lands
+    assert await bench.apb.master.read(CTRL + 2, error_expected=True) == 0
+    await bench.apb.write(PHASE, 5)
+    assert await bench.apb.read(PHASE) == 5
+    record("unaligned_write", writes=len(writes))
 
 
 @cocotb.test(timeout_time=60, timeout_unit="us")

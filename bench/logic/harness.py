@@ -250,6 +250,15 @@ class Driver:
         return self.lib.dll_ref_present(ctypes.byref(self.bus))
 
 
+
+def driver_accepts_pclk(pclk_hz):
+    """True when the driver's dll_enable takes this APB clock, asked on a bus that keeps nothing."""
+    lib = ctypes.CDLL(os.environ["LOGIC_DRIVER"])
+    lib.dll_enable.restype = ctypes.c_int
+    quiet = Driver.Bus(Driver.READ(lambda offset: 0), Driver.WRITE(lambda offset, value: None))
+    return lib.dll_enable(ctypes.byref(quiet), ctypes.c_uint32(int(pclk_hz))) == DLL_OK
+
+
 class Watch:
     """Records the times at which register-block status bits change."""
 
@@ -289,19 +298,24 @@ class Watch:
 
 
 class Bench:
-    """One DUT set-up: APB clock, reset, reference, APB master and driver."""
+    """One DUT set-up: APB clock, reset, reference, APB master and driver.
 
-    def __init__(self, dut, pclk_hz=50e6, seed=1):
+    pclk_hz is the APB clock that the driver is told. The clock itself runs
+    pclk_offset faster (0.01 is 1% fast, -0.01 is 1% slow).
+    """
+
+    def __init__(self, dut, pclk_hz=50e6, seed=1, pclk_offset=0.0):
         self.dut = dut
         self.pclk_hz = pclk_hz
+        self.pclk_offset = pclk_offset
         self.seed = seed
         self.reference = None
         self.clock = None
 
     async def start(self, line, fin_hz, reference_running=True):
         dut = self.dut
-        period_ps = round(1e12 / self.pclk_hz)
-        self.clock = Clock(dut.pclk, period_ps, unit="ps")
+        period_fs = 2 * round(FS_PER_S / (2 * self.pclk_hz * (1 + self.pclk_offset)))
+        self.clock = Clock(dut.pclk, period_fs, unit="fs")
         self.clock.start()
         dut.presetn.value = 0
         dut.psel.value = 0

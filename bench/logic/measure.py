@@ -27,3 +27,19 @@ def toward(code, target):
     if distance == 0:
         return 0
     return 1 if distance <= 32 else -1
+
+
+def lowest_accepted(accepts, refused, accepted):
+    """Lowest integer at which accepts() turns true, by bisection between two known ends.
+
+    accepts(refused) must be false and accepts(accepted) true, or the search cannot start.
+    """
+    if accepts(refused) or not accepts(accepted):
+        raise ValueError(f"no change from refused to accepted between {refused} and {accepted}")
+    while accepted - refused > 1:
+        middle = (refused + accepted) // 2
+        if accepts(middle):
+            accepted = middle
+        else:
+            refused = middle
+    return accepted

@@ -119,6 +119,15 @@ def print_figure(name, value):
         print(f"{name} = {int(value)}")
 
 
+def range_reported(passed, figures):
+    """1 for each side of the range whose case passed and recorded its failure report."""
+    def reported(case):
+        return int(passed.get(case, False) and figures.get(case, {}).get("reported", 0) == 1)
+
+    return {"below_range_reported": reported("below_range_550"),
+            "above_range_reported": reported("above_range_850")}
+
+
 def logic_bench(params_path, only=None):
     passed, figures = run_cases("cases", params_path, only)
     failures = [name for name, ok in passed.items() if not ok]
@@ -129,8 +138,8 @@ def logic_bench(params_path, only=None):
     print_figure("failures", len(failures))
     print_figure("bringup_locked", all(passed.get(f"bringup_{mhz}", False)
                                        for mhz in (600, 700, 800)))
-    print_figure("below_range_reported", passed.get("below_range_550", False) and
-                 figures.get("below_range_550", {}).get("reported", 0) == 1)
+    for name, value in range_reported(passed, figures).items():
+        print_figure(name, value)
     for name, ok in passed.items():
         print_figure(f"{name}_passed", ok)
         for key, value in figures.get(name, {}).items() if ok else ():

@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 sys.path.insert(0, os.path.join(ROOT, "bench", "logic"))
 
 import run  # noqa: E402
-from measure import decode_phase, toward  # noqa: E402
+from measure import decode_phase, lowest_accepted, toward  # noqa: E402
 
 RESULTS = """<testsuites><testsuite name="cases">
 <testcase name="bringup_600" classname="cases"/>
@@ -48,6 +48,36 @@ class Toward(unittest.TestCase):
         self.assertEqual(toward(0, 63), -1)
         self.assertEqual(toward(0, 32), 1)
         self.assertEqual(toward(0, 33), -1)
+
+
+class LowestAccepted(unittest.TestCase):
+    def test_known_threshold(self):
+        self.assertEqual(lowest_accepted(lambda hz: hz >= 7968750, 1, 50_000_000), 7968750)
+        self.assertEqual(lowest_accepted(lambda hz: hz >= 2, 1, 50_000_000), 2)
+        self.assertEqual(lowest_accepted(lambda hz: hz >= 50_000_000, 1, 50_000_000), 50_000_000)
+
+    def test_no_change_fails(self):
+        with self.assertRaises(ValueError):
+            lowest_accepted(lambda hz: True, 1, 50_000_000)
+        with self.assertRaises(ValueError):
+            lowest_accepted(lambda hz: False, 1, 50_000_000)
+
+
+class RangeReported(unittest.TestCase):
+    def test_each_side_in_both_orders(self):
+        figures = {"below_range_550": {"reported": 1}, "above_range_850": {"reported": 1}}
+        first = run.range_reported({"below_range_550": True, "above_range_850": False}, figures)
+        second = run.range_reported({"below_range_550": False, "above_range_850": True}, figures)
+        self.assertEqual(first, {"below_range_reported": 1, "above_range_reported": 0})
+        self.assertEqual(second, {"below_range_reported": 0, "above_range_reported": 1})
+
+    def test_missing_case_or_figure_reads_zero(self):
+        self.assertEqual(run.range_reported({}, {}),
+                         {"below_range_reported": 0, "above_range_reported": 0})
+        passed = {"below_range_550": True, "above_range_850": True}
+        figures = {"below_range_550": {"reason": 2}, "above_range_850": {"reported": 0}}
+        self.assertEqual(run.range_reported(passed, figures),
+                         {"below_range_reported": 0, "above_range_reported": 0})
 
 
 class Results(unittest.TestCase):
