@@ -128,7 +128,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - A 550 MHz input locks at tt, where the slowest band reaches 375 MHz, so calibration reports no failure below the range, and the same input rails at ff.
      - high
      - The reference monitor counts ``clk_logic`` over a fixed APB window, and calibration fails with a below-range or above-range reason outside 600 to 800 MHz with a guard for the APB clock's tolerance.
-     - Logic bench cases ``below_range_550`` and ``above_range_850``, row ``calibration_failure`` (``make bringup``, commit 393108d).
+     - Logic bench cases ``below_range_550`` and ``above_range_850``, row ``calibration_failure`` (``make bringup``, commit 393108d). The above-range case has its own project row, ``calibration_above_range`` (``make bringup``, commit 321f4ea).
    * - DR-24
      - ``CAL_START`` written before the reference starts ends with ``LOCKED``, ``CAL_DONE`` and ``CAL_FAIL`` with ``NO_REF`` all set.
      - high
@@ -144,3 +144,18 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - medium
      - The 600 MHz rows carry ``at``, their 800 MHz twins share the default run, and only the 800 MHz run fits the model and runs the offsets, once a corner.
      - CI wall and CPU time in each closing note.
+   * - DR-32
+     - With ``PCLK_FREQ`` at 16 (an APB clock near 1 MHz) calibration at 600 and 850 MHz never ends, because the window of ``PCLK_FREQ`` / 8 APB cycles is shorter than the range compare and each window restarts it. The driver accepts 1 MHz, where the field's rounding alone (3.1%) takes the whole 3% guard.
+     - high
+     - A compare starts only once the last one has ended, and the driver refuses an APB clock under 8 MHz, where the window of 16 APB cycles holds the compare and the guard still covers an APB clock 1% off, the field's rounding and the count's quantization.
+     - Logic bench cases ``lowest_pclk`` (the lowest clock that the driver takes, 600 and 800 MHz with the APB clock 1% fast and 1% slow, 550 and 850 MHz), ``short_window`` (``PCLK_FREQ`` of 16 written directly at 1 MHz) and ``pclk_tolerance`` (50 MHz, 1% either way), ``make bringup``, commit 321f4ea. With the RTL and driver of commit 6b0dc61 ``lowest_pclk`` and ``short_window`` fail (driver time-out with reason 0, ``CAL_BUSY`` still set after 62 us at 1 MHz) and ``pclk_tolerance`` passes.
+   * - DR-33
+     - At 700 MHz with the tap flops forced to 010 once the sequencer enters Track, about 1 us before the range verdict, ``dll_calibrate`` returns success with ``STATUS`` 0xc14 (``CAL_DONE`` and ``FALSE_LOCK`` set, ``LOCKED`` clear).
+     - high
+     - With an in-range verdict and the sequencer in Track, the register block sets ``CAL_DONE`` only with the line locked and no false lock, and otherwise fails with ``NO_LOCK`` and parks the line. The driver also requires ``LOCKED``.
+     - Logic bench case ``lock_lost_before_verdict`` and the driver's tests, ``make bringup``, commit 321f4ea. With the RTL and driver of commit 6b0dc61 the case fails with the driver's success and ``STATUS`` 0xc14.
+   * - DR-34
+     - A write of 0x3 to offset 0x02 raises ``pslverr``, yet ``CTRL`` reads back 0x3 and a calibration starts, because writes decode ``paddr[7:2]`` alone.
+     - medium
+     - A write lands only at a mapped, word-aligned offset, so an access that raises ``pslverr`` changes nothing.
+     - Logic bench case ``unaligned_write`` (unaligned writes to every register and an unmapped write), ``make bringup``, commit 321f4ea. With the RTL of commit 6b0dc61 it fails, ``CTRL`` reading 0x1 and ``STATUS`` 0xb02 after the writes.

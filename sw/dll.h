@@ -50,9 +50,10 @@ enum dll_error {
 };
 
 /* APB clock range of dll_enable
- * At 8 MHz the frequency window is 16 APB cycles, which holds the range compare
- * of 14. Below it the field's rounding grows past what the 3% range guard has
- * left once it has covered an APB clock 1% off and the count's quantization. */
+ * At 8 MHz the frequency window is 16 APB cycles, longer than the 13 of the
+ * range compare. Below it the rounding of PCLK_FREQ grows past what the 3%
+ * range guard has left once it covers an APB clock 1% off and the count's
+ * quantization of 2 cycles. */
 #define DLL_PCLK_HZ_MIN  8000000u
 #define DLL_PCLK_HZ_MAX  255968749u
 

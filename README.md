@@ -51,7 +51,7 @@ At tt 700 MHz (`make loop FIN=700e6`, commit ee63e39, previous pump) the loop lo
 | lock time from reset release, worst of 16 presets (us) | at most 4 | 2.84 | 2.84 | 2.84 | same |
 | false locks, presets that lock (of 16) | 0, 16 | 0, 16 | 0, 16 | 0, 16 | same |
 | drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | not all, worst error 23.0 ps | 6 | 4, the two at 800 MHz lose lock | same |
-| logic cases, failures, unknown outputs after reset | | 20, 0, 0 | | | `make bringup`, commit 393108d |
+| logic cases, failures, unknown outputs after reset | | 25, 0, 0 | | | `make bringup` on a clean clone of commit 321f4ea |
 
 ### Blocks
 

@@ -8,15 +8,15 @@ The control logic in `rtl/` brings the loop up and keeps watch on it. It runs on
 
 The C driver in `sw/` does every step below through two register access functions that your platform supplies (`read32` and `write32`, by byte offset). Build it with `make -C sw`, which also builds and runs its tests with `make -C sw test`.
 
-1. Call `dll_enable(bus, pclk_hz)`. It writes the APB clock's frequency to `PCLK_FREQ` and sets `EN`, which turns the bias on. The divider is released 16 APB cycles later.
-2. Call `dll_calibrate(bus, max_polls, &reason)`. It writes `CAL_START` and polls `STATUS` until `CAL_BUSY` clears, at most `max_polls` times. It returns `DLL_OK` when the loop is locked, `DLL_ERR_FAIL` with the reason code when calibration failed, and `DLL_ERR_TIMEOUT` when the poll count ran out (with the reason read at the last poll, such as `NO_REF`).
+1. Call `dll_enable(bus, pclk_hz)`. It writes the APB clock's frequency to `PCLK_FREQ` and sets `EN`, which turns the bias on. The divider is released 16 APB cycles later. The APB clock must be at least 8 MHz (`DLL_PCLK_HZ_MIN`), for the reason given under Calibration.
+2. Call `dll_calibrate(bus, max_polls, &reason)`. It writes `CAL_START` and polls `STATUS` until `CAL_BUSY` clears, at most `max_polls` times. It returns `DLL_OK` only when both `CAL_DONE` and `LOCKED` are set, `DLL_ERR_FAIL` with the reason code when calibration failed, and `DLL_ERR_TIMEOUT` when the poll count ran out (with the reason read at the last poll, such as `NO_REF`). If `CAL_DONE` is set but `LOCKED` is clear, because the line left lock after the calibration, it returns `DLL_ERR_FAIL` with `NO_LOCK`.
 3. Call `dll_set_phase(bus, code)` to move the transmit clock. The code steps to its new value one LSB a logic cycle.
 
 You can write `CAL_START` before the reference starts. The request waits, `STATUS` shows `CAL_FAIL` with `NO_REF` meanwhile, and the calibration runs as soon as the reference appears. Its own result then replaces the `NO_REF` failure.
 
 | Function | Does | Refuses, writing nothing |
 |---|---|---|
-| `dll_enable(bus, pclk_hz)` | writes `PCLK_FREQ` and sets `EN` | an APB clock outside 1 to 255.9 MHz |
+| `dll_enable(bus, pclk_hz)` | writes `PCLK_FREQ` and sets `EN` | an APB clock under 8 MHz or over 255.97 MHz |
 | `dll_disable(bus)` | clears `EN` | |
 | `dll_calibrate(bus, max_polls, &reason)` | writes `CAL_START` and polls `CAL_BUSY` | `max_polls` of 0, no `reason` pointer |
 | `dll_set_phase(bus, code)` | writes `PHASE` | a code above 63 |
@@ -33,13 +33,27 @@ A calibration starts when the sequencer takes a request. The sequencer holds `ct
 
 The lock detector declares lock after `LOCK_COUNT` logic cycles in a row in which the tap flops read 000, the short flop reads 0 and `vctl` lies inside the window (`at_lo` and `at_hi` both 0). The line flags pass through two-flop synchronisers first. If lock does not come within `SLEW_TIMEOUT` logic cycles of the release, calibration fails with `VHI_TIMEOUT` when `at_hi` is set and with `NO_LOCK` otherwise, and `ctl_reset` is asserted again.
 
-At the same time the reference monitor measures the reference. It counts logic clock cycles over a window of 2 us, timed by the APB clock from `PCLK_FREQ`. Calibration fails with `BELOW_RANGE` under 582 MHz and with `ABOVE_RANGE` over 824 MHz. That is the range of 600 to 800 MHz with a guard of 3%, which covers an APB clock within 1% of `PCLK_FREQ`, the field's rounding and the count's quantization of 2 cycles. The band search's own outcomes are second reasons. A calibration ends with `CAL_DONE` only once the loop is locked and the frequency is in range, so `LOCKED` never shows for an input out of range. On a range failure the sequencer asserts `ctl_reset` and the line stays parked.
+At the same time the reference monitor measures the reference. It counts logic clock cycles over a window of 2 us, timed by the APB clock from `PCLK_FREQ`, and then compares the count with the range in a serial compare that takes 13 APB cycles. Calibration fails with `BELOW_RANGE` under 582 MHz and with `ABOVE_RANGE` over 824 MHz. That is the range of 600 to 800 MHz with a guard of 3%. The band search's own outcomes are second reasons. On a range failure the sequencer asserts `ctl_reset` and the line stays parked.
 
-The window restarts on every `CAL_START` write and whenever the reference appears, so the verdict always belongs to the calibration that was requested.
+The range verdict decides how a calibration ends. Once it is in range and the sequencer has reached lock, calibration ends with `CAL_DONE` if the line is still locked with no false lock. If the line has left lock by then, it fails with `NO_LOCK`, `FALSE_LOCK` is set when the lock detector saw the line leave, and `ctl_reset` parks the line. `LOCKED` therefore never shows for an input out of range, nor for a calibration that lost lock before its verdict.
+
+The window restarts on every `CAL_START` write and whenever the reference appears, so the verdict always belongs to the calibration that was requested. A compare starts only once the last one has ended, so a window that ends while a compare runs is skipped, and even a window shorter than the compare gets a verdict.
+
+### APB clock
+
+The guard must cover an APB clock up to 1% off the frequency given to `dll_enable`, the rounding of `PCLK_FREQ` to a sixteenth of a MHz, and the count's quantization of 2 cycles (1.3% of the 150 cycles at 600 MHz). The rounding grows as the APB clock falls, so the driver refuses a clock under 8 MHz. Worked out for every value of `PCLK_FREQ` from 128 up, the three together leave at least 0.2% of the guard, the least at 8.44 MHz (`PCLK_FREQ` 135), where the window of 16 APB cycles lasts 1.9 us. At 8 MHz the window is 16 APB cycles, longer than the compare. A lower `PCLK_FREQ` written directly still gets a verdict, but the guard may then be too small for the rounding.
+
+| APB clock | `PCLK_FREQ` | Window (APB cycles) | Rounding of `PCLK_FREQ` |
+|---|---|---|---|
+| 8 MHz, lowest that the driver takes | 128 | 16 | at most 0.4% |
+| 50 MHz, reset value | 800 | 100 | at most 0.06% |
+| 255.97 MHz, highest | 4095 | 511 | at most 0.01% |
+
+In the logic bench (`make bringup`, commit 321f4ea) case `lowest_pclk` finds 8 MHz as the lowest clock that the driver takes. There, with the APB clock 1% fast, 600 MHz counts 148 cycles against the 145.5 below which it fails, and with it 1% slow, 800 MHz counts 202 against the 206 above which it fails.
 
 ### Lock time
 
-The lock time from reset release is set by the frequency window, not by the loop. This is the timeline of the bring-up at 600 MHz with a 50 MHz APB clock in the logic bench (case `bringup_600`, around the typical model parameters), where the search takes all four probes and picks band 7:
+The lock time from reset release is set by the frequency window, not by the loop. This is the timeline of the bring-up at 600 MHz with a 50 MHz APB clock in the logic bench, around the typical model parameters, where the search takes all four probes and picks band 6. The band and the end come from case `bringup_600` (`make bringup`, commit 321f4ea), and the steps from the same set-up run with its signals logged (a cocotb module outside the project, at commit 321f4ea):
 
 | Step | Ends at |
 |---|---|
@@ -49,8 +63,8 @@ The lock time from reset release is set by the frequency window, not by the loop
 | sequencer takes the request | 0.73 us |
 | clamp wait of 32 logic cycles | 1.17 us |
 | four probes | 1.81 us |
-| climb and 32 clean logic cycles | 2.27 us |
-| window ends, range compared in 12 APB cycles | 2.86 us |
+| climb and 32 clean logic cycles | 2.28 us |
+| window ends at 2.58 us, range compared | 2.86 us |
 | `CAL_DONE` and `LOCKED` | 2.88 us |
 
 A faster APB clock shortens every step that counts APB cycles. The row `lock_time` (at most 4 us) is judged by `bench/logic/run.py model` around the fitted model.
@@ -65,7 +79,8 @@ The code written to `PHASE` crosses to the logic clock as a held word. The stepp
 |---|---|
 | no reference | `REF_PRESENT` clear, `CAL_FAIL` with `NO_REF` while `EN` is set and `LOCKED` clear. A request waits with `CAL_BUSY` set. |
 | reference lost after lock | Within 40 APB cycles `REF_PRESENT` and `LOCKED` clear and `CAL_FAIL` is set with `NO_REF`. The logic clock domain is held in reset with the line parked, so you must recalibrate when the reference returns. |
-| line leaves lock (taps not 000, short flop set, or `vctl` at a window edge for two logic cycles) | `FALSE_LOCK` set and `LOCKED` clear. `LOCKED` comes back after `LOCK_COUNT` clean cycles, and `FALSE_LOCK` stays until the next `CAL_START`. |
+| line leaves lock (taps not 000, short flop set, or `vctl` at a window edge for two logic cycles) after `CAL_DONE` | `FALSE_LOCK` set and `LOCKED` clear. `LOCKED` comes back after `LOCK_COUNT` clean cycles, and `FALSE_LOCK` stays until the next `CAL_START`. |
+| line leaves lock before the range verdict | `CAL_FAIL` with `NO_LOCK` and `FALSE_LOCK` set, `CAL_DONE` and `LOCKED` clear, and the line parked with `ctl_reset` |
 | `CAL_START` written while locked | at once `CAL_BUSY` set and `CAL_DONE`, `CAL_FAIL`, `FALSE_LOCK` and `LOCKED` clear |
 | manual band that cannot reach half a period | `CAL_FAIL` with `VHI_TIMEOUT` or `NO_LOCK`, never `LOCKED`, because a railed `vctl` keeps the lock detector from counting |
 | `HOLD` set | The line is parked with `ctl_reset`, a running calibration ends with neither `CAL_DONE` nor `CAL_FAIL`, and requests wait. |
@@ -73,7 +88,7 @@ The code written to `PHASE` crosses to the logic clock as a held word. The stepp
 
 ## Registers
 
-Every register is 32 bits wide at a word-aligned byte offset. The block answers with no wait states (`pready` is tied high) and registers its read data in the setup phase. An access to an unmapped or unaligned offset sets `pslverr` and reads 0. Writes to read-only fields are ignored.
+Every register is 32 bits wide at a word-aligned byte offset. The block answers with no wait states (`pready` is tied high) and registers its read data in the setup phase. An access to an unmapped or unaligned offset sets `pslverr`, reads 0 and changes nothing. Writes to read-only fields are ignored.
 
 | Offset | Register | Contents |
 |---|---|---|
@@ -101,9 +116,9 @@ Every register is 32 bits wide at a word-aligned byte offset. The block answers 
 |---|---|---|---|---|
 | 0 | `LOCKED` | RO | 0 | the last calibration ended done and the lock detector sees lock now |
 | 1 | `CAL_BUSY` | RO | 0 | a request is waiting or a calibration is running |
-| 2 | `CAL_DONE` | RO | 0 | the last calibration ended in lock with the frequency in range |
+| 2 | `CAL_DONE` | RO | 0 | the last calibration's frequency was in range and the line was locked with no false lock at its verdict |
 | 3 | `CAL_FAIL` | RO | 0 | the last calibration failed, or the reference is missing while `EN` is set |
-| 4 | `FALSE_LOCK` | RO | 0 | the line left lock after the last calibration |
+| 4 | `FALSE_LOCK` | RO | 0 | the line left lock after it locked in the last calibration |
 | 7:5 | `REASON` | RO | 0 | reason for `CAL_FAIL` (table below) |
 | 10:8 | `BAND` | RO | 0 | band in use |
 | 11 | `REF_PRESENT` | RO | 0 | live presence of the logic clock |
@@ -117,7 +132,7 @@ Every register is 32 bits wide at a word-aligned byte offset. The block answers 
 | 3 | `ABOVE_RANGE` | reference above 824 MHz |
 | 4 | `NO_BAND` | no band is short at the probe voltage |
 | 5 | `VHI_TIMEOUT` | `vctl` at `vhi` after the slew timeout |
-| 6 | `NO_LOCK` | no lock within the slew timeout for another cause |
+| 6 | `NO_LOCK` | no lock within the slew timeout for another cause, or the line out of lock at the range verdict |
 
 ### BAND (0x08)
 
@@ -154,7 +169,7 @@ The sequencer reads these fields, `BAND` and `MANUAL_BAND` while it calibrates, 
 
 | Bits | Field | Access | Reset | Description |
 |---|---|---|---|---|
-| 11:0 | `FREQ` | RW | 800 | APB clock frequency in sixteenths of a MHz (800 is 50 MHz), which makes the window `FREQ` / 8 APB cycles long |
+| 11:0 | `FREQ` | RW | 800 | APB clock frequency in sixteenths of a MHz (800 is 50 MHz), which makes the window `FREQ` / 8 APB cycles long (128 to 4095 from the driver) |
 | 15:12 | | RO | 0 | |
 | 27:16 | `REF_COUNT` | RO | 0 | logic clock cycles in the last window, at most 511 (150 at 600 MHz, 200 at 800 MHz) |
 | 31:28 | | RO | 0 | |
@@ -182,7 +197,7 @@ Every output has a defined value in reset (`ctl_reset` high, every other output 
 
 ## Tests
 
-`tclsh bench/logic.tcl` is the logic bench of the sign-off. It runs the driver's tests, the reset test and the cocotb cases, and prints `cases`, `failures`, `below_range_reported`, `reset_unknowns` and `bringup_locked` with each case's own figures. A case that fails is counted in `failures`, and a crash or a missing result stops the bench with a non-zero exit.
+`tclsh bench/logic.tcl` is the logic bench of the sign-off. It runs the driver's tests, the reset test and the cocotb cases, and prints `cases`, `failures`, `below_range_reported`, `above_range_reported`, `reset_unknowns` and `bringup_locked` with each case's own figures. The row `calibration_failure` reads `below_range_reported` (case `below_range_550`) and the project row `calibration_above_range` reads `above_range_reported` (case `above_range_850`). A case that fails is counted in `failures`, and a crash or a missing result stops the bench with a non-zero exit.
 
 The reset test (`tests/logic/reset_test.sv`, on Icarus) holds `presetn` with every input unknown, first with both clocks stopped and then running, releases it with the inputs driven, runs with and without the logic clock, and resets again in operation. It counts every output bit that is unknown at any of its 212 checks and prints `reset_unknowns`.
 
@@ -202,6 +217,11 @@ The cocotb cases run on Icarus with cocotb 2.1.0. The C driver is loaded with ct
 | `fast_pclk` | a 200 MHz APB clock at 600 MHz counts 150 logic cycles in the window and locks |
 | `search_outcomes` | a stand-in line short up to each band from none to 7 gives that band, or `NO_BAND`, in 3 or 4 probes |
 | `range_edges` | at 50 and 33.33 MHz APB clocks, 595 and 810 MHz pass and 565 and 845 MHz fail with the right reason |
+| `pclk_tolerance` | with the driver told 50 MHz and the APB clock 1% fast and 1% slow, 600 and 800 MHz end locked |
+| `lowest_pclk` | the lowest APB clock that the driver takes, found by bisection on `dll_enable`, locks 600 and 800 MHz with the clock 1% fast and 1% slow and fails 550 and 850 MHz with the right reason |
+| `short_window` | `PCLK_FREQ` of 16 written directly with a 1 MHz APB clock, a window of 2 APB cycles, still gives a verdict and locks at 700 MHz |
+| `lock_lost_before_verdict` | tap flops forced to 010 once the sequencer tracks, before the range verdict, end with `DLL_ERR_FAIL`, `NO_LOCK` and `FALSE_LOCK`, never `LOCKED`, the line parked, and a clean recalibration locks |
+| `unaligned_write` | unaligned writes to every register and an unmapped write each set `pslverr` and change no register, `EN` or request, and an unaligned read gives 0 |
 | `false_lock_flags` | harmonic taps, a short flop and `at_hi` each raise `FALSE_LOCK` after lock, and a new calibration clears it |
 | `register_access` | `ID` reads its constant, an unmapped offset sets `pslverr`, and the driver's bad calls make no access |
 
