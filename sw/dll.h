@@ -49,6 +49,14 @@ enum dll_error {
     DLL_ERR_FAIL = -3
 };
 
+/* APB clock range of dll_enable
+ * At 8 MHz the frequency window is 16 APB cycles, longer than the 13 of the
+ * range compare. Below it the rounding of PCLK_FREQ grows past what the 3%
+ * range guard has left once it covers an APB clock 1% off and the count's
+ * quantization of 2 cycles. */
+#define DLL_PCLK_HZ_MIN  8000000u
+#define DLL_PCLK_HZ_MAX  255968749u
+
 #define DLL_ID_VALUE     0x444C4C01u
 #define DLL_PHASE_CODES  64u
 #define DLL_BANDS        8u
