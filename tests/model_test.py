@@ -16,6 +16,11 @@ from dll import Dll, ParameterError, correction_bandwidth_hz, load_params, loop_
 from fit import (FitError, band_slopes, clamp_table, crossings, monitor_thresholds, pump_charges,  # noqa: E402
                  pump_memory, read_band_table, read_table, settled_charge, staircase_delays)
 from loop import correction, lock_vctl, search_band, settling_time_s, worst_bandwidth  # noqa: E402
+import sampled  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+sys.path.insert(0, CASES)
+import loop_cases  # noqa: E402
 
 PERIOD_S = 1.25e-9
 FIN_HZ = 800e6
@@ -389,10 +394,198 @@ def test_band_table():
     check("a band scale of zero fails", fails(lambda: load_params(write(json.dumps(params))), ParameterError))
 
 
+def review_shares():
+    shares = np.array([0.14, 0.55, 0.21, 0.07])
+    return shares / shares.sum()
+
+
+def test_sampled_roots():
+    roots = sampled.characteristic_roots(0.3, [1.0])
+    check("a first-order loop has its one root at 1 - a", len(roots) == 1 and abs(roots[0] - 0.7) < 1e-12,
+          f"{roots}")
+    shares = review_shares()
+    ratio = sampled.decay_ratio(0.15, shares)
+    check("the tt shares decay by 0.80 a cycle at a gain of 0.15", abs(ratio - 0.80) < 0.005, f"{ratio:.4f}")
+    gains = np.arange(0.05, 0.4, 0.001)
+    ratios = [sampled.decay_ratio(gain, shares) for gain in gains]
+    best = int(np.argmin(ratios))
+    check("the tt shares decay fastest, about 0.61, near a gain of 0.2",
+          abs(ratios[best] - 0.61) < 0.01 and abs(gains[best] - 0.2) < 0.01,
+          f"{ratios[best]:.4f} at {gains[best]:.3f}")
+    roots = sampled.characteristic_roots(0.25, shares)
+    check("beyond 0.2 the dominant roots are a complex pair", np.any(np.abs(roots.imag) > 0.1), f"{roots}")
+
+    # The roots are those of the loop itself, so a run of it decays by the dominant one.
+    errors = loop_cases.late_loop(0.15, shares, 1.0, 0.0, 80)
+    check("a run of the loop decays by its dominant root", abs(errors[60] / errors[59] - ratio) < 1e-6,
+          f"{errors[60] / errors[59]:.6f}")
+    check("shares that do not sum to 1 fail", fails(lambda: sampled.decay_ratio(0.15, [0.5, 0.4]), ValueError))
+    check("a gain of zero fails", fails(lambda: sampled.decay_ratio(0.0, shares), ValueError))
+    check("shares holding a NaN fail", fails(lambda: sampled.decay_ratio(0.1, [np.nan, 1.0]), ValueError))
+
+
+def test_sampled_bandwidth():
+    worst = 0.0
+    for gain in (0.02, 0.05, 0.15, 0.25, 0.6, 0.9, 1.2):
+        worst = max(worst, abs(sampled.bandwidth_hz(gain, [1.0], 700e6) - correction_bandwidth_hz(gain, 700e6)))
+    check("with all the charge on time the bandwidth is the first-order closed form", worst < 1.0,
+          f"worst {worst:.3g} Hz")
+    shares = review_shares()
+    with_shares = sampled.bandwidth_hz(0.25, shares, 800e6)
+    check("a gain of 0.25 with the tt shares reaches about 58 MHz", abs(with_shares / 1e6 - 58) < 1.5,
+          f"{with_shares / 1e6:.2f} MHz")
+    theta = 2 * math.pi * with_shares / 800e6
+    magnitude = sampled.response(0.25, shares, theta)
+    check("the response is 3 dB down at the bandwidth", abs(magnitude - 1 / math.sqrt(2)) < 1e-9, f"{magnitude:.9f}")
+    check("the same gain read first-order gives 37 MHz", abs(correction_bandwidth_hz(0.25, 800e6) / 1e6 - 37.0) < 0.5)
+    check("an unstable loop has no bandwidth", fails(lambda: sampled.bandwidth_hz(1.3, shares, 800e6), ValueError))
+    check("a gain of 2.5 on time is unstable", fails(lambda: sampled.bandwidth_hz(2.5, [1.0], 800e6), ValueError))
+
+
+def pump_run(shares, errors, cycles, fin_hz=800e6, start=0.5e-9, gain_c_per_s=0.7e-3, clip_s=60e-12,
+             offset_c=0.5e-15, clock_delay_s=150e-12):
+    """Pump run whose charge for the error of sample n first acts on sample n + 1 + k with share k.
+
+    Each share is delivered 0.1 to 0.3 of a period after a reference edge, after the last stage
+    passing of that sample's edge and before the first of the next."""
+    period = 1.0 / fin_hz
+    samples = cycles * len(errors)
+    time = np.arange(0, start + (samples + 1.6) * period, 2e-12)
+    clock = np.zeros_like(time)
+    current = np.zeros_like(time)
+    for reference in range(samples + 2):
+        edge = start + reference * period + clock_delay_s
+        clock[(time >= edge) & (time < edge + period / 2)] = 1.8
+    for sample in range(1, samples + 1):
+        error = errors[(sample - 1) // cycles]
+        charge = offset_c - gain_c_per_s * max(-clip_s, min(clip_s, error))
+        for lag, share in enumerate(shares):
+            begin = start + (sample + lag) * period + 0.1 * period
+            pulse = (time >= begin) & (time < begin + 0.2 * period)
+            current[pulse] += share * charge / (0.2 * period)
+    return {"time": time, "clock": clock, "charge_current": current}
+
+
+def test_late_shares():
+    period = PERIOD_S
+    errors = [-0.3 * period, -60e-12, -25e-12, -10e-12, 0.0, 10e-12, 25e-12, 60e-12, 0.3 * period]
+    shares = [0.1, 0.55, 0.25, 0.1]
+    table = pump_run(shares, errors, 6)
+    found = sampled.late_shares(table, FIN_HZ, 0.5e-9, errors, 6, 1.8)
+    check("the late-charge shares of a known pump are found",
+          len(found) == 6 and np.allclose(found[:4], shares, atol=2e-3) and np.all(np.abs(found[4:]) < 2e-3),
+          f"{np.round(found, 4)}")
+    check("the shares sum to 1", abs(found.sum() - 1) < 1e-12)
+
+    # a charge that comes a cycle earlier puts its share one lag earlier
+    early = sampled.late_shares(pump_run([0.55, 0.25, 0.1, 0.1], errors, 6), FIN_HZ, 0.5e-9, errors, 6, 1.8)
+    check("a swapped order of delivery is seen", abs(early[0] - 0.55) < 2e-3 and abs(early[1] - 0.25) < 2e-3,
+          f"{np.round(early, 4)}")
+
+    # A charge delivered between the passing of the first and the second stage acts on the last three
+    # stages of that sample and on the first of the next.
+    time = np.arange(0, 10e-9, 1e-12)
+    current = np.zeros_like(time)
+    middle = 0.5e-9 + 4 * period - period / 2 + 1.5 * period / 8
+    current[(time >= middle - 5e-12) & (time < middle + 5e-12)] = 1e-15 / 10e-12
+    charges = sampled.sample_charges({"time": time, "charge_current": current}, FIN_HZ, 0.5e-9, 6)
+    check("a charge between two stage passings splits 3 to 1 between two samples",
+          abs(charges[3] - 0.75e-15) < 1e-18 and abs(charges[4] - 0.25e-15) < 1e-18, f"{charges}")
+
+    # failures
+    wrong = pump_run(shares, errors, 6, gain_c_per_s=-0.7e-3)
+    check("a pump that drives the error away gives no shares",
+          fails(lambda: sampled.late_shares(wrong, FIN_HZ, 0.5e-9, errors, 6, 1.8), ValueError))
+    far = [-0.3 * period, -60e-12, 60e-12, 0.3 * period]
+    check("a run with no levels near lock gives no shares",
+          fails(lambda: sampled.late_shares(pump_run(shares, far, 6), FIN_HZ, 0.5e-9, far, 6, 1.8), ValueError))
+    stopped = dict(table, clock=np.zeros_like(table["clock"]))
+    check("a run without its sampling clock fails",
+          fails(lambda: sampled.late_shares(stopped, FIN_HZ, 0.5e-9, errors, 6, 1.8), ValueError))
+    short = {name: values[:len(values) // 2] for name, values in table.items()}
+    check("a run cut short fails", fails(lambda: sampled.late_shares(short, FIN_HZ, 0.5e-9, errors, 6, 1.8),
+                                         ValueError))
+    try:
+        sampled.late_shares(wrong, FIN_HZ, 0.5e-9, errors, 6, 1.8)
+        reason = ""
+    except ValueError as problem:
+        reason = str(problem)
+    check("the reason names the step that failed", "does not drive the error back" in reason, reason)
+
+    # interpolate between two window edges, in either order
+    low, high = np.array([0.2, 0.6, 0.2]), np.array([0.1, 0.5, 0.3, 0.1])
+    middle = sampled.interpolate_shares([(0.5, low), (0.9, high)], 0.6)
+    again = sampled.interpolate_shares([(0.9, high), (0.5, low)], 0.6)
+    check("shares interpolate a quarter of the way between two rows",
+          np.allclose(middle, [0.175, 0.575, 0.225, 0.025]) and np.allclose(middle, again), f"{middle}")
+    check("shares are held past the last row", np.allclose(sampled.interpolate_shares([(0.5, low), (0.9, high)],
+                                                                                      1.2), high))
+
+    # linear span of a pump that clips at 60 ps
+    charges = [0.5e-15 - 0.7e-3 * max(-60e-12, min(60e-12, error)) for error in errors]
+    check("a pump clipped at 60 ps is linear to 60 ps", abs(sampled.linear_span(errors, charges) - 60e-12) < 1e-15,
+          f"{sampled.linear_span(errors, charges) * 1e12:.1f} ps")
+    charges = [0.5e-15 - 0.7e-3 * max(-25e-12, min(60e-12, error)) for error in errors]
+    check("the nearer side sets the linear span", abs(sampled.linear_span(errors, charges) - 25e-12) < 1e-15)
+    check("a pump that drives the wrong way has no linear span",
+          fails(lambda: sampled.linear_span(errors, [-charge for charge in charges]), ValueError))
+
+
+def read_case(name):
+    rows = np.loadtxt(os.path.join(CASES, name), skiprows=1)
+    return rows[:, 1], rows[:, 2]
+
+
+def test_fit_gain():
+    # start-up artefact in the first cycle, left out as the loop bench does
+    errors, _ = read_case("loop_startup.txt")
+    shares = np.array(loop_cases.SHARES_600)
+    gain, first, last = sampled.fit_gain(errors[1:], shares, 90e-12)
+    check("the 600 MHz start-up case gives its gain of 0.107", abs(gain - 0.107) < 0.001, f"{gain:.4f}")
+    check("its fit starts where the pump turns linear", first > 3 and last > first + 20, f"{first} to {last}")
+    ratio = sampled.decay_ratio(gain, shares)
+    check("its decay ratio is 0.876", abs(ratio - 0.876) < 0.002, f"{ratio:.4f}")
+
+    # a slew that turns linear near lock
+    errors, _ = read_case("loop_slew.txt")
+    shares = np.array(loop_cases.SHARES_800)
+    gain, first, _ = sampled.fit_gain(errors, shares, 15e-12)
+    check("the slewing case gives its small-signal gain of 0.15", abs(gain - 0.15) < 0.0015, f"{gain:.4f}")
+    check("its fit leaves out the slewing cycles", abs(errors[first - 1] - errors[-1]) < 15e-12)
+    wide, _, _ = sampled.fit_gain(errors, shares, 1e-9)
+    check("a fit through the slewing cycles reads a far lower gain", wide < 0.5 * gain, f"{wide:.4f}")
+
+    # a delayed charge that a first-order reading would take for a gain of 0.30
+    errors, _ = read_case("loop_delayed.txt")
+    gain, first, last = sampled.fit_gain(errors, shares, 200e-12)
+    bandwidth = sampled.bandwidth_hz(gain, shares, FIN_HZ)
+    ratio = sampled.decay_ratio(gain, shares)
+    correction_first = 1 - ratio
+    bandwidth_first = sampled.bandwidth_hz(correction_first, [1.0], FIN_HZ)
+    check("the delayed case gives its gain of 0.187", abs(gain - 0.187) < 0.001, f"{gain:.4f}")
+    check("its decay of 0.70 reads as 37 MHz with the shares and 46 MHz first-order",
+          abs(ratio - 0.70) < 0.005 and abs(bandwidth / 1e6 - 36.8) < 0.5 and abs(bandwidth_first / 1e6 - 45.9) < 0.5,
+          f"{ratio:.4f}, {bandwidth / 1e6:.2f} and {bandwidth_first / 1e6:.2f} MHz")
+    check("read first-order its correction is 0.30", abs(correction_first - 0.30) < 0.005)
+
+    # shares in the other order give another gain
+    flipped = sampled.fit_gain(errors, shares[::-1], 200e-12)[0]
+    check("the shares' order matters to the gain", abs(flipped - gain) > 0.02, f"{flipped:.4f}")
+
+    # broken inputs
+    check("too few cycles below the ceiling fail", fails(lambda: sampled.fit_gain(errors, shares, 0.2e-12),
+                                                         ValueError))
+    check("a short run fails", fails(lambda: sampled.fit_gain(errors[:15], shares, 200e-12), ValueError))
+    garbled = errors.copy()
+    garbled[5] = np.nan
+    check("a NaN among the errors fails", fails(lambda: sampled.fit_gain(garbled, shares, 200e-12), ValueError))
+    check("a flat run fails", fails(lambda: sampled.fit_gain(np.full(60, 3e-12), shares, 200e-12), ValueError))
+
+
 if __name__ == "__main__":
     for test in (test_geometric_settling, test_saturated_start, test_bandwidth, test_flags, test_clamp_and_search,
                  test_bad_parameters, test_staircase, test_pump_charges, test_memory_bandwidth, test_tables,
-                 test_band_table):
+                 test_band_table, test_sampled_roots, test_sampled_bandwidth, test_late_shares, test_fit_gain):
         try:
             test()
         except Exception as problem:  # a test that crashes counts as failed

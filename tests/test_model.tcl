@@ -31,6 +31,20 @@ for a in (0.05, 0.25, 0.6, 0.9):
     expr {[llength $python_values] == 4 && $worst < 1e-3}
 } -result 1
 
+# compare the sampled loop's bandwidth with all the charge on time against the closed form, in MHz
+test model-2b {the sampled loop's bandwidth with one share is the measurement library's closed form} -body {
+    set script "import sys; sys.path.insert(0, '[file join $root model]')
+from sampled import bandwidth_hz
+for a in (0.05, 0.25, 0.6, 0.9):
+    print(bandwidth_hz(a, \[1.0\], 700e6) / 1e6)"
+    set python_values [exec $python -c $script]
+    set worst 0
+    foreach x $python_values a {0.05 0.25 0.6 0.9} {
+        set worst [expr {max($worst, abs($x - [measure::bandwidth $a 700e6]))}]
+    }
+    expr {[llength $python_values] == 4 && $worst < 1e-6}
+} -result 1
+
 # read block ports by name
 test model-3 {ports of a subcircuit are read across continuation lines} -body {
     set path [tcltest::makeFile ".subckt other a b\n.ends\n.subckt cell in out\n+ vdd vss gain=2\n.ends\n" ports.spice]
