@@ -383,15 +383,15 @@ proc fit::errors {fin} {
 }
 
 # measure the charge per cycle of the sampler and pump against phase error, its gain in every band, and the clamp current
-# Each error is held for four cycles, so that a response that carries over from one cycle to the
-# next shows in the last three.
-proc fit::pump_job {window} {
+# Each error is held for six cycles, so that the charge that reaches the line up to five cycles
+# late shows in the steps near lock. Given frequencies, only their levels are run.
+proc fit::pump_job {window {only ""}} {
     variable vdd
     variable tempCorner
     variable frequencies
     variable dir
     variable start
-    set pumpCycles 4
+    set pumpCycles 6
     set edges [dict get $window $tempCorner]
     set probe [has_port dl_bias vprobe]
     set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
@@ -452,7 +452,7 @@ option temp=$tempCorner
 "
     set vctls [list [dict get $edges vlo] [dict get $edges vhi]]
     set runs {}
-    foreach fin $frequencies {
+    foreach fin [expr {$only eq "" ? $frequencies : $only}] {
         set period [expr {1.0 / $fin}]
         set errors [errors $fin]
         set source [pulse $fin]
@@ -474,6 +474,10 @@ destroy all
             lappend runs [dict create file $file fin_hz $fin vctl_v $vctl error_s $errors \
                 start_s $start cycles $pumpCycles]
         }
+    }
+    if {$only ne ""} {
+        append body ".endc\n"
+        return [dict create name fit_pump runs $runs deck [sim::deck "Sampler and pump charge per cycle" $body]]
     }
 
     # measure the small-signal charge of every band at mid-window
