@@ -476,7 +476,7 @@ destroy all
         }
     }
     if {$only ne ""} {
-        append body ".endc\n"
+        append body "rusage time\n.endc\n"
         return [dict create name fit_pump runs $runs deck [sim::deck "Sampler and pump charge per cycle" $body]]
     }
 

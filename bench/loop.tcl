@@ -348,10 +348,23 @@ proc loop_figures {data period vdd fin} {
     lassign [measure::locked $errors $period $recent $low $high] locked reason
     puts stderr "loop: locked $locked, $reason"
 
-    set figures [dict create locked $locked vlo_v $low vhi_v $high \
-        start_error_ps [expr {[lindex $errors 0] * 1e12}]]
+    set figures [dict create locked $locked vlo_v $low vhi_v $high]
     set missing {}
-    set needed {static_error_ps dj_pp_ps power_mw overshoot_pct correction_per_cycle bandwidth_mhz}
+    set needed {static_error_ps dj_pp_ps power_mw overshoot_pct}
+
+    # The start, the settling and the overshoot are taken from the first cycle that the loop produced.
+    set own {}
+    set ownTimes {}
+    if {[catch {measure::first_loop_cycle $errors $vctl} first]} {
+        puts stderr "loop: no first loop cycle: $first"
+    } else {
+        set own [lrange $errors $first end]
+        set ownTimes [lrange $times $first end]
+        puts stderr [format "loop: the loop's own cycles start at cycle %d, %.1f ps" $first \
+            [expr {[lindex $own 0] * 1e12}]]
+        dict set figures loop_first_cycle $first
+        dict set figures start_error_ps [expr {[lindex $own 0] * 1e12}]
+    }
     foreach {name script} {
         static_error_ps {expr {abs([measure::static_error $errors]) * 1e12}}
         static_drift_ps {expr {abs([measure::static_error $errors] -
@@ -360,10 +373,8 @@ proc loop_figures {data period vdd fin} {
         dj_tap0_pp_ps {expr {[measure::jitter_pp $tap0 $tx] * 1e12}}
         power_mw {measure::power $time [dict get $data vdd_v] [dict get $data idd] $period 10}
         vctl_lock_v {measure::mean [lrange $vctl end-9 end]}
-        overshoot_pct {measure::overshoot $errors}
-        correction_per_cycle {measure::sampled_correction $errors}
-        bandwidth_mhz {measure::bandwidth [dict get $figures correction_per_cycle] $fin}
-        settling_ns {expr {[measure::settling $times $errors] * 1e9}}
+        overshoot_pct {measure::overshoot $own}
+        settling_ns {expr {[measure::settling $ownTimes $own] * 1e9}}
     } {
         if {[catch $script value]} {
             puts stderr "loop: no $name: $value"
@@ -374,7 +385,46 @@ proc loop_figures {data period vdd fin} {
             dict set figures $name $value
         }
     }
-    return [list $figures $missing]
+    return [list $figures $missing $own]
+}
+
+# fit the loop gain with the pump's late charge at the loop's corner and frequency
+# The gain and its bandwidth come from model/loop_gain.py, and the waveform's own decay over the
+# cycles that the fit used is a second reading of the same settling.
+proc loop_gain {own pumpRuns lock} {
+    global dir fin vdd root
+    package require json::write
+    set rows {}
+    foreach run $pumpRuns {
+        lappend rows [json::write object file [json::write string [dict get $run file]] \
+            fin_hz [dict get $run fin_hz] vctl_v [dict get $run vctl_v] \
+            error_s [json::write array {*}[dict get $run error_s]] start_s [dict get $run start_s] \
+            cycles [dict get $run cycles]]
+    }
+    set path [file join $dir loop_gain.json]
+    set out [open $path w]
+    puts $out [json::write object fin_hz $fin vdd_v $vdd lock_vctl_v $lock \
+        errors_s [json::write array {*}$own] pump [json::write array {*}$rows]]
+    close $out
+    set status [catch {exec $fit::python [file join $root model loop_gain.py] --runs $path 2>@stderr} output]
+    regsub {\n?child process exited abnormally$} $output "" output
+    set figures [sim::figures $output]
+    if {$status} {
+        puts stderr "loop: the loop gain fit did not give every figure"
+    }
+    foreach name {gain_first_cycle gain_last_cycle} {
+        if {![dict exists $figures $name]} {
+            return $figures
+        }
+    }
+    set first [dict get $figures gain_first_cycle]
+    set last [dict get $figures gain_last_cycle]
+    if {[catch {measure::decay $own $first $last} ratio]} {
+        puts stderr "loop: no decay over cycles $first to $last: $ratio"
+    } else {
+        dict set figures small_signal_ratio $ratio
+    }
+    return $figures
 }
 
 # choose the band and the start
@@ -382,7 +432,8 @@ lassign [choose_band] band levels
 set preset [preset_vctl $band]
 
 # The run at 800 MHz also fits the model where it settles and runs the
-# detector offsets. Runs at other frequencies take the transistor loop alone.
+# detector offsets. Runs at other frequencies take the fit's pump levels at
+# their own frequency beside the transistor loop, for the late charge.
 set full [expr {abs($fin - 800e6) < 1e3}]
 set jobs [list [dict create name loop deck [loop_deck $band $preset]]]
 if {$full} {
@@ -391,6 +442,18 @@ if {$full} {
         exit 1
     }
     lappend jobs {*}$fitJobs
+    set pumpRuns [dict get $fit::pumpJob runs]
+} else {
+    lassign $levels low probe high
+    if {[catch {
+        fit::setup [list $band $fin]
+        fit::pump_job [dict create $fit::tempCorner [dict create vlo $low vhi $high vprobe $probe]] $fin
+    } pumpJob]} {
+        puts stderr $pumpJob
+        exit 1
+    }
+    lappend jobs $pumpJob
+    set pumpRuns [dict get $pumpJob runs]
 }
 
 # run the closed loop, and the fit's block runs beside it on spare cores
@@ -405,10 +468,16 @@ if {$full && [catch {fit::finish $logs} params]} {
 }
 
 # print the figures
-lassign [loop_figures [sim::wrdata [file join $dir loop.txt]] $period $vdd $fin] figures missing
+lassign [loop_figures [sim::wrdata [file join $dir loop.txt]] $period $vdd $fin] figures missing own
 dict set figures band $band
 dict set figures preset_vctl_v $preset
 dict set figures vprobe_v [lindex $levels 1]
+if {[llength $own] > 0 && [dict exists $figures vctl_lock_v]} {
+    set figures [dict merge $figures [loop_gain $own $pumpRuns [dict get $figures vctl_lock_v]]]
+}
+if {![dict exists $figures bandwidth_mhz]} {
+    lappend missing bandwidth_mhz
+}
 
 # add the worst detector offset under mismatch to the static error
 if {$full && [dict exists $figures static_error_ps]} {
@@ -423,33 +492,44 @@ if {$full && [dict exists $figures static_error_ps]} {
     dict set figures static_error_ps [expr {[dict get $figures static_error_ps] + $worst}]
 }
 
-# compare the model's settling from the same start with the transistors'
+# compare the model's settling from the same preset with the transistors'
+# Each settling time counts from the first cycle that its own loop produced, and the model's
+# first cycle is the preset itself. The distance between the two first errors is given in % of
+# the transistors' step to their settled mean.
 if {$full} {
     if {![dict exists $figures settling_ns]} {
-        lappend missing model_error_pct
+        lappend missing model_error_pct model_start_pct
     } elseif {[catch {exec $fit::python [file join $root model settle.py] --params $params \
-            --fin $fin --band $band --vctl $preset --skip 1 2>@stderr} output]} {
+            --fin $fin --band $band --vctl $preset 2>@stderr} output]} {
         puts stderr "loop: the model's settling failed: $output"
-        lappend missing model_error_pct
+        lappend missing model_error_pct model_start_pct
     } else {
         set model [sim::figures $output]
-        if {![dict exists $model model_settling_ns]} {
-            puts stderr "loop: the model printed no settling time"
-            lappend missing model_error_pct
+        if {![dict exists $model model_settling_ns] || ![dict exists $model model_start_error_ps]} {
+            puts stderr "loop: the model printed no settling time or no start"
+            lappend missing model_error_pct model_start_pct
         } else {
             set settling [dict get $figures settling_ns]
             dict set figures model_settling_ns [dict get $model model_settling_ns]
             dict set figures model_error_pct \
                 [expr {100.0 * abs([dict get $model model_settling_ns] - $settling) / $settling}]
+            set start [dict get $figures start_error_ps]
+            set step [expr {abs($start - 1e12 * [measure::static_error $own])}]
+            dict set figures model_start_error_ps [dict get $model model_start_error_ps]
+            dict set figures model_start_pct \
+                [expr {100.0 * abs([dict get $model model_start_error_ps] - $start) / $step}]
         }
     }
 }
 foreach {name format} {
     locked %d static_error_ps %.2f static_drift_ps %.2f dj_pp_ps %.2f dj_tap0_pp_ps %.2f
     power_mw %.3f vctl_lock_v %.4f vlo_v %.4f vprobe_v %.4f vhi_v %.4f
-    correction_per_cycle %.4f bandwidth_mhz %.1f overshoot_pct %.1f settling_ns %.2f
-    band %d preset_vctl_v %.4f start_error_ps %.2f static_loop_ps %.2f offset_worst_ps %.2f
-    model_settling_ns %.2f model_error_pct %.1f
+    late_share_0 %.3f late_share_1 %.3f late_share_2 %.3f late_share_3 %.3f late_share_4 %.3f
+    late_share_5 %.3f linear_span_ps %.1f gain_first_cycle %d gain_last_cycle %d
+    loop_gain %.4f decay_ratio %.4f small_signal_ratio %.4f bandwidth_mhz %.1f
+    overshoot_pct %.1f settling_ns %.2f band %d preset_vctl_v %.4f loop_first_cycle %d
+    start_error_ps %.2f static_loop_ps %.2f offset_worst_ps %.2f
+    model_settling_ns %.2f model_error_pct %.1f model_start_error_ps %.2f model_start_pct %.1f
 } {
     if {[dict exists $figures $name]} {
         sim::report $name [dict get $figures $name] $format

@@ -3,7 +3,7 @@
 namespace eval measure {
     namespace export crossings difference sample samples delays phase_errors \
         static_error locked jitter_pp power correction settling \
-        overshoot sampled_correction bandwidth \
+        overshoot first_loop_cycle decay bandwidth \
         wrap window_phase code_steps monotonic inl dnl pulse_widths duty \
         count_cycles furthest
 }
@@ -530,76 +530,88 @@ proc measure::overshoot {errors {cycles 10}} {
     return [expr {100.0 * $excursion / $step}]
 }
 
-# fit e(k+1) = (1 - a) e(k) through the origin over pairs of errors
-proc measure::pair_fit {pairs} {
-    set cross 0.0
-    set square 0.0
-    foreach pair $pairs {
-        lassign $pair left after
-        set cross [expr {$cross + $left * $after}]
-        set square [expr {$square + $left * $left}]
+# find the first cycle that the loop produced
+# The first crossings after the operating point come from a line that starts from rest, and
+# their error need not follow vctl. The loop's own cycles move the error with vctl by the line's
+# gain, so a leading cycle is left out while its step to the next disagrees in sign, or by more
+# than a factor of two, with the median gain of the cycles after the search.
+proc measure::first_loop_cycle {errors vctl {search 4} {pairs 8}} {
+    numbers "phase errors" $errors
+    numbers vctl $vctl
+    if {[llength $errors] != [llength $vctl]} {
+        error "measure: [llength $errors] phase errors for [llength $vctl] vctl samples"
     }
-    return [expr {1.0 - $cross / $square}]
+    span "phase error list" $errors [expr {$search + $pairs}] 1
+
+    # line gain of each step, among the steps that move clearly
+    set steps {}
+    for {set index $search} {$index < $search + $pairs} {incr index} {
+        lappend steps [expr {[lindex $errors $index+1] - [lindex $errors $index]}] \
+            [expr {[lindex $vctl $index+1] - [lindex $vctl $index]}]
+    }
+    set largest 0.0
+    foreach {move shift} $steps {
+        set largest [expr {max($largest, abs($move))}]
+    }
+    set gains {}
+    foreach {move shift} $steps {
+        if {abs($move) >= 0.1 * $largest && $shift != 0} {
+            lappend gains [expr {$move / $shift}]
+        }
+    }
+    if {[llength $gains] < 3 || $largest == 0} {
+        error "measure: the error moves with vctl in [llength $gains] of the cycles after the first $search,\
+            too few to tell the loop's own cycles"
+    }
+    set gains [lsort -real $gains]
+    set count [llength $gains]
+    set median [expr {$count % 2 ? [lindex $gains [expr {$count / 2}]]
+        : ([lindex $gains [expr {$count / 2 - 1}]] + [lindex $gains [expr {$count / 2}]]) / 2.0}]
+
+    # take the first step that moves with that gain
+    for {set index 0} {$index < $search} {incr index} {
+        set shift [expr {[lindex $vctl $index+1] - [lindex $vctl $index]}]
+        if {$shift == 0} {
+            continue
+        }
+        set share [expr {([lindex $errors $index+1] - [lindex $errors $index]) / $shift / $median}]
+        if {$share >= 0.5 && $share <= 2.0} {
+            return $index
+        }
+    }
+    error "measure: none of the first $search cycles moves with vctl as the later ones do"
 }
 
-# fraction of the error corrected each cycle, on the linear part of the settling
-proc measure::sampled_correction {errors {cycles 10}} {
+# decay of the error towards its settled value from one cycle to the next
+# A line through the logarithm of the error's distance from the settled mean, over the given
+# cycles, gives the ratio.
+proc measure::decay {errors first last {cycles 10}} {
     numbers "phase errors" $errors
     span "phase error list" $errors $cycles 2
-    set tail [last "phase error list" $errors $cycles]
-    set final [mean $tail]
-
-    # Leave out errors within four times the settled scatter, so that the
-    # scatter moves no kept error by more than a quarter.
-    set scatter 0.0
-    foreach value $tail {
-        set scatter [expr {max($scatter, abs($value - $final))}]
+    if {![string is integer -strict $first] || ![string is integer -strict $last]
+            || $first < 0 || $last >= [llength $errors] - $cycles || $last - $first < 2} {
+        error "measure: cycles $first to $last are not three or more cycles before the settled tail"
     }
-    set floor [expr {4.0 * $scatter}]
-
-    # pair each error above the floor with the next
-    set pairs {}
-    set largest 0.0
-    foreach this [lrange $errors 0 end-1] next [lrange $errors 1 end] {
-        set left [expr {$this - $final}]
-        if {abs($left) > $floor} {
-            set after [expr {$next - $final}]
-            lappend pairs [list $left $after]
-            set largest [expr {max($largest, abs($left - $after))}]
+    set final [mean [last "phase error list" $errors $cycles]]
+    set xs {}
+    set ys {}
+    for {set index $first} {$index <= $last} {incr index} {
+        set left [expr {abs([lindex $errors $index] - $final)}]
+        if {$left == 0} {
+            error "measure: the error of cycle $index lies on the settled mean"
         }
+        lappend xs $index
+        lappend ys [expr {log($left)}]
     }
-    if {[llength $pairs] < 2} {
-        error [format "measure: %d cycles lie above the noise floor of %.3f ps, needs 2" \
-            [llength $pairs] [expr {$floor * 1e12}]]
+    set x0 [mean $xs]
+    set y0 [mean $ys]
+    set cross 0.0
+    set square 0.0
+    foreach x $xs y $ys {
+        set cross [expr {$cross + ($x - $x0) * ($y - $y0)}]
+        set square [expr {$square + ($x - $x0) ** 2}]
     }
-
-    # A saturated pump corrects no more than its largest step a cycle, which
-    # is a smaller share of a large error than of a small one. Drop the pairs
-    # whose linear step would exceed half the largest step, so that the fit
-    # sees no slewing, and refit until no pair is dropped. Pairs are never
-    # taken back, because noise can otherwise make the kept set alternate.
-    set kept $pairs
-    while 1 {
-        if {[llength $kept] < 2} {
-            error "measure: [llength $kept] cycles lie between the noise floor and the slewing\
-                cycles, needs 2"
-        }
-        set result [pair_fit $kept]
-        if {$result <= 0} {
-            error "measure: the loop does not correct its error"
-        }
-        set limit [expr {$largest / (2.0 * $result)}]
-        set next {}
-        foreach pair $kept {
-            if {abs([lindex $pair 0]) <= $limit} {
-                lappend next $pair
-            }
-        }
-        if {[llength $next] == [llength $kept]} {
-            return $result
-        }
-        set kept $next
-    }
+    return [expr {exp($cross / $square)}]
 }
 
 # -3 dB frequency in MHz of a / (z - 1 + a) sampled at fin in Hz

@@ -79,10 +79,11 @@ proc sim::run {name deck} {
 
 # count the cores that no running process holds
 # The calling process is running while it looks, so one running process is its own. With no
-# process list to read, no core counts as spare.
+# process list to read, no core counts as spare. nproc is read without OMP_NUM_THREADS, which
+# signoff sets to 1 for every bench and which nproc would otherwise print as the machine's count.
 proc sim::spare_cores {{cores ""}} {
     variable proc
-    if {$cores eq "" && [catch {exec nproc} cores]} {
+    if {$cores eq "" && [catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores]} {
         error "sim: cannot count the cores: $cores"
     }
     if {![string is integer -strict $cores] || $cores < 1} {

@@ -130,6 +130,12 @@ def late_shares(table, fin_hz, start_s, errors_s, cycles, vdd_v, linear_s=10e-12
     return shares
 
 
+def level_charges(table, fin_hz, start_s, errors_s, cycles):
+    """Charge per sample at the end of each level of a pump run, where its late charge has arrived."""
+    charges = sample_charges(table, fin_hz, start_s, cycles * len(errors_s) + 1)
+    return np.array([charges[cycles * (level + 1)] for level in range(len(errors_s))])
+
+
 def interpolate_shares(rows, vctl_v):
     """Shares at vctl_v, linear between the two rows of (vctl_v, shares) around it, held at the ends."""
     rows = sorted(((float(v), _shares_vector(s)) for v, s in rows), key=lambda row: row[0])

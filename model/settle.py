@@ -17,13 +17,11 @@ def main():
     parser.add_argument("--vctl", type=float, required=True, help="starting control voltage in V")
     parser.add_argument("--temp", type=float, default=None, help="temperature in C, the corner's by default")
     parser.add_argument("--cycles", type=int, default=400, help="reference cycles to run")
-    parser.add_argument("--skip", type=int, default=0, help="cycles left out at the start, as the bench does")
     arguments = parser.parse_args()
     try:
         params = load_params(arguments.params)
         errors, dll = error_sequence(params, arguments.band, arguments.fin, arguments.vctl,
                                      arguments.cycles, arguments.temp)
-        errors = errors[arguments.skip:]
         period_s = 1.0 / arguments.fin
         times = period_s * np.arange(len(errors))
         settling_s = settling_time_s(times, errors)

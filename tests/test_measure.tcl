@@ -542,123 +542,91 @@ test overshoot-cycles {a fractional cycle count fails} -body {
     measure::overshoot $ringing 2.5
 } -returnCodes error -match glob -result {*whole number*}
 
-# sampled correction
-# make a settling run that slews by each of the given steps, then decays
-proc slewed {start steps fraction count} {
+# first loop cycle and decay
+# read the error and vctl columns of a closed-loop case
+proc read_case {name} {
+    set in [open [file join $::root tests cases $name]]
+    gets $in
     set errors {}
-    set left $start
-    for {set k 0} {$k < $count} {incr k} {
-        lappend errors [expr {$left * 1e-12}]
-        if {$k < [llength $steps]} {
-            set left [expr {$left - [lindex $steps $k]}]
-        } else {
-            set left [expr {$left * (1.0 - $fraction)}]
-        }
+    set vctl {}
+    while {[gets $in line] >= 0} {
+        lassign $line cycle error voltage
+        lappend errors $error
+        lappend vctl $voltage
     }
-    return $errors
+    close $in
+    return [list $errors $vctl]
 }
 
-# add a fixed pattern of noise in ps
-proc noisy {errors pattern} {
-    set result {}
-    set k 0
-    foreach value $errors {
-        lappend result [expr {$value + 1e-12 * [lindex $pattern [expr {$k % [llength $pattern]}]]}]
-        incr k
-    }
-    return $result
+proc negate {values} {
+    lmap value $values {expr {-$value}}
 }
-set pattern {0.05 -0.03 0.02 -0.05 0.04 -0.01 0.03 -0.04 0.01 -0.02 0.05}
 
-test sampled-correction-geometric {geometric decays give their fraction} -body {
-    set result {}
-    foreach a {0.05 0.15 0.6} {
-        lappend result [measure::sampled_correction [settle 125 $a 0 400]]
-    }
-    set result
-} -match micro -result {0.05 0.15 0.6}
-
-test sampled-correction-offset {an offset either way and a negative step change nothing} -body {
-    set result {}
-    foreach a {0.05 0.15 0.6} {
-        lappend result [measure::sampled_correction [settle -125 $a -7 400]]
-        lappend result [measure::sampled_correction [settle 125 $a 7 400]]
-    }
-    set result
-} -match micro -result {0.05 0.05 0.15 0.15 0.6 0.6}
-
-test sampled-correction-fast {a fast slewing loop that correction cannot fit} -body {
-    set errors [settle 125 0.6 -5 120 2 3.34]
-    list [catch {measure::correction $errors 2e-12}] [measure::sampled_correction $errors]
-} -match micro -result {1 0.6}
-
-test sampled-correction-two {two cycles between the floor and the slewing cycles} -body {
-    set errors [concat [slewed 126 [lrepeat 30 4] 0.6 35] [picoseconds [lrepeat 5 0.1 -0.1]]]
-    list [measure::sampled_correction $errors] [catch {measure::correction $errors 0.4e-12} message]
-} -match micro -result {0.6 1}
-
-test sampled-correction-slew {a slew-limited start is left out} -body {
-    measure::sampled_correction [settle 125 0.15 0 200 3 20]
-} -match micro -result 0.15
-
-test sampled-correction-slew-biased {a fit over every pair of the same run reads low} -body {
-    expr {[measure::fraction [settle 125 0.15 0 200 3 20] 0 Inf] < 0.1}
+test first-cycle-startup {a first crossing from the operating point is left out} -body {
+    lassign [read_case loop_startup.txt] errors vctl
+    measure::first_loop_cycle $errors $vctl
 } -result 1
 
-test sampled-correction-slew-order {the largest slew step sets the limit, first or last} -body {
-    set tail [picoseconds [lrepeat 5 0.1 -0.1]]
-    set steps [lrepeat 29 4]
-    list [measure::sampled_correction [concat [slewed 124 [linsert $steps 0 2] 0.6 35] $tail]] \
-        [measure::sampled_correction [concat [slewed 124 [linsert $steps end 2] 0.6 35] $tail]]
-} -match micro -result {0.6 0.6}
-
-test sampled-correction-ringing {an error that changes sign each cycle} -body {
-    measure::sampled_correction [settle 125 1.5 0 100]
-} -match micro -result 1.5
-
-test sampled-correction-noise {a noisy fast and slow loop stay within a percent} -body {
-    list [expr {abs([measure::sampled_correction [noisy [settle 125 0.6 -5 60] $pattern]] - 0.6) < 0.006}] \
-        [expr {abs([measure::sampled_correction [noisy [settle 125 0.05 -5 300] $pattern]] - 0.05) < 0.0005}]
-} -result {1 1}
-
-# The kept pairs of this run alternate between 10 and 11 when pairs can be
-# taken back, and the larger set reads 0.175.
-test sampled-correction-alternate {noise on a slowly slewing loop} -body {
-    set scaled {}
-    foreach value $pattern {
-        lappend scaled [expr {4 * $value}]
-    }
-    expr {abs([measure::sampled_correction [noisy [settle 125 0.15 0 200 1 [expr {0.7 / 0.15}]] $scaled]] - 0.15) < 0.01}
+test first-cycle-mirror {the same start below lock is left out too} -body {
+    lassign [read_case loop_startup.txt] errors vctl
+    measure::first_loop_cycle [negate $errors] [negate $vctl]
 } -result 1
 
-test sampled-correction-growing {an error that grows until it falls into the tail} -body {
-    measure::sampled_correction [picoseconds [concat {1 2 4 8 16 32 64} [lrepeat 10 0]]]
-} -returnCodes error -match glob -result {*does not correct*}
+test first-cycle-clean {a loop that moves with vctl from the first cycle keeps it} -body {
+    lassign [read_case loop_delayed.txt] errors vctl
+    list [measure::first_loop_cycle $errors $vctl] [measure::first_loop_cycle [negate $errors] [negate $vctl]]
+} -result {0 0}
 
-test sampled-correction-agrees {the same fraction as correction where both can fit} -body {
-    set errors [settle 125 0.1 0 250 4 40]
-    measure::sampled_correction $errors
-} -match micro -result [measure::correction [settle 125 0.1 0 250 4 40] 0.5e-12]
+test first-cycle-too-fast {a first step the right way but three times too large is left out} -body {
+    lassign [read_case loop_delayed.txt] errors vctl
+    set step [expr {[lindex $errors 1] - [lindex $errors 0]}]
+    measure::first_loop_cycle [lreplace $errors 0 0 [expr {[lindex $errors 1] - 3 * $step}]] $vctl
+} -result 1
 
-test sampled-correction-floor {errors within four times the settled scatter are not fitted} -body {
-    measure::sampled_correction [picoseconds [concat {10 4 1.6 0.64 0.256 0.35} [lrepeat 5 0.1 -0.1]]]
-} -match micro -result 0.6
+test first-cycle-two {two cycles from the operating point are both left out} -body {
+    lassign [read_case loop_startup.txt] errors vctl
+    measure::first_loop_cycle [linsert $errors 0 30e-12] [linsert $vctl 0 [expr {[lindex $vctl 0] + 0.001}]]
+} -result 2
 
-test sampled-correction-one-pair {a single cycle above the noise floor fails} -body {
-    measure::sampled_correction [picoseconds {10 0.1 -0.1 0.1 -0.1 0.1 -0.1 0.1 -0.1 0.1 -0.1 0.1}]
-} -returnCodes error -match glob -result {*1 cycles lie above the noise floor*needs 2*}
+test first-cycle-still {a loop that does not move cannot tell its first cycle} -body {
+    measure::first_loop_cycle [lrepeat 30 5e-12] [lrepeat 30 0.7]
+} -returnCodes error -match glob -result {*too few to tell*}
 
-test sampled-correction-text {a garbled error fails} -body {
-    measure::sampled_correction [lreplace [settle 125 0.15 0 80] 3 3 {}]
+test first-cycle-none {a start that never follows vctl fails} -body {
+    lassign [read_case loop_delayed.txt] errors vctl
+    measure::first_loop_cycle [lreplace $errors 0 4 0 -20e-12 -40e-12 -60e-12 -80e-12] $vctl
+} -returnCodes error -match glob -result {*none of the first 4 cycles*}
+
+test first-cycle-lengths {unequal errors and vctl fail} -body {
+    lassign [read_case loop_delayed.txt] errors vctl
+    measure::first_loop_cycle $errors [lrange $vctl 1 end]
+} -returnCodes error -match glob -result {*phase errors for*}
+
+test first-cycle-text {a garbled vctl fails} -body {
+    lassign [read_case loop_delayed.txt] errors vctl
+    measure::first_loop_cycle $errors [lreplace $vctl 3 3 0.7x]
 } -returnCodes error -match glob -result {*non-number*}
 
-test sampled-correction-word {a word among the errors fails} -body {
-    measure::sampled_correction [lreplace [settle 125 0.15 0 80] 3 3 settled]
-} -returnCodes error -match glob -result {*non-number*}
+test decay-geometric {geometric decays give their ratio, either side of lock} -body {
+    list [measure::decay [settle 125 0.2 5 250] 5 40] [measure::decay [settle -125 0.05 -5 400] 5 40]
+} -match micro -result {0.8 0.95}
 
-test sampled-correction-few {too few errors fail} -body {
-    measure::sampled_correction [lrange [settle 125 0.15 0 80] 0 10]
-} -returnCodes error -match glob -result {*11 cycles, needs 12*}
+test decay-late-charge {the delayed case decays by its dominant root near lock} -body {
+    lassign [read_case loop_delayed.txt] errors vctl
+    expr {abs([measure::decay $errors 8 20] - 0.6988) < 0.005}
+} -result 1
+
+test decay-few {fewer than three cycles fail} -body {
+    measure::decay [settle 125 0.2 5 250] 5 6
+} -returnCodes error -match glob -result {*not three or more*}
+
+test decay-tail {cycles inside the settled tail fail} -body {
+    measure::decay [settle 125 0.2 5 60] 20 55
+} -returnCodes error -match glob -result {*not three or more*}
+
+test decay-text {a garbled error fails} -body {
+    measure::decay [lreplace [settle 125 0.2 5 60] 3 3 {}] 0 20
+} -returnCodes error -match glob -result {*non-number*}
 
 # bandwidth
 # find the gain of a / (z - 1 + a) at f in MHz

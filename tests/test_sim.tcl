@@ -163,6 +163,20 @@ test spare-no-list {no process list gives no spare core} -setup {
     set sim::proc /proc
 } -result 0
 
+test spare-thread-limit {a thread limit of 1 for the simulator does not limit the cores} -setup {
+    set sim::proc [fake_processes {tclsh R}]
+    set saved [array get ::env OMP_NUM_THREADS]
+} -body {
+    unset -nocomplain ::env(OMP_NUM_THREADS)
+    set free [sim::spare_cores]
+    set ::env(OMP_NUM_THREADS) 1
+    expr {[sim::spare_cores] == $free}
+} -cleanup {
+    set sim::proc /proc
+    unset -nocomplain ::env(OMP_NUM_THREADS)
+    array set ::env $saved
+} -result 1
+
 test spare-bad-count {a core count that is not a number fails} -body {
     sim::spare_cores eight
 } -returnCodes error -match glob -result {*not a count of cores*}

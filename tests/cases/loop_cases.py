@@ -13,11 +13,18 @@ SHARES_800 = [share / 0.97 for share in (0.14, 0.55, 0.21, 0.07)]
 LINE_GAIN = 1e-9
 
 
-def late_loop(gain, shares, start_s, final_s, cycles, clip_s=math.inf):
-    """Errors of e[n+1] = e[n] - a sum of g_k sat(e[n-k]), the pump clipped at clip_s from the final value."""
+def late_loop(gain, shares, start_s, final_s, cycles, clip_s=math.inf, soft_s=None):
+    """Errors of e[n+1] = e[n] - a sum of g_k sat(e[n-k]) about the final value.
+
+    The pump is clipped at clip_s, or saturates as soft_s tanh(e / soft_s) where soft_s is given."""
+    def pump(value):
+        if soft_s is not None:
+            return soft_s * math.tanh(value / soft_s)
+        return max(-clip_s, min(clip_s, value))
+
     left = [start_s - final_s] * len(shares)
     for _ in range(cycles - 1):
-        charge = sum(share * max(-clip_s, min(clip_s, value)) for share, value in zip(shares, left[::-1]))
+        charge = sum(share * pump(value) for share, value in zip(shares, left[::-1]))
         left.append(left[-1] - gain * charge)
     return [final_s + value for value in left[len(shares) - 1:]]
 
@@ -43,8 +50,8 @@ def main():
     vctl = [0.75 + (error - 2e-12) / LINE_GAIN for error in errors]
     write("loop_startup.txt", [59.9e-12] + errors, [vctl[0] + 0.002] + vctl)
 
-    # An 800 MHz start below lock that slews at first and turns linear within 15 ps of lock.
-    errors = scatter(late_loop(0.15, SHARES_800, -112.9e-12, -3e-12, 140, clip_s=15e-12))
+    # An 800 MHz start below lock whose pump saturates softly, so its decay turns linear only near lock.
+    errors = scatter(late_loop(0.187, SHARES_800, -112.9e-12, -3e-12, 140, soft_s=40e-12))
     write("loop_slew.txt", errors, [0.7 + (error + 3e-12) / LINE_GAIN for error in errors])
 
     # A linear loop whose charge arrives late, decaying by 0.70 a cycle near lock.
