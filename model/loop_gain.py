@@ -10,8 +10,8 @@ from fit import FitError, read_table
 import sampled
 
 
-def pump_rows(runs, fin_hz, vdd_v):
-    """Shares and linear span of each pump run at the loop's frequency, by vctl."""
+def pump_rows(runs, fin_hz, vdd_v, sides):
+    """Shares and linear span on the loop's sides of lock of each pump run at the loop's frequency, by vctl."""
     rows = [run for run in runs if abs(float(run["fin_hz"]) - fin_hz) < 1e3]
     if not rows:
         raise ValueError(f"no pump run at {fin_hz / 1e6:.0f} MHz")
@@ -20,7 +20,7 @@ def pump_rows(runs, fin_hz, vdd_v):
         table = read_table(run["file"])
         args = (table, float(run["fin_hz"]), float(run["start_s"]), run["error_s"], int(run["cycles"]))
         shares = sampled.late_shares(*args, vdd_v=vdd_v)
-        span = sampled.linear_span(run["error_s"], sampled.level_charges(*args))
+        span = sampled.linear_span(run["error_s"], sampled.level_charges(*args), sides)
         print(f"loop_gain: pump at {fin_hz / 1e6:.0f} MHz and {float(run['vctl_v']):.4f} V: shares "
               f"{' '.join(f'{share:.3f}' for share in shares)}, linear to {span * 1e12:.1f} ps", file=sys.stderr)
         found.append((float(run["vctl_v"]), shares, span))
@@ -36,10 +36,12 @@ def main():
             runs = json.load(handle)
         fin_hz = float(runs["fin_hz"])
         lock_v = float(runs["lock_vctl_v"])
-        rows = pump_rows(runs["pump"], fin_hz, float(runs["vdd_v"]))
+        errors = np.array(runs["errors_s"], dtype=float)
+        sides = sampled.sides_of_lock(errors)
+        rows = pump_rows(runs["pump"], fin_hz, float(runs["vdd_v"]), sides)
         shares = sampled.interpolate_shares([(vctl, shares) for vctl, shares, _ in rows], lock_v)
         ceiling = min(span for _, _, span in rows)
-        gain, first, last = sampled.fit_gain(np.array(runs["errors_s"], dtype=float), shares, ceiling)
+        gain, first, last = sampled.fit_gain(errors, shares, ceiling)
         ratio = sampled.decay_ratio(gain, shares)
     except (OSError, ValueError, KeyError, TypeError, FitError) as problem:
         print(f"loop_gain: {problem}", file=sys.stderr)

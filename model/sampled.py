@@ -282,16 +282,19 @@ def fit_gain(errors_s, shares, ceiling_s, floor_s=None, cycles=10, least=4):
     return float(found.x), start + 1, stop
 
 
-def linear_span(errors_s, charges_c, tolerance=0.1):
-    """Largest error from lock, on the nearer side, up to which the charge per cycle stays linear.
+def linear_span(errors_s, charges_c, sides=(1, -1), tolerance=0.1):
+    """Largest error from lock up to which the charge per cycle stays linear, the least over the given sides.
 
     errors_s are a pump run's levels in rising order and charges_c each level's charge per cycle.
-    The line runs through the charge at the level nearest zero with the slope between the levels
-    either side of it, and a level is linear while its charge lies within tolerance of that line."""
+    sides holds 1 for the errors above lock, -1 for those below, or both. The line runs through
+    the charge at the level nearest zero with the slope between the levels either side of it, and
+    a level is linear while its charge lies within tolerance of that line."""
     errors_s = np.asarray(errors_s, dtype=float)
     charges_c = np.asarray(charges_c, dtype=float)
     if len(errors_s) != len(charges_c) or len(errors_s) < 3 or np.any(np.diff(errors_s) <= 0):
         raise ValueError("the pump levels must rise and carry one charge each, at least three of them")
+    if not sides or any(side not in (1, -1) for side in sides):
+        raise ValueError(f"the sides of lock must be 1, -1 or both, not {sides!r}")
     centre = int(np.argmin(np.abs(errors_s)))
     if centre in (0, len(errors_s) - 1):
         raise ValueError("the pump levels do not reach both sides of lock")
@@ -300,9 +303,10 @@ def linear_span(errors_s, charges_c, tolerance=0.1):
         raise ValueError(f"the pump does not drive the error back near lock ({slope:.4g} C/s)")
     line = charges_c[centre] + slope * (errors_s - errors_s[centre])
     spans = []
-    for side in (range(centre + 1, len(errors_s)), range(centre - 1, -1, -1)):
+    for side in sides:
+        levels = range(centre + 1, len(errors_s)) if side > 0 else range(centre - 1, -1, -1)
         span = 0.0
-        for index in side:
+        for index in levels:
             if abs(charges_c[index] - line[index]) > tolerance * abs(line[index] - charges_c[centre]):
                 break
             span = abs(errors_s[index])
@@ -311,3 +315,14 @@ def linear_span(errors_s, charges_c, tolerance=0.1):
         raise ValueError("the pump is not linear even at the levels next to lock")
     return min(spans)
 
+
+def sides_of_lock(errors_s, cycles=10):
+    """Sides of the settled value, 1 above and -1 below, on which a closed loop's errors lie before its tail."""
+    errors_s = np.asarray(errors_s, dtype=float)
+    final, scatter = settled(errors_s, cycles)
+    left = errors_s[:-cycles] - final
+    left = left[np.abs(left) > 4 * scatter]
+    sides = tuple(side for side in (1, -1) if np.any(np.sign(left) == side))
+    if not sides:
+        raise ValueError("the loop's errors never leave the settled scatter")
+    return sides

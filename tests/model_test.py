@@ -527,6 +527,17 @@ def test_late_shares():
           f"{sampled.linear_span(errors, charges) * 1e12:.1f} ps")
     charges = [0.5e-15 - 0.7e-3 * max(-25e-12, min(60e-12, error)) for error in errors]
     check("the nearer side sets the linear span", abs(sampled.linear_span(errors, charges) - 25e-12) < 1e-15)
+    check("the linear span of each side is its own",
+          abs(sampled.linear_span(errors, charges, (1,)) - 60e-12) < 1e-15
+          and abs(sampled.linear_span(errors, charges, (-1,)) - 25e-12) < 1e-15)
+    check("a side that is neither above nor below lock fails",
+          fails(lambda: sampled.linear_span(errors, charges, (0,)), ValueError))
+    check("a loop that starts below lock and never passes it lies below lock",
+          sampled.sides_of_lock(read_case("loop_delayed.txt")[0]) == (-1,))
+    check("a loop that rings through lock lies on both sides",
+          sampled.sides_of_lock(loop_cases.late_loop(1.5, [1.0], 100e-12, 0.0, 60)) == (1, -1))
+    check("a loop that never leaves its scatter has no side",
+          fails(lambda: sampled.sides_of_lock(np.full(40, 3e-12)), ValueError))
     check("a pump that drives the wrong way has no linear span",
           fails(lambda: sampled.linear_span(errors, [-charge for charge in charges]), ValueError))
 
