@@ -108,7 +108,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - ``make loop FIN=700e6`` at tt locks and then exits 1, because ``correction_per_cycle`` finds too few cycles between its floor and ceiling.
      - medium
      - The correction is fitted from every cycle of the settling that lies clear of the static error, and a figure that no row needs never stops the bench.
-     - ``make loop FIN=700e6`` at tt: the loop locks with a static error of 2.02 ps, a correction of 0.0337 a cycle (3.8 MHz) and no overshoot, from a start 48.6 ps above lock in band 4 (commit ee63e39). ``signoff sim`` still exits 1 there, because ``model_agreement`` has no figure away from 800 MHz, so ``make loop`` ends cleanly once the loop has printed its figures and names each row that it could not judge (commit fbd5f8f; its closing step was checked on the log of that 700 MHz run, and the loop was not run again).
+     - ``make loop FIN=700e6`` at tt: the loop locks in band 4 with a static error of 2.46 ps, a gain of 0.114 with the late charge (16.4 MHz) and no overshoot, from a first own cycle 116.3 ps above lock, and ``make loop`` ends with a zero status (commit 14044f0, schematic; at commit ee63e39 it read a correction of 0.0337 from a start of 48.6 ps). ``signoff sim`` still exits 1 there, because ``model_agreement`` has no figure away from 800 MHz, so ``make loop`` ends cleanly once the loop has printed its figures and names each row that it could not judge (commit fbd5f8f; its closing step was checked on the log of that 700 MHz run, and the loop was not run again).
    * - DR-20
      - The loop starts 4% to 7% of a period from lock, not 10%, when the band cannot reach 0.4 of a period at ``vlo``.
      - medium
@@ -144,3 +144,18 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - medium
      - The 600 MHz rows carry ``at``, their 800 MHz twins share the default run, and only the 800 MHz run fits the model and runs the offsets, once a corner.
      - CI wall and CPU time in each closing note.
+   * - DR-27
+     - At tt 600 MHz the loop bench reads a correction of 0.0574 (5.6 MHz), where every pair of cycles between 3 and 30 ps decays by 0.87 to 0.88. Its first crossing pair comes from the line's start from its operating point (60.3 ps, then 136.5 ps while ``vctl`` falls from the preset), and the fit keeps it.
+     - high
+     - The start, the settling time and the overshoot count from the first cycle that the loop produced, the first whose step to the next moves with ``vctl`` by the line's gain that the later cycles show (``measure::first_loop_cycle``). The gain is fitted on the small-signal cycles as in DR-28.
+     - ``make test``: tests ``first-cycle-*`` of the measurement library and ``test_fit_gain`` of the model tests on ``tests/cases/loop_startup.txt``, where commit 6b0dc61 reads 0.0490 (4.8 MHz) and a start of 59.9 ps against a gain of 0.107 and a start of 136.1 ps. Loop at tt 600 MHz: the loop's own cycles start at cycle 1 (136.5 ps), gain 0.110, decay 0.871 a cycle against the waveform's 0.878, 12.9 MHz (``signoff sim signoff/aarphi.toml loop --corner tt --at fin=600e6``, commit 9b5abab, schematic). The other corners are in the README's closed-loop table.
+   * - DR-28
+     - At ss, -40 C, 1.71 V, 800 MHz the ratio of successive errors falls from 0.78 at 30 ps to 0.70 near lock, and the bench prints 0.2466 and 36.3 MHz from a first-order fit that weighs the slewing cycles. With the pump's late charge a decay of 0.70 is a gain near 0.18 and about 35 MHz, at the edge of ringing.
+     - high
+     - The late-charge shares are measured at each run's corner and frequency from the fit's pump levels, each held for six cycles (``model/sampled.py``, ``late_shares``). The gain is fitted by running e(n+1) = e(n) - a (g0 e(n) + g1 e(n-1) + ...) with those shares against the cycles within the pump's linear span and above the settled scatter (``fit_gain``), and the bandwidth is the -3 dB point of a G(z) / (z - 1 + a G(z)) at that gain. The bench prints the gain, the decay ratio and the waveform's own ratio beside the bandwidth. Lowering the line's gain at the cold slow end, at its cause, belongs to the analog work and is not part of this fix.
+     - ``make test``: ``test_late_shares``, ``test_sampled_roots`` (0.80 at a = 0.15 and 0.61 near 0.2 with the tt shares), ``test_sampled_bandwidth`` and ``test_fit_gain`` on ``tests/cases/loop_slew.txt`` and ``loop_delayed.txt``, where commit 6b0dc61 reads 0.2519 (37.2 MHz) and 0.2874 (43.6 MHz) against a gain of 0.187 (36.9 MHz). Project rows ``loop_bandwidth_closed`` and ``loop_bandwidth_closed_600`` at tt, ss and ff: at most 28.1 MHz (ff, 600 MHz), with printed decay ratios within 3% of the waveforms' (README's closed-loop table). The crossings' loops are in the crossings record: at ss, -40 C, 1.71 V, high RC the loop decays by 0.70 a cycle near lock at 800 MHz, which the shares read as a gain of 0.165 and 33.0 MHz, and at 600 MHz a gain of 0.221 gives 33.4 MHz with a complex pair of dominant roots of magnitude 0.614 (``signoff sim`` of the crossing configuration, loop, commit 14044f0, schematic).
+   * - DR-38
+     - The model and the transistors are each judged from their own start, and the model's first error is never compared with the transistors'. At ss the transistor loop starts at -112.9 ps from ``vlo``.
+     - high
+     - ``model_error_pct`` keeps the specification's settling-time comparison within 20%, with both times counted from the first cycle that each loop produced and both loops started from the same preset. The bench prints ``model_start_pct``, the distance between the two first errors in % of the transistors' step, and project row ``model_start_pct`` holds it to at most 5% at 800 MHz.
+     - Loop at 800 MHz: ``model_error_pct`` 12.2, 9.4 and 6.3% and ``model_start_pct`` 1.0, 0.2 and 1.1% at tt, ss and ff (``make loop`` on a clean clone of commit 14044f0 at tt, ``signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6`` at commit 9b5abab at ss and 14044f0 at ff, schematic and model).

@@ -25,22 +25,32 @@ Every figure below is from the schematic (transistor netlists of `analog/`, no l
 
 ### Closed loop
 
-`signoff sim signoff/aarphi.toml loop --corner C --at fin=F --out build/runs/NAME`, commit 814863d (the pump with paired like sides), except tt at 600 MHz, which comes from `.ci/run` on a clean clone of commit c1720c0 with the same circuits. That CI run gave the same figures as the table at the other corners, within 0.01 ps. The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz (160 at commit 4bdd9da).
+Every figure in this table is from the schematic, except the model's settling, which comes from the model fitted in the same run. The runs are `signoff sim signoff/aarphi.toml loop --corner C --at fin=F --out build/runs/NAME` with `SIM_WORKERS=1`, at commit 9b5abab for tt at 600 MHz and ss at 800 and 600 MHz, and at commit 14044f0 for ff at 800 and 600 MHz. The figures of tt at 800 MHz come from `SIM_WORKERS=1 make loop` on a clean clone of commit 14044f0. Commit 14044f0 only reads the pump's linear span on the side of lock that the loop approaches from, and its `model/loop_gain.py` reads the same figures from the runs of commit 9b5abab. The circuits are those of commit 814863d (the pump with paired like sides). The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz.
+
+The start, the settling time and the overshoot count from the first cycle that the loop produced. The loop gain `a` is fitted by running the sampled loop e(n+1) = e(n) - a (g0 e(n) + g1 e(n-1) + ...) with the pump's late-charge shares `g_k` against the cycles that lie within the pump's linear span and above the settled scatter, and the bandwidth is the -3 dB point of a G(z) / (z - 1 + a G(z)). The shares and the span come from the fit's pump levels at the run's own corner and frequency, interpolated to `vctl` at lock. The decay ratio is the dominant root of z - 1 + a G(z), and the waveform's own ratio beside it is read over the same cycles from the errors alone.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| locked at 800 MHz | 1 | 1 | 1 | 1 |
-| static phase error at 800 MHz, nominal loop plus worst detector offset of 16 seeds (ps) | at most 25 (stretch 10) | 17.72 (3.15 + 14.57) | 21.48 (5.65 + 15.84) | 17.24 (0.56 + 16.68) |
+| locked at 800 and 600 MHz | 1 | 1, 1 | 1, 1 | 1, 1 |
+| static phase error at 800 MHz, nominal loop plus worst detector offset of 16 seeds (ps) | at most 25 (stretch 10) | 17.73 (3.16 + 14.57) | 21.47 (5.63 + 15.84) | 17.24 (0.56 + 16.68) |
 | deterministic jitter of `tx_clk`, code 32 (ps pp) | at most 10 | 0.03 | 0.03 | 0.04 |
 | power of every analog block in lock at 800 MHz (mW) | at most 18 at tt | 16.33 | 13.03 | 20.00 |
 | band, `vctl` at lock and the window `vlo` to `vhi` at 800 MHz (V) | inside the window | 2, 0.798 (0.482 to 0.919) | 0, 0.712 (0.439 to 0.861) | 7, 0.809 (0.545 to 0.991) |
-| start error at 800 MHz (ps) | 10% of the period | -124.9 | -112.9 | -124.7 |
-| correction per cycle at 800 and 600 MHz | plan: 0.05 to 0.25 | 0.150, 0.057 | 0.064, 0.091 | 0.113, 0.249 |
-| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 20.7, 5.6 | 8.5, 9.1 | 15.3, 27.5 |
+| start error at 800 and 600 MHz (ps) | 10% of the period | -124.9, 136.5 | -112.9, -166.3 | -124.7, -166.4 |
+| late-charge shares g0 to g5 at lock, 800 MHz | | 0.051, 0.562, 0.272, 0.085, 0.024, 0.007 | 0.015, 0.422, 0.352, 0.143, 0.050, 0.017 | 0.131, 0.616, 0.197, 0.045, 0.010, 0.001 |
+| late-charge shares g0 to g5 at lock, 600 MHz | | 0.164, 0.615, 0.177, 0.032, 0.008, 0.004 | 0.055, 0.574, 0.269, 0.075, 0.019, 0.007 | 0.308, 0.572, 0.106, 0.001, 0.009, 0.004 |
+| pump's linear span at 800 and 600 MHz (ps) | | 60, 60 | 60, 60 | 25, 60 |
+| loop gain at 800 and 600 MHz | plan: 0.05 up to the gain of 40 MHz | 0.116, 0.110 | 0.055, 0.081 | 0.104, 0.207 |
+| decay ratio a cycle at 800 and 600 MHz (waveform's own) | | 0.851 (0.834), 0.871 (0.878) | 0.938 (0.928), 0.907 (0.899) | 0.878 (0.874), 0.717 (0.698) |
+| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 19.8, 12.9 | 8.1, 9.2 | 16.3, 28.1 |
 | overshoot at 800 and 600 MHz (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 |
-| model against transistors on the settling time at 800 MHz (%) | at most 20 | 7.6 | 7.6 | 3.7 |
+| settling time at 800 MHz, transistors and model (ns) | | 26.84, 30.10 | 54.52, 59.64 | 35.20, 37.41 |
+| model against transistors on the settling time at 800 MHz (%) | at most 20 | 12.2 | 9.4 | 6.3 |
+| model's first error against the transistors' at 800 MHz (% of the step) | project row: at most 5 | 1.0 | 0.2 | 1.1 |
 
-At tt 700 MHz (`make loop FIN=700e6`, commit ee63e39, previous pump) the loop locks in band 4 with a static error of 2.02 ps and a correction of 0.034 a cycle. The worst detector offset of 16 seeds moves by about 5 ps when the mismatch draws fall on other devices, so the static error row at ss has less margin than its figure suggests (see the failure note on the band search and drift).
+At tt and 600 MHz the first crossing pair still comes from the line's start from its operating point (60.3 ps, then 136.5 ps while `vctl` falls from the preset), so the loop's own cycles start one cycle later. The model puts each cycle's charge on `vctl` before the next sample, its carry-over fit finds none on the pump levels of six cycles, and it settles 6 to 12% more slowly than the transistors.
+
+At tt 700 MHz (`make loop FIN=700e6` with `SIM_WORKERS=1`, commit 14044f0, schematic) the loop locks in band 4 with a static error of 2.46 ps, a gain of 0.114, a decay of 0.860 a cycle (the waveform's own 0.868) and a bandwidth of 16.4 MHz, from a first own cycle 116.3 ps above lock, and `make loop` ends with a zero status. The worst detector offset of 16 seeds moves by about 5 ps when the mismatch draws fall on other devices, so the static error row at ss has less margin than its figure suggests (see the failure note on the band search and drift).
 
 ### Model and logic
 
@@ -85,7 +95,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | runs the block fit, the closed loop on transistors, the detector offset runs and the model's settling at `CORNER=tt FIN=800e6`, and prints their figures and the rows they judge |
 | `make test` | builds the Python environment in `build/venv` and runs the tests of the measurements, the model, the logic harness and the C driver |
 
-`make loop` ends with a zero status when the loop has run, and lists any row that it could not judge as not measured. At other frequencies (`make loop FIN=600e6`) the fit, the offset runs and the model comparison are left out, so the rows on `model_error_pct` are listed as not measured there.
+`make loop` ends with a zero status when the loop has run, and lists any row that it could not judge as not measured. At other frequencies (`make loop FIN=600e6`) only the fit's pump levels at that frequency run beside the loop, for the late charge, and the rest of the fit, the offset runs and the model comparison are left out, so the rows `model_agreement` and `model_start_pct` are listed as not measured there.
 
 | Target | Bench | Runs |
 |---|---|---|

@@ -33,18 +33,26 @@ The pump bench at `ss_cold`, `ff_hot_low` and `ff_rc_high` stopped at the 30-min
 
 ## Closed loop
 
+The closed loops were run at commit 14044f0 as `SIM_WORKERS=1 signoff sim build/crossings/crossings.toml loop --corner ss_cold,ff_hot_low,ff_rc_high,ss_rc_low --at fin=F -j J --out build/crossings/loopF`, at 800 MHz with `-j 1` and at 600 MHz with `-j 2`, which is the loop step of `make crossings` split by frequency to stay within three cores. Every figure is from the schematic, except the model's settling, which comes from the model fitted in the same run. The start, the gain, the decay ratio and the bandwidth are taken as in the README's closed-loop table, with the late-charge shares of each crossing's own pump levels. Figures that miss a limit are in bold.
+
 | Figure | Limit | `ss_cold` | `ff_hot_low` | `ff_rc_high` | `ss_rc_low` |
 |---|---|---|---|---|---|
-| locked at 800 and 600 MHz | 1 | 1, 1 | 1, 1 | no figure, 1 | 1, 1 |
-| band at 800 and 600 MHz | | 1, 3 | 3, 7 | no figure, 7 | 2, 5 |
-| static error at 800 MHz, nominal plus worst offset (ps) | at most 25 | 20.74 (5.90 + 14.84) | 20.11 (2.10 + 18.00) | no figure | 20.87 (4.33 + 16.55) |
-| correction per cycle at 800 and 600 MHz | plan: 0.05 to 0.25 | **0.467**, **0.544** | 0.057, **0.050** | no figure, **0.0066** | 0.088, 0.126 |
-| bandwidth at 800 and 600 MHz (MHz) | at most 40 | **82.9**, **79.1** | 7.5, 4.8 | no figure, 0.6 | 11.8, 12.9 |
-| overshoot at 800 and 600 MHz (%) | at most 5 | 2.1, 1.3 | 0, 0 | no figure, 0 | 0, 0 |
-| model against transistors at 800 MHz (%) | at most 20 | 14.6 | 1.6 | no figure | 0.7 |
+| locked at 800 and 600 MHz | 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| band at 800 and 600 MHz | | 1, 3 | 3, 7 | 3, 7 | 2, 5 |
+| static error at 800 MHz, nominal plus worst offset (ps) | at most 25 | 23.42 (6.49 + 16.93) | 19.78 (2.24 + 17.54) | 16.62 (1.38 + 15.24) | 22.17 (4.55 + 17.62) |
+| start error at 800 and 600 MHz, the loop's first own cycle (ps) | | -123.5, -161.4 | -114.0, -125.3 | -124.5, 144.1 | -120.9, -155.0 |
+| late-charge shares g0 to g3 at lock, 800 MHz | | 0.059, 0.555, 0.260, 0.088 | 0.023, 0.532, 0.312, 0.098 | 0.062, 0.560, 0.269, 0.082 | 0.031, 0.584, 0.285, 0.077 |
+| late-charge shares g0 to g3 at lock, 600 MHz | | 0.209, 0.583, 0.163, 0.029 | 0.106, 0.642, 0.199, 0.041 | 0.213, 0.594, 0.157, 0.039 | 0.134, 0.650, 0.176, 0.030 |
+| pump's linear span at 800 and 600 MHz (ps) | | 60, 25 | 60, 60 | 60, 10 | 60, 60 |
+| loop gain at 800 and 600 MHz | plan: 0.05 up to the gain of 40 MHz | 0.165, 0.221 | **0.049**, **0.045** | 0.090, 0.075 | 0.057, 0.081 |
+| decay ratio a cycle at 800 and 600 MHz (waveform's own) | | 0.703 (0.675), 0.614 (0.556) | 0.946 (0.939), 0.952 (0.944) | 0.894 (0.882), 0.918 (0.917) | 0.937 (0.929), 0.910 (0.901) |
+| bandwidth at 800 and 600 MHz (MHz) | at most 40 | 33.0, 33.4 | 7.0, 4.7 | 14.0, 8.2 | 8.2, 8.9 |
+| overshoot at 800 and 600 MHz (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| model against transistors on the settling at 800 MHz (%) | at most 20 | **26.3** | 1.4 | 7.5 | 6.9 |
+| model's first error against the transistors' at 800 MHz (% of the step) | project row: at most 5 | 0.7 | 0.8 | 0.8 | 1.0 |
 
-At `ff_rc_high` and 800 MHz the block fit stopped before the loop ran: at 125 C, the temperature the drift cases use, band 6 at 600 MHz had no control level with a usable delay, and the fit failed with `band 6 at 125 C and 600 MHz: only 0 usable vctl level`.
+At `ff_rc_high` and 600 MHz the first crossing pair comes from the line's start from its operating point, as at tt and 600 MHz, and the loop's own cycles start one cycle later. The block fit at `ff_rc_high` and 800 MHz, which stopped at commit 4bdd9da, completed in this run.
 
 ## What the crossings show
 
-The loop gain is not flat across the crossings. Slow transistors at -40 C give a correction of about 0.5 a cycle and a bandwidth near 80 MHz, twice the specification's limit, while fast transistors with high passives at -40 C and 600 MHz give 0.0066. The loop still settles without ringing past 2.1%. The sampler loses its sign at `ff_rc_high`, where its remaining clock delay reaches 90.7 ps, and the converter's duty cycle at `ss_cold` is just outside 45 to 55%. These stand in `signoff/pending` under the key `crossings`.
+The loop gain with the late charge spans 0.045 to 0.221 over the crossings, against 0.055 to 0.207 at tt, ss and ff. The high end is slow transistors at -40 C, where the line's gain is highest: at 800 MHz the loop decays by 0.70 a cycle near lock, the gain of 0.165 gives 33.0 MHz, and at 600 MHz the dominant roots are a complex pair of magnitude 0.614, so the loop is close to ringing although it does not overshoot. Its waveform's own ratio over the fitted cycles reads 0.556 there, 9% below the dominant root, because the ratio of successive errors of a complex pair is not constant; the ratios read straight from the waveform between 1 and 10 ps of lock lie from 0.61 to 0.65. Every bandwidth stays within 40 MHz. The low end is fast transistors at 125 C and 1.71 V, where the gain falls below the planned 0.05 at both frequencies. The model settles 26.3% more slowly than the transistors at `ss_cold` and 800 MHz. The sampler loses its sign at `ff_rc_high`, where its remaining clock delay reaches 90.7 ps, and the converter's duty cycle at `ss_cold` is just outside 45 to 55%. These stand in `signoff/pending` under the key `crossings`.

@@ -44,7 +44,7 @@ You build the venv with `make venv`. `make model CORNER=ss` runs the block runs,
 
 From Python you load a parameter file with `load_params(path)`, make a `Dll(params, fin_hz, vctl_v, temp_c)`, and call `step(ctl_reset, band)` once a reference cycle. After each step it holds `vctl_v`, `delay_s`, `error_s`, `harm`, `short`, `at_lo` and `at_hi`. `set_temperature` and `set_frequency` change the conditions between steps.
 
-`model/settle.py --params P --fin F --band B --vctl V` runs the closed loop from a band and a starting `vctl` and prints `model_settling_ns`, the time after which the error stays within 10% of the initial step, with the start and final error, the lock point and the correction. Add `--skip 1` to leave out the first cycle as the loop bench does.
+`model/settle.py --params P --fin F --band B --vctl V` runs the closed loop from a band and a starting `vctl` and prints `model_settling_ns`, the time after which the error stays within 10% of the initial step, with the start and final error, the lock point and the correction. The loop bench runs it from the transistor loop's preset, and the model's first cycle is that preset.
 
 ## Limits
 

@@ -18,4 +18,4 @@ On the three error cases in `tests/cases/` (written by `tests/cases/loop_cases.p
 
 ## Fix
 
-The bench now takes the start, the settling time and the overshoot from the first cycle that the loop produced (`measure::first_loop_cycle`): a leading cycle is left out while its step to the next disagrees in sign, or by more than a factor of two, with the line's gain that the later cycles show against `vctl`. The late-charge shares are measured at the run's own corner and frequency from the fit's pump levels (`model/sampled.py`, `late_shares`), and the loop gain is fitted by running the sampled loop with those shares against the cycles within the pump's linear span and above the settled scatter (`fit_gain`). The bandwidth is the -3 dB point of a G(z) / (z - 1 + a G(z)) at that gain. On the three cases the new measurement reads 0.1070, 0.1825 and 0.1870.
+The bench now takes the start, the settling time and the overshoot from the first cycle that the loop produced (`measure::first_loop_cycle`): a leading cycle is left out while its step to the next disagrees in sign, or by more than a factor of two, with the line's gain that the later cycles show against `vctl`. The late-charge shares are measured at the run's own corner and frequency from the fit's pump levels (`model/sampled.py`, `late_shares`), and the loop gain is fitted by running the sampled loop with those shares against the cycles within the pump's linear span and above the settled scatter (`fit_gain`). The bandwidth is the -3 dB point of a G(z) / (z - 1 + a G(z)) at that gain. On the three cases the new measurement reads 0.1070, 0.1825 and 0.1870. On the loop at tt and 600 MHz the bench now starts from cycle 1 (136.5 ps) and reads a gain of 0.110, a decay of 0.871 a cycle against the waveform's own 0.878, and 12.9 MHz (`signoff sim signoff/aarphi.toml loop --corner tt --at fin=600e6`, commit 9b5abab, schematic).
