@@ -129,8 +129,8 @@ proc fit::staircase_pwl {fin levels} {
 # read the corner and choose the temperatures, frequencies and bands
 # A settling fit serves one band at one frequency and the corner's temperature. The model starts
 # every loop in band 0, so the line table keeps band 0 too. The pump runs keep both frequencies,
-# because the carry-over is the median over all four of them, and the window run keeps every
-# temperature, because the loop capacitance is read at the middle of the last window it finds.
+# because the carry-over is the median over all four of them. The window run keeps every
+# temperature, since its operating points and AC runs cost little.
 proc fit::setup {settling} {
     variable corner [sim::corner]
     variable dir [dict get $corner dir]
@@ -141,7 +141,8 @@ proc fit::setup {settling} {
     variable frequencies
     variable lineFrequencies $frequencies
     variable bands {0 1 2 3 4 5 6 7}
-    if {[llength $settling] > 0} {
+    variable wholeModel [expr {[llength $settling] == 0}]
+    if {!$wholeModel} {
         lassign $settling band fin
         set temps [list $tempCorner]
         set lineFrequencies [list $fin]
@@ -175,12 +176,11 @@ proc fit::tagged {log tag} {
     return $rows
 }
 
-# measure the window edges at each temperature and the capacitance on vctl
+# measure the window edges and the capacitance on vctl at each temperature
 # Every block that the core hangs on vctl is here, with the line's reference at rest.
 proc fit::window_run {} {
     variable vdd
     variable windowTemps
-    variable tempCorner
     set probe [has_port dl_bias vprobe]
     set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
     set pump [dict create ref_hold_p hold ref_hold_n hold fb_hold_p hold fb_hold_n hold clk 0 \
@@ -205,25 +205,22 @@ xmon vctl vlo vhi 0 at_lo at_hi vdd 0 vctl_mon
 .control
 set num_threads=1
 "
+    # The loop capacitor returns to vdd, an AC ground here, so the source sees every
+    # capacitance on vctl.
     foreach temp $windowTemps {
         append body "option temp=$temp
 op
 let probe_v = [expr {$probe ? "v(vprobe)" : "0"}]
 echo \"window $temp \$&v(vlo) \$&v(vhi) \$&probe_v\"
-"
-    }
-
-    # The loop capacitor returns to vdd, an AC ground here, so the source sees every
-    # capacitance on vctl.
-    append body "option temp=$tempCorner
 let middle = (v(vlo) + v(vhi)) / 2
 set middle_text = \"\$&middle\"
 alter vforce dc = \$middle_text
 ac lin 1 1e6 1e6
 let cap = -imag(i(vforce)) / (2 * pi * 1e6)
-echo \"capacitance \$middle_text \$&cap\"
-.endc
+echo \"capacitance $temp \$middle_text \$&cap\"
 "
+    }
+    append body ".endc\n"
     set log [sim::run fit_window [sim::deck "Window edges and loop capacitance" $body {dl_line}]]
     set window [dict create]
     foreach row [tagged $log window] {
@@ -239,8 +236,8 @@ echo \"capacitance \$middle_text \$&cap\"
         }
     }
     set caps [tagged $log capacitance]
-    if {[llength $caps] != 1} {
-        error "fit: the window run printed [llength $caps] capacitances, not one"
+    if {[llength $caps] != [llength $windowTemps]} {
+        error "fit: the window run printed [llength $caps] capacitances for [llength $windowTemps] temperatures"
     }
     foreach temp $windowTemps {
         set edges [dict get $window $temp]
@@ -252,7 +249,9 @@ echo \"capacitance \$middle_text \$&cap\"
 }
 
 # choose the vctl levels of a staircase, rising, vprobe included
-proc fit::levels {edges count} {
+# Given a top, four more levels run from vhi toward it, closer together where the PMOS loads
+# still conduct, so that the table reaches where the line stops passing the clock.
+proc fit::levels {edges count {top ""}} {
     set low [dict get $edges vlo]
     set high [dict get $edges vhi]
     set levels {}
@@ -273,6 +272,11 @@ proc fit::levels {edges count} {
         }
         if {!$near} {
             lappend levels $probe
+        }
+    }
+    if {$top ne ""} {
+        foreach share {0.12 0.3 0.55 0.85} {
+            lappend levels [expr {$high + $share * ($top - $high)}]
         }
     }
     return [lsort -real $levels]
@@ -338,8 +342,10 @@ cpi_n pi_n 0 10f
             set control ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
             append control "alter @vrefp\[pulse\] = \[ $source \]\n"
             append control "alter @vrefn\[pulse\] = \[ [lreplace $source 0 1 0 [number $fit::swing]] \]\n"
+            # The presets start at the corner's temperature, so only its table runs past vhi.
             set count [expr {$temp == $tempCorner ? 6 : 4}]
-            set levels [levels [dict get $window $temp] $count]
+            set top [expr {$temp == $tempCorner && $fit::wholeModel ? $vdd : ""}]
+            set levels [levels [dict get $window $temp] $count $top]
             set stop [expr {$start + ([llength $levels] * $cycles + 0.3) * $period}]
             append control "option temp=$temp\n"
             append control "alter @vctl\[pwl\] = \[ [staircase_pwl $fin $levels] \]\n"
@@ -367,16 +373,19 @@ destroy all
 }
 
 # list the phase errors of the pump levels, rising
-proc fit::errors {fin} {
+# Away from the corner's temperature the model needs the pump near lock and at the start of its
+# saturation only, so those runs stop at 60 ps.
+proc fit::errors {fin {full 1}} {
     set period [expr {1.0 / $fin}]
     set errors {}
-    foreach fraction {-0.45 -0.3 -0.15} {
-        lappend errors [expr {$fraction * $period}]
+    set fractions [expr {$full ? {0.15 0.3 0.45} : {}}]
+    foreach fraction [lreverse $fractions] {
+        lappend errors [expr {-$fraction * $period}]
     }
     foreach value {-60e-12 -25e-12 -10e-12 0 10e-12 25e-12 60e-12} {
         lappend errors $value
     }
-    foreach fraction {0.15 0.3 0.45} {
+    foreach fraction $fractions {
         lappend errors [expr {$fraction * $period}]
     }
     return $errors
@@ -384,15 +393,20 @@ proc fit::errors {fin} {
 
 # measure the charge per cycle of the sampler and pump against phase error, its gain in every band, and the clamp current
 # Each error is held for four cycles, so that a response that carries over from one cycle to the
-# next shows in the last three.
-proc fit::pump_job {window} {
+# next shows in the last three. Given a temperature other than the corner's, the run measures
+# the charge per cycle alone, at that temperature's window edges.
+proc fit::pump_job {window {temp ""}} {
     variable vdd
     variable tempCorner
     variable frequencies
     variable dir
     variable start
     set pumpCycles 4
-    set edges [dict get $window $tempCorner]
+    set full [expr {$temp eq "" || $temp == $tempCorner}]
+    if {$full} {
+        set temp $tempCorner
+    }
+    set edges [dict get $window $temp]
     set probe [has_port dl_bias vprobe]
     set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
     set pump [dict create ref_hold_p ref_hold_p ref_hold_n ref_hold_n fb_hold_p fb_hold_p \
@@ -448,13 +462,13 @@ cw_hold_fb_n fb_hold_n 0 2f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option temp=$tempCorner
+option temp=$temp
 "
     set vctls [list [dict get $edges vlo] [dict get $edges vhi]]
     set runs {}
     foreach fin $frequencies {
         set period [expr {1.0 / $fin}]
-        set errors [errors $fin]
+        set errors [errors $fin $full]
         set source [pulse $fin]
         set tap [stepped_pwl $fin $errors $pumpCycles]
         set stop [expr {$start + ([llength $errors] * $pumpCycles + 1.6) * $period}]
@@ -463,7 +477,7 @@ option temp=$tempCorner
         append body "alter @vtapp\[pwl\] = \[ $tap \]\n"
         append body "alter @vtapn\[pwl\] = \[ [complement $tap] \]\n"
         foreach vctl $vctls {
-            set file [file join $dir [format "pump_%d_%.4f.txt" [expr {round($fin / 1e6)}] $vctl]]
+            set file [file join $dir [format "pump_%d_%g_%.4f.txt" [expr {round($fin / 1e6)}] $temp $vctl]]
             append body "alter @vforce\[pwl\] = \[ 0 [number $vctl] 1 [number $vctl] \]
 tran [number [expr {$period / 60}]] [number $stop]
 let clock = v(clk)
@@ -471,9 +485,14 @@ let charge_current = i(vforce)
 wrdata $file clock charge_current
 destroy all
 "
-            lappend runs [dict create file $file fin_hz $fin vctl_v $vctl error_s $errors \
+            lappend runs [dict create file $file fin_hz $fin temp_c $temp vctl_v $vctl error_s $errors \
                 start_s $start cycles $pumpCycles]
         }
+    }
+    if {!$full} {
+        append body ".endc\n"
+        return [dict create name [format fit_pump_%s [string map {- m} $temp]] runs $runs \
+            deck [sim::deck "Sampler and pump charge per cycle at $temp C" $body]]
     }
 
     # measure the small-signal charge of every band at mid-window
@@ -751,8 +770,8 @@ proc fit::manifest {window caps lineRuns pumpRuns clampFile bandTable bandVctl s
     }
     set capRows {}
     foreach row $caps {
-        lassign $row vctl cap
-        lappend capRows [json::write object vctl_v $vctl cap_f $cap]
+        lassign $row temp vctl cap
+        lappend capRows [json::write object temp_c $temp vctl_v $vctl cap_f $cap]
     }
     set lines {}
     foreach run $lineRuns {
@@ -764,7 +783,7 @@ proc fit::manifest {window caps lineRuns pumpRuns clampFile bandTable bandVctl s
     set pumps {}
     foreach run $pumpRuns {
         lappend pumps [json::write object file [json::write string [dict get $run file]] \
-            fin_hz [dict get $run fin_hz] vctl_v [dict get $run vctl_v] \
+            fin_hz [dict get $run fin_hz] temp_c [dict get $run temp_c] vctl_v [dict get $run vctl_v] \
             error_s [json::write array {*}[dict get $run error_s]] start_s [dict get $run start_s] \
             cycles [dict get $run cycles]]
     }
@@ -772,8 +791,11 @@ proc fit::manifest {window caps lineRuns pumpRuns clampFile bandTable bandVctl s
     foreach row $skews {
         lappend skewRows [json::write object temp_c [dict get $row temp_c] skew_s [dict get $row skew_s]]
     }
+    set netlists [list [json::write string [sim::env SIGNOFF_NETLIST]] \
+        [json::write string [file join $fit::root analog top dl_line.spice]]]
     set text [json::write object \
         corner [json::write string [dict get $corner name]] \
+        netlists [json::write array {*}$netlists] \
         vdd_v $vdd temp_c $tempCorner \
         window [json::write array {*}$windowRows] \
         capacitance [json::write array {*}$capRows] \
@@ -792,24 +814,34 @@ proc fit::manifest {window caps lineRuns pumpRuns clampFile bandTable bandVctl s
 }
 
 # write the block runs, after the window run whose edges they read
-# The pump run comes first, since it takes longest.
+# The pump runs come first, since they take longest.
 proc fit::prepare {{settling {}}} {
     variable began
     variable window
     variable caps
     variable lineJobs
     variable pumpJob
+    variable pumpTempJobs
     variable skewJob
     variable monitorJob
+    variable temps
+    variable tempCorner
     setup $settling
     set began [clock milliseconds]
     lassign [window_run] window caps
     set lineJobs [line_jobs $window]
     set pumpJob [pump_job $window]
+    set pumpTempJobs {}
+    foreach temp $temps {
+        if {$temp != $tempCorner} {
+            lappend pumpTempJobs [pump_job $window $temp]
+        }
+    }
     set skewJob [skew_job]
     set monitorJob [monitor_job $window]
-    puts stderr "fit: line staircases in [llength $lineJobs] runs, sampler and pump, short flop skew, window monitor"
-    return [list $pumpJob {*}$lineJobs $skewJob $monitorJob]
+    puts stderr "fit: line staircases in [llength $lineJobs] runs, sampler and pump at [llength $temps]\
+        temperatures, short flop skew, window monitor"
+    return [list $pumpJob {*}$pumpTempJobs {*}$lineJobs $skewJob $monitorJob]
 }
 
 # fit the model to the logs of the block runs, returning the parameter file
@@ -822,15 +854,20 @@ proc fit::finish {logs} {
     variable caps
     variable lineJobs
     variable pumpJob
+    variable pumpTempJobs
     variable skewJob
     variable monitorJob
     set lineRuns {}
     foreach job $lineJobs {
         lappend lineRuns {*}[dict get $job runs]
     }
+    set pumpRuns {}
+    foreach job [list $pumpJob {*}$pumpTempJobs] {
+        lappend pumpRuns {*}[dict get $job runs]
+    }
     set skews [skews $skewJob [dict get $logs [dict get $skewJob name]]]
     set bandTable [band_table [dict get $logs [dict get $pumpJob name]] [file join $dir pump_bands.txt]]
-    set manifest [manifest $window $caps $lineRuns [dict get $pumpJob runs] [dict get $pumpJob clamp] \
+    set manifest [manifest $window $caps $lineRuns $pumpRuns [dict get $pumpJob clamp] \
         $bandTable [dict get $pumpJob vctl_v] $skews $monitorJob]
     puts stderr [format "fit: block runs took %.1f minutes" [expr {([clock milliseconds] - $began) / 60000.0}]]
 

@@ -37,7 +37,7 @@ def tables_for(params):
     check_params(params)
     window = Window(params)
     tables = {"line": LineTable(params), "pump": PumpTable(params), "window": window,
-              "clamp": Clamp(params, window), "skew": SkewTable(params)}
+              "clamp": Clamp(params, window), "skew": SkewTable(params), "loop_cap": LoopCap(params)}
     _TABLES[key] = (params, tables)
     return tables
 
@@ -74,6 +74,7 @@ def check_params(params):
     PumpTable(params)
     Clamp(params, Window(params))
     SkewTable(params)
+    LoopCap(params)
 
 
 class Curve:
@@ -191,7 +192,9 @@ class LineTable:
 
 
 class PumpTable:
-    """Charge that the sampler and pump put on vctl in one reference cycle, against phase error."""
+    """Charge that the sampler and pump put on vctl in one reference cycle, against phase error.
+
+    Each temperature has its own vctl points, at its window edges."""
 
     def __init__(self, params):
         rows = params.get("pump")
@@ -203,29 +206,36 @@ class PumpTable:
                 raise ParameterError("a pump table row must be an object")
             try:
                 fin_hz = _number(row["fin_hz"], "pump fin_hz")
+                temp_c = _number(row["temp_c"], "pump temp_c")
                 vctl_v = _number(row["vctl_v"], "pump vctl_v")
                 error_s = _numbers(row["error_s"], "pump error_s", least=3)
                 charge_c = _numbers(row["charge_c"], "pump charge_c", least=3)
             except KeyError as missing:
                 raise ParameterError(f"a pump table row has no {missing}") from None
+            what = f"pump at {fin_hz / 1e6:.0f} MHz, {temp_c:g} C and {vctl_v:.3f} V"
             if len(error_s) != len(charge_c):
-                raise ParameterError("pump table rows need one charge for each error")
+                raise ParameterError(f"{what} needs one charge for each error")
             if np.any(np.diff(error_s) <= 0):
-                raise ParameterError("pump error_s must rise")
+                raise ParameterError(f"{what}: error_s must rise")
             if not (error_s[0] < 0 < error_s[-1]):
-                raise ParameterError("pump error_s must span zero")
+                raise ParameterError(f"{what}: error_s must span zero")
             below = np.nonzero(error_s < 0)[0][-1]
             above = np.nonzero(error_s > 0)[0][0]
             if charge_c[below] <= charge_c[above]:
-                raise ParameterError(f"pump at {fin_hz / 1e6:.0f} MHz and {vctl_v:.3f} V corrects the wrong way "
-                                     "near lock")
-            self.curves[(fin_hz, vctl_v)] = (error_s, Curve(error_s, charge_c))
-        self.frequencies_hz = sorted({key[0] for key in self.curves})
-        self.vctls_v = sorted({key[1] for key in self.curves})
-        for fin_hz in self.frequencies_hz:
-            for vctl_v in self.vctls_v:
-                if (fin_hz, vctl_v) not in self.curves:
-                    raise ParameterError(f"pump table has no row at {fin_hz / 1e6:.0f} MHz and {vctl_v:.3f} V")
+                raise ParameterError(f"{what} corrects the wrong way near lock")
+            if (temp_c, fin_hz, vctl_v) in self.curves:
+                raise ParameterError(f"{what} is given twice")
+            self.curves[(temp_c, fin_hz, vctl_v)] = (error_s, Curve(error_s, charge_c))
+        self.temps_c = sorted({key[0] for key in self.curves})
+        self.frequencies_hz = sorted({key[1] for key in self.curves})
+        self.vctls_v = {}
+        for temp_c in self.temps_c:
+            self.vctls_v[temp_c] = sorted({key[2] for key in self.curves if key[0] == temp_c})
+            for fin_hz in self.frequencies_hz:
+                for vctl_v in self.vctls_v[temp_c]:
+                    if (temp_c, fin_hz, vctl_v) not in self.curves:
+                        raise ParameterError(f"pump table has no row at {fin_hz / 1e6:.0f} MHz, {temp_c:g} C "
+                                             f"and {vctl_v:.3f} V")
         scale = params.get("pump_band_scale")
         self.band_scale = None
         if scale is not None:
@@ -233,23 +243,54 @@ class PumpTable:
             if np.any(self.band_scale <= 0):
                 raise ParameterError("pump_band_scale must be positive")
 
-    def _curve(self, fin_hz, vctl_v, error_s):
-        return self.curves[(fin_hz, vctl_v)][1](error_s)
-
-    def charge_c(self, error_s, vctl_v, fin_hz, band=0):
-        """Charge per cycle, held at the largest fitted errors where the pump saturates."""
+    def _at_temperature(self, temp_c, error_s, vctl_v, fin_hz):
         first, second, weight_f = period_weight(fin_hz, self.frequencies_hz)
-        low, high, weight_v = linear_weight(vctl_v, self.vctls_v)
+        vctls_v = self.vctls_v[temp_c]
+        low, high, weight_v = linear_weight(vctl_v, vctls_v)
         total = 0.0
         for vctl_index, vctl_share in ((low, 1.0 - weight_v), (high, weight_v)):
             for frequency_index, frequency_share in ((first, 1.0 - weight_f), (second, weight_f)):
                 share = vctl_share * frequency_share
                 if share:
-                    total += share * self._curve(self.frequencies_hz[frequency_index],
-                                                 self.vctls_v[vctl_index], error_s)
+                    key = (temp_c, self.frequencies_hz[frequency_index], vctls_v[vctl_index])
+                    total += share * self.curves[key][1](error_s)
+        return total
+
+    def charge_c(self, error_s, vctl_v, fin_hz, temp_c, band=0):
+        """Charge per cycle, held at the largest fitted errors where the pump saturates.
+
+        It is linear in temperature and period between the tables, and in vctl within each."""
+        cold, hot, weight_t = linear_weight(temp_c, self.temps_c)
+        total = 0.0
+        for temp_index, temp_share in ((cold, 1.0 - weight_t), (hot, weight_t)):
+            if temp_share:
+                total += temp_share * self._at_temperature(self.temps_c[temp_index], error_s, vctl_v, fin_hz)
         if self.band_scale is not None:
             total *= self.band_scale[min(band, len(self.band_scale) - 1)]
         return total
+
+
+class LoopCap:
+    """Capacitance on vctl against temperature."""
+
+    def __init__(self, params):
+        rows = params.get("loop_cap")
+        if not isinstance(rows, list) or not rows:
+            raise ParameterError("model parameters have no loop_cap table")
+        try:
+            rows = sorted(rows, key=lambda row: _number(row["temp_c"], "loop_cap temp_c"))
+            self.caps_f = [_number(row["cap_f"], "loop_cap cap_f") for row in rows]
+        except (KeyError, TypeError):
+            raise ParameterError("a loop_cap row needs temp_c and cap_f") from None
+        self.temps_c = [float(row["temp_c"]) for row in rows]
+        if len(set(self.temps_c)) != len(self.temps_c):
+            raise ParameterError("loop_cap rows repeat a temperature")
+        if min(self.caps_f) <= 0:
+            raise ParameterError("loop_cap must be positive")
+
+    def at(self, temp_c):
+        low, high, weight = linear_weight(temp_c, self.temps_c)
+        return (1.0 - weight) * self.caps_f[low] + weight * self.caps_f[high]
 
 
 class Window:
@@ -410,8 +451,8 @@ class Dll:
         self.window = tables["window"]
         self.skew = tables["skew"]
         self.clamp = tables["clamp"]
+        self.loop_cap = tables["loop_cap"]
         self.vdd_v = float(params["vdd_v"])
-        self.loop_cap_f = float(params["loop_cap_f"])
         self.memory = float(params.get("pump_memory", 0.0))
         self.charge_c = 0.0
         self.band = 0
@@ -429,6 +470,7 @@ class Dll:
         self.monitor_lo_v = self.vlo_v + low_offset_v
         self.monitor_hi_v = self.vhi_v + high_offset_v
         self.skew_s = self.skew.at(self.temp_c)
+        self.loop_cap_f = self.loop_cap.at(self.temp_c)
         if hasattr(self, "period_s"):
             self._sample()
 
@@ -446,6 +488,7 @@ class Dll:
         """Line delay, error and flags for the present vctl and band."""
         self.delay_s = self.line.delay_s(self.vctl_v, self.band, self.fin_hz, self.temp_c)
         self.error_s = fold_error_s(self.delay_s, self.period_s)
+        self.unfolded_error_s = self.delay_s - self.period_s / 2
         self.harm, self.short = tap_flags(self.delay_s, self.period_s, self.skew_s)
         self.at_lo = int(self.vctl_v <= self.monitor_lo_v)
         self.at_hi = int(self.vctl_v >= self.monitor_hi_v)
@@ -456,7 +499,7 @@ class Dll:
         self._sample()
 
         # sampler and pump, with the share of the last cycle's charge that carries over
-        settled_c = self.pump.charge_c(self.error_s, self.vctl_v, self.fin_hz, self.band)
+        settled_c = self.pump.charge_c(self.error_s, self.vctl_v, self.fin_hz, self.temp_c, self.band)
         self.charge_c = self.memory * self.charge_c + (1 - self.memory) * settled_c
 
         # clamp slews towards its target, and the pump is off

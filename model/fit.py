@@ -1,8 +1,10 @@
 """Fit of the phase-domain model to block runs"""
 
 import argparse
+import hashlib
 import json
 import math
+import re
 import sys
 
 import numpy as np
@@ -159,29 +161,60 @@ def pump_charges(table, fin_hz, start_s, errors_s, cycles, vdd_v):
     return levels
 
 
-def settled_charge(charges):
+def settled_charge(charges, scale_c, tolerance=0.02, slowest=0.8):
     """Charge per cycle that a level settles to, and the ratio by which its last steps shrink.
 
-    Where the last three cycles close in quickly and geometrically (ratio up to 0.6) the limit is
-    taken. A slower drift is not extrapolated, and the last cycle stands."""
+    Where the last three cycles close in geometrically, by a ratio of up to 0.8 a cycle, the limit
+    is taken. Where the last step is within 2% of scale_c, the run's largest charge, the last cycle
+    stands. Any other level has not settled, and the fit stops."""
+    if len(charges) < 3:
+        raise FitError(f"a level of {len(charges)} cycles is too short to show its settled charge")
     first, second, third = charges[-3:]
     before, after = second - first, third - second
-    if before != 0 and 0 < after / before <= 0.6:
+    if before != 0 and 0 < after / before <= slowest:
         ratio = after / before
         return third + after * ratio / (1 - ratio), ratio
-    return third, None
+    if abs(after) <= tolerance * scale_c:
+        return third, None
+    ratio = f"by {after / before:.2f} of the step before" if before != 0 else "after a flat cycle"
+    raise FitError(f"the charge has not settled: its last cycle moves by {abs(after) / scale_c:.1%} of the "
+                   f"largest charge, {ratio}")
 
 
-def pump_memory(levels, errors_s, linear_s=60e-12):
-    """Share of a cycle's charge that carries into the next, from the levels near lock with a clear step."""
-    largest = max(abs(value) for charges, error in zip(levels, errors_s) if abs(error) <= linear_s
-                  for value in charges)
-    ratios = []
+def level_charges(levels, errors_s, what):
+    """Settled charge of every level of a pump run, naming the level that has not settled."""
+    scale_c = max(abs(value) for charges in levels for value in charges)
+    if not scale_c > 0:
+        raise FitError(f"{what}: the pump puts no charge on vctl")
+    settled = []
     for charges, error in zip(levels, errors_s):
-        _, ratio = settled_charge(charges)
-        if abs(error) <= linear_s and ratio is not None and abs(charges[-2] - charges[-3]) > 0.02 * largest:
-            ratios.append(ratio)
-    return float(np.median(ratios)) if len(ratios) >= 3 else 0.0
+        try:
+            settled.append(settled_charge(charges, scale_c))
+        except FitError as problem:
+            raise FitError(f"{what}, {error * 1e12:+.1f} ps: {problem}") from None
+    return settled, scale_c
+
+
+def pump_memory(levels, errors_s, what, linear_s=60e-12):
+    """Share of a cycle's charge that carries into the next, from the levels near lock.
+
+    A level whose charge settles in its first cycle carries nothing over. One whose first cycle
+    falls short and whose later cycles are flat carries its late charge a whole cycle, which a
+    share of the last cycle's charge cannot describe, and the fit stops."""
+    settled, scale_c = level_charges(levels, errors_s, what)
+    ratios = []
+    for charges, error, (charge, ratio) in zip(levels, errors_s, settled):
+        if abs(error) > linear_s or abs(charge - charges[0]) <= 0.02 * scale_c:
+            continue
+        if ratio is None:
+            raise FitError(f"{what}, {error * 1e12:+.1f} ps: the charge reaches its settled value after the "
+                           "first cycle without closing in, so it has no carry-over ratio")
+        ratios.append(ratio)
+    if not ratios:
+        return 0.0
+    if len(ratios) < 3:
+        raise FitError(f"{what}: only {len(ratios)} levels within {linear_s * 1e12:.0f} ps show a carry-over")
+    return float(np.median(ratios))
 
 
 def read_band_table(path, bands=8):
@@ -225,7 +258,11 @@ def band_slopes(table):
         errors = sorted(error for error, _ in rows)
         if len(errors) != 2 or not errors[0] < 0 < errors[1]:
             raise FitError(f"band {band} needs one negative and one positive phase error, not {errors}")
-        charge = {error: settled_charge(charges)[0] for error, charges in rows}
+        scale_c = max(abs(value) for _, charges in rows for value in charges)
+        try:
+            charge = {error: settled_charge(charges, scale_c)[0] for error, charges in rows}
+        except FitError as problem:
+            raise FitError(f"band {band}: {problem}") from None
         slope = (charge[errors[0]] - charge[errors[1]]) / (errors[1] - errors[0])
         if not slope > 0:
             raise FitError(f"the pump in band {band} does not correct a small error ({slope:.4g} C/s)")
@@ -288,10 +325,63 @@ def monitor_thresholds(table, reads_s, vdd_v, spread_v=0.015):
     return thresholds
 
 
+def subcircuits(text, what):
+    """Each subcircuit of a netlist as its lines without comments, continuations or spacing."""
+    cells = {}
+    name = None
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None or len(words) < 2:
+                raise FitError(f"{what}: a .subckt line inside {name} or without a name")
+            name = words[1]
+            if name in cells:
+                raise FitError(f"{what} defines {name} twice")
+            cells[name] = []
+        if name is None:
+            continue
+        cells[name].append(".ends" if keyword == ".ends" else " ".join(words))
+        if keyword == ".ends":
+            name = None
+    if name is not None:
+        raise FitError(f"{what}: subcircuit {name} has no .ends")
+    return cells
+
+
+def netlist_digest(paths):
+    """Names and SHA-256 of the subcircuits in netlist files, without their comments."""
+    cells = {}
+    for path in paths:
+        try:
+            with open(path, encoding="utf-8") as handle:
+                text = handle.read()
+        except OSError as problem:
+            raise FitError(f"cannot read the netlist {path}: {problem}") from problem
+        for name, lines in subcircuits(text, path).items():
+            if name in cells:
+                raise FitError(f"{name} is defined in more than one netlist")
+            cells[name] = lines
+    if not cells:
+        raise FitError("the netlists hold no subcircuit")
+    digest = hashlib.sha256()
+    for name in sorted(cells):
+        digest.update(("\n".join(cells[name]) + "\n").encode())
+    return {"cells": sorted(cells), "sha256": digest.hexdigest()}
+
+
 def fit(runs, generated):
     """Model parameters from the run list of bench/fit.tcl."""
     temp_c = float(runs["temp_c"])
     vdd_v = float(runs["vdd_v"])
+
+    # netlists the block runs read
+    if not runs.get("netlists"):
+        raise FitError("the run list names no netlist")
+    netlists = netlist_digest(runs["netlists"])
+    print(f"fit: {len(netlists['cells'])} subcircuits, SHA-256 {netlists['sha256'][:12]}", file=sys.stderr)
 
     # window edges
     window = sorted(runs["window"], key=lambda row: row["temp_c"])
@@ -300,14 +390,17 @@ def fit(runs, generated):
         raise FitError("the window has no row at the corner's temperature")
     corner = corner[0]
 
-    # loop capacitance at mid-window
-    caps = sorted(runs["capacitance"], key=lambda row: row["vctl_v"])
-    if len(caps) < 1 or any(row["cap_f"] <= 0 for row in caps):
-        raise FitError("the loop capacitance is missing or not positive")
-    loop_cap_f = float(caps[len(caps) // 2]["cap_f"])
-    print(f"fit: loop capacitance {loop_cap_f * 1e12:.3f} pF at {caps[len(caps) // 2]['vctl_v']:.3f} V, "
-          f"{min(row['cap_f'] for row in caps) * 1e12:.3f} to {max(row['cap_f'] for row in caps) * 1e12:.3f} pF "
-          f"over the window", file=sys.stderr)
+    # loop capacitance at mid-window at each temperature
+    caps = sorted(runs["capacitance"], key=lambda row: row["temp_c"])
+    if sorted(row["temp_c"] for row in caps) != [row["temp_c"] for row in window]:
+        raise FitError("the loop capacitance needs one row at each temperature of the window")
+    if any(not row["cap_f"] > 0 for row in caps):
+        raise FitError("the loop capacitance is not positive")
+    caps = [{"temp_c": float(row["temp_c"]), "vctl_v": float(row["vctl_v"]), "cap_f": float(row["cap_f"])}
+            for row in caps]
+    loop_cap_f = next(row["cap_f"] for row in caps if row["temp_c"] == temp_c)
+    print("fit: loop capacitance " + ", ".join(f"{row['cap_f'] * 1e12:.3f} pF at {row['temp_c']:g} C and "
+                                               f"{row['vctl_v']:.3f} V" for row in caps), file=sys.stderr)
 
     # line delay tables
     line = []
@@ -326,23 +419,24 @@ def fit(runs, generated):
     pump = []
     memories = []
     for run in runs["pump"]:
+        what = f"pump at {run['fin_hz'] / 1e6:.0f} MHz, {run['temp_c']:g} C and {run['vctl_v']:.3f} V"
+        cap_f = next(row["cap_f"] for row in caps if row["temp_c"] == run["temp_c"])
         table = read_table(run["file"])
         levels = pump_charges(table, run["fin_hz"], run["start_s"], run["error_s"], run["cycles"], vdd_v)
-        charges = [settled_charge(level)[0] for level in levels]
-        memories.append(pump_memory(levels, run["error_s"]))
-        pump.append({"fin_hz": float(run["fin_hz"]), "vctl_v": float(run["vctl_v"]),
+        charges = [charge for charge, _ in level_charges(levels, run["error_s"], what)[0]]
+        memories.append(pump_memory(levels, run["error_s"], what))
+        pump.append({"fin_hz": float(run["fin_hz"]), "temp_c": float(run["temp_c"]), "vctl_v": float(run["vctl_v"]),
                      "error_s": [float(error) for error in run["error_s"]], "charge_c": charges})
         errors = np.array(run["error_s"])
         small = np.abs(errors) <= 10e-12
         gain = -np.polyfit(errors[small], np.array(charges)[small], 1)[0]
-        print(f"fit: pump at {run['fin_hz'] / 1e6:.0f} MHz and {run['vctl_v']:.3f} V: "
-              f"{gain / loop_cap_f * 1e-9:.4f} mV a cycle per ps, from {max(charges) / loop_cap_f * 1e3:.2f} "
-              f"up to {-min(charges) / loop_cap_f * 1e3:.2f} mV a cycle down, carry-over {memories[-1]:.2f}",
+        print(f"fit: {what}: {gain / cap_f * 1e-9:.4f} mV a cycle per ps, from {max(charges) / cap_f * 1e3:.2f} "
+              f"up to {-min(charges) / cap_f * 1e3:.2f} mV a cycle down, carry-over {memories[-1]:.2f}",
               file=sys.stderr)
         reversed_errors = [error for error, charge in zip(run["error_s"], charges)
                            if error > 30e-12 and charge >= 0 or error < -30e-12 and charge <= 0]
         if reversed_errors:
-            print(f"fit: pump at {run['fin_hz'] / 1e6:.0f} MHz and {run['vctl_v']:.3f} V drives the wrong way at "
+            print(f"fit: {what} drives the wrong way at "
                   f"{', '.join(f'{error * 1e12:.0f}' for error in reversed_errors)} ps", file=sys.stderr)
     memory = float(np.median(memories))
 
@@ -379,6 +473,7 @@ def fit(runs, generated):
     params = {
         "generated": generated,
         "corner": runs["corner"],
+        "netlists": netlists,
         "vdd_v": vdd_v,
         "temp_c": temp_c,
         "vlo_v": corner["vlo_v"],

@@ -26,7 +26,7 @@ def charge_at(dll, band, vctl_v):
     dll.band = band
     dll.vctl_v = vctl_v
     dll._sample()
-    return dll.pump.charge_c(dll.error_s, vctl_v, dll.fin_hz, band)
+    return dll.pump.charge_c(dll.error_s, vctl_v, dll.fin_hz, dll.temp_c, band)
 
 
 def lock_vctl(params, band, fin_hz, temp_c, points=400):

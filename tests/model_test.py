@@ -13,8 +13,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
 from dll import Dll, ParameterError, correction_bandwidth_hz, load_params, loop_bandwidth_hz, tap_flags  # noqa: E402
-from fit import (FitError, band_slopes, clamp_table, crossings, monitor_thresholds, pump_charges,  # noqa: E402
-                 pump_memory, read_band_table, read_table, settled_charge, staircase_delays)
+from fit import (FitError, band_slopes, clamp_table, crossings, level_charges, monitor_thresholds,  # noqa: E402
+                 netlist_digest, pump_charges, pump_memory, read_band_table, read_table, settled_charge,
+                 staircase_delays)
 from loop import correction, lock_vctl, search_band, settling_time_s, worst_bandwidth  # noqa: E402
 
 PERIOD_S = 1.25e-9
@@ -57,9 +58,10 @@ def linear_params(delay_at_vlo_s=500e-12, gain_s_per_v=400e-12, saturation_s=0.2
     pump = []
     for fin_hz in (600e6, 800e6):
         for vctl_v in (0.5, 0.9):
-            pump.append({"fin_hz": fin_hz, "vctl_v": vctl_v, "error_s": errors, "charge_c": charges})
+            pump.append({"fin_hz": fin_hz, "temp_c": 27.0, "vctl_v": vctl_v, "error_s": errors, "charge_c": charges})
     return {"corner": "test", "vdd_v": 1.8, "temp_c": 27.0, "vlo_v": 0.4, "vhi_v": 1.0, "vprobe_v": None,
-            "skew_s": 60e-12, "clamp_slew_v_per_s": 10e6, "loop_cap_f": 3e-12, "line": line, "pump": pump}
+            "skew_s": 60e-12, "clamp_slew_v_per_s": 10e6, "loop_cap_f": 3e-12,
+            "loop_cap": [{"temp_c": 27.0, "vctl_v": 0.7, "cap_f": 3e-12}], "line": line, "pump": pump}
 
 
 def test_geometric_settling():
@@ -266,15 +268,14 @@ def test_pump_charges():
     found = [value for level in levels for value in level]
     worst = max(abs(f - e) for f, e in zip(found, expected))
     check("pump charge of every cycle is recovered", len(found) == 12 and worst < 0.02e-15, f"{found}")
-    limits = [settled_charge(level)[0] for level in levels]
+    limits = [settled_charge(level, 3e-15)[0] for level in levels]
     worst = max(abs(f - c) for f, c in zip(limits, settled))
     check("each level's settled charge is found", worst < 0.02e-15, f"{limits}")
     check("pump charges keep their sign", limits[0] > 0 > limits[2])
-    memory = pump_memory(levels, errors)
+    memory = pump_memory(levels, errors, "test")
     check("the carry-over of 0.4 is found", abs(memory - 0.4) < 0.02, f"{memory:.3f}")
     flat = [[1e-15, 1e-15, 1e-15, 1e-15], [-2e-15, -2e-15, -2e-15, -2e-15], [0.0, 0.0, 0.0, 0.0]]
-    check("a settled pump has no carry-over", pump_memory(flat, errors) == 0.0)
-    check("a slow drift is not extrapolated", settled_charge([4e-15, 3e-15, 2.2e-15, 1.5e-15])[0] == 1.5e-15)
+    check("a settled pump has no carry-over", pump_memory(flat, errors, "test") == 0.0)
 
 
 def test_memory_bandwidth():
@@ -304,6 +305,140 @@ def test_memory_bandwidth():
         expected.append(error)
     check("the model carries 0.4 of its charge into the next cycle", np.allclose(errors, expected, atol=1e-17),
           f"{errors} against {expected}")
+
+
+def closing_levels(ratio, settled=(2e-15, 0.5e-15, -3e-15), cycles=4):
+    """Charges of levels that close in on their settled values by a ratio a cycle."""
+    return [[value * (1 - ratio ** (k + 1)) for k in range(cycles)] for value in settled]
+
+
+def test_unsettled_charge():
+    errors = [-50e-12, 0.0, 50e-12]
+
+    # A carry-over above the old cut of 0.6 is found, not taken as none.
+    levels = closing_levels(0.7)
+    memory = pump_memory(levels, errors, "test")
+    check("a carry-over of 0.7 is found", abs(memory - 0.7) < 1e-9, f"{memory:.4f}")
+    found = settled_charge(levels[0], 3e-15)[0]
+    check("a level closing in by 0.7 a cycle settles at its limit", abs(found - 2e-15) < 1e-21, f"{found:.4g}")
+
+    # Charge that arrives a whole cycle late has no ratio to fit.
+    late = [[0.3 * value] + [value] * 3 for value in (2e-15, 0.0, -3e-15)]
+    check("a charge flat after its first cycle stops the fit", fails(lambda: pump_memory(late, errors, "test"),
+                                                                      FitError))
+
+    # Levels that still move stop the fit, naming the level.
+    slow = closing_levels(0.9)
+    check("a carry-over of 0.9 stops the fit", fails(lambda: pump_memory(slow, errors, "test"), FitError))
+    check("a slow drift stops the fit", fails(lambda: settled_charge([4e-15, 3e-15, 2.2e-15, 1.5e-15], 4e-15),
+                                              FitError))
+    check("a level that turns back stops the fit",
+          fails(lambda: settled_charge([2e-15, 3e-15, 2.4e-15, 3.1e-15], 3e-15), FitError))
+    try:
+        level_charges([[1e-15] * 4, [2e-15, 3e-15, 2.4e-15, 3.1e-15]], [-10e-12, 10e-12], "pump at test")
+        reason = ""
+    except FitError as problem:
+        reason = str(problem)
+    check("the fit names the level that has not settled", "pump at test, +10.0 ps" in reason, reason)
+    check("a small wobble within 2% of the largest charge stands",
+          settled_charge([1e-15, 1.01e-15, 1.0e-15, 1.01e-15], 3e-15)[0] == 1.01e-15)
+    check("a pump run without charge stops the fit",
+          fails(lambda: level_charges([[0.0] * 4] * 2, [-10e-12, 10e-12], "test"), FitError))
+
+
+def test_temperatures():
+    # At -40 C the pump gives twice the charge onto 2 pF instead of 3 pF.
+    params = linear_params()
+    cold = []
+    for row in params["pump"]:
+        cold.append(dict(row, temp_c=-40.0, charge_c=[2 * charge for charge in row["charge_c"]]))
+    params["pump"] += cold
+    params["loop_cap"].append({"temp_c": -40.0, "vctl_v": 0.7, "cap_f": 2e-12})
+    lock_v = lock_vctl(params, 0, FIN_HZ, -40.0)
+    for temp_c, expected in ((27.0, 0.25), (-40.0, 0.75), (-6.5, 0.25 * 1.5 * 3 / 2.5)):
+        a = correction(params, 0, FIN_HZ, temp_c, lock_v)
+        check(f"the correction at {temp_c:g} C uses that temperature's pump and capacitance",
+              abs(a - expected) < 1e-6, f"{a:.6f} against {expected:.6f}")
+    check("the capacitance is held past the coldest row", Dll(params, FIN_HZ, 0.7, -60.0).loop_cap_f == 2e-12)
+
+    # each temperature needs its own full grid
+    broken = copy.deepcopy(params)
+    broken["pump"].pop()
+    check("a pump table short of a row at one temperature fails", fails(lambda: load_params(write(json.dumps(broken))),
+                                                                        ParameterError))
+    broken = copy.deepcopy(params)
+    del broken["loop_cap"][1]["temp_c"]
+    check("a capacitance without its temperature fails", fails(lambda: load_params(write(json.dumps(broken))),
+                                                               ParameterError))
+    broken = copy.deepcopy(params)
+    del broken["pump"][0]["temp_c"]
+    check("a pump row without its temperature fails", fails(lambda: load_params(write(json.dumps(broken))),
+                                                            ParameterError))
+
+
+def long_line_params():
+    """The linear line run on to three half periods at 800 MHz past its window."""
+    params = linear_params()
+    vctl = [0.4, 0.6, 0.8, 1.0, 1.3, 1.7]
+    for row in params["line"]:
+        row["vctl_v"] = vctl
+        row["delay_s"] = [500e-12 + 400e-12 * (v - 0.4) if v <= 1.0 else 740e-12 + 3e-9 * (v - 1.0) for v in vctl]
+    return params
+
+
+def test_false_lock():
+    # From a preset past a period the sampler sees a short line and the loop runs on to 3T/2.
+    params = long_line_params()
+    dll = Dll(params, FIN_HZ, 1.25)
+    start_s = dll.delay_s
+    for _ in range(200):
+        dll.step(0, 0)
+    check("a preset past a period starts beyond a period", start_s > PERIOD_S, f"{start_s * 1e12:.1f} ps")
+    check("the loop locks at three half periods", abs(dll.delay_s - 1.5 * PERIOD_S) < 1e-13,
+          f"{dll.delay_s * 1e12:.1f} ps")
+    check("the folded error reads lock there", abs(dll.error_s) < 1e-13, f"{dll.error_s * 1e12:.2f} ps")
+    check("the unfolded error reads a period there", abs(dll.unfolded_error_s - PERIOD_S) < 1e-13,
+          f"{dll.unfolded_error_s * 1e12:.2f} ps")
+    check("the tap flags read 010 there", dll.harm == (0, 1, 0), f"{dll.harm}")
+
+    # from inside the window it locks at half a period
+    dll = Dll(params, FIN_HZ, 0.6)
+    for _ in range(200):
+        dll.step(0, 0)
+    check("a preset inside the window locks at half a period", abs(dll.unfolded_error_s) < 1e-13,
+          f"{dll.unfolded_error_s * 1e12:.2f} ps")
+
+
+def test_netlist_digest():
+    cell = ".subckt cell a b vdd\n* load\nr1 a b 1k ; wire\n+ tc=0\n.ends\n"
+    plain = write(cell)
+    other = write("* Cell\n\n.subckt cell a b vdd\nr1 a b 1k tc=0\n.ends cell\n.subckt top a vdd\nx1 a a vdd cell\n.ends\n")
+    first = netlist_digest([plain])
+    second = netlist_digest([other])
+    check("comments, continuations and .ends names do not change a cell's digest",
+          first["cells"] == ["cell"] and second["cells"] == ["cell", "top"]
+          and netlist_digest([write(cell.replace("* load", "* other load"))]) == first)
+    check("a changed device changes the digest", netlist_digest([write(cell.replace("1k", "2k"))]) != first)
+    check("a missing netlist fails", fails(lambda: netlist_digest([plain + ".missing"]), FitError))
+    check("a cell defined twice fails", fails(lambda: netlist_digest([plain, plain]), FitError))
+    check("a cell without .ends fails", fails(lambda: netlist_digest([write(".subckt cell a\nr1 a 0 1\n")]), FitError))
+
+
+def test_committed_netlists():
+    # The logic bench's typical parameters must come from the circuits in analog/.
+    root = os.path.dirname(HERE)
+    params = load_params(os.path.join(HERE, "cases", "model_tt.json"))
+    recorded = params.get("netlists") or {}
+    paths = []
+    for name in recorded.get("cells", []):
+        found = [path for path in (os.path.join(root, "analog", f"{name}.spice"),
+                                   os.path.join(root, "analog", "top", f"{name}.spice")) if os.path.exists(path)]
+        paths += found[:1]
+    check("the committed parameters name the netlists they were fitted on",
+          len(paths) == len(recorded.get("cells", [])) > 0, f"{recorded}")
+    current = netlist_digest(paths)["sha256"] if paths else None
+    check("the committed parameters were fitted on the netlists in analog/", current == recorded.get("sha256"),
+          f"fitted on {recorded.get('sha256')}, analog/ gives {current}; run make model-params")
 
 
 def test_tables():
@@ -391,8 +526,9 @@ def test_band_table():
 
 if __name__ == "__main__":
     for test in (test_geometric_settling, test_saturated_start, test_bandwidth, test_flags, test_clamp_and_search,
-                 test_bad_parameters, test_staircase, test_pump_charges, test_memory_bandwidth, test_tables,
-                 test_band_table):
+                 test_bad_parameters, test_staircase, test_pump_charges, test_unsettled_charge,
+                 test_memory_bandwidth, test_temperatures, test_false_lock, test_netlist_digest,
+                 test_committed_netlists, test_tables, test_band_table):
         try:
             test()
         except Exception as problem:  # a test that crashes counts as failed

@@ -68,6 +68,10 @@ test model-8 {the vctl levels rise and include vprobe} -body {
     fit::levels [dict create vlo 0.5 vhi 0.9 vprobe 0.62] 5
 } -result {0.5 0.6 0.62 0.7 0.8 0.9}
 
+test model-8a {given a top, the levels run on past vhi toward it} -body {
+    lmap level [fit::levels [dict create vlo 0.5 vhi 0.9 vprobe 0.62] 5 1.8] {format %.3f $level}
+} -result {0.500 0.600 0.620 0.700 0.800 0.900 1.008 1.170 1.395 1.665}
+
 # write a pump run log with a charge line for each band and error
 proc band_log {{skip ""} {garble ""}} {
     set log "Circuit: Sampler and pump charge per cycle\n"

@@ -59,7 +59,7 @@ async def preset_runs(dut, fin_mhz):
         await bench.wait_ns(HOLD_US * 1000)
         status = await bench.apb.read(STATUS)
         watch.stop()
-        at_half = abs(line.error_s) < LOCK_WINDOW * period_s
+        at_half = abs(line.unfolded_error_s) < LOCK_WINDOW * period_s
         locked = bool(status & LOCKED)
         lock_us = LOCK_LIMIT_US if lock_ns is None else (lock_ns - release_ns) / 1000
         lock_times_us.append(lock_us)
@@ -68,7 +68,7 @@ async def preset_runs(dut, fin_mhz):
         if (locked and not at_half) or status & FALSE_LOCK:
             false_locks += 1
         dut._log.info("%d MHz from %.3f V: lock after %.2f us, status 0x%03x, error %.1f ps",
-                      fin_mhz, preset_v, lock_us, status, line.error_s * 1e12)
+                      fin_mhz, preset_v, lock_us, status, line.unfolded_error_s * 1e12)
 
     record(f"presets_{fin_mhz}", lock_time_us=max(lock_times_us), preset_locks=locks,
            false_locks=false_locks)
@@ -111,7 +111,7 @@ async def drift_run(dut, fin_mhz, start_c, end_c):
     for temp_c in ramp:
         line.set_temperature(float(temp_c))
         await bench.wait_ns(DRIFT_US * 1000 / DRIFT_STEPS)
-        worst_error_s = max(worst_error_s, abs(line.error_s))
+        worst_error_s = max(worst_error_s, abs(line.unfolded_error_s))
     status = await bench.apb.read(STATUS)
     lost = [time for time, bits in watch.events if time > lock_ns and (not bits[0] or bits[1])]
     holds = not lost and status & LOCKED and worst_error_s < LOCK_WINDOW / fin_hz
