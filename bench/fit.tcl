@@ -373,8 +373,8 @@ destroy all
 }
 
 # list the phase errors of the pump levels, rising
-# Away from the corner's temperature the model needs the pump near lock and at the start of its
-# saturation only, so those runs stop at 60 ps.
+# Away from the corner's temperature the model needs the pump near lock, where the shares and the
+# correction are taken, so those runs stop at 25 ps.
 proc fit::errors {fin {full 1}} {
     set period [expr {1.0 / $fin}]
     set errors {}
@@ -382,7 +382,7 @@ proc fit::errors {fin {full 1}} {
     foreach fraction [lreverse $fractions] {
         lappend errors [expr {-$fraction * $period}]
     }
-    foreach value {-60e-12 -25e-12 -10e-12 0 10e-12 25e-12 60e-12} {
+    foreach value [expr {$full ? {-60e-12 -25e-12 -10e-12 0 10e-12 25e-12 60e-12} : {-25e-12 -10e-12 0 10e-12 25e-12}}] {
         lappend errors $value
     }
     foreach fraction $fractions {
@@ -392,16 +392,16 @@ proc fit::errors {fin {full 1}} {
 }
 
 # measure the charge per cycle of the sampler and pump against phase error, its gain in every band, and the clamp current
-# Each error is held for four cycles, so that a response that carries over from one cycle to the
-# next shows in the last three. Given a temperature other than the corner's, the run measures
-# the charge per cycle alone, at that temperature's window edges.
-proc fit::pump_job {window {temp ""}} {
+# Each error is held for six cycles, so that the charge that reaches the line up to five cycles
+# late shows in the steps near lock. Given frequencies, only their levels are run. Given a
+# temperature other than the corner's, only the charge per cycle is run, at its window edges.
+proc fit::pump_job {window {only ""} {temp ""}} {
     variable vdd
     variable tempCorner
     variable frequencies
     variable dir
     variable start
-    set pumpCycles 4
+    set pumpCycles 6
     set full [expr {$temp eq "" || $temp == $tempCorner}]
     if {$full} {
         set temp $tempCorner
@@ -466,7 +466,7 @@ option temp=$temp
 "
     set vctls [list [dict get $edges vlo] [dict get $edges vhi]]
     set runs {}
-    foreach fin $frequencies {
+    foreach fin [expr {$only eq "" ? $frequencies : $only}] {
         set period [expr {1.0 / $fin}]
         set errors [errors $fin $full]
         set source [pulse $fin]
@@ -489,10 +489,10 @@ destroy all
                 start_s $start cycles $pumpCycles]
         }
     }
-    if {!$full} {
+    if {$only ne "" || !$full} {
         append body ".endc\n"
-        return [dict create name [format fit_pump_%s [string map {- m} $temp]] runs $runs \
-            deck [sim::deck "Sampler and pump charge per cycle at $temp C" $body]]
+        set name [expr {$full ? "fit_pump" : "fit_pump_[string map {- m} $temp]"}]
+        return [dict create name $name runs $runs deck [sim::deck "Sampler and pump charge per cycle" $body]]
     }
 
     # measure the small-signal charge of every band at mid-window
@@ -834,7 +834,7 @@ proc fit::prepare {{settling {}}} {
     set pumpTempJobs {}
     foreach temp $temps {
         if {$temp != $tempCorner} {
-            lappend pumpTempJobs [pump_job $window $temp]
+            lappend pumpTempJobs [pump_job $window "" $temp]
         }
     }
     set skewJob [skew_job]
