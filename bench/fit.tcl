@@ -129,8 +129,8 @@ proc fit::staircase_pwl {fin levels} {
 # read the corner and choose the temperatures, frequencies and bands
 # A settling fit serves one band at one frequency and the corner's temperature. The model starts
 # every loop in band 0, so the line table keeps band 0 too. The pump runs keep both frequencies,
-# because the carry-over is the median over all four of them. The window run keeps every
-# temperature, since its operating points and AC runs cost little.
+# because the model interpolates the charge and the late-charge shares between them. The window
+# run keeps every temperature, since its operating points and AC runs cost little.
 proc fit::setup {settling} {
     variable corner [sim::corner]
     variable dir [dict get $corner dir]

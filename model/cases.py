@@ -37,7 +37,8 @@ def loop_figures(params):
     highest, low, high = worst_bandwidth(points)
     print(f"cases: highest bandwidth in band {highest['band']} at {highest['fin_hz'] / 1e6:.0f} MHz, "
           f"searched at {highest['search_temp_c']:g} C and locked at {highest['temp_c']:g} C, "
-          f"vctl {highest['vctl_v']:.3f} V, correction {highest['correction']:.3f}", file=sys.stderr)
+          f"vctl {highest['vctl_v']:.3f} V, gain {highest['correction']:.3f}, late-charge shares "
+          f"{' '.join(f'{share:.3f}' for share in highest['shares'])}", file=sys.stderr)
     return {"bandwidth_mhz": highest["bandwidth_hz"] / 1e6, "correction_min": low, "correction_max": high}
 
 
@@ -70,18 +71,27 @@ def main():
     arguments = parser.parse_args()
     try:
         params = load_params(arguments.params)
-        figures = loop_figures(params)
-    except (ParameterError, ValueError) as problem:
+    except ParameterError as problem:
         print(f"cases: {problem}", file=sys.stderr)
         return 1
-    print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.2f}")
-    print(f"correction_min = {figures['correction_min']:.4f}")
-    print(f"correction_max = {figures['correction_max']:.4f}")
+
+    # An unstable lock point leaves the bandwidth unmeasured, and the RTL cases still run.
+    missing = []
+    try:
+        figures = loop_figures(params)
+    except ValueError as problem:
+        print(f"cases: no bandwidth, {problem}", file=sys.stderr)
+        missing.append("bandwidth_mhz")
+    else:
+        print(f"bandwidth_mhz = {figures['bandwidth_mhz']:.2f}")
+        print(f"correction_min = {figures['correction_min']:.4f}")
+        print(f"correction_max = {figures['correction_max']:.4f}")
     sys.stdout.flush()
 
-    rtl, missing = rtl_figures(arguments.params)
+    rtl, rtl_missing = rtl_figures(arguments.params)
     for name, value in rtl.items():
         print(f"{name} = {value:g}")
+    missing += rtl_missing
     if missing:
         print(f"cases: missing {', '.join(missing)}", file=sys.stderr)
         return 1

@@ -68,8 +68,6 @@ def check_params(params):
             raise ParameterError(f"{key} must be positive")
     if params.get("vprobe_v") is not None:
         _number(params["vprobe_v"], "vprobe_v")
-    if not 0 <= _number(params.get("pump_memory", 0.0), "pump_memory") < 1:
-        raise ParameterError("pump_memory must lie from 0 to below 1")
     LineTable(params)
     PumpTable(params)
     Clamp(params, Window(params))
@@ -191,10 +189,19 @@ class LineTable:
         return max(lows), min(highs)
 
 
+def _shares(values, what):
+    """Late-charge shares of a pump row, which must sum to 1."""
+    shares = _numbers(values, f"{what} shares", least=1)
+    if abs(shares.sum() - 1) > 1e-6:
+        raise ParameterError(f"{what}: the late-charge shares sum to {shares.sum():.6f}, not 1")
+    return shares.tolist()
+
+
 class PumpTable:
     """Charge that the sampler and pump put on vctl in one reference cycle, against phase error.
 
-    Each temperature has its own vctl points, at its window edges."""
+    Each temperature has its own vctl points, at its window edges. Each row also carries the shares
+    of a cycle's charge that first reach the line before each following compared edge."""
 
     def __init__(self, params):
         rows = params.get("pump")
@@ -210,9 +217,11 @@ class PumpTable:
                 vctl_v = _number(row["vctl_v"], "pump vctl_v")
                 error_s = _numbers(row["error_s"], "pump error_s", least=3)
                 charge_c = _numbers(row["charge_c"], "pump charge_c", least=3)
+                shares = row["shares"]
             except KeyError as missing:
                 raise ParameterError(f"a pump table row has no {missing}") from None
             what = f"pump at {fin_hz / 1e6:.0f} MHz, {temp_c:g} C and {vctl_v:.3f} V"
+            shares = _shares(shares, what)
             if len(error_s) != len(charge_c):
                 raise ParameterError(f"{what} needs one charge for each error")
             if np.any(np.diff(error_s) <= 0):
@@ -225,7 +234,7 @@ class PumpTable:
                 raise ParameterError(f"{what} corrects the wrong way near lock")
             if (temp_c, fin_hz, vctl_v) in self.curves:
                 raise ParameterError(f"{what} is given twice")
-            self.curves[(temp_c, fin_hz, vctl_v)] = (error_s, Curve(error_s, charge_c))
+            self.curves[(temp_c, fin_hz, vctl_v)] = (error_s, Curve(error_s, charge_c), shares)
         self.temps_c = sorted({key[0] for key in self.curves})
         self.frequencies_hz = sorted({key[1] for key in self.curves})
         self.vctls_v = {}
@@ -243,28 +252,40 @@ class PumpTable:
             if np.any(self.band_scale <= 0):
                 raise ParameterError("pump_band_scale must be positive")
 
-    def _at_temperature(self, temp_c, error_s, vctl_v, fin_hz):
+    def _rows(self, vctl_v, fin_hz, temp_c):
+        """Rows around a point and their weights, linear in temperature and period between the
+        tables and in vctl within each temperature's."""
         first, second, weight_f = period_weight(fin_hz, self.frequencies_hz)
-        vctls_v = self.vctls_v[temp_c]
-        low, high, weight_v = linear_weight(vctl_v, vctls_v)
-        total = 0.0
-        for vctl_index, vctl_share in ((low, 1.0 - weight_v), (high, weight_v)):
-            for frequency_index, frequency_share in ((first, 1.0 - weight_f), (second, weight_f)):
-                share = vctl_share * frequency_share
-                if share:
-                    key = (temp_c, self.frequencies_hz[frequency_index], vctls_v[vctl_index])
-                    total += share * self.curves[key][1](error_s)
-        return total
+        cold, hot, weight_t = linear_weight(temp_c, self.temps_c)
+        rows = []
+        for temp_index, temp_share in ((cold, 1.0 - weight_t), (hot, weight_t)):
+            if not temp_share:
+                continue
+            table_c = self.temps_c[temp_index]
+            vctls_v = self.vctls_v[table_c]
+            low, high, weight_v = linear_weight(vctl_v, vctls_v)
+            for vctl_index, vctl_share in ((low, 1.0 - weight_v), (high, weight_v)):
+                for frequency_index, frequency_share in ((first, 1.0 - weight_f), (second, weight_f)):
+                    share = temp_share * vctl_share * frequency_share
+                    if share:
+                        key = (table_c, self.frequencies_hz[frequency_index], vctls_v[vctl_index])
+                        rows.append((self.curves[key], share))
+        return rows
+
+    def shares(self, vctl_v, fin_hz, temp_c):
+        """Late-charge shares g_0, g_1, ... at a point, summing to 1."""
+        result = []
+        for (_, _, shares), weight in self._rows(vctl_v, fin_hz, temp_c):
+            result.extend([0.0] * (len(shares) - len(result)))
+            for lag, share in enumerate(shares):
+                result[lag] += weight * share
+        return result
 
     def charge_c(self, error_s, vctl_v, fin_hz, temp_c, band=0):
-        """Charge per cycle, held at the largest fitted errors where the pump saturates.
-
-        It is linear in temperature and period between the tables, and in vctl within each."""
-        cold, hot, weight_t = linear_weight(temp_c, self.temps_c)
+        """Charge per cycle, held at the largest fitted errors where the pump saturates."""
         total = 0.0
-        for temp_index, temp_share in ((cold, 1.0 - weight_t), (hot, weight_t)):
-            if temp_share:
-                total += temp_share * self._at_temperature(self.temps_c[temp_index], error_s, vctl_v, fin_hz)
+        for (_, curve, _), weight in self._rows(vctl_v, fin_hz, temp_c):
+            total += weight * curve(error_s)
         if self.band_scale is not None:
             total *= self.band_scale[min(band, len(self.band_scale) - 1)]
         return total
@@ -406,30 +427,6 @@ def tap_flags(delay_s, period_s, skew_s):
     return harm, short
 
 
-def loop_bandwidth_hz(correction, memory, fin_hz, points=20001):
-    """-3 dB frequency of the sampled loop a (1 - p) z / ((z - 1)(z - p) + a (1 - p) z).
-
-    With no carry-over (p = 0) this is a / (z - 1 + a), which has a closed form."""
-    if memory == 0:
-        return correction_bandwidth_hz(correction, fin_hz)
-    theta = np.linspace(0, math.pi, points)[1:]
-    z = np.exp(1j * theta)
-    gain = correction * (1 - memory)
-    response = np.abs(gain * z / ((z - 1) * (z - memory) + gain * z))
-    poles = np.roots([1, -(1 + memory - gain), memory])
-    if np.any(np.abs(poles) >= 1):
-        raise ValueError(f"a correction of {correction} with carry-over {memory} is not a stable loop")
-    below = np.nonzero(response < 1 / math.sqrt(2))[0]
-    if len(below) == 0:
-        return fin_hz / 2
-    index = below[0]
-    if index == 0:
-        return theta[0] * fin_hz / (2 * math.pi)
-    t0, t1 = theta[index - 1], theta[index]
-    r0, r1 = response[index - 1], response[index]
-    return (t0 + (r0 - 1 / math.sqrt(2)) / (r0 - r1) * (t1 - t0)) * fin_hz / (2 * math.pi)
-
-
 def correction_bandwidth_hz(correction, fin_hz):
     """-3 dB frequency of the sampled first-order loop a / (z - 1 + a)."""
     if not 0 < correction < 2:
@@ -453,7 +450,8 @@ class Dll:
         self.clamp = tables["clamp"]
         self.loop_cap = tables["loop_cap"]
         self.vdd_v = float(params["vdd_v"])
-        self.memory = float(params.get("pump_memory", 0.0))
+        self.late_charge = True
+        self.arriving_c = []
         self.charge_c = 0.0
         self.band = 0
         self.vctl_v = float(vctl_v)
@@ -494,21 +492,29 @@ class Dll:
         self.at_hi = int(self.vctl_v >= self.monitor_hi_v)
 
     def step(self, ctl_reset, band):
-        """Advance one reference cycle."""
+        """Advance one reference cycle.
+
+        vctl is what the line sees at the next compared edge. Charge that the pump delivers after
+        that edge has passed the stages waits in arriving_c for the edges that follow, with
+        late_charge cleared all of a cycle's charge arrives at once."""
         self.band = int(band)
         self._sample()
 
-        # sampler and pump, with the share of the last cycle's charge that carries over
-        settled_c = self.pump.charge_c(self.error_s, self.vctl_v, self.fin_hz, self.temp_c, self.band)
-        self.charge_c = self.memory * self.charge_c + (1 - self.memory) * settled_c
-
         # clamp slews towards its target, and the pump is off
         if ctl_reset:
+            self.arriving_c = []
+            self.charge_c = 0.0
             self.vctl_v = self.clamp.next_vctl_v(self.vctl_v, self.period_s, self.loop_cap_f, self.temp_c)
 
-        # pump integrates the sampled error
+        # pump charge reaches the line over the next cycles in its late-charge shares
         else:
-            self.vctl_v = min(max(self.vctl_v + self.charge_c / self.loop_cap_f, 0.0), self.vdd_v)
+            self.charge_c = self.pump.charge_c(self.error_s, self.vctl_v, self.fin_hz, self.temp_c, self.band)
+            shares = self.pump.shares(self.vctl_v, self.fin_hz, self.temp_c) if self.late_charge else [1.0]
+            self.arriving_c.extend([0.0] * (len(shares) - len(self.arriving_c)))
+            for lag, share in enumerate(shares):
+                self.arriving_c[lag] += share * self.charge_c
+            arrived_c = self.arriving_c.pop(0)
+            self.vctl_v = min(max(self.vctl_v + arrived_c / self.loop_cap_f, 0.0), self.vdd_v)
 
         self._sample()
         return self.error_s

@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 from dll import check_params, load_params
+from sampled import late_shares
 
 
 class FitError(ValueError):
@@ -195,26 +196,32 @@ def level_charges(levels, errors_s, what):
     return settled, scale_c
 
 
-def pump_memory(levels, errors_s, what, linear_s=60e-12):
-    """Share of a cycle's charge that carries into the next, from the levels near lock.
+def pump_row(run, vdd_v, cap_f):
+    """Settled charge against phase error and the late-charge shares of one pump run."""
+    what = f"pump at {run['fin_hz'] / 1e6:.0f} MHz, {run['temp_c']:g} C and {run['vctl_v']:.3f} V"
+    table = read_table(run["file"])
+    levels = pump_charges(table, run["fin_hz"], run["start_s"], run["error_s"], run["cycles"], vdd_v)
+    charges = [charge for charge, _ in level_charges(levels, run["error_s"], what)[0]]
+    try:
+        shares = late_shares(table, run["fin_hz"], run["start_s"], run["error_s"], run["cycles"], vdd_v)
+    except ValueError as problem:
+        raise FitError(f"{what}: {problem}") from None
 
-    A level whose charge settles in its first cycle carries nothing over. One whose first cycle
-    falls short and whose later cycles are flat carries its late charge a whole cycle, which a
-    share of the last cycle's charge cannot describe, and the fit stops."""
-    settled, scale_c = level_charges(levels, errors_s, what)
-    ratios = []
-    for charges, error, (charge, ratio) in zip(levels, errors_s, settled):
-        if abs(error) > linear_s or abs(charge - charges[0]) <= 0.02 * scale_c:
-            continue
-        if ratio is None:
-            raise FitError(f"{what}, {error * 1e12:+.1f} ps: the charge reaches its settled value after the "
-                           "first cycle without closing in, so it has no carry-over ratio")
-        ratios.append(ratio)
-    if not ratios:
-        return 0.0
-    if len(ratios) < 3:
-        raise FitError(f"{what}: only {len(ratios)} levels within {linear_s * 1e12:.0f} ps show a carry-over")
-    return float(np.median(ratios))
+    # report the gain near lock and any level that drives the wrong way
+    errors = np.array(run["error_s"])
+    small = np.abs(errors) <= 10e-12
+    gain = -np.polyfit(errors[small], np.array(charges)[small], 1)[0]
+    print(f"fit: {what}: {gain / cap_f * 1e-9:.4f} mV a cycle per ps, from {max(charges) / cap_f * 1e3:.2f} "
+          f"up to {-min(charges) / cap_f * 1e3:.2f} mV a cycle down, late-charge shares "
+          f"{' '.join(f'{share:.3f}' for share in shares)}", file=sys.stderr)
+    reversed_errors = [error for error, charge in zip(run["error_s"], charges)
+                       if error > 30e-12 and charge >= 0 or error < -30e-12 and charge <= 0]
+    if reversed_errors:
+        print(f"fit: {what} drives the wrong way at "
+              f"{', '.join(f'{error * 1e12:.0f}' for error in reversed_errors)} ps", file=sys.stderr)
+    return {"fin_hz": float(run["fin_hz"]), "temp_c": float(run["temp_c"]), "vctl_v": float(run["vctl_v"]),
+            "error_s": [float(error) for error in run["error_s"]], "charge_c": charges,
+            "shares": [float(share) for share in shares]}
 
 
 def read_band_table(path, bands=8):
@@ -415,30 +422,13 @@ def fit(runs, generated):
               f"{delay[-1] * 1e12:.1f} ps at {vctl[-1]:.3f} V ({len(vctl)} of {len(run['vctl_v'])} levels)",
               file=sys.stderr)
 
-    # pump charge tables
+    # pump charge tables and late-charge shares
     pump = []
-    memories = []
+    cap_at = {row["temp_c"]: row["cap_f"] for row in caps}
     for run in runs["pump"]:
-        what = f"pump at {run['fin_hz'] / 1e6:.0f} MHz, {run['temp_c']:g} C and {run['vctl_v']:.3f} V"
-        cap_f = next(row["cap_f"] for row in caps if row["temp_c"] == run["temp_c"])
-        table = read_table(run["file"])
-        levels = pump_charges(table, run["fin_hz"], run["start_s"], run["error_s"], run["cycles"], vdd_v)
-        charges = [charge for charge, _ in level_charges(levels, run["error_s"], what)[0]]
-        memories.append(pump_memory(levels, run["error_s"], what))
-        pump.append({"fin_hz": float(run["fin_hz"]), "temp_c": float(run["temp_c"]), "vctl_v": float(run["vctl_v"]),
-                     "error_s": [float(error) for error in run["error_s"]], "charge_c": charges})
-        errors = np.array(run["error_s"])
-        small = np.abs(errors) <= 10e-12
-        gain = -np.polyfit(errors[small], np.array(charges)[small], 1)[0]
-        print(f"fit: {what}: {gain / cap_f * 1e-9:.4f} mV a cycle per ps, from {max(charges) / cap_f * 1e3:.2f} "
-              f"up to {-min(charges) / cap_f * 1e3:.2f} mV a cycle down, carry-over {memories[-1]:.2f}",
-              file=sys.stderr)
-        reversed_errors = [error for error, charge in zip(run["error_s"], charges)
-                           if error > 30e-12 and charge >= 0 or error < -30e-12 and charge <= 0]
-        if reversed_errors:
-            print(f"fit: {what} drives the wrong way at "
-                  f"{', '.join(f'{error * 1e12:.0f}' for error in reversed_errors)} ps", file=sys.stderr)
-    memory = float(np.median(memories))
+        if run["temp_c"] not in cap_at:
+            raise FitError(f"the pump run at {run['temp_c']:g} C has no loop capacitance at its temperature")
+        pump.append(pump_row(run, vdd_v, cap_at[run["temp_c"]]))
 
     # pump gain of every band against band 0
     if "pump_band" not in runs:
@@ -493,7 +483,6 @@ def fit(runs, generated):
         "monitor_hi_v": monitor["at_hi_v"],
         "line": line,
         "pump": pump,
-        "pump_memory": memory,
         "pump_band_scale": band_scale,
     }
     check_params(params)

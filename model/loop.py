@@ -5,7 +5,8 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
-from dll import Dll, loop_bandwidth_hz
+from dll import Dll
+from sampled import bandwidth_hz
 
 
 def search_band(params, fin_hz, temp_c):
@@ -43,13 +44,11 @@ def lock_vctl(params, band, fin_hz, temp_c, points=400):
 
 
 def correction(params, band, fin_hz, temp_c, vctl_v, step_v=1e-3):
-    """Fraction of the phase error corrected in one cycle near vctl, 1 - d(error next)/d(error).
-
-    The pump is taken settled, without the share of charge that carries into the next cycle."""
+    """Loop gain a near vctl, 1 - d(error next)/d(error) with all of a cycle's charge on time."""
     errors, nexts = [], []
     for offset_v in (-step_v, step_v):
         dll = Dll(params, fin_hz, vctl_v + offset_v, temp_c)
-        dll.memory = 0.0
+        dll.late_charge = False
         dll.band = band
         dll._sample()
         errors.append(dll.error_s)
@@ -117,8 +116,8 @@ def operating_points(params, frequencies_hz):
                     dll = Dll(params, fin_hz, vctl_v, temp_c)
                     point["inside"] = dll.monitor_lo_v < vctl_v < dll.monitor_hi_v
                     point["correction"] = correction(params, band, fin_hz, temp_c, vctl_v)
-                    point["bandwidth_hz"] = loop_bandwidth_hz(point["correction"],
-                                                              params.get("pump_memory", 0.0), fin_hz)
+                    point["shares"] = dll.pump.shares(vctl_v, fin_hz, dll.temp_c)
+                    point["bandwidth_hz"] = bandwidth_hz(point["correction"], point["shares"], fin_hz)
                 points.append(point)
     return points
 

@@ -12,11 +12,12 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
-from dll import Dll, ParameterError, correction_bandwidth_hz, load_params, loop_bandwidth_hz, tap_flags  # noqa: E402
+from dll import Dll, ParameterError, correction_bandwidth_hz, load_params, tap_flags  # noqa: E402
 from fit import (FitError, band_slopes, clamp_table, crossings, level_charges, monitor_thresholds,  # noqa: E402
-                 netlist_digest, pump_charges, pump_memory, read_band_table, read_table, settled_charge,
+                 netlist_digest, pump_charges, pump_row, read_band_table, read_table, settled_charge,
                  staircase_delays)
-from loop import correction, lock_vctl, search_band, settling_time_s, worst_bandwidth  # noqa: E402
+from loop import (correction, lock_vctl, operating_points, search_band, settling_time_s,  # noqa: E402
+                  worst_bandwidth)
 import sampled  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
@@ -46,24 +47,26 @@ def fails(call, kind):
     return False
 
 
-def linear_params(delay_at_vlo_s=500e-12, gain_s_per_v=400e-12, saturation_s=0.2e-9, bands=1):
+def linear_params(delay_at_vlo_s=500e-12, gain_s_per_v=400e-12, saturation_s=0.2e-9, bands=1, correction=0.25,
+                  shares=(1.0,)):
     """A line that is linear in vctl, and a pump that is linear in error to half its saturation and flat past it.
 
-    The pump's gain corrects a quarter of the error each cycle."""
+    The pump's gain corrects a quarter of the error each cycle, all of it before the next sample."""
     vctl = [0.4, 0.6, 0.8, 1.0]
     line = []
     for band in range(bands):
         for fin_hz in (600e6, 800e6):
             delays = [delay_at_vlo_s * 1.2 ** band + gain_s_per_v * (v - 0.4) for v in vctl]
             line.append({"band": band, "temp_c": 27.0, "fin_hz": fin_hz, "vctl_v": vctl, "delay_s": delays})
-    gain_c_per_s = 0.25 * 3e-12 / gain_s_per_v
+    gain_c_per_s = correction * 3e-12 / gain_s_per_v
     errors = [-0.6e-9, -2 * saturation_s, -saturation_s, -saturation_s / 2, 0.0,
               saturation_s / 2, saturation_s, 2 * saturation_s, 0.6e-9]
     charges = [-gain_c_per_s * max(-saturation_s, min(saturation_s, error)) for error in errors]
     pump = []
     for fin_hz in (600e6, 800e6):
         for vctl_v in (0.5, 0.9):
-            pump.append({"fin_hz": fin_hz, "temp_c": 27.0, "vctl_v": vctl_v, "error_s": errors, "charge_c": charges})
+            pump.append({"fin_hz": fin_hz, "temp_c": 27.0, "vctl_v": vctl_v, "error_s": errors, "charge_c": charges,
+                         "shares": list(shares)})
     return {"corner": "test", "vdd_v": 1.8, "temp_c": 27.0, "vlo_v": 0.4, "vhi_v": 1.0, "vprobe_v": None,
             "skew_s": 60e-12, "clamp_slew_v_per_s": 10e6, "loop_cap_f": 3e-12,
             "loop_cap": [{"temp_c": 27.0, "vctl_v": 0.7, "cap_f": 3e-12}], "line": line, "pump": pump}
@@ -277,39 +280,88 @@ def test_pump_charges():
     worst = max(abs(f - c) for f, c in zip(limits, settled))
     check("each level's settled charge is found", worst < 0.02e-15, f"{limits}")
     check("pump charges keep their sign", limits[0] > 0 > limits[2])
-    memory = pump_memory(levels, errors, "test")
-    check("the carry-over of 0.4 is found", abs(memory - 0.4) < 0.02, f"{memory:.3f}")
-    flat = [[1e-15, 1e-15, 1e-15, 1e-15], [-2e-15, -2e-15, -2e-15, -2e-15], [0.0, 0.0, 0.0, 0.0]]
-    check("a settled pump has no carry-over", pump_memory(flat, errors, "test") == 0.0)
 
 
-def test_memory_bandwidth():
-    plain = loop_bandwidth_hz(0.25, 0.0, 800e6)
-    check("no carry-over gives the closed form", plain == correction_bandwidth_hz(0.25, 800e6))
-    nearly = loop_bandwidth_hz(0.25, 1e-9, 800e6)
-    check("a tiny carry-over gives nearly the closed form", abs(nearly - plain) < 0.05e6, f"{nearly / 1e6:.3f} MHz")
-    # The carry-over adds a pole, and its peaking widens the loop.
-    wider = loop_bandwidth_hz(0.25, 0.4, 800e6)
-    poles = np.roots([1, -(1 + 0.4 - 0.25 * 0.6), 0.4])
-    theta = np.linspace(1e-4, math.pi, 100000)
-    z = np.exp(1j * theta)
-    gain = np.abs(0.25 * 0.6 * z / ((z - poles[0]) * (z - poles[1])))
-    expected = theta[np.argmax(gain < 1 / math.sqrt(2))] / (2 * math.pi) * 800e6
-    check("a carry-over of 0.4 widens the loop as its poles say", abs(wider - expected) < 0.05e6 and wider > plain,
-          f"{wider / 1e6:.3f} against {expected / 1e6:.3f} MHz")
+def review_tt_shares():
+    shares = np.array([0.14, 0.55, 0.21, 0.07])
+    return list(shares / shares.sum())
 
-    # a loop with carry-over settles as its two poles say
-    params = linear_params()
-    params["pump_memory"] = 0.4
+
+def test_late_charge():
+    # The model's loop with the shares runs as e[n+1] = e[n] - a sum of g_k e[n-k].
+    shares = review_tt_shares()
+    params = linear_params(correction=0.15, shares=shares)
     start_v = 0.4 + (0.9 * PERIOD_S / 2 - 500e-12) / 400e-12
-    errors, _ = sequence(params, start_v, 4)
-    charge, error, expected = 0.0, errors[0], [errors[0]]
-    for _ in range(4):
-        charge = 0.4 * charge + 0.6 * 0.25 * error
-        error = error - charge
-        expected.append(error)
-    check("the model carries 0.4 of its charge into the next cycle", np.allclose(errors, expected, atol=1e-17),
-          f"{errors} against {expected}")
+    errors, _ = sequence(params, start_v, 40)
+    expected = sampled.run_loop(0.15, shares, [errors[0]], 40)
+    worst = np.max(np.abs(errors[1:] - expected))
+    check("the model's loop with late charge runs as the sampled loop", worst < 1e-17, f"worst {worst:.3g} s")
+    check("its error decays by the dominant root", abs(errors[40] / errors[39] - sampled.decay_ratio(0.15, shares))
+          < 1e-3, f"{errors[40] / errors[39]:.4f}")
+    on_time, _ = sequence(linear_params(correction=0.15), start_v, 3)
+    check("late charge leaves the first correction short", abs(errors[1] - errors[0]) < 0.5 * abs(on_time[1] - on_time[0]),
+          f"{errors[1] - errors[0]:.3g} against {on_time[1] - on_time[0]:.3g} s")
+
+    # The gain is taken with all the charge on time and the bandwidth with the shares.
+    params = linear_params(correction=0.161, shares=shares)
+    points = [point for point in operating_points(params, [780e6]) if point.get("inside")]
+    check("the model's gain at lock ignores the shares", points and abs(points[0]["correction"] - 0.161) < 1e-6,
+          f"{points}")
+    bandwidth = points[0]["bandwidth_hz"] if points else 0.0
+    check("a gain of 0.161 with the tt shares at 780 MHz has its -3 dB point at 28.8 MHz",
+          abs(bandwidth / 1e6 - 28.8) < 0.1, f"{bandwidth / 1e6:.2f} MHz")
+    check("read on time the same gain gives 21.8 MHz", abs(correction_bandwidth_hz(0.161, 780e6) / 1e6 - 21.8) < 0.1)
+
+    # shares between two rows and broken shares
+    params = linear_params(shares=[1.0])
+    for row in params["pump"]:
+        if row["vctl_v"] == 0.9:
+            row["shares"] = [0.2, 0.8]
+    found = Dll(params, FIN_HZ, 0.6).pump.shares(0.6, FIN_HZ, 27.0)
+    check("shares interpolate a quarter of the way from one window edge", np.allclose(found, [0.8, 0.2]), f"{found}")
+    broken = copy.deepcopy(params)
+    broken["pump"][0]["shares"] = [0.5, 0.4]
+    check("shares that do not sum to 1 fail", fails(lambda: load_params(write(json.dumps(broken))), ParameterError))
+    broken = copy.deepcopy(params)
+    del broken["pump"][1]["shares"]
+    check("a pump row without shares fails", fails(lambda: load_params(write(json.dumps(broken))), ParameterError))
+
+    # The clamp drops charge still on its way.
+    params = linear_params(correction=0.15, shares=shares)
+    dll = Dll(params, FIN_HZ, start_v)
+    dll.step(0, 0)
+    dll.step(1, 0)
+    check("ctl_reset drops the charge still to arrive", dll.arriving_c == [], f"{dll.arriving_c}")
+
+
+def write_run(table):
+    handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+    handle.write("time clock charge_current\n")
+    for row in zip(table["time"], table["clock"], table["charge_current"]):
+        handle.write(" ".join(f"{value:.12g}" for value in row) + "\n")
+    handle.close()
+    return handle.name
+
+
+def test_pump_row():
+    errors = [-0.3 * PERIOD_S, -60e-12, -25e-12, -10e-12, 0.0, 10e-12, 25e-12, 60e-12, 0.3 * PERIOD_S]
+    run = {"fin_hz": FIN_HZ, "temp_c": -40.0, "vctl_v": 0.5, "error_s": errors, "start_s": 0.5e-9, "cycles": 6}
+    # The clock leads the charge pulses, as the pumping time follows the sampling edge.
+    table = pump_run([0.1, 0.55, 0.25, 0.1], errors, 6, clock_delay_s=100e-12)
+    row = pump_row(dict(run, file=write_run(table)), 1.8, 3e-12)
+    check("a pump run gives its shares", np.allclose(row["shares"][:4], [0.1, 0.55, 0.25, 0.1], atol=2e-3),
+          f"{np.round(row['shares'], 4)}")
+    expected = [0.5e-15 - 0.7e-3 * max(-60e-12, min(60e-12, error)) for error in errors]
+    check("a pump run gives its settled charges", np.allclose(row["charge_c"], expected, rtol=0, atol=1e-19),
+          f"{row['charge_c']}")
+    check("the row keeps its temperature", row["temp_c"] == -40.0)
+    try:
+        pump_row(dict(run, file=write_run(pump_run([0.1, 0.55, 0.25, 0.1], errors, 6, gain_c_per_s=-0.7e-3))),
+                 1.8, 3e-12)
+        reason = ""
+    except FitError as problem:
+        reason = str(problem)
+    check("a run without shares stops the fit, naming the run", "800 MHz, -40 C and 0.500 V" in reason, reason)
 
 
 def closing_levels(ratio, settled=(2e-15, 0.5e-15, -3e-15), cycles=4):
@@ -318,27 +370,28 @@ def closing_levels(ratio, settled=(2e-15, 0.5e-15, -3e-15), cycles=4):
 
 
 def test_unsettled_charge():
-    errors = [-50e-12, 0.0, 50e-12]
-
-    # A carry-over above the old cut of 0.6 is found, not taken as none.
+    # A level that closes in slower than the old cut of 0.6 settles at its limit, not at its last cycle.
     levels = closing_levels(0.7)
-    memory = pump_memory(levels, errors, "test")
-    check("a carry-over of 0.7 is found", abs(memory - 0.7) < 1e-9, f"{memory:.4f}")
-    found = settled_charge(levels[0], 3e-15)[0]
-    check("a level closing in by 0.7 a cycle settles at its limit", abs(found - 2e-15) < 1e-21, f"{found:.4g}")
+    found, ratio = settled_charge(levels[0], 3e-15)
+    check("a level closing in by 0.7 a cycle settles at its limit", abs(found - 2e-15) < 1e-21 and
+          abs(ratio - 0.7) < 1e-9, f"{found:.4g}")
 
-    # Charge that arrives a whole cycle late has no ratio to fit.
-    late = [[0.3 * value] + [value] * 3 for value in (2e-15, 0.0, -3e-15)]
-    check("a charge flat after its first cycle stops the fit", fails(lambda: pump_memory(late, errors, "test"),
-                                                                      FitError))
+    # Charge that arrives a whole cycle late is a share, not a carry-over of none.
+    errors = [-0.3 * PERIOD_S, -60e-12, -25e-12, -10e-12, 0.0, 10e-12, 25e-12, 60e-12, 0.3 * PERIOD_S]
+    run = {"fin_hz": FIN_HZ, "temp_c": 27.0, "vctl_v": 0.5, "error_s": errors, "start_s": 0.5e-9, "cycles": 6}
+    row = pump_row(dict(run, file=write_run(pump_run([0.0, 1.0], errors, 6))), 1.8, 3e-12)
+    check("charge a whole cycle late is found as the second share", np.allclose(row["shares"][:3], [0, 1, 0],
+                                                                                 atol=2e-3),
+          f"{np.round(row['shares'], 4)}")
 
     # Levels that still move stop the fit, naming the level.
-    slow = closing_levels(0.9)
-    check("a carry-over of 0.9 stops the fit", fails(lambda: pump_memory(slow, errors, "test"), FitError))
+    check("a level closing in by 0.9 a cycle stops the fit",
+          fails(lambda: settled_charge(closing_levels(0.9)[0], 3e-15), FitError))
     check("a slow drift stops the fit", fails(lambda: settled_charge([4e-15, 3e-15, 2.2e-15, 1.5e-15], 4e-15),
                                               FitError))
     check("a level that turns back stops the fit",
           fails(lambda: settled_charge([2e-15, 3e-15, 2.4e-15, 3.1e-15], 3e-15), FitError))
+    check("a level of two cycles stops the fit", fails(lambda: settled_charge([1e-15, 1e-15], 1e-15), FitError))
     try:
         level_charges([[1e-15] * 4, [2e-15, 3e-15, 2.4e-15, 3.1e-15]], [-10e-12, 10e-12], "pump at test")
         reason = ""
@@ -720,7 +773,7 @@ def test_fit_gain():
 if __name__ == "__main__":
     for test in (test_geometric_settling, test_saturated_start, test_bandwidth, test_flags, test_clamp_and_search,
                  test_bad_parameters, test_staircase, test_pump_charges, test_unsettled_charge,
-                 test_memory_bandwidth, test_temperatures, test_false_lock, test_netlist_digest,
+                 test_late_charge, test_pump_row, test_temperatures, test_false_lock, test_netlist_digest,
                  test_committed_netlists, test_tables, test_band_table, test_sampled_roots, test_sampled_bandwidth,
                  test_late_shares, test_fit_gain):
         try:
