@@ -183,14 +183,17 @@ def settled_charge(charges, scale_c, tolerance=0.02, slowest=0.8):
 
 
 def level_charges(levels, errors_s, what):
-    """Settled charge of every level of a pump run, naming the level that has not settled."""
-    scale_c = max(abs(value) for charges in levels for value in charges)
+    """Settled charge of every level of a pump run, naming the level that has not settled.
+
+    A level's last cycle holds the next level's first tap edge, which moved its charge by up to 6%
+    of the largest charge at tt, so each level settles without it."""
+    scale_c = max(abs(value) for charges in levels for value in charges[:-1])
     if not scale_c > 0:
         raise FitError(f"{what}: the pump puts no charge on vctl")
     settled = []
     for charges, error in zip(levels, errors_s):
         try:
-            settled.append(settled_charge(charges, scale_c))
+            settled.append(settled_charge(charges[:-1], scale_c))
         except FitError as problem:
             raise FitError(f"{what}, {error * 1e12:+.1f} ps: {problem}") from None
     return settled, scale_c

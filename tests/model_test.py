@@ -398,6 +398,10 @@ def test_unsettled_charge():
     except FitError as problem:
         reason = str(problem)
     check("the fit names the level that has not settled", "pump at test, +10.0 ps" in reason, reason)
+    found = level_charges([[1e-15, 2e-15, 2e-15, 2e-15, 2.4e-15], [-1e-15, -2e-15, -2e-15, -2e-15, -2e-15]],
+                          [-10e-12, 10e-12], "test")[0]
+    check("a level settles without its last cycle, which holds the next level's first edge",
+          [charge for charge, _ in found] == [2e-15, -2e-15], f"{found}")
     check("a small wobble within 2% of the largest charge stands",
           settled_charge([1e-15, 1.01e-15, 1.0e-15, 1.01e-15], 3e-15)[0] == 1.01e-15)
     check("a pump run without charge stops the fit",
