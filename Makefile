@@ -38,8 +38,16 @@ offset-shares: venv
 	$(PYTHON) bench/offset_shares.py build/shares/spec/offset/$(CORNER) --workers $(JOBS)
 
 # block fit, model and RTL cases
+# It ends cleanly once the model cases have printed their figures, and names each row that the
+# run missed or could not judge, such as random_jitter, whose estimate is not built yet.
 model: venv
-	$(SIM) model --corner $(CORNER)
+	@mkdir -p build
+	@$(SIM) model --corner $(CORNER) 2>&1 | tee build/model.log; \
+	if grep -q '^model .*: .*lock_time_us=' build/model.log; then \
+		sed -n 's/^row \([a-z_0-9]*\), \(missed\|not measured\).*/model: row \1 \2 in this run/p' build/model.log; \
+	else \
+		echo "model: the bench printed no figures; see build/model.log"; exit 1; \
+	fi
 
 # typical model parameters for the logic bench
 # The bench is run with FIT_ONLY set, so it stops after the fit.
