@@ -498,7 +498,7 @@ def test_committed_netlists():
         paths += found[:1]
     check("the committed parameters name the netlists they were fitted on",
           len(paths) == len(recorded.get("cells", [])) > 0, f"{recorded}")
-    current = netlist_digest(paths)["sha256"] if paths else None
+    current = netlist_digest(paths)["sha256"] if paths else "no netlist"
     check("the committed parameters were fitted on the netlists in analog/", current == recorded.get("sha256"),
           f"fitted on {recorded.get('sha256')}, analog/ gives {current}; run make model-params")
 
