@@ -144,3 +144,23 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - medium
      - The 600 MHz rows carry ``at``, their 800 MHz twins share the default run, and only the 800 MHz run fits the model and runs the offsets, once a corner.
      - CI wall and CPU time in each closing note.
+   * - DR-35
+     - The model put all of a cycle's pump charge on ``vctl`` before the next sample, while most of it reaches the line one to three compared edges later. With the late-charge shares a loop gain of 0.161 has its -3 dB point at 28.8 MHz at 780 MHz, where the model's reading gave 22.5 MHz.
+     - high
+     - The fit measures the late-charge shares of every pump run with ``late_shares`` of ``model/sampled.py``, the library that the loop bench shares. The model's step lets the line see each cycle's charge in those shares, and ``bandwidth_mhz`` is the -3 dB point of a G(z)/(z - 1 + a G(z)) with the gain and the shares at each lock point. The single-pole carry-over is gone.
+     - ``make test``: model tests ``the model's loop with late charge runs as the sampled loop`` and ``a gain of 0.161 with the tt shares at 780 MHz has its -3 dB point at 28.8 MHz``, which fail on the model of commit 6b0dc61 (21.85 MHz). Model row ``loop_bandwidth``: 54.44 MHz at tt (``make model CORNER=tt``, commit 45660f6), 30.73 MHz at ss and 39.00 MHz at ff (``make model CORNER=C``, commit 44d818b), the model fitted to the schematic. At tt the highest point is band 1 at 780 MHz, searched at 125 C and locked at -40 C, gain 0.242 with shares 0.114, 0.590, 0.217, 0.059, 0.016 and 0.004; the gain and bandwidth taken by hand from the parameter file were 0.241 and 54.2 MHz. tt misses the row and stands in ``signoff/pending`` (design failure note on the model's bandwidth with late charge).
+   * - DR-36
+     - The false-lock and preset cases could not fail. Lock was judged on the folded error, so a lock at three half periods counted as good, and the line table stopped at ``vhi`` and was held there, so over 16 presets, 8 bands, 600 to 800 MHz and three temperatures the largest model delay was 0.739 of a period at tt.
+     - high
+     - The model cases judge lock on the unfolded delay against half a period (``unfolded_error_s``), and the line staircase at the corner's temperature, where the presets start, runs four levels past ``vhi`` toward VDD. Its table ends where the line stops passing the clock or stops slowing.
+     - ``make test``: model tests ``a preset past a period starts beyond a period``, ``the loop locks at three half periods`` and ``the unfolded error reads a period there``, and test ``model-8a`` of the fit's levels, which fail on commit 6b0dc61. With the table past ``vhi`` the largest model delay over the same presets, bands, frequencies and temperatures is 0.777 of a period at tt (band 5, 800 MHz, 1.68 V), 0.776 at ss and 0.748 at ff. At tt the delay grows by less than 0.01 of a period from 1.40 V to 1.67 V, where the PMOS loads are off, and bands 6 and 7 at 800 MHz stop passing the clock between 1.03 and 1.18 V, so no preset reaches a period in the model. Rows ``false_lock`` (0) and ``preset_locks`` (16) hold at tt, ss and ff (``make model CORNER=C``, commits 45660f6 and 44d818b, model fitted to the schematic).
+   * - DR-37
+     - The carry-over fit returned 0 without a word when the carry-over was 0.65 or more, or flat after its first cycle, and the same cut kept an unsettled last cycle as a level's settled charge.
+     - medium
+     - A pump level settles when it closes in geometrically by at most 0.8 a cycle or when its last step is within 2% of the run's largest charge. Any other level stops the fit, naming the run, the level and the step. The late-charge shares replace the carry-over, and a run that gives no shares stops the fit with the reason. Each level settles without its last cycle, which holds the next level's first tap edge (design failure note on a pump level's last cycle).
+     - ``make test``: model tests ``a level closing in by 0.7 a cycle settles at its limit``, ``charge a whole cycle late is found as the second share``, ``a level closing in by 0.9 a cycle stops the fit`` and ``a run without shares stops the fit, naming the run``, which fail on commit 6b0dc61. The model bench fitted every pump level and every pump run's shares at tt, ss and ff (``make model CORNER=C``).
+   * - DR-39
+     - The pump table and the loop capacitance were fitted at the corner's temperature and used at every temperature. At tt the bandwidth row's worst point was a lock at -40 C that used the 27 C pump.
+     - medium
+     - The window run takes the loop capacitance at each temperature. The fit's pump runs at the line table's other temperatures hold five levels within 25 ps of lock at both frequencies and at their own window edges, which give the gain, the lock point and the shares there. The model interpolates both linearly in temperature, as it does the line.
+     - ``make test``: model test ``the correction at -40 C uses that temperature's pump and capacitance``, which fails on commit 6b0dc61. At tt the pump's small-signal gain at 800 MHz is 0.242, 0.191 and 0.123 mV a cycle per ps at -40, 27 and 125 C, and the loop capacitance 3.630, 3.634 and 3.647 pF (``make model CORNER=tt``, commit 45660f6, schematic). The model bench's CPU time at tt rose from about 10.2 to 12.3 to 13.0 minutes (see the README's CI time).

@@ -495,8 +495,8 @@ class Dll:
         """Advance one reference cycle.
 
         vctl is what the line sees at the next compared edge. Charge that the pump delivers after
-        that edge has passed the stages waits in arriving_c for the edges that follow, with
-        late_charge cleared all of a cycle's charge arrives at once."""
+        that edge has passed the stages waits in arriving_c for the edges that follow. With
+        late_charge False, a cycle's whole charge reaches the next edge."""
         self.band = int(band)
         self._sample()
 

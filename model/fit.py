@@ -185,7 +185,7 @@ def settled_charge(charges, scale_c, tolerance=0.02, slowest=0.8):
 def level_charges(levels, errors_s, what):
     """Settled charge of every level of a pump run, naming the level that has not settled.
 
-    A level's last cycle holds the next level's first tap edge, which moved its charge by up to 6%
+    A level's last cycle holds the next level's first tap edge, which moved its charge by up to 5%
     of the largest charge at tt, so each level settles without it."""
     scale_c = max(abs(value) for charges in levels for value in charges[:-1])
     if not scale_c > 0:

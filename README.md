@@ -46,12 +46,15 @@ At tt 700 MHz (`make loop FIN=700e6`, commit ee63e39, previous pump) the loop lo
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| highest loop bandwidth over the bands, 600 to 800 MHz (MHz) | at most 40 | 28.3 | 18.0 | 28.9 | `.ci/run` on a clean clone of commit c1720c0 |
-| correction per cycle over the same lock points | | 0.053 to 0.204 | 0.041 to 0.160 | 0.052 to 0.212 | same |
+| highest loop bandwidth over the bands, 600 to 800 MHz, with the late charge (MHz) | at most 40 | 54.44 (pending) | 30.73 | 39.00 | `make model CORNER=C`, commit 45660f6 at tt and 44d818b at ss and ff |
+| loop gain over the same lock points | | 0.036 to 0.251 | 0.041 to 0.196 | 0.024 to 0.207 | same |
 | lock time from reset release, worst of 16 presets (us) | at most 4 | 2.84 | 2.84 | 2.84 | same |
 | false locks, presets that lock (of 16) | 0, 16 | 0, 16 | 0, 16 | 0, 16 | same |
-| drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | not all, worst error 23.0 ps | 6 | 4, the two at 800 MHz lose lock | same |
+| largest line delay that a preset, band, frequency and temperature gives (of a period) | | 0.777 | 0.776 | 0.748 | the parameter files of the same runs, read at 16 presets from 0 V to VDD, every band and fitted temperature, 600 to 800 MHz in 10 MHz steps |
+| drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | 4, worst error 23.0 ps | 6 | 4, the two at 800 MHz lose lock | same |
 | logic cases, failures, unknown outputs after reset | | 20, 0, 0 | | | `make bringup`, commit 393108d |
+
+The model lets the line see each cycle's pump charge in the late-charge shares and uses the pump and loop capacitance of each temperature. Both raise its bandwidth, and at tt the highest point, band 1 at 780 MHz searched at 125 C and locked at -40 C, misses the row (see the failure note on the model's bandwidth with late charge). Lock is judged on the unfolded delay, and at the corner's temperature the line table runs past `vhi` to where the line stops passing the clock. The line then still stays short of a period from every preset, so no preset can reach three half periods at 600 to 800 MHz.
 
 ### Blocks
 
@@ -108,13 +111,15 @@ CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration. s
 | Bench | Decks that can run side by side |
 |---|---|
 | loop at 800 MHz | the closed loop and its settling fit, then the 16 detector offset seeds |
-| model | the fit's pump run, its six line runs (one for each frequency and temperature), the skew and the window monitor |
+| model | the fit's pump runs (one for each temperature), its six line runs (one for each frequency and temperature), the skew and the window monitor |
 | sampler | 800 and 600 MHz |
 | pump | the gain runs, each half of the compliance sweeps, and the step test with the window monitor |
 
 The loop bench fits only what the model's settling needs, which is the line at 800 MHz and the corner's temperature in band 0 and the chosen band, while the model bench fits every band, frequency and temperature. The closed loop runs 140 reference cycles at 800 MHz and 120 at 600 MHz. Cut at those counts, CI's loop waveforms give the static error and the jitter within 0.01 ps of their values at 160 cycles at every corner.
 
 CI of commit 41a190d took 58.7 minutes on 8 cores and about 351 CPU-minutes, 47.7 minutes of them in the spec check and 10.2 in the faults check. Each bench changed since, run at tt on its own, gives the same figures as that run, except the closed loop, whose shorter runs move its static loop error from 2.72 to 2.73 ps, its power from 16.329 to 16.333 mW and its model agreement from 11.5 to 11.4 % at 800 MHz, and its static error from 0.02 to 0.01 ps at 600 MHz. An estimate from those runs, with the rows in the same order, puts the next CI near 45 minutes and 300 CPU-minutes, about 36 minutes in the spec check and 8 in the faults check. CI of commit 096ad02, on a clean clone with an empty HOME and nothing else running, took 62.1 minutes on 8 cores and about 319 CPU-minutes, 44.5 minutes of them in the spec check and 16.4 in the faults check, so the estimate held for the spec check and not for the faults check. The closed loops at 800 and 600 MHz, the model's fit and the pump bench still take most of the time, and CI's aim of 30 minutes is not met.
+
+The model bench at tt took about 10.2 CPU-minutes at commit 6b0dc61 (8.5 in the block runs, 1.7 in the fit and the cases) and 12.3 to 13.0 once its pump levels were held for six cycles and the pump ran at -40 C and 125 C too, with the line past `vhi` (`/usr/bin/time` around `signoff sim` with `SIM_WORKERS=3`, commits 7253878 and 45660f6, both on a machine shared with other runs). At ss and ff it took 9.4 and 11.0 CPU-minutes (commit 44d818b). The pump runs away from the corner's temperature hold five levels within 25 ps of lock, which give the gain, the lock point and the late-charge shares that the model's cases use there.
 
 ## Folders
 
