@@ -182,7 +182,7 @@ def settled_charge(charges, scale_c, tolerance=0.02, slowest=0.8):
                    f"largest charge, {ratio}")
 
 
-def level_charges(levels, errors_s, what):
+def settled_levels(levels, errors_s, what):
     """Settled charge of every level of a pump run, naming the level that has not settled.
 
     A level's last cycle holds the next level's first tap edge, which moved its charge by up to 5%
@@ -204,7 +204,7 @@ def pump_row(run, vdd_v, cap_f):
     what = f"pump at {run['fin_hz'] / 1e6:.0f} MHz, {run['temp_c']:g} C and {run['vctl_v']:.3f} V"
     table = read_table(run["file"])
     levels = pump_charges(table, run["fin_hz"], run["start_s"], run["error_s"], run["cycles"], vdd_v)
-    charges = [charge for charge, _ in level_charges(levels, run["error_s"], what)[0]]
+    charges = [charge for charge, _ in settled_levels(levels, run["error_s"], what)[0]]
     try:
         shares = late_shares(table, run["fin_hz"], run["start_s"], run["error_s"], run["cycles"], vdd_v)
     except ValueError as problem:

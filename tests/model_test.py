@@ -13,7 +13,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
 from dll import Dll, ParameterError, correction_bandwidth_hz, load_params, tap_flags  # noqa: E402
-from fit import (FitError, band_slopes, clamp_table, crossings, level_charges, monitor_thresholds,  # noqa: E402
+from fit import (FitError, band_slopes, clamp_table, crossings, settled_levels, monitor_thresholds,  # noqa: E402
                  netlist_digest, pump_charges, pump_row, read_band_table, read_table, settled_charge,
                  staircase_delays)
 from loop import (correction, lock_vctl, operating_points, search_band, settling_time_s,  # noqa: E402
@@ -393,19 +393,19 @@ def test_unsettled_charge():
           fails(lambda: settled_charge([2e-15, 3e-15, 2.4e-15, 3.1e-15], 3e-15), FitError))
     check("a level of two cycles stops the fit", fails(lambda: settled_charge([1e-15, 1e-15], 1e-15), FitError))
     try:
-        level_charges([[1e-15] * 4, [2e-15, 3e-15, 2.4e-15, 3.1e-15]], [-10e-12, 10e-12], "pump at test")
+        settled_levels([[1e-15] * 4, [2e-15, 3e-15, 2.4e-15, 3.1e-15]], [-10e-12, 10e-12], "pump at test")
         reason = ""
     except FitError as problem:
         reason = str(problem)
     check("the fit names the level that has not settled", "pump at test, +10.0 ps" in reason, reason)
-    found = level_charges([[1e-15, 2e-15, 2e-15, 2e-15, 2.4e-15], [-1e-15, -2e-15, -2e-15, -2e-15, -2e-15]],
+    found = settled_levels([[1e-15, 2e-15, 2e-15, 2e-15, 2.4e-15], [-1e-15, -2e-15, -2e-15, -2e-15, -2e-15]],
                           [-10e-12, 10e-12], "test")[0]
     check("a level settles without its last cycle, which holds the next level's first edge",
           [charge for charge, _ in found] == [2e-15, -2e-15], f"{found}")
     check("a small wobble within 2% of the largest charge stands",
           settled_charge([1e-15, 1.01e-15, 1.0e-15, 1.01e-15], 3e-15)[0] == 1.01e-15)
     check("a pump run without charge stops the fit",
-          fails(lambda: level_charges([[0.0] * 4] * 2, [-10e-12, 10e-12], "test"), FitError))
+          fails(lambda: settled_levels([[0.0] * 4] * 2, [-10e-12, 10e-12], "test"), FitError))
 
 
 def test_temperatures():

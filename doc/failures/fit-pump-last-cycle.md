@@ -8,4 +8,4 @@ The fit counts a cycle's charge between two rising edges of the sampling clock. 
 
 ## Fix
 
-Each level settles without its last cycle (`level_charges` in `model/fit.py`). The band table, whose charges are taken between reference edges from the second level on, keeps its four cycles. The model bench then fitted every level at tt, ss and ff (`make model CORNER=C`).
+Each level settles without its last cycle (`settled_levels` in `model/fit.py`). The band table, whose charges are taken between reference edges from the second level on, keeps its four cycles. The model bench then fitted every level at tt, ss and ff (`make model CORNER=C`).
