@@ -153,7 +153,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - The false-lock and preset cases could not fail. Lock was judged on the folded error, so a lock at three half periods counted as good, and the line table stopped at ``vhi`` and was held there, so over 16 presets, 8 bands, 600 to 800 MHz and three temperatures the largest model delay was 0.739 of a period at tt.
      - high
      - The model cases judge lock on the unfolded delay against half a period (``unfolded_error_s``), and the line staircase at the corner's temperature, where the presets start, runs four levels past ``vhi`` toward VDD. Its table ends where the line stops passing the clock or stops slowing.
-     - ``make test``: model tests ``a preset past a period starts beyond a period``, ``the loop locks at three half periods`` and ``the unfolded error reads a period there``, and test ``model-8a`` of the fit's levels, which fail on commit 6b0dc61. With the table past ``vhi`` the largest model delay over the same presets, bands, frequencies and temperatures is 0.777 of a period at tt (band 5, 800 MHz, 1.68 V), 0.776 at ss and 0.748 at ff. At tt the delay grows by less than 0.01 of a period from 1.40 V to 1.67 V, where the PMOS loads are off, and bands 6 and 7 at 800 MHz stop passing the clock between 1.03 and 1.18 V, so no preset reaches a period in the model. Rows ``false_lock`` (0) and ``preset_locks`` (16) hold at tt, ss and ff (``make model CORNER=C``, commits 45660f6 and 44d818b, model fitted to the schematic).
+     - ``make test``: model tests ``the loop locks at three half periods`` and ``the unfolded error reads a period there`` on a line table that reaches past a period, and test ``model-8a`` of the fit's levels past ``vhi``. The second and the third fail on commit 6b0dc61, whose model has only the folded error and whose fit stops at ``vhi``. With the table past ``vhi`` the largest model delay over the same presets, bands, frequencies and temperatures is 0.777 of a period at tt (band 5, 800 MHz, 1.68 V), 0.776 at ss and 0.748 at ff. At tt the delay grows by less than 0.01 of a period from 1.40 V to 1.67 V, where the PMOS loads are off, and bands 6 and 7 at 800 MHz stop passing the clock between 1.03 and 1.18 V, so no preset reaches a period in the model. Rows ``false_lock`` (0) and ``preset_locks`` (16) hold at tt, ss and ff (``make model CORNER=C``, commits 45660f6 and 44d818b, model fitted to the schematic).
    * - DR-37
      - The carry-over fit returned 0 without a word when the carry-over was 0.65 or more, or flat after its first cycle, and the same cut kept an unsettled last cycle as a level's settled charge.
      - medium
