@@ -52,7 +52,7 @@ At tt 700 MHz (`make loop FIN=700e6`, commit ee63e39, previous pump) the loop lo
 | false locks, presets that lock (of 16) | 0, 16 | 0, 16 | 0, 16 | 0, 16 | same |
 | largest line delay that a preset, band, frequency and temperature gives (of a period) | | 0.777 | 0.776 | 0.748 | the parameter files of the same runs, read at 16 presets from 0 V to VDD, every band and fitted temperature, 600 to 800 MHz in 10 MHz steps |
 | drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | 4, worst error 23.0 ps | 6 | 4, the two at 800 MHz lose lock | same |
-| logic cases, failures, unknown outputs after reset | | 20, 0, 0 | | | `make bringup`, commit 393108d |
+| logic cases, failures, unknown outputs after reset | | 20, 0, 0 | | | `make bringup`, commit 2e862fc, around the regenerated typical parameters |
 
 The model lets the line see each cycle's pump charge in the late-charge shares and uses the pump and loop capacitance of each temperature. Both raise its bandwidth, and at tt the highest point, band 1 at 780 MHz searched at 125 C and locked at -40 C, misses the row (see the failure note on the model's bandwidth with late charge). Lock is judged on the unfolded delay, and at the corner's temperature the line table runs past `vhi` to where the line stops passing the clock. The line then still stays short of a period from every preset, so no preset can reach three half periods at 600 to 800 MHz.
 
