@@ -11,7 +11,7 @@ MODEL_RUN := build/signoff/aarphi.sim.model/spec/model/tt
 CROSSINGS := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low
 
 .PHONY: loop line pi detector divider sampler pump c2c offset offset-shares model model-params bringup \
-        mismatch ripple crossings venv test signoff layout datasheet
+        mismatch ripple cpu-time crossings venv test signoff layout datasheet
 
 # closed loop on transistors
 # It ends cleanly once the loop has printed its figures, and names each row that the run
@@ -31,6 +31,11 @@ line pi detector sampler pump c2c offset:
 
 divider:
 	$(SIM) divider --corner $(CORNER) --at fin=$(FIN)
+
+# processor time of each bench in a sign-off or signoff sim folder
+RUNS ?= build/signoff/aarphi
+cpu-time:
+	tclsh lib/cpu_time.tcl $(RUNS)
 
 # share of each device in the detector offset, one device at a time by its one-sigma mismatch
 offset-shares: venv

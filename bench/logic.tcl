@@ -1,6 +1,7 @@
 # Logic bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib sim.tcl]
 cd $root
 set python [file join $root build venv bin python]
 set build [file join $root build logic]

@@ -286,3 +286,68 @@ proc sim::report {name value {format %.3f}} {
     }
     puts "$name = [format $format $value]"
 }
+
+# read the processor time of a process and of the children that it has waited for
+# The fields after the command name are the state, then utime, stime, cutime and cstime at
+# positions 11 to 14, in clock ticks.
+proc sim::processor_seconds {{path /proc/self/stat} {ticks ""}} {
+    if {$ticks eq "" && [catch {exec getconf CLK_TCK} ticks]} {
+        error "sim: cannot read the clock tick: $ticks"
+    }
+    if {![string is integer -strict $ticks] || $ticks < 1} {
+        error "sim: $ticks is not a clock tick rate"
+    }
+    if {[catch {open $path} in]} {
+        error "sim: cannot read $path"
+    }
+    set text [read $in]
+    close $in
+    if {![regexp {^.*\)\s+(\S.*)$} $text -> rest]} {
+        error "sim: $path has no command name"
+    }
+    set fields [regexp -all -inline {\S+} $rest]
+    set counts [lrange $fields 11 14]
+    if {[llength $counts] != 4} {
+        error "sim: $path is too short"
+    }
+    foreach count $counts {
+        if {![string is entier -strict $count] || $count < 0} {
+            error "sim: $path has $count where a tick count belongs"
+        }
+    }
+    lassign $counts user system childUser childSystem
+    dict create own [expr {double($user + $system) / $ticks}] \
+        children [expr {double($childUser + $childSystem) / $ticks}]
+}
+
+# write the processor time line that lib/cpu_time.tcl reads
+proc sim::processor_line {{path /proc/self/stat} {ticks ""}} {
+    set seconds [processor_seconds $path $ticks]
+    set own [dict get $seconds own]
+    set children [dict get $seconds children]
+    format "sim: processor time %.2f s, %.2f s in the bench script and %.2f s in its simulations and tools" \
+        [expr {$own + $children}] $own $children
+}
+
+# report the processor time of a bench in its run folder when it ends
+# A bench ends through the exit command, and so does an error that tclsh catches, so exit is
+# wrapped here once. The line goes to a file of its own, because signoff quotes the last line
+# of a failed command's output as its reason. Only the outermost bench script reports, since
+# its children's time is already in its count.
+if {[info exists ::env(SIGNOFF_DIR)] && ![info exists ::env(SIM_PROCESSOR_TIME)]
+        && [info commands sim::exit_process] eq ""} {
+    set ::env(SIM_PROCESSOR_TIME) [pid]
+    rename exit sim::exit_process
+    proc exit {{status 0}} {
+        set path [file join $::env(SIGNOFF_DIR) processor_time.log]
+        if {[catch {
+            set line [sim::processor_line]
+            set out [open $path a]
+            puts $out $line
+            close $out
+        } message]} {
+            puts stderr "sim: no processor time in $path: $message"
+        }
+        sim::exit_process $status
+    }
+}
