@@ -11,7 +11,7 @@ MODEL_RUN := build/signoff/aarphi.sim.model/spec/model/tt
 CROSSINGS := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low
 
 .PHONY: loop line pi detector divider sampler pump c2c offset offset-shares model model-params bringup \
-        mismatch ripple cpu-time crossings venv test signoff layout datasheet
+        mismatch ripple line-trim pump-response divider-margin cpu-time crossings venv test signoff layout datasheet
 
 # closed loop on transistors
 # It ends cleanly once the loop has printed its figures, and names each row that the run
@@ -31,6 +31,10 @@ line pi detector sampler pump c2c offset:
 
 divider:
 	$(SIM) divider --corner $(CORNER) --at fin=$(FIN)
+
+# block figures that no row reads
+line-trim pump-response divider-margin:
+	$(SIM) $(subst -,_,$@) --corner $(CORNER)
 
 # processor time of each bench in a sign-off or signoff sim folder
 RUNS ?= build/signoff/aarphi

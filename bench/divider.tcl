@@ -3,18 +3,29 @@
 source [file join [file dirname [info script]] .. lib sim.tcl]
 source [file join [file dirname [info script]] .. lib measure.tcl]
 
+# choose the runs
+# The row reads the input frequency alone. The check above the range forms the bench
+# divider_margin, which no row reads.
+set mode [expr {$argc > 0 ? [lindex $argv 0] : "input"}]
+if {$mode ni {input margin}} {
+    puts stderr "divider: unknown mode $mode, expected input or margin"
+    exit 1
+}
+
 # read the corner
 set corner [sim::corner]
 set vdd [dict get $corner vdd]
 set fin [dict get $corner fin]
 set dir [dict get $corner dir]
 set root [file dirname [file dirname [file normalize [info script]]]]
-puts stderr "divider: corner [dict get $corner name], vdd $vdd, fin [expr {$fin / 1e6}] MHz"
-
-# choose the frequencies
-# The first is the row's input frequency, the others check the margin above the range.
 set margins {1200e6 1600e6}
-set frequencies [linsert $margins 0 $fin]
+if {$mode eq "input"} {
+    set frequencies [list $fin]
+    puts stderr "divider: corner [dict get $corner name], vdd $vdd, fin [expr {$fin / 1e6}] MHz"
+} else {
+    set frequencies $margins
+    puts stderr "divider: corner [dict get $corner name], vdd $vdd, [join [lmap value $margins {expr {$value / 1e6}}] { and }] MHz"
+}
 set outputCycles 5
 set releaseCycles 3.3
 
@@ -33,7 +44,7 @@ reset
 tran $step $stop
 wrdata $dir/divider_$index.txt v(clk) v(clk_logic)
 "
-    if {$index == 0} {
+    if {$mode eq "input"} {
         append control "meas tran supply avg i(vdivider) from=$release to=$stop
 let current = -supply * 1e6
 echo \"current_ua = \$&current\"
@@ -113,28 +124,29 @@ proc divide {index frequency} {
     return $result
 }
 
-# judge the row's frequency
-lassign [divide 0 $fin] counts duties quiet
-set ratio [measure::furthest $counts 8]
-
 # judge the margin frequencies
-set maxOk 0
-set index 1
-foreach frequency $margins {
-    lassign [divide $index $frequency] marginCounts marginDuties marginQuiet
-    if {[measure::furthest $marginCounts 8] != 8 || !$marginQuiet} {
-        break
+if {$mode eq "margin"} {
+    set maxOk 0
+    set index 0
+    foreach frequency $margins {
+        lassign [divide $index $frequency] marginCounts marginDuties marginQuiet
+        if {[measure::furthest $marginCounts 8] != 8 || !$marginQuiet} {
+            break
+        }
+        set maxOk [expr {$frequency / 1e6}]
+        incr index
     }
-    set maxOk [expr {$frequency / 1e6}]
-    incr index
+    sim::report max_ok_mhz $maxOk %.0f
+    exit 0
 }
 
-# print the figures
+# judge the input frequency and print the figures
+lassign [divide 0 $fin] counts duties quiet
+set ratio [measure::furthest $counts 8]
 if {![dict exists $figures current_ua]} {
     error "divider: no supply current in the log"
 }
 sim::report ratio $ratio %d
 sim::report duty_pct [measure::mean $duties] %.1f
 sim::report reset_quiet $quiet %d
-sim::report max_ok_mhz $maxOk %.0f
 sim::report current_ua [dict get $figures current_ua] %.1f

@@ -8,6 +8,15 @@ set bandCount 8
 set stepsPerCycle 100
 set cycles 6
 
+# choose the runs
+# The bands and the probe point serve the rows. The trim to half a period, the phases, the gain,
+# the supply step and the drift form the bench line_trim, which no row reads.
+set mode [expr {$argc > 0 ? [lindex $argv 0] : "bands"}]
+if {$mode ni {bands trim}} {
+    puts stderr "line: unknown mode $mode, expected bands or trim"
+    exit 1
+}
+
 # read the corner
 set corner [sim::corner]
 set cornerName [dict get $corner name]
@@ -243,15 +252,15 @@ append control [lockPoint "0 probe"]
 
 # trim the searched band to half a period at 800 MHz by regula falsi on vsg
 set target [expr {0.5 / $lockFrequency}]
-append control "
+set trimControl "
 echo \"line_trim_band \$trim_band\"
 "
 for {set band 0} {$band < $bandCount} {incr band} {
-    append control "if \$trim_band = $band\n[bandBits $band]end\n"
+    append trimControl "if \$trim_band = $band\n[bandBits $band]end\n"
 }
-append control "set xv = \$vsglo\n[fixedPoint trim_low]set xa = \$xv\nset da = \$dv\n"
-append control "set xv = \$vsghi\n[fixedPoint trim_high]set xb = \$xv\nset db = \$dv\n"
-append control "
+append trimControl "set xv = \$vsglo\n[fixedPoint trim_low]set xa = \$xv\nset da = \$dv\n"
+append trimControl "set xv = \$vsghi\n[fixedPoint trim_high]set xb = \$xv\nset db = \$dv\n"
+append trimControl "
 set side = 0
 repeat 8
   let ea = \$da - $target
@@ -292,7 +301,7 @@ set xlock = \$xv
 "
 
 # measure the phases at the trimmed point
-append control {
+append trimControl {
 let p0 = -1
 let p1 = -1
 let p2 = -1
@@ -325,7 +334,7 @@ echo "line_buffer $&buffer_swing"
 }
 
 # measure the gain and the supply step at the trimmed point
-append control "
+append trimControl "
 let next = \$xlock - 0.01
 set xv = \"\$&next\"
 [fixedPoint gain_up]
@@ -340,17 +349,24 @@ alterparam vdd=$vdd
 
 # measure the temperature drift of a middle band at the probe voltage at the typical corner
 if {$cornerName eq "tt"} {
-    append control [bandBits 4]
-    append control "alterparam vsg=\$vsgpr\nset dg = 620e-12\n"
+    append trimControl [bandBits 4]
+    append trimControl "alterparam vsg=\$vsgpr\nset dg = 620e-12\n"
     foreach temperature {27 -40 125} {
-        append control "set tempc = $temperature\n[lockPoint "drift $temperature"]"
+        append trimControl "set tempc = $temperature\n[lockPoint "drift $temperature"]"
     }
-    append control "set tempc = $tempc\n"
+    append trimControl "set tempc = $tempc\n"
+}
+if {$mode eq "trim"} {
+    append control $trimControl
 }
 append control ".endc\n"
 
 # run the corner in one ngspice process
-puts stderr "line: sweeping $bandCount bands, then trimming to half a period at [expr {$lockFrequency / 1e6}] MHz"
+if {$mode eq "trim"} {
+    puts stderr "line: sweeping $bandCount bands, then trimming to half a period at [expr {$lockFrequency / 1e6}] MHz"
+} else {
+    puts stderr "line: sweeping $bandCount bands and band 0 at the probe voltage"
+}
 set log [sim::run line [sim::deck "Delay line tuning" "[circuit $tapLoad $piInclude]$control" {dl_line}]]
 
 # collect the tagged lines
@@ -391,8 +407,12 @@ proc number {value what} {
     }
     return $value
 }
-if {[llength $window] != 4 || [llength $phases] != 9 || $trimBand eq ""} {
-    puts stderr "line: the run did not report the window, the trim band or the phases (log in [sim::env SIGNOFF_DIR])"
+if {[llength $window] != 4} {
+    puts stderr "line: the run did not report the window (log in [sim::env SIGNOFF_DIR])"
+    exit 1
+}
+if {$mode eq "trim" && ([llength $phases] != 9 || $trimBand eq "")} {
+    puts stderr "line: the run did not report the trim band or the phases (log in [sim::env SIGNOFF_DIR])"
     exit 1
 }
 lassign $window vsgLow vsgHigh biasCurrent vsgProbe
@@ -478,6 +498,9 @@ sim::report window_vsg_low_v $vsgLow %.3f
 sim::report window_vsg_high_v $vsgHigh %.3f
 sim::report tail_min_mv [expr {[tcl::mathfunc::min {*}$tailMinimum] * 1e3}] %.0f
 sim::report bias_current_ma [expr {[number $biasCurrent "the bias current"] * 1e3}] %.3f
+if {$mode eq "bands"} {
+    exit 0
+}
 
 # report the temperature drift of band 4 at fixed vctl
 if {$cornerName eq "tt"} {

@@ -2,16 +2,24 @@
 
 source [file join [file dirname [info script]] .. lib sim.tcl]
 
+# choose the runs
+# The compliance sweeps and the window monitor serve the rows. The gain, the balance, the clamp
+# and the step test form the bench pump_response, which no row reads.
+set mode [expr {$argc > 0 ? [lindex $argv 0] : "compliance"}]
+if {$mode ni {compliance response}} {
+    puts stderr "pump: unknown mode $mode, expected compliance or response"
+    exit 1
+}
+
 # read the corner
 set corner [sim::corner]
 set vdd [dict get $corner vdd]
-set dir [dict get $corner dir]
 set root [file dirname [file dirname [file normalize [info script]]]]
 set frequencies {800e6 600e6}
 set bands {0 1 2 3 4 5 6 7}
-puts stderr "pump: corner [dict get $corner name], vdd $vdd"
+puts stderr "pump: corner [dict get $corner name], vdd $vdd, $mode runs"
 
-# write the pump alone for the compliance sweeps and the clamp
+# write the pump alone for the compliance sweeps, and a second pump and the loop capacitor for the clamp
 # The pump only delivers charge in its pumping time after each rising clock edge, so every
 # compliance point is a short transient with the clock running, read as the mean current.
 set staticBody "
@@ -38,7 +46,9 @@ vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl probe ctl_reset band0 band1 band2 vbn vdd_cp 0 cp
-
+.options method=trap
+"
+set clampBody "
 * second pump on the loop capacitor for the clamp, with a stand-in vprobe behind the divider impedance of the bias block
 vprobe_src probe_src 0 {vdd-1.2}
 rprobe probe_src probe_clamp 130k
@@ -51,7 +61,6 @@ xclampcap vctl_clamp aux loop_cap
 icaptest aux captest pwl(0 0 1n 0 1.001n 10u 11n 10u 11.001n 0)
 xcaptest captest aux loop_cap
 rcaptest captest aux 10g
-.options method=trap
 "
 
 # write the window monitor on a staircase around each edge
@@ -93,9 +102,22 @@ cat_lo at_lo 0 5f
 cat_hi at_hi 0 5f
 .options method=trap
 "
-set out [open [file join $dir pump_monitor.spice] w]
-puts $out [sim::deck "Window monitor staircase" $monitorBody]
-close $out
+set monitorRun "
+tran 0.05n [expr {$time}]
+meas tran monitor_supply avg i(vmon) from=0 to=[expr {$time}]
+let monitor_current = -monitor_supply * 1e6
+echo \"monitor_current_ua = \$&monitor_current\"
+"
+foreach read $reads {
+    lassign $read edge step at
+    set name [format "%s_%s" $edge [expr {round($step * 1e3) + 100}]]
+    append monitorRun "
+meas tran flag_$name find v(at_$edge) at=$at
+meas tran edge_$name avg v(v$edge) from=[expr {$at - 15e-9}] to=$at
+meas tran vctl_$name find v(vctl) at=$at
+echo \"flag $edge \$&flag_$name \$&vctl_$name \$&edge_$name\"
+"
+}
 
 # write the step test, the error moved from -40 ps to +10 ps between two cycles
 # Edges come from piecewise-linear sources, so that the tap's error can change from one cycle to
@@ -223,7 +245,7 @@ destroy all
     }
 }
 
-# write the compliance sweeps, the clamp and the monitor, run after the loop
+# write the sweeps and the clamp
 proc sweep {name} {
     global vdd
     set text ""
@@ -239,7 +261,17 @@ destroy all
     }
     return $text
 }
-set sweepsFirst "
+set complianceRuns "
+alter vfbp dc=[expr {$vdd}]
+alter vfbn dc=[expr {$vdd - 0.5}]
+[sweep source]
+alter vfbp dc=[expr {$vdd - 0.5}]
+alter vfbn dc=[expr {$vdd}]
+[sweep sink]
+"
+
+# The clamp starts where the balanced sweep leaves vctl.
+set sweepRuns "
 op
 let cp_current = -i(vcp) * 1e6
 echo \"cp_current_ua = \$&cp_current\"
@@ -260,16 +292,6 @@ alter vfbn dc=[expr {$vdd - 0.255}]
 alter vfbp dc=[expr {$vdd - 0.255}]
 alter vfbn dc=[expr {$vdd - 0.245}]
 [sweep down]
-alter vfbp dc=[expr {$vdd}]
-alter vfbn dc=[expr {$vdd - 0.5}]
-[sweep source]
-"
-
-# The clamp starts where the balanced sweep leaves vctl.
-set sweepsSecond "
-alter vfbp dc=[expr {$vdd - 0.5}]
-alter vfbn dc=[expr {$vdd}]
-[sweep sink]
 alter vfbp dc=[expr {$vdd - 0.25}]
 alter vfbn dc=[expr {$vdd - 0.25}]
 [sweep balanced]
@@ -282,23 +304,6 @@ let clamp_mv = clamp_final * 1e3
 echo \"clamp_ns = \$&clamp_ns\"
 echo \"clamp_offset_mv = \$&clamp_mv\"
 "
-append stepRun "
-source [file join $dir pump_monitor.spice]
-tran 0.05n [expr {$time}]
-meas tran monitor_supply avg i(vmon) from=0 to=[expr {$time}]
-let monitor_current = -monitor_supply * 1e6
-echo \"monitor_current_ua = \$&monitor_current\"
-"
-foreach read $reads {
-    lassign $read edge step at
-    set name [format "%s_%s" $edge [expr {round($step * 1e3) + 100}]]
-    append stepRun "
-meas tran flag_$name find v(at_$edge) at=$at
-meas tran edge_$name avg v(v$edge) from=[expr {$at - 15e-9}] to=$at
-meas tran vctl_$name find v(vctl) at=$at
-echo \"flag $edge \$&flag_$name \$&vctl_$name \$&edge_$name\"
-"
-}
 
 set body "
 .include $root/bench/ref_source.spice
@@ -325,15 +330,20 @@ xcap vctl aux loop_cap
 .options method=trap
 "
 
-# run the gain, the two halves of the sweeps, and the step test with the monitor side by side on spare cores
+# run the decks of the mode side by side on spare cores
 proc control {text} {
     return "\n.control\nset num_threads=1\n$text\n.endc\n.end\n"
 }
-set jobs [list \
-    [dict create name pump_gain deck [sim::deck "Pump gain" "$body[control $loopRuns]"]] \
-    [dict create name pump_sweeps_first deck [sim::deck "Pump compliance sweeps" "$staticBody[control $sweepsFirst]"]] \
-    [dict create name pump_sweeps_second deck [sim::deck "Pump compliance sweeps and clamp" "$staticBody[control $sweepsSecond]"]] \
-    [dict create name pump_step deck [sim::deck "Pump step test and window monitor" "$stepBody[control $stepRun]"]]]
+if {$mode eq "compliance"} {
+    set jobs [list \
+        [dict create name pump_compliance deck [sim::deck "Pump compliance sweeps" "$staticBody[control $complianceRuns]"]] \
+        [dict create name pump_monitor deck [sim::deck "Window monitor staircase" "$monitorBody[control $monitorRun]"]]]
+} else {
+    set jobs [list \
+        [dict create name pump_gain deck [sim::deck "Pump gain" "$body[control $loopRuns]"]] \
+        [dict create name pump_sweeps deck [sim::deck "Pump balance sweeps and clamp" "$staticBody$clampBody[control $sweepRuns]"]] \
+        [dict create name pump_step deck [sim::deck "Pump step test" "$stepBody[control $stepRun]"]]]
+}
 set log [join [dict values [sim::run_many $jobs]] \n]
 set figures [sim::figures $log]
 puts stderr "pump: simulation done"
@@ -361,13 +371,83 @@ foreach line [split $log \n] {
         dict lappend sweeps $kind [expr {$current * 1e6}]
     }
 }
-foreach kind {up down source sink balanced} {
+# check that the mode's sweeps and readings are complete
+set kinds [expr {$mode eq "compliance" ? {source sink} : {up down balanced}}]
+foreach kind $kinds {
     if {![dict exists $sweeps $kind] || [llength [dict get $sweeps $kind]] != 28} {
         error "pump: the $kind sweep is incomplete"
     }
 }
-if {[llength $flags] != [llength $reads]} {
-    error "pump: [llength $flags] of [llength $reads] monitor readings in the log"
+set middle 13
+
+# compliance window around vdd - 1.06 V, from mean currents over a cycle
+if {$mode eq "compliance"} {
+    if {[llength $flags] != [llength $reads]} {
+        error "pump: [llength $flags] of [llength $reads] monitor readings in the log"
+    }
+    set source [dict get $sweeps source]
+    set sink [dict get $sweeps sink]
+    set count [llength $source]
+    set sourceNominal [lindex $source $middle]
+    set sinkNominal [lindex $sink $middle]
+    if {$sourceNominal <= 0 || $sinkNominal >= 0} {
+        error "pump: saturated currents $sourceNominal and $sinkNominal uA have the wrong sign"
+    }
+    proc inside {source sink index sourceNominal sinkNominal} {
+        expr {abs([lindex $source $index] / $sourceNominal - 1) <= 0.1 && abs([lindex $sink $index] / $sinkNominal - 1) <= 0.1}
+    }
+    set low $middle
+    while {$low > 0 && [inside $source $sink [expr {$low - 1}] $sourceNominal $sinkNominal]} {
+        incr low -1
+    }
+    set high $middle
+    while {$high < $count - 1 && [inside $source $sink [expr {$high + 1}] $sourceNominal $sinkNominal]} {
+        incr high
+    }
+    set windowLow [expr {$vdd - 1.6 + 0.04 * $low}]
+    set windowHigh [expr {$vdd - 1.6 + 0.04 * $high}]
+    set windowOk [expr {$windowLow <= $vdd - 1.4 + 1e-6 && $windowHigh >= $vdd - 0.8 - 1e-6}]
+
+    # monitor thresholds from the staircase
+    foreach edge {lo hi} {
+        set previous ""
+        set threshold ""
+        foreach reading $flags {
+            lassign $reading name flag vctl level
+            if {$name ne $edge} {
+                continue
+            }
+            set bit [expr {$flag > $vdd / 2}]
+            if {$previous eq ""} {
+                set expectedFirst [expr {$edge eq "lo" ? 1 : 0}]
+                if {$bit != $expectedFirst} {
+                    error "pump: at_$edge reads $bit 50 mV outside the window edge"
+                }
+            } elseif {$bit != $previous && $threshold eq ""} {
+                set threshold [expr {($vctl + $previousVctl) / 2 - $level}]
+            }
+            set previous $bit
+            set previousVctl $vctl
+        }
+        if {$threshold eq ""} {
+            error "pump: at_$edge never changes over the staircase"
+        }
+        set margin($edge) [expr {$edge eq "lo" ? $threshold : -$threshold}]
+    }
+
+    # print the compliance and monitor figures
+    if {![dict exists $figures monitor_current_ua]} {
+        error "pump: no figure monitor_current_ua in the log"
+    }
+    sim::report source_ua $sourceNominal %.1f
+    sim::report sink_ua [expr {-$sinkNominal}] %.1f
+    sim::report window_low_v $windowLow %.3f
+    sim::report window_high_v $windowHigh %.3f
+    sim::report window_ok $windowOk %d
+    sim::report monitor_current_ua [dict get $figures monitor_current_ua] %.2f
+    sim::report monitor_lo_margin_mv [expr {$margin(lo) * 1e3}] %.1f
+    sim::report monitor_hi_margin_mv [expr {$margin(hi) * 1e3}] %.1f
+    exit 0
 }
 
 # gain per cycle and saturated steps at each frequency
@@ -401,35 +481,10 @@ foreach fin $frequencies {
 }
 
 # charge per cycle for a held difference of 10 mV either way, at vdd - 1.08 V
-set middle 13
 set charge [expr {([lindex [dict get $sweeps up] $middle] - [lindex [dict get $sweeps down] $middle]) / 20.0 / 800e-3}]
 
-# compliance window around vdd - 1.06 V, from mean currents over a cycle
-set source [dict get $sweeps source]
-set sink [dict get $sweeps sink]
-set balanced [dict get $sweeps balanced]
-set count [llength $source]
-set sourceNominal [lindex $source $middle]
-set sinkNominal [lindex $sink $middle]
-if {$sourceNominal <= 0 || $sinkNominal >= 0} {
-    error "pump: saturated currents $sourceNominal and $sinkNominal uA have the wrong sign"
-}
-proc inside {source sink index sourceNominal sinkNominal} {
-    expr {abs([lindex $source $index] / $sourceNominal - 1) <= 0.1 && abs([lindex $sink $index] / $sinkNominal - 1) <= 0.1}
-}
-set low $middle
-while {$low > 0 && [inside $source $sink [expr {$low - 1}] $sourceNominal $sinkNominal]} {
-    incr low -1
-}
-set high $middle
-while {$high < $count - 1 && [inside $source $sink [expr {$high + 1}] $sourceNominal $sinkNominal]} {
-    incr high
-}
-set windowLow [expr {$vdd - 1.6 + 0.04 * $low}]
-set windowHigh [expr {$vdd - 1.6 + 0.04 * $high}]
-set windowOk [expr {$windowLow <= $vdd - 1.4 + 1e-6 && $windowHigh >= $vdd - 0.8 - 1e-6}]
-
 # imbalance at zero error inside the control window, as phase error
+set balanced [dict get $sweeps balanced]
 set imbalance 0.0
 for {set i 5} {$i <= 20} {incr i} {
     set value [lindex $balanced $i]
@@ -462,33 +517,6 @@ if {$before <= 0 || $final >= 0} {
 }
 set follow [expr {100.0 * ([lindex $moves 8] - $before) / ($final - $before)}]
 
-# monitor thresholds from the staircase
-foreach edge {lo hi} {
-    set previous ""
-    set threshold ""
-    foreach reading $flags {
-        lassign $reading name flag vctl level
-        if {$name ne $edge} {
-            continue
-        }
-        set bit [expr {$flag > $vdd / 2}]
-        if {$previous eq ""} {
-            set expectedFirst [expr {$edge eq "lo" ? 1 : 0}]
-            if {$bit != $expectedFirst} {
-                error "pump: at_$edge reads $bit 50 mV outside the window edge"
-            }
-        } elseif {$bit != $previous && $threshold eq ""} {
-            set threshold [expr {($vctl + $previousVctl) / 2 - $level}]
-        }
-        set previous $bit
-        set previousVctl $vctl
-    }
-    if {$threshold eq ""} {
-        error "pump: at_$edge never changes over the staircase"
-    }
-    set margin($edge) [expr {$edge eq "lo" ? $threshold : -$threshold}]
-}
-
 # gain of every band at 800 MHz
 set bandGains [list $gain800]
 foreach band [lrange $bands 1 end] {
@@ -500,7 +528,7 @@ foreach band [lrange $bands 1 end] {
     lappend bandGains [expr {([dict get $bandSteps $band -10.0] - [dict get $bandSteps $band 10.0]) / 20.0}]
 }
 
-# print the figures
+# print the gain, balance, clamp and step figures
 sim::report gain_mv_per_cycle_ps $gain800 %.4f
 foreach band $bands gain $bandGains {
     sim::report gain_band${band}_mv_per_cycle_ps $gain %.4f
@@ -509,19 +537,12 @@ sim::report band7_to_band0_gain [expr {[lindex $bandGains end] / $gain800}] %.3f
 sim::report loop_cap_pf [expr {$loopCap * 1e12}] %.3f
 sim::report slew_mv_per_cycle $slew %.2f
 sim::report charge_fc_per_mv $charge %.3f
-sim::report source_ua $sourceNominal %.1f
-sim::report sink_ua [expr {-$sinkNominal}] %.1f
-sim::report window_low_v $windowLow %.3f
-sim::report window_high_v $windowHigh %.3f
-sim::report window_ok $windowOk %d
 sim::report imbalance_ua [expr {abs($imbalance)}] %.2f
 sim::report imbalance_ps [expr {abs($imbalancePs)}] %.2f
-foreach name {cp_current_ua pump_window_ps clamp_ns clamp_offset_mv monitor_current_ua} {
+foreach name {cp_current_ua pump_window_ps clamp_ns clamp_offset_mv} {
     if {![dict exists $figures $name]} {
         error "pump: no figure $name in the log"
     }
     sim::report $name [dict get $figures $name] %.2f
 }
 sim::report step_follow_pct $follow %.1f
-sim::report monitor_lo_margin_mv [expr {$margin(lo) * 1e3}] %.1f
-sim::report monitor_hi_margin_mv [expr {$margin(hi) * 1e3}] %.1f
