@@ -59,8 +59,8 @@ At tt 700 MHz (`make loop FIN=700e6`, commit ee63e39, previous pump) the loop lo
 |---|---|---|---|
 | highest frequency of the fastest band at the probe voltage, with an 80 ps skew, ss (MHz) | at least 800 | 829.9 | `signoff sim signoff/aarphi.toml line --corner ss`, commit 20f3547 |
 | lowest frequency of the slowest band, ss (MHz) | at most 600 | 278.5 | same |
-| pump gain in band 0 and band 7 over band 0, ss (mV a cycle per ps) | | 0.121, 0.581 | `signoff sim signoff/aarphi.toml pump --corner ss`, commit 6da0969 |
-| pump compliance window, ss (V) | VDD - 1.4 to VDD - 0.8 V | 0.31 to 1.15 | same |
+| pump gain in band 0 and band 7 over band 0, ss (mV a cycle per ps) | | 0.1492, 0.585 | `signoff sim signoff/aarphi.toml pump --corner ss`, commit 6b0dc61, whose gain runs are now in `pump_response` |
+| pump compliance window, ss (V) | VDD - 1.4 to VDD - 0.8 V | 0.27 to 1.15 | `signoff sim signoff/aarphi.toml pump --corner ss,ff -j 2`, commit b41315f, and the same at commit 6b0dc61 |
 | window monitor thresholds inside `vlo` and `vhi`, ss (mV) | 0 to 40 | 22.5, 17.5 | same |
 | converter duty cycle at 800 MHz, ss (%) | 45 to 55 | 49.41 | `signoff sim signoff/aarphi.toml c2c --corner ss`, commit cd04af1 |
 | sampler's remaining clock delay, tt, ss and ff (ps) | at most 50 | 25.1, 51.5 (late, and the sign wrong at 600 MHz; pending at ss), 10.2 | `.ci/run` on a clean clone of commit c1720c0, the sampler loaded by the paired pump |
@@ -72,7 +72,7 @@ The runs at the crossings of the ranges have their own record, Crossings, in the
 
 ## What sets it apart
 
-The line's delay is set by res_high_po loads in parallel with PMOS triode devices whose gate is `vctl`. The loop capacitor returns `vctl` to VDD, so the PMOS gate-source voltage, and with it the load, holds still when the supply moves. The tail current comes from a supply-rejection bias (see "Supply-Rejection Biasing" in the lecture slides High-Speed CMOS Circuit Techniques for Broadband Communications): its slope against VDD is set to cancel what remains of the stage's own supply dependence, so the line delay barely moves with supply. The line bench steps the supply by 1% with `vctl` held at its VDD-referred lock value: the line's delay moves by -0.287 ps at tt, -0.294 ps at ss and -0.575 ps at ff (schematic, CI's sign-off run of commit a69abdc), against a half period of 625 ps at 800 MHz.
+The line's delay is set by res_high_po loads in parallel with PMOS triode devices whose gate is `vctl`. The loop capacitor returns `vctl` to VDD, so the PMOS gate-source voltage, and with it the load, holds still when the supply moves. The tail current comes from a supply-rejection bias (see "Supply-Rejection Biasing" in the lecture slides High-Speed CMOS Circuit Techniques for Broadband Communications): its slope against VDD is set to cancel what remains of the stage's own supply dependence, so the line delay barely moves with supply. The `line_trim` bench steps the supply by 1% with `vctl` held at its VDD-referred lock value: the line's delay moves by -0.286 ps at tt, -0.294 ps at ss and -0.575 ps at ff (schematic, `signoff sim signoff/aarphi.toml line_trim --corner C`, commit b41315f), against a half period of 625 ps at 800 MHz.
 
 ## Getting started
 
@@ -96,25 +96,73 @@ Two commands do all the set-up on a fresh machine:
 | `make bringup` | the C driver and the register block on Icarus, around the typical model (bench `logic`) | tt |
 | `make mismatch` | the line trimmed to half a period in 16 fixed mismatch samples | tt |
 | `make ripple` | 18 mV of 50 MHz ripple on the DLL supply | ss unless you set `CORNER` |
+| `make line-trim`, `pump-response`, `divider-margin` | block figures that no row reads (benches `line_trim`, `pump_response` and `divider_margin`) | at `CORNER` |
 | `make crossings` | each block's shortest bench and the closed loop at 600 and 800 MHz at the four crossings of the ranges, outside CI | crossings |
 | `make signoff` | the whole sign-off of every configuration | tt, ss, ff |
+| `make cpu-time` | the processor time of every run in a sign-off folder and each bench's share (`RUNS=build/signoff/aarphi` unless you set it) | |
 
 The targets `layout` and `datasheet` belong to parts that are not built yet, and they stop with a message. `signoff/pending` lists every row and part that is not met yet, with its reason.
 
+The line, pump and divider benches run only what their rows read. The block figures that no row reads, but that this README, the design review or a failure note cites, come from three benches of their own. `signoff run` skips a bench that no row reads, so you run these with their make targets:
+
+| Bench | Figures |
+|---|---|
+| `line_trim` | the band sweep of `line`, then the line trimmed to half a period at 800 MHz: trim band and `vsg`, nominal phase spacings, gain (`kdl_ps_per_v`), swings at the band edges and at lock, buffer swing, line current, the delay step for a 1% supply step, and at tt the drift of band 4 from -40 to 125 C |
+| `pump_response` | the pump's gain at 800 and 600 MHz and in every band, offset and slew, charge for a held difference, imbalance, loop capacitance, pumping time, clamp and step test |
+| `divider_margin` | `max_ok_mhz`, the highest of 1200 and 1600 MHz at which the divider still divides by eight |
+
+A figure in this README or the design review that names an earlier `line` or `pump` run, other than the band figures, the pump's compliance window and the monitor margins, now comes from `line_trim` or `pump_response`.
+
 ## CI time
 
-CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration. signoff gives each bench a run of its own for every corner, `at` point and mismatch sample, keeps one run on each core, and starts them in the order of the rows, so the closed loop at 600 MHz and the pump bench, whose rows come last, start last. A bench whose decks do not depend on each other runs them side by side, but it starts a second deck only while a core is spare. It then takes no more than its own share while signoff keeps every core busy, and it finishes sooner once cores fall idle near the end of the run. Set `SIM_WORKERS=1` to run such decks one at a time, for example when you run several benches by hand.
+CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration. signoff gives each bench a run of its own for every corner, `at` point and mismatch sample, keeps one run on each core, and starts the runs in the order of the rows. The rows of the specification's limits file come before the project's own rows, so the runs that only project rows ask for start last: the sampler, the closed loop at 600 MHz, the converter and the pump. The faults check starts once the spec check has ended, and reruns each fault's row at every corner of that row. A bench whose decks do not depend on each other runs them side by side, but it starts a second deck only while a core is spare, so it takes no more than its share of a busy machine. Set `SIM_WORKERS=1` to run such decks one at a time, for example when you run several benches by hand.
 
 | Bench | Decks that can run side by side |
 |---|---|
 | loop at 800 MHz | the closed loop and its settling fit, then the 16 detector offset seeds |
 | model | the fit's pump run, its six line runs (one for each frequency and temperature), the skew and the window monitor |
 | sampler | 800 and 600 MHz |
-| pump | the gain runs, each half of the compliance sweeps, and the step test with the window monitor |
+| pump | the compliance sweeps and the window monitor |
 
 The loop bench fits only what the model's settling needs, which is the line at 800 MHz and the corner's temperature in band 0 and the chosen band, while the model bench fits every band, frequency and temperature. The closed loop runs 140 reference cycles at 800 MHz and 120 at 600 MHz. Cut at those counts, CI's loop waveforms give the static error and the jitter within 0.01 ps of their values at 160 cycles at every corner.
 
-CI of commit 41a190d took 58.7 minutes on 8 cores and about 351 CPU-minutes, 47.7 minutes of them in the spec check and 10.2 in the faults check. Each bench changed since, run at tt on its own, gives the same figures as that run, except the closed loop, whose shorter runs move its static loop error from 2.72 to 2.73 ps, its power from 16.329 to 16.333 mW and its model agreement from 11.5 to 11.4 % at 800 MHz, and its static error from 0.02 to 0.01 ps at 600 MHz. An estimate from those runs, with the rows in the same order, puts the next CI near 45 minutes and 300 CPU-minutes, about 36 minutes in the spec check and 8 in the faults check. CI of commit 096ad02, on a clean clone with an empty HOME and nothing else running, took 62.1 minutes on 8 cores and about 319 CPU-minutes, 44.5 minutes of them in the spec check and 16.4 in the faults check, so the estimate held for the spec check and not for the faults check. The closed loops at 800 and 600 MHz, the model's fit and the pump bench still take most of the time, and CI's aim of 30 minutes is not met.
+Every run appends the processor time of its bench script, and of the simulations and tools that the script started, to `processor_time.log` in its run folder. `make cpu-time` sums these files for each bench and gives its share of the spec check and of the faults. It reads `build/signoff/aarphi` after a sign-off, or the folder of a `signoff sim` run with `RUNS=build/runs/NAME`, and it fails on a run folder whose file is missing or unreadable.
+
+### Processor time of each bench
+
+CI of commit 096ad02, on a clean clone with nothing else running, took 62.1 minutes on 8 cores and about 319 CPU-minutes, 44.5 minutes of them in the spec check and 16.4 in the faults check. The table gives the processor time of one run of each bench at tt, as user plus system time from `/usr/bin/time` around `SIM_WORKERS=1 signoff sim signoff/aarphi.toml BENCH --corner tt --out build/runs/NAME` (schematic). The ripple bench is given at ss, where its row runs. The mismatch bench is given for one sample, from two samples run one after the other at commit 8de5cf6, which left that bench as it was. The first column holds the benches as they were at commit 6b0dc61. The second holds runs at commit b41315f, after the line, pump and divider benches were cut to the runs that their rows read. The machine was shared with other simulations, and the same line deck took 6.30 and 4.84 CPU-minutes in two runs two hours apart (`line` with the benches of commit 6b0dc61, `line_trim` at commit b41315f), so a difference of less than about a quarter is within the noise.
+
+| Bench | Runs in CI | CPU minutes a run, commit 6b0dc61 | CPU minutes a run, commit b41315f |
+|---|---|---|---|
+| line | 3 | 6.30 | 4.16 |
+| pi | 3 | 6.94 | unchanged |
+| detector | 3 | 2.58 | unchanged |
+| divider at 600 MHz | 3 | 0.66 | 0.20 |
+| divider at 800 MHz | 3 | 0.75 | 0.20 |
+| sampler | 3 | 10.12 | unchanged |
+| pump | 3 | 14.98 | 1.27 |
+| c2c | 3 | 2.01 | unchanged |
+| ripple, at ss | 1 | 2.55 | unchanged |
+| mismatch, a sample | 16 | 0.93 | unchanged |
+| logic | 1 | 0.85 | 0.74 |
+| loop at 800 MHz | 3 | to be measured | to be measured |
+| loop at 600 MHz | 3 | to be measured | to be measured |
+| model | 3 | to be measured | to be measured |
+
+Every row's figure of a cut bench is the same at tt, ss and ff as before the cut, to the digits printed, and so are the edges of the pump's compliance window. The pump's nominal source and sink currents move by 0.2 uA at tt and ss and by 1.1 uA at ff, because the compliance sweeps no longer share their clock and bias with the clamp's second pump. Runs at ss and ff take about as long as at tt: the cut pump took 0.94 and 0.98 CPU-minutes and the cut line 2.95 and 3.38 at ss and ff (`--corner ss,ff -j 2`, commit b41315f). At the tt figures, the block benches and the logic bench come to about 151 CPU-minutes in CI before the cut and 101 after it.
+
+Each planted fault reruns one bench at every corner of its row. The figures at commit b41315f are the patched runs, and those at commit 6b0dc61 are the clean runs' tt figures times the number of runs:
+
+| Fault | Bench and runs | CPU minutes, commit 6b0dc61 | CPU minutes, commit b41315f |
+|---|---|---|---|
+| `lock_without_window` | logic, 1 | 0.85 | 0.74 |
+| `divider_third_stage_clock` | divider at 600 and 800 MHz, 6 | 4.2 | 1.4 |
+| `loop_cap_one_unit`, until commit 8de5cf6 | model, 3 | to be measured | removed |
+| `pump_tail_width`, from commit b41315f | pump, 3 | not planted | 3.2 |
+
+The loop-capacitor fault reran the model bench, the longest of the faults' benches, at three corners within the faults check's 16.4 minutes, and one model run at tt took 9.1 CPU-minutes here (`SIM_WORKERS=2 signoff sim signoff/aarphi.toml model --corner tt`, the model bench and circuits of commit 6b0dc61). The logic and divider faults took about 5 CPU-minutes before the cut, and with the pump fault they take about 5 after it, so the faults check should last a few minutes. No CI run has shown that yet.
+
+No short bench's row catches the loop-capacitor slip: with one unit of the loop capacitor the ripple row at ss reads 0.81 ps against 0.52 ps without it (`signoff sim signoff/aarphi.toml ripple --corner ss` on a copy of the benches of commit 6b0dc61 with the patch), and the pump bench holds `vctl` with a source in the runs that its rows read. The pump's tails drawn as whole reference devices move the model's loop bandwidth at tt from 28.31 to 14.78 MHz (`signoff sim signoff/aarphi.toml model --corner tt` without and with the patch, the model bench and circuits of commit 6b0dc61). With that patch the pump's compliance row reads 1 at tt, 0 at ss and 1 at ff (window 0.32 to 1.20 V, 0.47 to 0.87 V and 0.29 to 1.37 V), against 1 at every corner without it (`signoff sim signoff/aarphi.toml pump --corner tt,ss,ff -j 2` on a copy of commit b41315f with the patch). The divider fault still fails its row at all six points with the cut bench, with a ratio of 4 (`signoff sim signoff/aarphi.toml divider --corner tt,ss,ff --at fin=600e6,800e6 -j 2` on a copy of commit b41315f with the patch).
 
 ## Folders
 

@@ -29,7 +29,7 @@ The run below was made at commit 4bdd9da, with the circuits of this release. The
 | converter duty cycle (%) | project row: 45 to 55 | **55.28** | 48.77 | 49.48 | 49.60 |
 | pump compliance, window monitor margins (mV) | project rows | not measured | not measured | not measured | 0.31 to 1.15 V, 27.5 and 17.5 |
 
-The pump bench at `ss_cold`, `ff_hot_low` and `ff_rc_high` stopped at the 30-minute limit that the configuration then gave it, because it ran beside eight closed loops; the configuration now allows it 60 minutes, and it was not rerun.
+The pump bench at `ss_cold`, `ff_hot_low` and `ff_rc_high` stopped at the 30-minute limit that the configuration then gave it, because it ran beside eight closed loops. It was not rerun. The pump bench now holds only the compliance sweeps and the window monitor, about a minute a corner at tt, and its gain, clamp and step runs form the bench `pump_response`, which keeps a 60-minute limit.
 
 ## Closed loop
 
