@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of aarphi was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults that they could show. A second review of the plan added DR-11 to DR-16, and a review of the first closed loop (commit 3541160) added DR-17 to DR-26. Every case below is kept with the run that covers it. Where that run belongs to a part that is not built yet, it is named as planned and the case stands in ``signoff/pending``.
+The plan of aarphi was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults that they could show. A second review of the plan added DR-11 to DR-16, a review of the first closed loop (commit 3541160) added DR-17 to DR-26, and a review of the logic, the model and the corners (commit 6b0dc61) added DR-27 to DR-39. DR-29 to DR-31 belong to the analog work before the layout and are not in this table yet. Every case below is kept with the run that covers it. Where that run belongs to a part that is not built yet, it is named as planned and the case stands in ``signoff/pending``.
 
 Severity is high where the case loses lock, misses a binding row or reports a false status, and medium where it eats a budget.
 
@@ -188,7 +188,7 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - The model and the transistors are each judged from their own start, and the model's first error is never compared with the transistors'. At ss the transistor loop starts at -112.9 ps from ``vlo``.
      - high
      - ``model_error_pct`` keeps the specification's settling-time comparison within 20%, with both times counted from the first cycle that each loop produced and both loops started from the same preset. The bench prints ``model_start_pct``, the distance between the two first errors in % of the transistors' step, and project row ``model_start_pct`` holds it to at most 5% at 800 MHz.
-     - Loop at 800 MHz: ``model_error_pct`` 12.2, 9.4 and 6.3% and ``model_start_pct`` 1.0, 0.2 and 1.1% at tt, ss and ff (``make loop`` on a clean clone of commit 14044f0 at tt, ``signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6`` at commit 9b5abab at ss and 14044f0 at ff, schematic and model).
+     - Loop at 800 MHz with the model of DR-35: ``model_error_pct`` 4.1, 4.3 and 2.4% and ``model_start_pct`` 1.0, 0.2 and 1.1% at tt, ss and ff (``signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6``, commit 9415bbd at tt and f90d4e9 at ss and ff, schematic and model). With the model that put each cycle's charge on ``vctl`` before the next sample they were 12.2, 9.4 and 6.3% (commit 14044f0).
    * - DR-39
      - The pump table and the loop capacitance were fitted at the corner's temperature and used at every temperature. At tt the bandwidth row's worst point was a lock at -40 C that used the 27 C pump.
      - medium

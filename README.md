@@ -44,11 +44,11 @@ The start, the settling time and the overshoot count from the first cycle that t
 | decay ratio a cycle at 800 and 600 MHz (waveform's own) | | 0.851 (0.834), 0.871 (0.878) | 0.938 (0.928), 0.907 (0.899) | 0.878 (0.874), 0.717 (0.698) |
 | bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 19.8, 12.9 | 8.1, 9.2 | 16.3, 28.1 |
 | overshoot at 800 and 600 MHz (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 |
-| settling time at 800 MHz, transistors and model (ns) | | 26.84, 30.10 | 54.52, 59.64 | 35.20, 37.41 |
-| model against transistors on the settling time at 800 MHz (%) | at most 20 | 12.2 | 9.4 | 6.3 |
+| settling time at 800 MHz, transistors and model (ns) | | 26.84, 27.94 | 54.52, 56.89 | 35.20, 36.03 |
+| model against transistors on the settling time at 800 MHz (%) | at most 20 | 4.1 | 4.3 | 2.4 |
 | model's first error against the transistors' at 800 MHz (% of the step) | project row: at most 5 | 1.0 | 0.2 | 1.1 |
 
-At tt and 600 MHz the first crossing pair still comes from the line's start from its operating point (60.3 ps, then 136.5 ps while `vctl` falls from the preset), so the loop's own cycles start one cycle later. The model puts each cycle's charge on `vctl` before the next sample, its carry-over fit finds none on the pump levels of six cycles, and it settles 6 to 12% more slowly than the transistors.
+At tt and 600 MHz the first crossing pair still comes from the line's start from its operating point (60.3 ps, then 136.5 ps while `vctl` falls from the preset), so the loop's own cycles start one cycle later. The model's settling and first error come from the model of this release, which lets the line see each cycle's charge in the late-charge shares (`signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6`, commit 9415bbd at tt and f90d4e9 at ss and ff). Those runs gave the same transistor figures as the table. With every cycle's charge on `vctl` before the next sample, the model had settled 6 to 12% more slowly than the transistors.
 
 At tt 700 MHz (`make loop FIN=700e6` with `SIM_WORKERS=1`, commit 14044f0, schematic) the loop locks in band 4 with a static error of 2.46 ps, a gain of 0.114, a decay of 0.860 a cycle (the waveform's own 0.868) and a bandwidth of 16.4 MHz, from a first own cycle 116.3 ps above lock, and `make loop` ends with a zero status. The worst detector offset of 16 seeds moves by about 5 ps when the mismatch draws fall on other devices, so the static error row at ss has less margin than its figure suggests (see the failure note on the band search and drift).
 
