@@ -48,7 +48,7 @@ The start, the settling time and the overshoot count from the first cycle that t
 | model against transistors on the settling time at 800 MHz (%) | at most 20 | 4.1 | 4.3 | 2.4 |
 | model's first error against the transistors' at 800 MHz (% of the step) | project row: at most 5 | 1.0 | 0.2 | 1.1 |
 
-At tt and 600 MHz the first crossing pair still comes from the line's start from its operating point (60.3 ps, then 136.5 ps while `vctl` falls from the preset), so the loop's own cycles start one cycle later. The model's settling and first error come from the model of this release, which lets the line see each cycle's charge in the late-charge shares (`signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6`, commit 9415bbd at tt and f90d4e9 at ss and ff). Those runs gave the same transistor figures as the table. With every cycle's charge on `vctl` before the next sample, the model had settled 6 to 12% more slowly than the transistors.
+At tt and 600 MHz the first crossing pair still comes from the line's start from its operating point (60.3 ps, then 136.5 ps while `vctl` falls from the preset), so the loop's own cycles start one cycle later. The model's settling and first error come from the model of this release, which lets the line see each cycle's charge in the late-charge shares (`signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6`, commit 9415bbd at tt and f90d4e9 at ss and ff). Those runs gave the same transistor figures as the table, and CI of commit 53ce5e8 gave every figure of the table again, at every corner and both frequencies. With every cycle's charge on `vctl` before the next sample, the model had settled 6 to 12% more slowly than the transistors.
 
 At tt 700 MHz (`make loop FIN=700e6` with `SIM_WORKERS=1`, commit 14044f0, schematic) the loop locks in band 4 with a static error of 2.46 ps, a gain of 0.114, a decay of 0.860 a cycle (the waveform's own 0.868) and a bandwidth of 16.4 MHz, from a first own cycle 116.3 ps above lock, and `make loop` ends with a zero status. The worst detector offset of 16 seeds moves by about 5 ps when the mismatch draws fall on other devices, so the static error row at ss has less margin than its figure suggests (see the failure note on the band search and drift).
 
@@ -56,7 +56,7 @@ At tt 700 MHz (`make loop FIN=700e6` with `SIM_WORKERS=1`, commit 14044f0, schem
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| highest loop bandwidth over the bands, 600 to 800 MHz, with the late charge (MHz) | at most 40 | 54.44 (pending) | 30.73 | 39.00 | `make model CORNER=C`, commit 45660f6 at tt and 44d818b at ss and ff |
+| highest loop bandwidth over the bands, 600 to 800 MHz, with the late charge (MHz) | at most 40 | 54.44 (pending) | 30.73 | 39.00 | `make model CORNER=C`, commit 45660f6 at tt and 44d818b at ss and ff, and the same in CI of commit 53ce5e8 |
 | loop gain over the same lock points | | 0.036 to 0.251 | 0.041 to 0.196 | 0.024 to 0.207 | same |
 | lock time from reset release, worst of 16 presets (us) | at most 4 | 2.84 | 2.84 | 2.84 | same |
 | false locks, presets that lock (of 16) | 0, 16 | 0, 16 | 0, 16 | 0, 16 | same |
@@ -143,41 +143,29 @@ Every run appends the processor time of its bench script, and of the simulations
 
 ### Processor time of each bench
 
-CI of commit 096ad02, on a clean clone with nothing else running, took 62.1 minutes on 8 cores and about 319 CPU-minutes, 44.5 minutes of them in the spec check and 16.4 in the faults check. The table gives the processor time of one run of each bench at tt, as user plus system time from `/usr/bin/time` around `SIM_WORKERS=1 signoff sim signoff/aarphi.toml BENCH --corner tt --out build/runs/NAME` (schematic). The ripple bench is given at ss, where its row runs. The mismatch bench is given for one sample, from two samples run one after the other at commit 8de5cf6, which left that bench as it was. The first column holds the benches as they were at commit 6b0dc61. The second holds runs at commit b41315f, after the line, pump and divider benches were cut to the runs that their rows read. The machine was shared with other simulations, and the same line deck took 6.30 and 4.84 CPU-minutes in two runs two hours apart (`line` with the benches of commit 6b0dc61, `line_trim` at commit b41315f), so a difference of less than about a quarter is within the noise.
+CI of commit 53ce5e8, on a clean clone with an empty HOME and nothing else running, took 37.0 minutes on 8 cores and 232.9 CPU-minutes (user 231.2, system 1.7). The spec check took 2085 s and the faults check 85 s. The table comes from `make cpu-time` on that run's `build/signoff/aarphi`, which sums the processor time of each bench script and the simulations that it started (schematic).
 
-| Bench | Runs in CI | CPU minutes a run, commit 6b0dc61 | CPU minutes a run, commit b41315f |
-|---|---|---|---|
-| line | 3 | 6.30 | 4.16 |
-| pi | 3 | 6.94 | unchanged |
-| detector | 3 | 2.58 | unchanged |
-| divider at 600 MHz | 3 | 0.66 | 0.20 |
-| divider at 800 MHz | 3 | 0.75 | 0.20 |
-| sampler | 3 | 10.12 | unchanged |
-| pump | 3 | 14.98 | 1.27 |
-| c2c | 3 | 2.01 | unchanged |
-| ripple, at ss | 1 | 2.55 | unchanged |
-| mismatch, a sample | 16 | 0.93 | unchanged |
-| logic | 1 | 0.85 | 0.74 |
-| loop at 800 MHz | 3 | to be measured | to be measured |
-| loop at 600 MHz | 3 | to be measured | to be measured |
-| model | 3 | to be measured | to be measured |
+| Bench | Runs in CI | CPU minutes a run at tt, ss, ff | CPU minutes in CI | Share |
+|---|---|---|---|---|
+| loop at 800 MHz | 3 | 19.5, 18.3, 19.9 | 57.7 | 25 % |
+| loop at 600 MHz | 3 | 12.6, 12.1, 13.4 | 38.1 | 16 % |
+| model | 3 | 13.7, 10.3, 11.2 | 35.2 | 15 % |
+| sampler | 3 | 10.6, 10.0, 10.3 | 30.9 | 13 % |
+| pi | 3 | 6.5, 6.2, 7.1 | 19.8 | 9 % |
+| mismatch | 16 samples at tt | 0.7 to 1.2 a sample | 14.9 | 6 % |
+| line | 3 | 3.6, 3.8, 4.3 | 11.6 | 5 % |
+| detector | 3 | 2.2, 2.0, 2.1 | 6.4 | 3 % |
+| pump, with the pump fault's 3 runs | 6 | 1.1, 1.1, 0.9 | 5.5 | 2 % |
+| c2c | 3 | 1.7, 1.9, 1.6 | 5.1 | 2 % |
+| ripple | 1 at ss | 2.3 | 2.3 | 1 % |
+| logic, with the logic fault's run | 2 | 1.2 | 2.1 | 1 % |
+| divider at 600 and 800 MHz, with the divider fault's 6 runs | 12 | 0.1 to 0.2 | 1.9 | 1 % |
 
-Every row's figure of a cut bench is the same at tt, ss and ff as before the cut, to the digits printed, and so are the edges of the pump's compliance window. The pump's nominal source and sink currents move by 0.2 uA at tt and ss and by 1.1 uA at ff, because the compliance sweeps no longer share their clock and bias with the clamp's second pump. Runs at ss and ff take about as long as at tt: the cut pump took 0.94 and 0.98 CPU-minutes and the cut line 2.95 and 3.38 at ss and ff (`--corner ss,ff -j 2`, commit b41315f). At the tt figures, the block benches and the logic bench come to about 151 CPU-minutes in CI before the cut and 101 after it.
+The line, pump and divider benches run only the decks that their rows read. Before that cut one run at tt took 6.30, 14.98 and 0.66 to 0.75 CPU-minutes, against 4.16, 1.27 and 0.20 after it (`/usr/bin/time` around `SIM_WORKERS=1 signoff sim signoff/aarphi.toml BENCH --corner tt`, the benches of commits 6b0dc61 and b41315f, on a shared machine where the same deck varied by about a quarter). Every row's figure of a cut bench is the same at tt, ss and ff as before the cut, to the digits printed. The figures that no row reads moved to the benches `line_trim`, `pump_response` and `divider_margin` (`make line-trim`, `make pump-response`, `make divider-margin`), which signoff does not run.
 
-Each planted fault reruns one bench at every corner of its row. The figures at commit b41315f are the patched runs, and those at commit 6b0dc61 are the clean runs' tt figures times the number of runs:
+The planted circuit fault that moves the model's row is the pump's tails drawn as whole reference devices. It moves the model's loop bandwidth at tt from 28.31 to 14.78 MHz (`signoff sim signoff/aarphi.toml model --corner tt` without and with the patch, the model bench and circuits of commit 6b0dc61), and the pump bench's compliance row catches it at ss (window 0.47 to 0.87 V), so the fault reruns the pump bench, not the model bench. The loop-capacitor slip that it replaced was caught by no short bench: with it the ripple row at ss read 0.81 ps against 0.52 ps.
 
-| Fault | Bench and runs | CPU minutes, commit 6b0dc61 | CPU minutes, commit b41315f |
-|---|---|---|---|
-| `lock_without_window` | logic, 1 | 0.85 | 0.74 |
-| `divider_third_stage_clock` | divider at 600 and 800 MHz, 6 | 4.2 | 1.4 |
-| `loop_cap_one_unit`, until commit 8de5cf6 | model, 3 | to be measured | removed |
-| `pump_tail_width`, from commit b41315f | pump, 3 | not planted | 3.2 |
-
-The loop-capacitor fault reran the model bench, the longest of the faults' benches, at three corners within the faults check's 16.4 minutes, and one model run at tt took 9.1 CPU-minutes here (`SIM_WORKERS=2 signoff sim signoff/aarphi.toml model --corner tt`, the model bench and circuits of commit 6b0dc61). The logic and divider faults took about 5 CPU-minutes before the cut, and with the pump fault they take about 5 after it, so the faults check should last a few minutes. No CI run has shown that yet.
-
-No short bench's row catches the loop-capacitor slip: with one unit of the loop capacitor the ripple row at ss reads 0.81 ps against 0.52 ps without it (`signoff sim signoff/aarphi.toml ripple --corner ss` on a copy of the benches of commit 6b0dc61 with the patch), and the pump bench holds `vctl` with a source in the runs that its rows read. The pump's tails drawn as whole reference devices move the model's loop bandwidth at tt from 28.31 to 14.78 MHz (`signoff sim signoff/aarphi.toml model --corner tt` without and with the patch, the model bench and circuits of commit 6b0dc61). With that patch the pump's compliance row reads 1 at tt, 0 at ss and 1 at ff (window 0.32 to 1.20 V, 0.47 to 0.87 V and 0.29 to 1.37 V), against 1 at every corner without it (`signoff sim signoff/aarphi.toml pump --corner tt,ss,ff -j 2` on a copy of commit b41315f with the patch). The divider fault still fails its row at all six points with the cut bench, with a ratio of 4 (`signoff sim signoff/aarphi.toml divider --corner tt,ss,ff --at fin=600e6,800e6 -j 2` on a copy of commit b41315f with the patch).
-
-The model bench at tt took about 10.2 CPU-minutes at commit 6b0dc61 (8.5 in the block runs, 1.7 in the fit and the cases) and 12.3 to 13.0 once its pump levels were held for six cycles and the pump ran at -40 C and 125 C too, with the line past `vhi` (`/usr/bin/time` around `signoff sim` with `SIM_WORKERS=3`, commits 7253878 and 45660f6, both on a machine shared with other runs). At ss and ff it took 9.4 and 11.0 CPU-minutes (commit 44d818b). The pump runs away from the corner's temperature hold five levels within 25 ps of lock, which give the gain, the lock point and the late-charge shares that the model's cases use there.
+The longest runs start last, because signoff starts runs in the order of the rows and the project's own rows, which alone ask for the sampler, the closed loop at 600 MHz, the converter and the pump, come after the specification's limits file. In CI of commit 53ce5e8 the closed loops at 600 MHz ended the spec check nearly 7 minutes after every other run had ended.
 
 ## Folders
 
