@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from dll import check_params, load_params
-from sampled import late_shares
+from sampled import clock_edges, crossings, cumulative_charge, late_shares
 
 
 class FitError(ValueError):
@@ -49,16 +49,6 @@ def read_table(path):
     if np.any(np.diff(columns[0]) < 0):
         raise FitError(f"{path}: the scale column does not rise")
     return {name: columns[index] for index, name in enumerate(names)}
-
-
-def crossings(time, values, level=0.0, rising=True):
-    """Times at which a waveform crosses a level, by linear interpolation."""
-    above = values >= level
-    change = np.nonzero(above[1:] != above[:-1])[0]
-    change = change[above[change + 1] == rising]
-    t0, t1 = time[change], time[change + 1]
-    v0, v1 = values[change], values[change + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
 def staircase_delays(table, fin_hz, start_s, levels_v, cycles):
@@ -141,22 +131,13 @@ def pump_charges(table, fin_hz, start_s, errors_s, cycles, vdd_v):
     The sampler sees level j's error at reference edges cycles*j+1 to cycles*j+cycles, and each
     cycle's charge is integrated between the clock's rising edges. Returns one list of charges a level."""
     time = table["time"]
-    clock = table["clock"]
-    current = table["charge_current"]
-    period_s = 1.0 / fin_hz
-    edges = crossings(time, clock, vdd_v / 2, rising=True)
-
-    def clock_edge(reference):
-        reference_s = start_s + reference * period_s
-        later = edges[edges > reference_s]
-        if len(later) == 0 or later[0] - reference_s > period_s / 2:
-            raise FitError(f"no clock edge follows reference edge {reference}")
-        return later[0]
-
-    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    cumulative = cumulative_charge(time, table["charge_current"])
     levels = []
     for level in range(len(errors_s)):
-        bounds = [clock_edge(cycles * level + 1 + k) for k in range(cycles + 1)]
+        try:
+            bounds = clock_edges(table, fin_hz, start_s, range(cycles * level + 1, cycles * (level + 1) + 2), vdd_v)
+        except ValueError as problem:
+            raise FitError(str(problem)) from None
         charge = np.diff(np.interp(bounds, time, cumulative))
         levels.append([float(value) for value in charge])
     return levels

@@ -8,12 +8,36 @@ from scipy.optimize import brentq, minimize_scalar
 STAGES = 4
 
 
-def _crossings(time, values, level):
+def crossings(time, values, level=0.0, rising=True):
+    """Times at which a waveform crosses a level, by linear interpolation."""
     above = values >= level
-    change = np.nonzero(above[1:] & ~above[:-1])[0]
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    change = change[above[change + 1] == rising]
     t0, t1 = time[change], time[change + 1]
     v0, v1 = values[change], values[change + 1]
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def cumulative_charge(time, current):
+    """Charge into vctl from the start of a run up to each time point, by the trapezoid rule."""
+    return np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+
+
+def clock_edges(table, fin_hz, start_s, references, vdd_v):
+    """Rising edge of the sampling clock that follows each of the given reference edges of a pump run.
+
+    Raises ValueError when an edge is missing or comes more than half a period late."""
+    time = np.asarray(table["time"], dtype=float)
+    edges = crossings(time, np.asarray(table["clock"], dtype=float), vdd_v / 2)
+    period_s = 1.0 / fin_hz
+    found = []
+    for reference in references:
+        reference_s = start_s + reference * period_s
+        later = edges[edges > reference_s]
+        if len(later) == 0 or later[0] - reference_s > period_s / 2:
+            raise ValueError(f"no sampling clock edge follows reference edge {reference} of the pump run")
+        found.append(later[0])
+    return np.array(found)
 
 
 def _shares_vector(shares):
@@ -50,7 +74,7 @@ def sample_charges(table, fin_hz, start_s, samples):
     # delay for it, so each sample sees the mean over the four stages of the charge up to the
     # passing times.
     passing = [(-0.5 + stage / (2.0 * STAGES)) * period_s for stage in range(1, STAGES + 1)]
-    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)))
+    cumulative = cumulative_charge(time, current)
     seen = []
     for sample in range(samples + 1):
         times = [start_s + sample * period_s + offset for offset in passing]
@@ -79,7 +103,6 @@ def late_shares(table, fin_hz, start_s, errors_s, cycles, vdd_v, linear_s=10e-12
     if not 1 <= lags <= cycles:
         raise ValueError(f"the shares can reach at most {cycles} cycles on a run of {cycles} a level")
     errors_s = [float(error) for error in errors_s]
-    period_s = 1.0 / fin_hz
     time = np.asarray(table["time"], dtype=float)
     clock = np.asarray(table["clock"], dtype=float)
     if len(time) < 2 or len(clock) != len(time) or len(table["charge_current"]) != len(time):
@@ -87,12 +110,7 @@ def late_shares(table, fin_hz, start_s, errors_s, cycles, vdd_v, linear_s=10e-12
 
     # check that a sampling clock follows every reference edge of the run
     count = cycles * len(errors_s)
-    edges = _crossings(time, clock, vdd_v / 2)
-    for reference in range(1, count + 1):
-        reference_s = start_s + reference * period_s
-        later = edges[edges > reference_s]
-        if len(later) == 0 or later[0] - reference_s > period_s / 2:
-            raise ValueError(f"no sampling clock edge follows reference edge {reference} of the pump run")
+    clock_edges(table, fin_hz, start_s, range(1, count + 1), vdd_v)
 
     # charge per sample, sample n at index n - 1
     charges = sample_charges(table, fin_hz, start_s, count + 1)
