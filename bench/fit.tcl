@@ -755,6 +755,19 @@ wrdata $file vctl_v at_lo_v at_hi_v
         deck [sim::deck "Window monitor thresholds" $body]]
 }
 
+# write the pump runs as JSON objects for the Python fit and the loop gain
+proc fit::pump_rows {runs} {
+    package require json::write
+    set rows {}
+    foreach run $runs {
+        lappend rows [json::write object file [json::write string [dict get $run file]] \
+            fin_hz [dict get $run fin_hz] temp_c [dict get $run temp_c] vctl_v [dict get $run vctl_v] \
+            error_s [json::write array {*}[dict get $run error_s]] start_s [dict get $run start_s] \
+            cycles [dict get $run cycles]]
+    }
+    return $rows
+}
+
 # write the run list for the Python fit
 proc fit::manifest {window caps lineRuns pumpRuns clampFile bandTable bandVctl skews monitorJob} {
     package require json::write
@@ -780,13 +793,7 @@ proc fit::manifest {window caps lineRuns pumpRuns clampFile bandTable bandVctl s
             vctl_v [json::write array {*}[dict get $run vctl_v]] start_s [dict get $run start_s] \
             cycles [dict get $run cycles]]
     }
-    set pumps {}
-    foreach run $pumpRuns {
-        lappend pumps [json::write object file [json::write string [dict get $run file]] \
-            fin_hz [dict get $run fin_hz] temp_c [dict get $run temp_c] vctl_v [dict get $run vctl_v] \
-            error_s [json::write array {*}[dict get $run error_s]] start_s [dict get $run start_s] \
-            cycles [dict get $run cycles]]
-    }
+    set pumps [pump_rows $pumpRuns]
     set skewRows {}
     foreach row $skews {
         lappend skewRows [json::write object temp_c [dict get $row temp_c] skew_s [dict get $row skew_s]]

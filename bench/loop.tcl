@@ -394,13 +394,7 @@ proc loop_figures {data period vdd fin} {
 proc loop_gain {own pumpRuns lock} {
     global dir fin vdd root
     package require json::write
-    set rows {}
-    foreach run $pumpRuns {
-        lappend rows [json::write object file [json::write string [dict get $run file]] \
-            fin_hz [dict get $run fin_hz] vctl_v [dict get $run vctl_v] \
-            error_s [json::write array {*}[dict get $run error_s]] start_s [dict get $run start_s] \
-            cycles [dict get $run cycles]]
-    }
+    set rows [fit::pump_rows $pumpRuns]
     set path [file join $dir loop_gain.json]
     set out [open $path w]
     puts $out [json::write object fin_hz $fin vdd_v $vdd lock_vctl_v $lock \
