@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 MODEL_RUN := build/signoff/aarphi.sim.model/spec/model/tt
 CROSSINGS := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low
 
-.PHONY: loop line pi detector divider sampler pump c2c offset offset-shares model model-params bringup \
+.PHONY: loop line pi detector divider sampler pump c2c offset headroom offset-shares model model-params bringup \
         mismatch ripple line-trim pump-response divider-margin cpu-time crossings venv test signoff layout datasheet
 
 # closed loop on transistors
@@ -26,7 +26,7 @@ loop: venv
 	fi
 
 # block benches
-line pi detector sampler pump c2c offset:
+line pi detector sampler pump c2c offset headroom:
 	$(SIM) $@ --corner $(CORNER)
 
 divider:
@@ -83,7 +83,7 @@ crossings: venv
 	@mkdir -p build/crossings
 	sed 's#^include = .*#include = "signoff/crossings/corners.toml"#' $(CONFIG) > build/crossings/crossings.toml
 	@status=0; \
-	signoff sim build/crossings/crossings.toml line pi detector divider sampler pump c2c \
+	signoff sim build/crossings/crossings.toml line pi detector divider sampler pump c2c headroom \
 		--corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks || status=1; \
 	signoff sim build/crossings/crossings.toml loop --corner $(CROSSINGS) \
 		--at fin=600e6,800e6 -j $(JOBS) --out build/crossings/loop || status=1; \

@@ -103,6 +103,7 @@ Two commands do all the set-up on a fresh machine:
 | Target | Bench | Runs |
 |---|---|---|
 | `make line`, `pi`, `detector`, `divider`, `sampler`, `pump`, `c2c`, `offset` | the block benches | at `CORNER`, tt unless you set it |
+| `make headroom` | the smallest Vds - Vdsat of the devices that must stay saturated in each block, at the loop's bias with `vctl` swept from `vlo` to `vhi`, at the corner and at 1.71 V at -40 and 125 C (bench `headroom`) | at `CORNER` |
 | `make offset-shares` | the offset bench, then the detector offset's share of each device, moving one device at a time by its one-sigma mismatch (`bench/offset_shares.py`) | at `CORNER` |
 | `make model` | block fit, the fitted model's bandwidth and the RTL cases on Icarus around it | at `CORNER` |
 | `make model-params` | the fit at tt, written to `tests/cases/model_tt.json` for the logic bench | tt |
