@@ -10,10 +10,11 @@ set cold -40
 set hot 125
 set step 0.1
 
-# devices that must stay saturated, by the deck's instance and the block's device
-# The pump is held between pumping times, where its gated tails and pairs carry no current, so
-# its table holds the mirrors, the cascodes and the clamp buffer. tx_drv is CMOS inverters and
-# has no table.
+# name the devices that must stay saturated, by the deck's instance and the block's device
+# A switch pair is judged on its on side at the low output, a tail also at its stage's crossing,
+# where the tail node sits lowest. The pump is held between pumping times, where its gated tails
+# and pairs carry no current, so its table holds the mirrors, the cascodes and the clamp buffer.
+# tx_drv is CMOS inverters and has no table.
 set tables [dict create \
     dl_bias {xbias.xm1 xbias.xm2 xbias.xp2 xbias.xp3 xbias.xp4 xbias.xm4 xbias.xmsub} \
     dl_stage {xlow.xinp xlow.xtail xcross.xtail} \
