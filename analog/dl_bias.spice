@@ -8,7 +8,7 @@ xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 
 * threshold-referenced core, about 9.5 uA
 * The gate-source voltage of xm1 across xra is the reference for the window and the tail. At about 5 uA/um it falls by 0.38 mV/K at tt, less than half as fast as the threshold.
-* The diode xp1, the follower xm2 and that voltage share the supply, so xp1 runs at a low overdrive and xm2 is wide. Narrower, they left xm2 in triode at ss, -40 C and 1.71 V.
+* The diode xp1, the follower xm2 and that voltage share the supply, so xp1 runs at a low overdrive and xm2 is wide. With W/L 2 for xp1 and 4 for xm2, xm2 falls into triode at ss, -40 C and 1.71 V.
 xm1 core_drain core_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 0.66 V at tt, 0.71 V at ss and -40 C
 xm2 pgate core_drain core_ref vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; follower, 80 mV above saturation at ss, -40 C, 1.71 V
 xra core_ref vss vss sky130_fd_pr__res_high_po w=0.35 l=69.3   ; about 70 kohm, 9.5 uA at tt
@@ -20,7 +20,7 @@ xcc core_drain vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10   ; about 200 fF, domina
 * A weak inverter senses the reference node and, while it is low, lets xsu pull the mirror gate down.
 xsup start core_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; weak pull-up, about 1 uA
 xsun start core_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; flips well below the 0.61 V reference of the fast hot corner
-xsu pgate start start_en vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 ad=0.49 as=0.49 pd=3.94 ps=3.94   ; long, so the core overrides it, and four times the first width to match the wider mirror gate
+xsu pgate start start_en vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 ad=0.49 as=0.49 pd=3.94 ps=3.94   ; long, so the core overrides it, and wide enough to bring the core within 5 % of its current 0.2 us after en rises
 xsue start_en en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; no start-up while disabled
 
 * power-down
