@@ -42,3 +42,5 @@ The line bench (`signoff sim signoff/aarphi.toml line --corner C`, schematic) ga
 | band_high (MHz) | 1102.6 | 1104.7 | 829.9 | 836.4 |
 | band_overlap (%) | 53.9 | 53.3 | 41.1 | 41.1 |
 | band_span | 3.87 | 3.851 | 3.695 | 3.692 |
+
+The window's low edge that the line bench reads (`window_vsg_low_v`) agrees with the scratch operating points within 1 mV at both corners. At the crossings the line moved with the bias. At `ss_cold`, where the squeezed core had held the tails 6.9 % low, the line is 7 to 8 % faster: the slowest band's lowest frequency went from 218.2 to 234.4 MHz and the fastest band's highest from 960.3 to 1037.7 MHz, with the band span at 5.904 (5.867 before). At `ff_rc_high`, where the tail fell by 2.8 %, the lowest frequency went from 380.3 to 385.6 MHz, the highest from 1223.0 to 1220.3 MHz, the overlap from 62.4 to 60.4 % and the band span from 4.367 to 4.294. These are runs of `signoff sim build/crossings.toml line --corner C`, with the crossings' corners put in as for `make crossings`, at commits 6004210 and d0b0972. The closed loop and the model at the crossings were not run again.
