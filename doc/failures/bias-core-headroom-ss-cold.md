@@ -32,7 +32,7 @@ The scratch operating points of commit d0b0972 give the smallest Vds - Vdsat at 
 
 The core's branches now agree within 3 % (`xm1` carries 0.971 of `xm2`'s current at ss, -40 C and 1.71 V). The same deck found the ss process with low resistors at -40 C, which is no corner and no crossing, with 6 mV across `xm2` (-275 mV before).
 
-The window edges and the tail moved where the core had been squeezed: at 1.71 V and ss, -40 C the low edge is 1.371 V below VDD instead of 1.301 V, and the tail is 107.0 uA instead of 100.1 uA. Where it had not been squeezed (`xm1` at 95 % or more of the diode's current), the edges moved by -0.03 to +1.15 % and the tail by -2.83 to +1.96 %. The largest tail changes are at the crossings with the other resistor corner (-2.8 % at ff with high resistors and capacitors, +2.0 % at 1.89 V at ss with low ones), The tail is fifteen times the core current less the slope branch's current, so it moves 1.4 times as much as the copy. At ff with high resistors and 1.8 V the copy ratio fell from 15.30 to 15.10, because the diode now sits at a lower source-gate voltage than `xp4`'s drain, and the longer `xra` took another 0.9 %. The supply slope branch is unchanged. From 1.71 to 1.89 V the tail now falls by 0.57 % for each 1 % of supply at tt (0.49 % before, when the squeezed core still gained current with the supply), and from 1.8 to 1.89 V by 3.10 % (2.96 % before).
+The window edges and the tail moved where the core had been squeezed: at 1.71 V and ss, -40 C the low edge is 1.371 V below VDD instead of 1.301 V, and the tail is 107.0 uA instead of 100.1 uA. Where it had not been squeezed (`xm1` at 95 % or more of the diode's current), the edges moved by -0.03 to +1.15 % and the tail by -2.83 to +1.96 %. The largest tail changes are at the crossings with the other resistor corner (-2.8 % at ff with high resistors and capacitors, +2.0 % at 1.89 V at ss with low ones), The tail is fifteen times the core current less the slope branch's current, so it moves 1.4 times as much as the copy. At ff with high resistors, -40 C and 1.8 V the copy ratio fell from 15.30 to 15.10, and the longer `xra` took another 0.9 %. The old `xp4` was built of 4 um half units beside an 8 um diode, and that width difference alone raised the ratio by 2 % there and by 1 % at ff with low resistors (15.30 against 15.01 and 15.12 against 14.97 with 8 um units in the same scratch deck). The new `xp4` uses the diode's own unit. The supply slope branch is unchanged. From 1.71 to 1.89 V the tail now falls by 0.57 % for each 1 % of supply at tt (0.49 % before, when the squeezed core still gained current with the supply), and from 1.8 to 1.89 V by 3.10 % (2.96 % before).
 
 The line bench (`signoff sim signoff/aarphi.toml line --corner C`, schematic) gave these figures at commits 6004210 and d0b0972. The ripple bench at ss (`signoff sim signoff/aarphi.toml ripple --corner ss`) gave 0.52 ps pp of added ripple before and 0.40 ps pp after.
 
