@@ -15,38 +15,47 @@ xrn vdd outn vdd sky130_fd_pr__res_high_po w=1.41 l=8   ; matches xrp
 xpp outp vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; triode, gives about 1.7 to 1 of delay over the window
 xpn outn vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; matches xpp
 
+* swing clamps
+* Each clamp starts to conduct once its output falls about a body-biased threshold below vdd. It holds the swing at the slow end of the window inside the switch pair's drain headroom where the pfet load is nearly off (slow and cold), and its threshold falls with temperature as that headroom does.
+xclp vdd vdd outp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; swing at most about 0.83 V at ss, -40 C and 0.58 V at ff, 125 C
+xcln vdd vdd outn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; matches xclp
+
 * fixed load
-xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; about 100 fF, with the parasitics sets band 0
-xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; matches xcp
+xcp outp vss sky130_fd_pr__cap_mim_m3_1 w=4.22 l=4.22   ; about 38 fF, with the parasitics sets band 0
+xcn outn vss sky130_fd_pr__cap_mim_m3_1 w=4.22 l=4.22   ; matches xcp
 
 * band bank
 * A plate that is switched off is tied to its own output through a small pfet. Left floating, it is pumped through the switch junction and settles over many cycles, differently on the two sides, which skews the phases.
 
 * band bit 0
-xc0p outp sp0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5   ; about 43 fF, one band step at the fast end
-xs0p sp0 band0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; about 200 ohm, 9 ps with its capacitor
+xc0p outp sp0 sky130_fd_pr__cap_mim_m3_1 w=4.78 l=4.78   ; about 48 fF, one band step at the fast end
+xs0p sp0 band0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; about 200 ohm, 10 ps with its capacitor
 xu0p sp0 band0 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; tens of kohm, small gate so it adds no load
-xc0n outn sn0 sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5   ; matches xc0p
+xc0n outn sn0 sky130_fd_pr__cap_mim_m3_1 w=4.78 l=4.78   ; matches xc0p
 xs0n sn0 band0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches xs0p
 xu0n sn0 band0 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; matches xu0p
 
 * band bit 1
-xc1p outp sp1 sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3   ; about 83 fF, twice bit 0
+xc1p outp sp1 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69   ; about 93 fF, twice bit 0
 xs1p sp1 band1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; twice xs0p, same time constant
 xu1p sp1 band1 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; as xu0p
-xc1n outn sn1 sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3   ; matches xc1p
+xc1n outn sn1 sky130_fd_pr__cap_mim_m3_1 w=6.69 l=6.69   ; matches xc1p
 xs1n sn1 band1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xs1p
 xu1n sn1 band1 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; as xu0p
 
 * band bit 2
-xc2p outp sp2 sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35   ; about 180 fF, a little over four times bit 0 to even the steps
+xc2p outp sp2 sky130_fd_pr__cap_mim_m3_1 w=9.92 l=9.92   ; about 202 fF, a little over four times bit 0 to even the steps
 xs2p sp2 band2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; four times xs0p
 xu2p sp2 band2 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; as xu0p
-xc2n outn sn2 sky130_fd_pr__cap_mim_m3_1 w=9.35 l=9.35   ; matches xc2p
+xc2n outn sn2 sky130_fd_pr__cap_mim_m3_1 w=9.92 l=9.92   ; matches xc2p
 xs2n sn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; matches xs2p
 xu2n sn2 band2 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; as xu0p
 
 * output wires
-cw_outp outp vss 5f   ; about 50 um inside the stage
-cw_outn outn vss 5f   ; matches cw_outp
+cw_outp outp vss 8f   ; about 80 um: along the row of bank plates, about 35 um, and past the loads, clamp and pair
+cw_outn outn vss 8f   ; matches cw_outp
+
+* offset canceller load
+ccan_p outp vss 5f   ; stand-in for the canceller's input devices, replaced when the canceller is merged
+ccan_n outn vss 5f   ; matches ccan_p
 .ends
