@@ -12,12 +12,12 @@ xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=14 m=14 ad=0.58 as
 * loads
 xrp vdd outp vdd sky130_fd_pr__res_high_po w=1.41 l=8   ; about 2.1 kohm, sets the slow end of each band
 xrn vdd outn vdd sky130_fd_pr__res_high_po w=1.41 l=8   ; matches xrp
-xpp outp vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; triode, gives about 1.7 to 1 of delay over the window
+xpp outp vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; triode over most of the window, tunes a band by at least 1.55 to 1 at tt, ss and ff
 xpn outn vctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; matches xpp
 
 * swing clamps
 * Each clamp starts to conduct once its output falls about a body-biased threshold below vdd. It holds the swing at the slow end of the window inside the switch pair's drain headroom where the pfet load is nearly off (slow and cold), and its threshold falls with temperature as that headroom does.
-xclp vdd vdd outp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; swing at most about 0.83 V at ss, -40 C and 0.58 V at ff, 125 C
+xclp vdd vdd outp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; at 1.71 V the swing stays below about 0.83 V at ss and -40 C and 0.58 V at ff and 125 C
 xcln vdd vdd outn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; matches xclp
 
 * fixed load
@@ -52,7 +52,7 @@ xs2n sn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32
 xu2n sn2 band2 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; as xu0p
 
 * output wires
-cw_outp outp vss 8f   ; about 80 um: along the row of bank plates, about 35 um, and past the loads, clamp and pair
+cw_outp outp vss 8f   ; about 80 um, of which about 35 um runs along the row of bank plates and the rest past the loads, clamp and pair
 cw_outn outn vss 8f   ; matches cw_outp
 
 * offset canceller load

@@ -6,7 +6,7 @@ Every analog block of aarphi is one subcircuit in `analog/NAME.spice`, simulated
 
 | Net kind | Level | Timing point |
 |---|---|---|
-| CML pair (`*_p`, `*_n`) | high at `vdd`; the taps' single-ended swing is 337 to 401 mV at lock and 210 to 577 mV over the tuning window at tt, ss and ff (line bench, the CI sign-off run of commit a69abdc, schematic) | differential zero crossing |
+| CML pair (`*_p`, `*_n`) | high at `vdd`; the taps' single-ended swing is 320 to 412 mV at lock and 206 to 572 mV over the tuning window at tt, ss and ff (`line_trim`, commit 1d8e502, schematic) | differential zero crossing |
 | CMOS signal | rail to rail | `vdd/2` crossing |
 | `vctl` | between `vlo` and `vhi`, both referred to `vdd` | |
 | Band and code bits | CMOS levels, static during a run | |
@@ -18,6 +18,51 @@ The supply is 1.8 V at the typical corner, 1.71 V at the slow corner (ss, 125 C,
 `dl_bias` makes one NMOS gate bias, `vbn`, for every CML tail. The reference device is an `nfet_01v8` of W = 2 um, L = 0.5 um, which carries 50 uA at `vbn` at the typical corner. A tail for current I is an `nfet_01v8` of L = 0.5 um and W = 2 um times I / 50 uA, built from whole multiples of the reference device where the ratio allows. Its current follows the supply with the slope that `dl_bias` gives it, which is what keeps the line's delay steady against supply.
 
 A bench that runs without `dl_bias` makes `vbn` with a 50 uA source into a diode-connected reference device.
+
+## Line stage
+
+`dl_stage` is a CML pair of 48/0.15 um nfets on a 0.7 mA tail of 14 reference devices. Each output is loaded by a res_high_po of about 2.1 kohm in parallel with a 12/0.35 um low-threshold pfet whose gate is `vctl`, so the delay follows the load's conductance. At `vlo` the pfet carries most of the current and the swing is smallest. Toward `vhi` the pfet turns off and the resistor takes over, which raises delay and swing together.
+
+Where the pfet is nearly off at the slow end (slow transistors, -40 C), the resistor alone would swing the output by more than 1 V and take the switch pair out of saturation. A diode-connected 12/0.15 um `nfet_01v8_lvt` from vdd to each output starts to conduct about a body-biased threshold below vdd and holds the swing inside the pair's headroom. Its threshold falls with temperature as the pair's headroom does, so it leaves the swing at the fast end and the tuning at ff, 125 C, 1.71 V as they were.
+
+Each output carries a fixed MIM capacitor of about 38 fF and a bank of 48, 93 and 202 fF for band bits 0, 1 and 2. An nfet of 4, 8 or 16 um switches each bank capacitor to vss, and a 0.42/0.5 um pfet ties a switched-off plate to its own output. Band 0 has only the fixed capacitor and the parasitics. It keeps about 25 % of speed in reserve at ss, because an extracted line runs at 0.45 to 0.8 of its schematic, and the larger bank steps hold the slowest band at ff below 600 MHz.
+
+The netlist carries 8 fF of estimated wire on each output, for about 80 um along the row of bank plates and past the loads, the clamp and the pair. It also carries 5 fF on each output that stands in for the offset canceller's input devices until the canceller is merged. The canceller will also draw about 10 uA from each output, which the operating points below include and the line runs do not.
+
+### Operating points
+
+You can read the operating points in a scratch deck of four stages in a chain on `dl_bias`, with `vctl` at the window's edges and 10 uA drawn from every output. The table gives the third stage's single-ended swing and the Vds - Vdsat of its conducting switch device and of its tail, at 1.71 V (commit 1d8e502, schematic). A sweep of `vctl` over the window in 50 mV steps gave no smaller pair margin than 58 mV.
+
+| Process, resistors and capacitors | Temperature (C) | Swing at `vlo`, `vhi` (V) | Pair margin at `vhi` (mV) | Tail margin at `vhi` (mV) |
+|---|---|---|---|---|
+| tt, typical | -40 | 0.339, 0.764 | 102 | 538 |
+| tt, typical | 125 | 0.346, 0.637 | 101 | 517 |
+| ss, high | -40 | 0.381, 0.828 | 61 | 511 |
+| ss, high | 125 | 0.361, 0.705 | 59 | 483 |
+| ff, low | -40 | 0.333, 0.692 | 146 | 576 |
+| ff, low | 125 | 0.346, 0.578 | 139 | 535 |
+| ss, low (crossing `ss_rc_low`) | 125 | 0.483, 0.763 | 17 | 397 |
+
+At the crossing `ss_rc_low` the bias gives 0.83 mA tails and the pair keeps only 17 mV at `vhi` (see the failure note on the switch pair at the slow end).
+
+### Line figures
+
+The figures below come from `signoff sim signoff/aarphi.toml line_trim --corner C --out build/runs/NAME` at tt, ss and ff, and from the same bench in the crossing configuration at `ss_cold` and `ff_hot_low`, all at commit 1d8e502 (schematic). The band figures at `ff_rc_high` and `ss_rc_low` come from the `line` bench in the crossing configuration at the same commit. The swings are those of tap 4 on the trimmed band, in the transient at each point's lock frequency, and the gain is that of the line trimmed to half a period at 800 MHz. The gain at 600 MHz comes from a scratch copy of the bench that trims the band that `line_trim`'s rule would pick at 600 MHz, the slowest band that is 80 ps short of half a period at `vlo`.
+
+| Figure | tt | ss | ff | `ss_cold` | `ff_hot_low` | `ff_rc_high` | `ss_rc_low` |
+|---|---|---|---|---|---|---|---|
+| lowest frequency of the slowest band (MHz) | 386.0 | 289.0 | 551.0 | 259.0 | 520.0 | 391.5 | 428.9 |
+| highest frequency of the fastest band at the probe voltage, with the skew (MHz) | 1292.7 | 997.5 | 1698.2 | 1163.8 | 1252.9 | 1460.6 | 1170.1 |
+| smallest overlap of adjacent bands (%) | 42.1 | 29.6 | 51.4 | 71.7 | 19.0 | 48.0 | 27.7 |
+| band span | 4.561 | 4.403 | 4.588 | 6.182 | 3.202 | 5.305 | 3.579 |
+| smallest tuning ratio of a band | 1.678 | 1.552 | 1.761 | 2.080 | 1.373 | 1.793 | 1.470 |
+| swing at `vlo`, at `vhi` and at lock (mV) | 222, 572, 320 | 249, 542, 412 | 206, 548, 345 | 263, 753, 358 | 208, 423, 323 | | |
+| trimmed band and `vsg` at 800 MHz (V) | 4, 1.125 | 1, 0.979 | 7, 1.071 | 3, 1.171 | 4, 0.973 | | |
+| line gain at 800 MHz (ps/V) | 547.1 | 552.8 | 703.6 | 843.2 | 402.5 | | |
+| trimmed band and line gain at 600 MHz (ps/V) | 7, 764.6 | 4, 612.1 | 7, 1253.1 | 6, 1006.1 | 7, 572.8 | | |
+| line supply current (mA) | 5.254 | 4.325 | 6.179 | 5.051 | 5.113 | | |
+
+The line supply current is that of the six stages and five tap buffers, and the clamp adds none, because it only carries part of the tail. Band 0 tunes least at every corner. At `ff_hot_low` its tuning ratio fell from 1.396 to 1.373 with its smaller load, and the clamp alone left it at 1.395. At `ss_rc_low`, where the tails are largest, it fell from 1.560 to 1.470, of which the clamp alone took it to 1.513 (a scratch copy of the line bench's deck that runs only band 0 and band 7).
 
 ## Ports
 
