@@ -162,75 +162,75 @@ xc_odd_n odd_n vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; about 53 fF
 * ever carries more than one unit, so both inputs mix through the same curve.
 * slice 0
 xunit0 unit0 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 100 uA, two reference widths
-xsteer_odd0 odd_tail0 weight0 unit0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide enough to leave the unit 0.35 V at ss
+xsteer_odd0 odd_tail0 weight0 unit0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide, so its drop leaves the unit saturated
 xsteer_even0 even_tail0 not_weight0 unit0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches
-xmix_even0_p outn even_p even_tail0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; narrow for a linear range wider than the mux swing
-xmix_even0_n outp even_n even_tail0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd0_p outn odd_p odd_tail0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd0_n outp odd_n odd_tail0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_even0_p outn even_p even_tail0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; low threshold, so the unit keeps its margin at the highest vbn, and narrow for a linear range wider than the mux swing
+xmix_even0_n outp even_n even_tail0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd0_p outn odd_p odd_tail0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd0_n outp odd_n odd_tail0 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
 
 * slice 1
 xunit1 unit1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 100 uA, two reference widths
-xsteer_odd1 odd_tail1 weight1 unit1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide enough to leave the unit 0.35 V at ss
+xsteer_odd1 odd_tail1 weight1 unit1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide, so its drop leaves the unit saturated
 xsteer_even1 even_tail1 not_weight1 unit1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches
-xmix_even1_p outn even_p even_tail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; narrow for a linear range wider than the mux swing
-xmix_even1_n outp even_n even_tail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd1_p outn odd_p odd_tail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd1_n outp odd_n odd_tail1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_even1_p outn even_p even_tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; low threshold, so the unit keeps its margin at the highest vbn, and narrow for a linear range wider than the mux swing
+xmix_even1_n outp even_n even_tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd1_p outn odd_p odd_tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd1_n outp odd_n odd_tail1 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
 
 * slice 2
 xunit2 unit2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 100 uA, two reference widths
-xsteer_odd2 odd_tail2 weight2 unit2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide enough to leave the unit 0.35 V at ss
+xsteer_odd2 odd_tail2 weight2 unit2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide, so its drop leaves the unit saturated
 xsteer_even2 even_tail2 not_weight2 unit2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches
-xmix_even2_p outn even_p even_tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; narrow for a linear range wider than the mux swing
-xmix_even2_n outp even_n even_tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd2_p outn odd_p odd_tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd2_n outp odd_n odd_tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_even2_p outn even_p even_tail2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; low threshold, so the unit keeps its margin at the highest vbn, and narrow for a linear range wider than the mux swing
+xmix_even2_n outp even_n even_tail2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd2_p outn odd_p odd_tail2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd2_n outp odd_n odd_tail2 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
 
 * slice 3
 xunit3 unit3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 100 uA, two reference widths
-xsteer_odd3 odd_tail3 weight3 unit3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide enough to leave the unit 0.35 V at ss
+xsteer_odd3 odd_tail3 weight3 unit3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide, so its drop leaves the unit saturated
 xsteer_even3 even_tail3 not_weight3 unit3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches
-xmix_even3_p outn even_p even_tail3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; narrow for a linear range wider than the mux swing
-xmix_even3_n outp even_n even_tail3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd3_p outn odd_p odd_tail3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd3_n outp odd_n odd_tail3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_even3_p outn even_p even_tail3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; low threshold, so the unit keeps its margin at the highest vbn, and narrow for a linear range wider than the mux swing
+xmix_even3_n outp even_n even_tail3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd3_p outn odd_p odd_tail3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd3_n outp odd_n odd_tail3 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
 
 * slice 4
 xunit4 unit4 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 100 uA, two reference widths
-xsteer_odd4 odd_tail4 weight4 unit4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide enough to leave the unit 0.35 V at ss
+xsteer_odd4 odd_tail4 weight4 unit4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide, so its drop leaves the unit saturated
 xsteer_even4 even_tail4 not_weight4 unit4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches
-xmix_even4_p outn even_p even_tail4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; narrow for a linear range wider than the mux swing
-xmix_even4_n outp even_n even_tail4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd4_p outn odd_p odd_tail4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd4_n outp odd_n odd_tail4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_even4_p outn even_p even_tail4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; low threshold, so the unit keeps its margin at the highest vbn, and narrow for a linear range wider than the mux swing
+xmix_even4_n outp even_n even_tail4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd4_p outn odd_p odd_tail4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd4_n outp odd_n odd_tail4 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
 
 * slice 5
 xunit5 unit5 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 100 uA, two reference widths
-xsteer_odd5 odd_tail5 weight5 unit5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide enough to leave the unit 0.35 V at ss
+xsteer_odd5 odd_tail5 weight5 unit5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide, so its drop leaves the unit saturated
 xsteer_even5 even_tail5 not_weight5 unit5 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches
-xmix_even5_p outn even_p even_tail5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; narrow for a linear range wider than the mux swing
-xmix_even5_n outp even_n even_tail5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd5_p outn odd_p odd_tail5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd5_n outp odd_n odd_tail5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_even5_p outn even_p even_tail5 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; low threshold, so the unit keeps its margin at the highest vbn, and narrow for a linear range wider than the mux swing
+xmix_even5_n outp even_n even_tail5 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd5_p outn odd_p odd_tail5 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd5_n outp odd_n odd_tail5 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
 
 * slice 6
 xunit6 unit6 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 100 uA, two reference widths
-xsteer_odd6 odd_tail6 weight6 unit6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide enough to leave the unit 0.35 V at ss
+xsteer_odd6 odd_tail6 weight6 unit6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide, so its drop leaves the unit saturated
 xsteer_even6 even_tail6 not_weight6 unit6 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches
-xmix_even6_p outn even_p even_tail6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; narrow for a linear range wider than the mux swing
-xmix_even6_n outp even_n even_tail6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd6_p outn odd_p odd_tail6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd6_n outp odd_n odd_tail6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_even6_p outn even_p even_tail6 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; low threshold, so the unit keeps its margin at the highest vbn, and narrow for a linear range wider than the mux swing
+xmix_even6_n outp even_n even_tail6 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd6_p outn odd_p odd_tail6 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd6_n outp odd_n odd_tail6 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
 
 * slice 7
 xunit7 unit7 vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 100 uA, two reference widths
-xsteer_odd7 odd_tail7 weight7 unit7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide enough to leave the unit 0.35 V at ss
+xsteer_odd7 odd_tail7 weight7 unit7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; wide, so its drop leaves the unit saturated
 xsteer_even7 even_tail7 not_weight7 unit7 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches
-xmix_even7_p outn even_p even_tail7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; narrow for a linear range wider than the mux swing
-xmix_even7_n outp even_n even_tail7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd7_p outn odd_p odd_tail7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
-xmix_odd7_n outp odd_n odd_tail7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_even7_p outn even_p even_tail7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; low threshold, so the unit keeps its margin at the highest vbn, and narrow for a linear range wider than the mux swing
+xmix_even7_n outp even_n even_tail7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd7_p outn odd_p odd_tail7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
+xmix_odd7_n outp odd_n odd_tail7 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches
 
 * output loads
 xr_outp vdd outp vss sky130_fd_pr__res_high_po w=1.41 l=1   ; about 500 ohm, 0.4 V at 0.8 mA
