@@ -19,6 +19,8 @@ The supply is 1.8 V at the typical corner, 1.71 V at the slow corner (ss, 125 C,
 
 A bench that runs without `dl_bias` makes `vbn` with a 50 uA source into a diode-connected reference device.
 
+`vctl_mon` does not use `vbn`. Its preamplifiers take about 8 uA a branch at tt from the block's own resistor, and the whole monitor draws 32.64 uA at tt with a 100 MHz clock (pump bench, `signoff sim signoff/aarphi.toml pump --corner tt`, commit f90084d, schematic). The interpolator's eight unit sources are tails on `vbn` like the line's, and its mixer pairs are low-threshold devices, so that the units stay saturated where `vbn` is highest (ss transistors with low resistors).
+
 ## Ports
 
 | Block | Ports | Notes |
@@ -30,7 +32,7 @@ A bench that runs without `dl_bias` makes `vbn` with a 50 uA source into a diode
 | `spd` | `ref_p ref_n fb_p fb_n clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd vss` | `fb` is the inverted tap 4, so the parent connects `fb_p` to tap 4's `n` side; both inputs pass matched CML delay buffers ahead of the samplers, so that they cross near the sampling edge; the samplers track while `clk` is low and hold levels within 0.5 V of `vdd` |
 | `cp` | `ref_hold_p ref_hold_n fb_hold_p fb_hold_n clk vctl vprobe ctl_reset band0 band1 band2 vbn vdd vss` | pumps for a fixed time of about 450 ps at tt after each rising `clk` edge, ended early by the falling edge; each input pair compares like sides of the two held paths (`fb_hold_p` with `ref_hold_p`, `fb_hold_n` with `ref_hold_n`), so both sit at balance in lock wherever the sampling edge falls; `ctl_reset` clamps `vctl` to `vprobe`; the band bits take the line's band code, and the pump's gain falls with the band code, from four mirror units in band 0 to two in band 7 |
 | `loop_cap` | `vctl vdd` | 3.2 pF of MIM capacitor |
-| `vctl_mon` | `vctl vlo vhi clk at_lo at_hi vdd vss` | |
+| `vctl_mon` | `vctl vlo vhi clk at_lo at_hi vdd vss` | `at_lo` is high while `vctl` is at or below `vlo`, and `at_hi` while it is at or above `vhi`; each flag is decided while `clk` is high and held while it is low, and switches about 12 mV inside the window at tt, ss and ff (`signoff sim signoff/aarphi.toml pump --corner C`, commit f90084d, schematic) |
 | `pi` | `tap0_p tap0_n ... tap4_p tap4_n sel_even0 sel_even1 sel_odd0 sel_odd1 weight0 ... weight7 outp outn vbn vdd vss` | tap 0 drives only dummy mux pairs |
 | `tx_drv` | `in out vdd vss` | drives four `sky130_fd_sc_hd__dfxtp_1` clock pins |
 | `tspc_div8` | `clk rst_n clk_logic vdd vss` | |
