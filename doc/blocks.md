@@ -19,8 +19,6 @@ The supply is 1.8 V at the typical corner, 1.71 V at the slow corner (ss, 125 C,
 
 A bench that runs without `dl_bias` makes `vbn` with a 50 uA source into a diode-connected reference device.
 
-`vctl_mon` does not use `vbn`. Its preamplifiers take about 8 uA a branch at tt from the block's own resistor, and the whole monitor draws 32.64 uA at tt with a 100 MHz clock (pump bench, `signoff sim signoff/aarphi.toml pump --corner tt`, commit f90084d, schematic). The interpolator's eight unit sources are tails on `vbn` like the line's, and its mixer pairs are low-threshold devices, so that the units stay saturated where `vbn` is highest (ss transistors with low resistors).
-
 Every current in `dl_bias` comes from a threshold-referenced core. The gate-source voltage of an LVT nfet across a res_high_po resistor sets about 9.5 uA at tt, and a PMOS mirror of 16/4 um units copies it once into the window string and fifteen times into the tail reference. A branch whose current rises with the supply takes part of the tail reference's current, so the tails fall as the supply rises. The window edges and the probe hang from `vdd` on resistors that match the core's, so they are referred to `vdd` and scale with the core's reference voltage rather than with the sheet resistance.
 
 | Corner | Core current (uA) | `vdd - vlo` (V) | `vdd - vprobe` (V) | `vdd - vhi` (V) | Reference current in `xref` (uA) | Tail fall for 1 % of supply, 1.71 to 1.89 V (%) |
@@ -34,6 +32,8 @@ At 1.71 V every device that must stay saturated (the core, the mirrors, `xref` a
 With `en` high the bias starts from a supply ramp of 0 to 1.71 V in 1 us. One microsecond after the ramp ends the core carries 9.46 uA at tt, 7.86 uA at ss, 11.20 uA at ff and 9.42 uA at ss and -40 C, which are its operating points, and the start-up device carries under 0.02 nA. A start from 0 V on every node under a full supply (`uic`) reaches the same points. After `en` rises the core is within 5 % of its current in 0.18 us, and the tail reference within 1 % in 0.92 us at ss.
 
 The figures in this section come from operating points and transients of `dl_bias` alone in scratch ngspice decks with the kit's models of each corner, on the schematic of commit d0b0972. The corners are those of the sign-off (tt at 1.8 V and 27 C, ss at 1.71 V and 125 C, ff at 1.89 V and -40 C) except where a temperature or supply is named.
+
+`vctl_mon` does not use `vbn`. Its preamplifiers take about 8 uA a branch at tt from the block's own resistor, and the whole monitor draws 32.64 uA at tt with a 100 MHz clock (pump bench, `signoff sim signoff/aarphi.toml pump --corner tt`, commit f90084d, schematic). The interpolator's eight unit sources are tails on `vbn` like the line's, and its mixer pairs are low-threshold devices, so that the units stay saturated where `vbn` is highest (ss transistors with low resistors).
 
 ## Line stage
 
