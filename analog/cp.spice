@@ -105,20 +105,38 @@ xenbp enm1 c6 enm2 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 xencp enm2 ctl_reset vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; matches xenap
 
 * unity-gain buffer, drives vctl to vprobe during reset, folded cascode for a high loop gain
-xbufbias vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; long, about 17 uA
-xbufdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; long for mirror accuracy
-xbuft bt vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; two units of xbufdiode, 34 uA
-xbufa fa bufin bt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; wide low-threshold input reads up to vctl = VDD-0.8 V
-xbufb fb copy bt vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; matches xbufa
-xbufna fa vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; fold current source, about 25 uA
-xbufnb fb vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; matches xbufna
-xbufca da vcn fa vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; same current density as xsinkc
-xbufcb copy vcn fb vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; matches xbufca
-xbufpa pa da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; long mirror for output resistance
-xbufpb pb da vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; matches xbufpa
-xbufqa da vcp pa vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; same current density as xsourcec
-xbufqb copy vcp pb vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.7 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; matches xbufqa
-xbufcomp copy vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7   ; dominant pole, well below the mirror pole at da
+* Every bias of the buffer is its own. On the pump's vcn and vcp and on vbn its fold sources sat in
+* triode and copy stood 5 to 13 mV off vctl.
+xbufbias vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; long, about 18 uA
+xbufdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; wide and low threshold, so vbp leaves xbufbias saturated at ss, -40 C
+xbuft bt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 mult=2 m=2 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; two units of xbufdiode, 35 uA, 31 uA with vctl at vhi at ss, -40 C
+xbufa fa bufin bt vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58   ; short and wide for the least gate drop, which keeps xbuft saturated with vctl at vhi
+xbufb fb copy bt vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.58 ps=128.58   ; matches xbufa
+
+* fold sources
+xbufpf vbf vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; matches xbufdiode
+xbufnf vbf vbf vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; wide for a saturation voltage of about 0.1 V
+xbufna fa vbf vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; two units of xbufnf, 36 uA, so each cascode carries about 18 uA
+xbufnb fb vbf vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 mult=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; matches xbufna
+
+* cascode gates
+* Each gate sits a resistor drop beyond a diode at the cascode's own current density, which puts
+* about 0.22 V across the fold sources and 0.33 V across the top mirror.
+xbufpc vcb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; matches xbufdiode
+xbufcd vcb vcb rcb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.6 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; matches xbufca
+xbufrc rcb vss vss sky130_fd_pr__res_high_po w=0.35 l=11   ; about 12 kohm, low enough that xbufcb stays saturated with copy at vlo
+xbufnc vcq vbf vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; matches xbufnf
+xbufqd vcq vcq rcq vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; matches xbufqa
+xbufrq vdd rcq vss sky130_fd_pr__res_high_po w=0.35 l=16   ; about 17 kohm
+
+* cascodes and top mirror
+xbufca da vcb fa vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.6 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; low threshold and wide for headroom under copy at vlo
+xbufcb copy vcb fb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.6 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; matches xbufca
+xbufpa pa da vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; standard threshold, so its gate drop spans both mirror devices at ff, 125 C
+xbufpb pb da vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; matches xbufpa
+xbufqa da vcq pa vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; wide for a low saturation voltage
+xbufqb copy vcq pb vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; matches xbufqa
+xbufcomp copy vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; dominant pole, about 0.3 pF, which keeps the unity-gain point well below the pole at the fold nodes
 
 * buffer input, vctl in operation and vprobe during reset
 xselvn bufin rstb vctl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; carries no current, minimum
