@@ -106,7 +106,7 @@ xencp enm2 ctl_reset vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 
 
 * unity-gain buffer, drives vctl to vprobe during reset, folded cascode for a high loop gain
 * Every bias of the buffer is its own. On the pump's vcn and vcp and on vbn its fold sources sat in
-* triode and copy stood 5 to 13 mV off vctl.
+* triode and copy stood up to 10 mV off vctl.
 xbufbias vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; long, about 18 uA
 xbufdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; wide and low threshold, so vbp leaves xbufbias saturated at ss, -40 C
 xbuft bt vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 mult=2 m=2 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; two units of xbufdiode, 35 uA, 31 uA with vctl at vhi at ss, -40 C

@@ -42,6 +42,24 @@ The eight phases are numbered by their delay after tap 0 in eighths of a period.
 
 Code c selects phase k = c / 8 and weight s = c mod 8. For even k the even mux carries phase k at 8 - s units and the odd mux phase k + 1 at s units. For odd k the odd mux carries phase k at 8 - s units and the even mux phase k + 1 at s units. Code 32 is tap 4 alone.
 
+## Headroom
+
+Every device that must stay saturated (tails, folds, mirrors and current sources) should keep at least 50 mV of Vds - Vdsat at 1.71 V, at -40 and 125 C, at tt, ss and ff. The figures below come from scratch operating points on the schematic, read from the BSIM4 `vds` and `vdsat` of each device. For the pump's clamp buffer `vctl` is swept from `vlo` to `vhi` of `dl_bias` at each case (0.38 to 0.82 V at tt, -40 C, up to 0.49 to 0.90 V at ff, 125 C). For the converter both inputs sit at the common mode that a tap buffer gives them, with `mid` held at `vdd/2`.
+
+| Block and devices | Smallest Vds - Vdsat before (mV) | After (mV) | Case of the smallest after | Circuits before and after |
+|---|---|---|---|---|
+| `cp` buffer tail `xbuft` | -305 | 80 | ss, -40 C, `vctl` at `vhi` | 6004210, 61a9f80 |
+| `cp` buffer fold sources `xbufna`, `xbufnb` | -176 | 79 | ff, 125 C | same |
+| `cp` buffer bias `xbufbias` | -81 | 636 | ss, -40 C | same |
+| `cp` buffer top mirror and cascodes `xbufpa`, `xbufpb`, `xbufqa`, `xbufqb` | -155 | 111 | ff, 125 C | same |
+| `cp` buffer n cascodes `xbufca`, `xbufcb` | 122 | 84 | ss, 125 C, `vctl` at `vlo` | same |
+| `cp` buffer's own bias branches | | 180 | ff, 125 C | 61a9f80 |
+| `c2c` input pair `xinp`, `xinn` | -24 | 59 | ss, -40 C | 6004210, 838d84b |
+| `c2c` tail `xtail` | 135 | 144 | ss, 125 C | same |
+| `c2c` loads and mirrors | 340 | 383 | ff, 125 C | same |
+
+Over the same sweep the buffer's `copy` follows `vctl` within 0.44 mV, against 10.2 mV before. The pump's own source and sink mirrors are not yet met at their current peaks, as the failure note on the pump's mirror headroom describes.
+
 ## Conventions in the netlists
 
 Every MOSFET carries `ad as pd ps`. For a device of width W without fingers that is ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um. Every long net carries its estimated wire load as a capacitor named `cw_NET`. No B, E, F, G or H source, ideal switch or XSPICE element stands in a block.

@@ -7,3 +7,9 @@ The pump bench asks the source and the sink to stay within 10% of their mid-wind
 ## Fix
 
 Scratch sweeps of the bench's compliance deck at ss tried the sink mirror at 12/0.3 um and at 24/0.3 um in place of 24/0.6 um, and the cascode bias at 0.10 V and 0.05 V across the sink mirrors in place of 0.15 V. None moved the low edge below 0.35 V. Lengthening the keep-alive sinks, which took their current from 12.5 uA to 7.0 uA at tt for the detector offset, also lowered the standing current in the sink's cascode, and the pump bench then gave a window from 0.31 V to 1.15 V at ss, which meets the row (`signoff sim signoff/aarphi.toml pump --corner ss`, commit 6da0969). The low edge has no margin left, and a longer or regulated sink cascode is the repair if it moves again.
+
+## After the clamp buffer's repair
+
+The clamp buffer's cascode gates used to sit on `vcn` and `vcp`. With its own cascode biases the pump bench at ss gave a window from 0.31 V to 1.15 V, against 0.27 V to 1.15 V before (`signoff sim signoff/aarphi.toml pump --corner tt,ss,ff -j 1`, commits 6004210 and 61a9f80). The sink current at 0.27 V went from 90.4% to 89.7% of its mid-window value, so the edge moved by one 40 mV step of the sweep while the current moved by less than 1%. The row still holds, with the edge on the limit.
+
+An uncommitted version of the pump with an 8/0.6 um gate on `vcn` and an 8/0.7 um gate on `vcp` in place of the buffer's gates brought the point at 0.27 V back to 90.9% in a scratch copy of the bench's compliance deck, but the pump's gain at 800 MHz fell by 4.4% and its saturated slew down rose by 26% (`signoff sim signoff/aarphi.toml pump_response --corner tt`, 0.2105 mV a cycle per ps and 18.31 mV against 0.2202 and 14.48), so it was not kept. A longer or regulated sink cascode is still the repair for this edge.
