@@ -74,6 +74,12 @@ xbiasrq vdd bp2 vss sky130_fd_pr__res_high_po w=0.35 l=16   ; matches xbiasrp
 xbiasn vcn vcn bn1 vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.6 ad=1.74 as=1.74 pd=12.58 ps=12.58   ; about the current density of xsinkc at its keep-alive current
 xbiasrn bn1 vss vss sky130_fd_pr__res_high_po w=0.35 l=5.6   ; 0.15 V across the sink mirrors
 
+* cascode bias decoupling
+* Keep the gate area that the clamp buffer's cascodes once put on vcn and vcp. Without it the sink
+* at ss lost 0.7 % more current at vctl = 0.27 V, and the low compliance edge moved to 0.31 V.
+xdecn vss vcn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; about 40 fF, the gate area of the two buffer cascodes that left vcn
+xdecp vdd vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; the same for vcp
+
 * pumping time
 * A fixed time from the sampling edge rather than the clock's high phase, so the gain does not
 * follow the period. The chain also slows down where the line gain falls (slow and hot) and
