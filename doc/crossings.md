@@ -31,6 +31,8 @@ The run below was made at commit 4bdd9da, with the circuits of this release. The
 
 The pump bench at `ss_cold`, `ff_hot_low` and `ff_rc_high` stopped at the 30-minute limit that the configuration then gave it, because it ran beside eight closed loops. It was not rerun. The pump bench now holds only the compliance sweeps and the window monitor, about a minute a corner at tt, and its gain, clamp and step runs form the bench `pump_response`, which keeps a 60-minute limit.
 
+The converter was rerun at `ss_cold` and `ff_hot_low` after its loads were widened (`signoff sim build/crossings.toml c2c --corner C`, where `build/crossings.toml` is the configuration with the crossing corners, circuits of commit 838d84b, schematic). Its duty cycle now reads 53.24% at `ss_cold` and 48.75% at `ff_hot_low`, both within the row. The failure note on the converter's duty cycle gives the cause.
+
 ## Closed loop
 
 The closed loops were run at commit 14044f0 as `SIM_WORKERS=1 signoff sim build/crossings/crossings.toml loop --corner ss_cold,ff_hot_low,ff_rc_high,ss_rc_low --at fin=F -j J --out build/crossings/loopF`, at 800 MHz with `-j 1` and at 600 MHz with `-j 2`, which is the loop step of `make crossings` split by frequency to stay within three cores. Every figure is from the schematic, except the model's settling, which comes from the model fitted in the same run. The start, the gain, the decay ratio and the bandwidth are taken as in the README's closed-loop table, with the late-charge shares of each crossing's own pump levels. Figures that miss a limit are in bold.

@@ -10,6 +10,6 @@ Scratch sweeps of the bench's compliance deck at ss tried the sink mirror at 12/
 
 ## After the clamp buffer's repair
 
-The clamp buffer's cascode gates used to sit on `vcn` and `vcp`. With its own cascode biases the pump bench at ss gave a window from 0.31 V to 1.15 V, against 0.27 V to 1.15 V before (`signoff sim signoff/aarphi.toml pump --corner tt,ss,ff -j 1`, commits 6004210 and 61a9f80). The sink current at 0.27 V went from 90.4% to 89.7% of its mid-window value, so the edge moved by one 40 mV step of the sweep while the current moved by less than 1%. The row still holds, with the edge on the limit.
+The clamp buffer's cascode gates used to sit on `vcn` and `vcp`. With its own cascode biases and nothing in their place, the pump bench at ss gave a window from 0.31 V to 1.15 V, against 0.27 V to 1.15 V before (`signoff sim signoff/aarphi.toml pump --corner tt,ss,ff -j 1`, commits 6004210 and 61a9f80). The sink current at 0.27 V went from 90.4% to 89.7% of its mid-window value, so the edge moved by one 40 mV step of the sweep while the current moved by less than 1%.
 
-An uncommitted version of the pump with an 8/0.6 um gate on `vcn` and an 8/0.7 um gate on `vcp` in place of the buffer's gates brought the point at 0.27 V back to 90.9% in a scratch copy of the bench's compliance deck, but the pump's gain at 800 MHz fell by 4.4% and its saturated slew down rose by 26% (`signoff sim signoff/aarphi.toml pump_response --corner tt`, 0.2105 mV a cycle per ps and 18.31 mV against 0.2202 and 14.48), so it was not kept. A longer or regulated sink cascode is still the repair for this edge.
+An 8/0.6 um gate on `vcn` and an 8/0.7 um gate on `vcp` now keep that capacitance. A scratch copy of the bench's compliance deck at ss then gave 90.9% at 0.27 V, and the pump bench gives windows from 0.20 V to 1.28 V at tt, 0.27 V to 1.15 V at ss and 0.29 V to 1.37 V at ff, as before, with the window monitor's margins unchanged (same command, commit 4736faa). With these gates the pump's gain at tt moved by 0.2% and its imbalance by 0.04 uA (`signoff sim signoff/aarphi.toml pump_response --corner tt` on the circuits of commits 4736faa and a2213ab). A longer or regulated sink cascode is still the repair if this edge moves again.

@@ -10,4 +10,4 @@ The buffer was still up to 10 mV off at the window's edges after that fix. A scr
 
 The buffer now has biases of its own, all taken from `vbp`. A wide low-threshold diode sets the tail, a 16/1 um n diode sets the fold sources at about 0.1 V of saturation voltage, and each cascode gate sits a resistor drop beyond a diode at the cascode's own current density. The input pair is 64/0.5 um, whose short channel lowers its threshold, so the tail keeps 80 mV with `vctl` at `vhi` at ss, -40 C. The top mirror is a standard-threshold device, because a low-threshold gate drop at ff, 125 C could not span both mirror devices. The buffer draws about 180 uA at tt in place of about 100 uA. Its larger input gain brought the unity-gain point close to the pole at the fold nodes, and a 20 mV step overshot by 35% at ff, 125 C, so the compensation capacitor grew from 7x7 to 12x12 um, which leaves 16% there.
 
-The same sweep on commit 61a9f80 gives every device of the buffer at least 79 mV of Vds - Vdsat, and `copy` within 0.44 mV of `vctl`. The pump bench's clamp now comes within 10 mV of `vprobe` in 94.9 ns at tt and leaves 0.07 mV after 500 ns, against 213.8 ns and 3.54 mV before (`signoff sim signoff/aarphi.toml pump_response --corner tt`, commits 6004210 and 61a9f80).
+The same sweep on commit 61a9f80 gives every device of the buffer at least 79 mV of Vds - Vdsat, and `copy` within 0.44 mV of `vctl`. The pump bench's clamp now comes within 10 mV of `vprobe` in 94.9 ns at tt and leaves 0.07 mV after 500 ns, against 213.8 ns and 3.54 mV before. With the new buffer alone the pump's gain at 800 MHz in band 0 read 0.2178 mV a cycle per ps against 0.2202, and its imbalance 0.88 uA against 0.84 uA, and the pump drew 261 uA at tt against 186 uA (`signoff sim signoff/aarphi.toml pump_response --corner tt`, commits 6004210 and 61a9f80). The converter's later edge in commit 838d84b moves the sampling point, and with it and the bias gates of commit 4736faa the gain reads 0.2105 (4.4% below the first figure), the imbalance 0.92 uA and the saturated slew down 18.31 mV against 14.48 mV (same bench, run on the circuits of commit 4736faa).
