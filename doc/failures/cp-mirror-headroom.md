@@ -15,7 +15,7 @@ A scratch transient of the pump alone (band 0, held inputs balanced at `vdd - 0.
 | `xsink`, `xsinkd` | -21, -17 | ss, 125 C, `vctl` at `vlo` |
 | cascodes `xsourcec`, `xsinkc`, `xmirrorc`, `xsinkdc` | 89 or more | |
 
-The same transient on commit 4736faa, with the repaired clamp buffer, gives every figure within 3 mV of these. With the pumping state held in DC the p mirrors read -218 to -322 mV and the n mirrors -70 mV, so the transient figures depend on how far the mirror nodes get within the pumping time.
+The same transient on commit 4736faa, with the repaired clamp buffer, gives every mirror within 3 mV of these and every cascode 3 to 8 mV more. With the pumping state held in DC the p mirrors read -218 to -322 mV and the n mirrors -70 mV, so the transient figures depend on how far the mirror nodes get within the pumping time.
 
 ## Not fixed
 
