@@ -142,7 +142,7 @@ xbufpa pa da vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 p
 xbufpb pb da vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; matches xbufpa
 xbufqa da vcq pa vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; wide for a low saturation voltage
 xbufqb copy vcq pb vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.7 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; matches xbufqa
-xbufcomp copy vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; dominant pole, about 0.3 pF, which keeps the unity-gain point well below the pole at the fold nodes
+xbufcomp copy vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12   ; dominant pole, about 0.3 pF, keeps the unity-gain point below the pole at the fold nodes (16 % overshoot on a step at ff, 125 C)
 
 * buffer input, vctl in operation and vprobe during reset
 xselvn bufin rstb vctl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; carries no current, minimum
