@@ -53,7 +53,7 @@ cw_outn outn vss 5f   ; matches cw_outp
 * offset cancellation
 * Each stage holds its own output duty cycle at 50 % by nulling the average of outp - outn.
 * A static clock drives the integrator to a rail at the operating point, so every transient starts with the averaging nodes balanced. The integrator is symmetric, so with balanced inputs its operating point puts hold on mirror.
-.ic v(avgp)={vdd-0.25} v(avgn)={vdd-0.25}
+.ic v(avgp)={vdd-0.25} v(avgn)={vdd-0.25} v(avg_midp)={vdd-0.25} v(avg_midn)={vdd-0.25}
 
 * averaging
 * The kit's 2 kohm/sq poly model has a voltage coefficient that KLU cannot take at zero current, so these are res_high_po. A short piece at the output keeps the plate capacitance off it.

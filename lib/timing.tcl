@@ -195,3 +195,20 @@ proc timing::worst {values} {
     }
     return $result
 }
+
+# duty cycle of the period that starts at the first rising crossing after start
+# The high time runs from that rising crossing to the next falling one.
+proc timing::duty {rises falls start period} {
+    increasing "rising crossings" $rises
+    increasing "falling crossings" $falls
+    numbers "start and period" [list $start $period]
+    if {$period <= 0} {
+        error "timing: the period must be positive"
+    }
+    lassign [chain [list $rises $falls] $start] rise fall
+    set high [expr {$fall - $rise}]
+    if {$high >= $period} {
+        error [format "timing: the waveform stays high for %.4g s, over a period" $high]
+    }
+    return [expr {$high / $period}]
+}

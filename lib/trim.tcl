@@ -170,3 +170,112 @@ proc trim::result {log fin tolerance} {
     }
     return [list [expr {int($band)}] $vsg $delay]
 }
+
+# write the control lines that start every canceller balanced
+# A short run from the operating point reads each stage's mirror node at its
+# start, where the integrator's hold node balances the correction pair, and the
+# common mode of its outputs over the last of a few cycles. The parameters
+# c_hold_K take the mirror's value, and c_avgp_K and c_avgn_K both take the common
+# mode, so the averaging nodes start balanced and near where they settle. The
+# deck must set the .ic of each stage's hold, avgp and avgn from those
+# parameters, K counting the stages from 0.
+proc trim::balance {fin stages {cycles 4} {steps 50}} {
+    set period [expr {1.0 / $fin}]
+    set stop [expr {($cycles + 0.5) * $period}]
+    set from [expr {($cycles - 0.5) * $period}]
+    set to [expr {($cycles + 0.5) * $period}]
+    set text "
+* start the cancellers balanced
+reset
+tran [expr {$period / $steps}] $stop
+"
+    set index 0
+    foreach stage $stages {
+        append text "let value = v($stage.mirror)\[0\]
+set value = \"\$&value\"
+alterparam c_hold_$index = \$value
+meas tran midp avg v($stage.avg_midp) from=$from to=$to
+meas tran midn avg v($stage.avg_midn) from=$from to=$to
+let value = (midp+midn)/2
+set value = \"\$&value\"
+alterparam c_avgp_$index = \$value
+alterparam c_avgn_$index = \$value
+"
+        incr index
+    }
+    return $text
+}
+
+# write the control lines that let the cancellers settle and carry their state on
+# Each round runs the line at the present parameters from the present state and
+# takes the cycle means of every stage's hold, avgp and avgn over the last cycle
+# and over the cycles that end one and two spacings earlier. The last means start
+# the next run. Each node logs a line "settle ROUND STAGE NODE EARLIER LATER LAST",
+# whose steps show how far the cancellers still moved.
+proc trim::settle {fin stages rounds {steps 50}} {
+    set period [expr {1.0 / $fin}]
+    set text ""
+    set round 0
+    foreach {cycles spacing} $rounds {
+        if {$cycles < 2 * $spacing + 1 || $spacing < 1} {
+            error "trim: a settling run of $cycles cycles cannot hold three means $spacing cycles apart"
+        }
+        append text "
+* settle the cancellers for $cycles cycles
+reset
+tran [expr {$period / $steps}] [expr {($cycles + 0.5) * $period}]
+"
+        set index 0
+        foreach stage $stages {
+            foreach node {hold avgp avgn} {
+                set mark 1
+                foreach back [list [expr {2 * $spacing}] $spacing 0] {
+                    set stop [expr {($cycles - $back) * $period}]
+                    set start [expr {$stop - $period}]
+                    append text "meas tran s$mark avg v($stage.$node) from=$start to=$stop\n"
+                    incr mark
+                }
+                append text "set value = \"\$&s3\"
+alterparam c_${node}_$index = \$value
+echo \"settle $round $stage $node \$&s1 \$&s2 \$&s3\"
+"
+            }
+            incr index
+        }
+        incr round
+    }
+    return $text
+}
+
+# write the control lines that trim vsg again after the cancellers settled
+# Newton steps on the inverse delay use the slope of the last bracket of
+# trim::control and start from its trim. The lines end with a trim line for
+# trim::result, so a refinement that does not reach the tolerance fails there.
+proc trim::refine {fin tolerance {before ""} {steps 6}} {
+    set target [expr {0.5 / $fin}]
+    set rate [expr {2.0 * $fin}]
+    set probe [probe $fin $before]
+    return "
+* trim vsg again with the cancellers settled
+let slope = (\$g_slow - \$g_fast)/(\$x_slow - \$x_fast)
+set refine_slope = \"\$&slope\"
+set refine_x = \$trim_x
+set refine_probed = \$trim_x
+set refine_delay = \$trim_delay
+repeat $steps
+  alterparam vsg = \$refine_x
+$probe
+  set refine_probed = \$refine_x
+  set refine_delay = \"\$&delay\"
+  echo \"refine_step \$refine_x \$refine_delay\"
+  if abs(delay-$target) < $tolerance
+    break
+  end
+  let inverse = 1/delay
+  let next = \$refine_x - (inverse - $rate)/\$refine_slope
+  set refine_x = \"\$&next\"
+end
+alterparam vsg = \$refine_probed
+echo \"trim \$trim_band \$refine_probed \$refine_delay\"
+"
+}

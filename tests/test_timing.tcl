@@ -174,4 +174,40 @@ test worst-empty {an empty list fails} -body {
     timing::worst {}
 } -returnCodes error -match glob -result {*needs 1*}
 
+# duty cycle
+proc square {high count} {
+    global period
+    set rises {}
+    set falls {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend rises [expr {$k * $period + 100e-12}]
+        lappend falls [expr {$k * $period + 100e-12 + $high}]
+    }
+    return [list $rises $falls]
+}
+
+test duty-known {a wave high for 562.5 ps of 1.25 ns has a 45 % duty cycle} -body {
+    lassign [square 562.5e-12 6] rises falls
+    timing::duty $rises $falls 2.6e-9 $period
+} -match micro -result 0.45
+
+test duty-swapped {swapped crossing lists give the complement} -body {
+    lassign [square 562.5e-12 6] rises falls
+    timing::duty $falls $rises 2.6e-9 $period
+} -match micro -result 0.55
+
+test duty-missing-fall {a rise without a later fall fails} -body {
+    lassign [square 562.5e-12 6] rises falls
+    timing::duty $rises [lrange $falls 0 2] 5.1e-9 $period
+} -returnCodes error -match glob -result {*has no edge after*}
+
+test duty-garbled {a garbled crossing fails} -body {
+    lassign [square 562.5e-12 6] rises falls
+    timing::duty $rises [lreplace $falls 3 3 6.2.3e-9] 2.6e-9 $period
+} -returnCodes error -match glob -result {*non-number*}
+
+test duty-long-high {a high time over a period fails} -body {
+    timing::duty {1e-9 5e-9} {3e-9 8e-9} 0 1.25e-9
+} -returnCodes error -match glob -result {*over a period*}
+
 tcltest::cleanupTests
