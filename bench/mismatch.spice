@@ -76,12 +76,14 @@ cw_tx_cmos tx_cmos 0 10f
 .param c_hold_0={vdd-0.55} c_hold_1={vdd-0.55} c_hold_2={vdd-0.55} c_hold_3={vdd-0.55} c_hold_4={vdd-0.55} c_hold_5={vdd-0.55}
 .param c_avgp_0={vdd-0.25} c_avgp_1={vdd-0.25} c_avgp_2={vdd-0.25} c_avgp_3={vdd-0.25} c_avgp_4={vdd-0.25} c_avgp_5={vdd-0.25}
 .param c_avgn_0={vdd-0.25} c_avgn_1={vdd-0.25} c_avgn_2={vdd-0.25} c_avgn_3={vdd-0.25} c_avgn_4={vdd-0.25} c_avgn_5={vdd-0.25}
-.ic v(xline.xs0.hold)={c_hold_0} v(xline.xs0.avgp)={c_avgp_0} v(xline.xs0.avgn)={c_avgn_0} v(xline.xs0.avg_midp)={c_avgp_0} v(xline.xs0.avg_midn)={c_avgn_0}
-.ic v(xline.xs1.hold)={c_hold_1} v(xline.xs1.avgp)={c_avgp_1} v(xline.xs1.avgn)={c_avgn_1} v(xline.xs1.avg_midp)={c_avgp_1} v(xline.xs1.avg_midn)={c_avgn_1}
-.ic v(xline.xs2.hold)={c_hold_2} v(xline.xs2.avgp)={c_avgp_2} v(xline.xs2.avgn)={c_avgn_2} v(xline.xs2.avg_midp)={c_avgp_2} v(xline.xs2.avg_midn)={c_avgn_2}
-.ic v(xline.xs3.hold)={c_hold_3} v(xline.xs3.avgp)={c_avgp_3} v(xline.xs3.avgn)={c_avgn_3} v(xline.xs3.avg_midp)={c_avgp_3} v(xline.xs3.avg_midn)={c_avgn_3}
-.ic v(xline.xs4.hold)={c_hold_4} v(xline.xs4.avgp)={c_avgp_4} v(xline.xs4.avgn)={c_avgn_4} v(xline.xs4.avg_midp)={c_avgp_4} v(xline.xs4.avg_midn)={c_avgn_4}
-.ic v(xline.xdummy.hold)={c_hold_5} v(xline.xdummy.avgp)={c_avgp_5} v(xline.xdummy.avgn)={c_avgn_5} v(xline.xdummy.avg_midp)={c_avgp_5} v(xline.xdummy.avg_midn)={c_avgn_5}
+.param c_avg_midp_0={vdd-0.25} c_avg_midp_1={vdd-0.25} c_avg_midp_2={vdd-0.25} c_avg_midp_3={vdd-0.25} c_avg_midp_4={vdd-0.25} c_avg_midp_5={vdd-0.25}
+.param c_avg_midn_0={vdd-0.25} c_avg_midn_1={vdd-0.25} c_avg_midn_2={vdd-0.25} c_avg_midn_3={vdd-0.25} c_avg_midn_4={vdd-0.25} c_avg_midn_5={vdd-0.25}
+.ic v(xline.xs0.hold)={c_hold_0} v(xline.xs0.avgp)={c_avgp_0} v(xline.xs0.avgn)={c_avgn_0} v(xline.xs0.avg_midp)={c_avg_midp_0} v(xline.xs0.avg_midn)={c_avg_midn_0}
+.ic v(xline.xs1.hold)={c_hold_1} v(xline.xs1.avgp)={c_avgp_1} v(xline.xs1.avgn)={c_avgn_1} v(xline.xs1.avg_midp)={c_avg_midp_1} v(xline.xs1.avg_midn)={c_avg_midn_1}
+.ic v(xline.xs2.hold)={c_hold_2} v(xline.xs2.avgp)={c_avgp_2} v(xline.xs2.avgn)={c_avgn_2} v(xline.xs2.avg_midp)={c_avg_midp_2} v(xline.xs2.avg_midn)={c_avg_midn_2}
+.ic v(xline.xs3.hold)={c_hold_3} v(xline.xs3.avgp)={c_avgp_3} v(xline.xs3.avgn)={c_avgn_3} v(xline.xs3.avg_midp)={c_avg_midp_3} v(xline.xs3.avg_midn)={c_avg_midn_3}
+.ic v(xline.xs4.hold)={c_hold_4} v(xline.xs4.avgp)={c_avgp_4} v(xline.xs4.avgn)={c_avgn_4} v(xline.xs4.avg_midp)={c_avg_midp_4} v(xline.xs4.avg_midn)={c_avg_midn_4}
+.ic v(xline.xdummy.hold)={c_hold_5} v(xline.xdummy.avgp)={c_avgp_5} v(xline.xdummy.avgn)={c_avgn_5} v(xline.xdummy.avg_midp)={c_avg_midp_5} v(xline.xdummy.avg_midn)={c_avg_midn_5}
 
 * run length
 .csparam period={1/fin}

@@ -178,7 +178,8 @@ proc trim::result {log fin tolerance} {
 # c_hold_K take the mirror's value, and c_avgp_K and c_avgn_K both take the common
 # mode, so the averaging nodes start balanced and near where they settle. The
 # deck must set the .ic of each stage's hold, avgp and avgn from those
-# parameters, K counting the stages from 0.
+# parameters and the middle averaging nodes from c_avg_midp_K and c_avg_midn_K,
+# K counting the stages from 0.
 proc trim::balance {fin stages {cycles 4} {steps 50}} {
     set period [expr {1.0 / $fin}]
     set stop [expr {($cycles + 0.5) * $period}]
@@ -200,6 +201,8 @@ let value = (midp+midn)/2
 set value = \"\$&value\"
 alterparam c_avgp_$index = \$value
 alterparam c_avgn_$index = \$value
+alterparam c_avg_midp_$index = \$value
+alterparam c_avg_midn_$index = \$value
 "
         incr index
     }
@@ -207,11 +210,17 @@ alterparam c_avgn_$index = \$value
 }
 
 # write the control lines that let the cancellers settle and carry their state on
-# Each round runs the line at the present parameters from the present state and
-# takes the cycle means of every stage's hold, avgp and avgn over the last cycle
-# and over the cycles that end one and two spacings earlier. The last means start
-# the next run. Each node logs a line "settle ROUND STAGE NODE EARLIER LATER LAST",
-# whose steps show how far the cancellers still moved.
+# Each round runs the line at the present parameters from the present state. The
+# next run starts from every stage's hold, avgp, avgn, avg_midp and avg_midn as
+# they stand at the end of the last cycle, where a run starts in the reference's
+# cycle, so that the averaging nodes start with their ripple in step. A cycle
+# mean of the mean would leave out that ripple, and a restart from it kicks
+# every integrator by a few millivolts. Each node logs its cycle means one and
+# two spacings before the end and at the end, which show how far it still moved,
+# and the value it carries on, in a line "settle ROUND STAGE NODE EARLIER LATER
+# LAST STATE". The deck must
+# set the .ic of those nodes from the parameters c_NODE_K, K counting the stages
+# from 0.
 proc trim::settle {fin stages rounds {steps 50}} {
     set period [expr {1.0 / $fin}]
     set text ""
@@ -225,9 +234,10 @@ proc trim::settle {fin stages rounds {steps 50}} {
 reset
 tran [expr {$period / $steps}] [expr {($cycles + 0.5) * $period}]
 "
+        set end [expr {$cycles * $period}]
         set index 0
         foreach stage $stages {
-            foreach node {hold avgp avgn} {
+            foreach node {hold avgp avgn avg_midp avg_midn} {
                 set mark 1
                 foreach back [list [expr {2 * $spacing}] $spacing 0] {
                     set stop [expr {($cycles - $back) * $period}]
@@ -235,9 +245,10 @@ tran [expr {$period / $steps}] [expr {($cycles + 0.5) * $period}]
                     append text "meas tran s$mark avg v($stage.$node) from=$start to=$stop\n"
                     incr mark
                 }
-                append text "set value = \"\$&s3\"
+                append text "meas tran state find v($stage.$node) at=$end
+set value = \"\$&state\"
 alterparam c_${node}_$index = \$value
-echo \"settle $round $stage $node \$&s1 \$&s2 \$&s3\"
+echo \"settle $round $stage $node \$&s1 \$&s2 \$&s3 \$&state\"
 "
             }
             incr index

@@ -81,10 +81,16 @@ test settle-means {the three means follow the settling exponentials} -body {
     within 2e-3 $expected [list $first $second $last $pfirst $psecond $plast]
 } -result 1
 
-test settle-carried {the next round starts from the last means of the round before} -body {
+test settle-state {a node carries its value at the end of the last cycle, not its mean} -body {
+    set lines [settle_lines {64 16}]
+    lassign [lsearch -inline -index 2 $lines avgn] - - - - - last state
+    list [expr {abs($last - 1.3) < 2e-3}] [expr {abs($state - 1.35) < 2e-3}]
+} -result {1 1}
+
+test settle-carried {the next round starts from the state that the round before carried on} -body {
     set lines [settle_lines {64 16 32 8}]
     lassign [lsearch -inline -index 2 [lsearch -all -inline -index 0 $lines 1] hold] - - - first
-    expr {abs($first - (1.0 - 0.5 * exp(-(63.5 + 15.5) * 1.25 / 100.0))) < 2e-3}
+    expr {abs($first - (1.0 - 0.5 * exp(-(64 + 15.5) * 1.25 / 100.0))) < 2e-3}
 } -result 1
 
 test settle-short {a run too short for three means fails} -body {

@@ -1,0 +1,7 @@
+# mismatch bench: extrapolating the cancellers' settling threw them off
+
+The line stages' offset cancellers settle with a time constant of about 90 reference cycles, and the mismatch bench must start its trim and its measured run from their settled state. To save processor time, the first settling scheme ran 64 cycles from a balanced start, took each stage's cycle means of `hold`, `avgp` and `avgn` at cycles 32, 48 and 64, and started a second run of 32 cycles from their limits under a geometric approach (Aitken's extrapolation).
+
+In sample 1 of `signoff sim signoff/aarphi.toml mismatch --samples 2 -j 2` at tt (commit 7b59073 with that scheme), the hold nodes of stage 1 and stage 3 were sent 180 and 130 mV beyond their last means, while the averaging nodes, whose means did not move monotonically, kept their last values. The second run started with the averaging nodes up to 21 mV apart, the extrapolation then sent three hold nodes below 0.9 V, and the sample ended with a worst spacing of 27.24 ps and a hold node 564 mV from its start by the measured cycles. The hold nodes follow the stage's own loop and the settling of the stage before it, so their approach is not one exponential, and three means 16 cycles apart did not hold its rate.
+
+The bench now runs one settling run of 320 cycles at 50 points a cycle and carries the last cycle's means on, with no extrapolation. Each node logs its means 64 and 128 cycles before the end, so the log shows how far it still moved. In the same two samples the hold nodes moved by at most 10 mV over the last 64 cycles, and the worst spacings were 3.02 and 2.61 ps (commit 5d1921e's bench with 2 ps coarse trim tolerance).
