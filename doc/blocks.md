@@ -36,6 +36,38 @@ A bench that runs without `dl_bias` makes `vbn` with a 50 uA source into a diode
 | `tspc_div8` | `clk rst_n clk_logic vdd vss` | |
 | `tap_flops` | `tap1 tap2 tap3 tap4b ref harm0 harm1 harm2 short vdd vss` | CMOS inputs from `c2c`; `tap4b` comes from tap 4's converter with its inputs crossed, so it rises when tap 4 falls |
 
+## Line stage offset cancellation
+
+Each `dl_stage` holds its own output duty cycle at 50 % with a slow loop, so the load mismatch of one stage and the duty cycle it receives do not reach the next tap. Two chains of 100 kohm (res_high_po, 10 kohm at the output and 90 kohm after it) average `outp` and `outn` onto the gates of a 16/2.5 um sense pair in weak inversion. A low-threshold 32/4 um mirror makes the pair an integrator, whose output `hold` carries 0.25 pF to the mirror node. A low-threshold 3/0.5 um correction pair, with its gates on `hold` and on the mirror node and a 16 uA tail from `vbn`, sinks current from both outputs and takes more from the one whose average is high. The loop's equilibrium sets the average of `outp - outn` to the sense path's own offset, not to the loads'.
+
+The subcircuit starts its averaging nodes balanced with `.ic`, because an operating point with a static clock would drive the integrator to a rail. With balanced inputs the integrator's operating point puts `hold` on the mirror node, so a bench needs nothing more for a nominal run. A netlist that replaces the schematic stage, such as the drawn one, must carry the same `.ic` lines. ngspice applies them in the operating point of `tran` and ignores them in a plain `op`.
+
+| Figure at tt | Value | Run |
+|---|---|---|
+| canceller supply current, one stage | 22.6 uA, 16 uA of it in the correction pair | scratch operating point of one stage at vsg 1.08 V, band 0, inputs tied |
+| added capacitance on `outp` and on `outn` | 3.1 to 3.4 fF from 1.6 GHz to 400 MHz | the same scratch deck, AC admittance at `outp` with and without the canceller |
+| output offset left by the sense path, one sigma | RESIDUAL | the same scratch deck, 30 mismatch seeds, against 6.1 mV without the canceller |
+| settling time constant | TAU | scratch transient of three stages with 8 uA drawn from one output |
+| line delay, tap 0 to tap 4, band 0 at vlo and vhi | 349.2 and 609.8 ps, against 345.3 and 600.9 ps without | `signoff sim signoff/aarphi.toml line --corner tt`, commit 7b59073 and its parent 6004210 |
+| line delay, tap 0 to tap 4, band 7 at vlo and vhi | 691.1 and 1349.0 ps, against 686.8 and 1336.3 ps without | same |
+
+Every device of the canceller that must stay saturated keeps at least 50 mV of Vds - Vdsat at 1.71 V, -40 and 125 C, tt, ss and ff, with vsg at 0.88 and 1.32 V and the stage's inputs tied (scratch operating points). The least is the correction pair's tail, 72 mV at ss, -40 C, vsg 1.32 V.
+
+The mismatch bench (`bench/mismatch.tcl`) starts every canceller balanced, trims the line coarsely to the detector's null, lets the cancellers settle for 320 reference cycles at that trim, and finishes the trim with short runs that start from the settled state. The measured run starts from that state too, and the bench prints each tap's duty cycle and how far each stage's `hold` moved by the last measured cycle. A run from a static operating point cannot start the outputs of tap 4 and of the dummy stage in step with their ripple, so their hold nodes step by 10 to 23 mV by the last measured cycle, which moves tap 4's duty cycle by at most about 0.8 ps. To run the bench at the other corners, you give the corner:
+
+```
+signoff sim signoff/aarphi.toml mismatch --corner ss --samples 16 -j 2 --out build/runs/mismatch_ss
+signoff sim signoff/aarphi.toml mismatch --corner ff --samples 16 -j 2 --out build/runs/mismatch_ff
+```
+
+| Corner | Samples | Worst adjacent spacing error (ps) | Samples over 10 ps | Run |
+|---|---|---|---|---|
+| tt | 16 | 3.99 (sample 12) | 0 | `signoff sim signoff/aarphi.toml mismatch --samples 16 -j 2`, commit f05c764 |
+| ss | 4 | SS | SSN | the command above with `--samples 4 -j 1`, commit f05c764 |
+| ff | 4 | FF | FFN | the command above with `--samples 4 -j 1`, commit f05c764 |
+
+At tt the duty cycles of taps 0 to 4 stay between 49.75 and 50.35 % over the 16 samples, and the bench took 73.3 CPU-minutes, 4.6 a sample (`make cpu-time RUNS=build/runs/NAME`), against 0.7 to 1.2 a sample before the cancellers. The settling run takes most of it.
+
 ## Interpolator phases
 
 The eight phases are numbered by their delay after tap 0 in eighths of a period. Phase 0 is the inverted tap 4, which lines up with tap 0 one period later, and phase 4 is tap 4. The even mux picks phase 0, 2, 4 or 6 (inverted tap 4, tap 2, tap 4, inverted tap 2) by `sel_even`, and the odd mux picks phase 1, 3, 5 or 7 (tap 1, tap 3, inverted tap 1, inverted tap 3) by `sel_odd`. Each asserted `weight` bit steers one of eight unit currents to the odd mux.

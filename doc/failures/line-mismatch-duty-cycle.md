@@ -6,4 +6,8 @@ The error sits almost entirely in one spacing, from the rising crossing of tap 4
 
 A scratch deck with two devices of each kind over 12 seeds gave the kit's mismatch for the stage's devices. The 1.41/8 um resistors differ by about 1.1 % (one sigma), the 12/0.35 um low-threshold pfets by about 6 mV in threshold, and the 48/0.15 um switch pair by about 2.5 mV. At the stage's 0.35 mA per side, the resistor and pfet parts each give several millivolts of output offset, against an edge that rises by only a few millivolts a picosecond.
 
-No fix is in place. The loads need several times their present area, or the line needs a duty-cycle correction before the taps are used, before the phase spacing row can be met.
+## Fix
+
+Each stage now holds its own output duty cycle at 50 % with a slow offset cancellation, described in the block interfaces page under the line stage offset cancellation. A sense pair of 40 um2 integrates the average of the stage's outputs, and a small correction pair takes the current that brings it to zero, so each tap's duty cycle is set by its own stage's sense offset and no longer adds up along the line. The detector still nulls the falling crossing of tap 4 against the rising crossing of tap 0.
+
+The mismatch bench now lets the cancellers settle before it finishes the trim and measures, and it prints each tap's duty cycle. Over 16 samples at tt the worst spacing error is 3.99 ps (sample 12), where the run above gave 27.1 ps, and no sample exceeds 10 ps, and the duty cycles of taps 0 to 4 stay between 49.75 and 50.35 % (`signoff sim signoff/aarphi.toml mismatch --samples 16 -j 2`, commit f05c764, schematic). The same bench without mismatch was not run.
