@@ -56,9 +56,9 @@ cw_outn outn vss 5f   ; matches cw_outp
 .ic v(avgp)={vdd-0.25} v(avgn)={vdd-0.25} v(avg_midp)={vdd-0.25} v(avg_midn)={vdd-0.25}
 
 * averaging
-* The kit's 2 kohm/sq poly model has a voltage coefficient that KLU cannot take at zero current, so these are res_high_po. A short piece at the output keeps the plate capacitance off it.
-xra1p outp avg_midp vss sky130_fd_pr__res_high_po w=0.35 l=10   ; about 10 kohm, 0.2 fF at outp
-xra2p avg_midp avgp vss sky130_fd_pr__res_high_po w=0.35 l=90   ; about 90 kohm, with the sense gate a pole near 4 MHz
+* The kit's 2 kohm/sq poly model has a voltage coefficient that KLU cannot take at zero current, so these are res_high_po.
+xra1p outp avg_midp vss sky130_fd_pr__res_high_po w=0.35 l=10   ; about 10 kohm
+xra2p avg_midp avgp vss sky130_fd_pr__res_high_po w=0.35 l=90   ; about 90 kohm, with the sense gate leaves a few mV of ripple
 xra1n outn avg_midn vss sky130_fd_pr__res_high_po w=0.35 l=10   ; matches xra1p
 xra2n avg_midn avgn vss sky130_fd_pr__res_high_po w=0.35 l=90   ; matches xra2p
 
@@ -68,7 +68,7 @@ xsn hold avgn sense_tail vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 
 xstail sense_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58   ; about 4 uA
 xmd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; weak inversion for the sense drains' headroom, 128 um2 for about 1 mV sigma
 xmo hold mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; matches xmd
-xci hold mirror sky130_fd_pr__cap_mim_m3_1 w=11 l=11   ; about 0.25 pF, sets the loop near 1.5 MHz
+xci hold mirror sky130_fd_pr__cap_mim_m3_1 w=11 l=11   ; about 0.25 pF, a time constant near 95 ns (1.7 MHz) at tt
 
 * correction pair
 xcorp outp hold corr_tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; small drain on the output, low threshold for the tail's headroom

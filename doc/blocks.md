@@ -46,14 +46,14 @@ The subcircuit starts its averaging nodes balanced with `.ic`, because an operat
 |---|---|---|
 | canceller supply current, one stage | 22.6 uA, 16 uA of it in the correction pair | scratch operating point of one stage at vsg 1.08 V, band 0, inputs tied |
 | added capacitance on `outp` and on `outn` | 3.1 to 3.4 fF from 1.6 GHz to 400 MHz | the same scratch deck, AC admittance at `outp` with and without the canceller |
-| output offset left by the sense path, one sigma | RESIDUAL | the same scratch deck, 30 mismatch seeds, against 6.1 mV without the canceller |
-| settling time constant | TAU | scratch transient of three stages with 8 uA drawn from one output |
+| output offset left by the sense path, one sigma | 1.13 mV over 29 seeds, and 6.86 mV in seed 18, where the correction pair is fully steered | the same scratch deck, 30 mismatch seeds, against 5.7 mV without the canceller |
+| settling time constant | 90 to 95 ns, 1.7 to 1.8 MHz as a first-order loop | scratch transient of three stages at vsg 1.08 V, band 0, with 8 uA drawn from the middle stage's output |
 | line delay, tap 0 to tap 4, band 0 at vlo and vhi | 349.2 and 609.8 ps, against 345.3 and 600.9 ps without | `signoff sim signoff/aarphi.toml line --corner tt`, commit 7b59073 and its parent 6004210 |
 | line delay, tap 0 to tap 4, band 7 at vlo and vhi | 691.1 and 1349.0 ps, against 686.8 and 1336.3 ps without | same |
 
 Every device of the canceller that must stay saturated keeps at least 50 mV of Vds - Vdsat at 1.71 V, -40 and 125 C, tt, ss and ff, with vsg at 0.88 and 1.32 V and the stage's inputs tied (scratch operating points). The least is the correction pair's tail, 72 mV at ss, -40 C, vsg 1.32 V.
 
-The mismatch bench (`bench/mismatch.tcl`) starts every canceller balanced, trims the line coarsely to the detector's null, lets the cancellers settle for 320 reference cycles at that trim, and finishes the trim with short runs that start from the settled state. The measured run starts from that state too, and the bench prints each tap's duty cycle and how far each stage's `hold` moved by the last measured cycle. A run from a static operating point cannot start the outputs of tap 4 and of the dummy stage in step with their ripple, so their hold nodes step by 10 to 23 mV by the last measured cycle, which moves tap 4's duty cycle by at most about 0.8 ps. To run the bench at the other corners, you give the corner:
+The mismatch bench (`bench/mismatch.tcl`) starts every canceller balanced, trims the line coarsely to the detector's null, lets the cancellers settle for 320 reference cycles at that trim, and finishes the trim with short runs that start from the settled state. The measured run starts from that state too, and the bench prints each tap's duty cycle and how far each stage's `hold` moved by the last measured cycle. A run from a static operating point cannot start the outputs of tap 4 and of the dummy stage in step with their ripple, so their hold nodes step by 10 to 23 mV at tt by the last measured cycle. A scratch run of three stages at tt moved a duty cycle by 3.5 ps for 60 mV on hold, so stage 4's step of up to 14 mV moves tap 4's duty cycle by about 0.8 ps. At ff stage 4 steps by up to 27 mV, about 1.6 ps at that scale, so the ff figures below carry that much of the bench's own start. To run the bench at the other corners, you give the corner:
 
 ```
 signoff sim signoff/aarphi.toml mismatch --corner ss --samples 16 -j 2 --out build/runs/mismatch_ss
@@ -63,10 +63,10 @@ signoff sim signoff/aarphi.toml mismatch --corner ff --samples 16 -j 2 --out bui
 | Corner | Samples | Worst adjacent spacing error (ps) | Samples over 10 ps | Run |
 |---|---|---|---|---|
 | tt | 16 | 3.99 (sample 12) | 0 | `signoff sim signoff/aarphi.toml mismatch --samples 16 -j 2`, commit f05c764 |
-| ss | 4 | SS | SSN | the command above with `--samples 4 -j 1`, commit f05c764 |
-| ff | 4 | FF | FFN | the command above with `--samples 4 -j 1`, commit f05c764 |
+| ss | 4 | 3.13 (sample 1) | 0 | the command above with `--samples 4 -j 1`, commit f05c764 |
+| ff | 4 | 5.96 (sample 4) | 0 | the command above with `--samples 4 -j 1`, commit f05c764 |
 
-At tt the duty cycles of taps 0 to 4 stay between 49.75 and 50.35 % over the 16 samples, and the bench took 73.3 CPU-minutes, 4.6 a sample (`make cpu-time RUNS=build/runs/NAME`), against 0.7 to 1.2 a sample before the cancellers. The settling run takes most of it.
+At tt the duty cycles of taps 0 to 4 stay between 49.75 and 50.35 % over the 16 samples, and the bench took 73.3 CPU-minutes, 4.6 a sample (`make cpu-time RUNS=build/runs/NAME`), against 0.7 to 1.2 a sample before the cancellers. The settling run takes most of it. The runs at ss and ff took 3.6 and 5.4 CPU-minutes a sample. Only 4 samples were run at ss and ff, so those rows give no worst of 16.
 
 ## Interpolator phases
 
