@@ -165,7 +165,9 @@ proc trim::result {log fin tolerance} {
             error "trim: the trim line holds a non-number: $value"
         }
     }
-    if {abs($delay - 0.5 / $fin) > $tolerance} {
+    # The log gives the delay to six significant digits, so a trim that ngspice
+    # ended inside the tolerance can read up to half a digit outside it.
+    if {abs($delay - 0.5 / $fin) > $tolerance + 5e-6 * abs($delay)} {
         error [format "trim: the line ends %.2f ps from half a period" [expr {($delay - 0.5 / $fin) * 1e12}]]
     }
     return [list [expr {int($band)}] $vsg $delay]

@@ -18,6 +18,14 @@ test result-late {a trim past half a period by more than the tolerance fails} -b
     trim::result "trim 3 1.0754 6.2627E-10\n" $fin 1e-12
 } -returnCodes error -match glob -result {*ends 1.27 ps from half a period*}
 
+test result-rounded {a trim on the tolerance, as the log rounds it to six digits, is kept} -body {
+    trim::result "trim 4 1.12092 6.249E-10\n" $fin 0.1e-12
+} -result {4 1.12092 6.249E-10}
+
+test result-past-rounding {a trim a hundredth of a picosecond past the tolerance fails} -body {
+    trim::result "trim 4 1.12092 6.24889E-10\n" $fin 0.1e-12
+} -returnCodes error -match glob -result {*ends -0.11 ps from half a period*}
+
 test result-stop {a search that stopped gives its reason} -body {
     trim::result "trim_stop band 0 stays short of half a period at vhi\n" $fin 1e-12
 } -returnCodes error -match glob -result {*band 0 stays short*}
