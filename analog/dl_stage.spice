@@ -2,6 +2,9 @@
 
 .subckt dl_stage inp inn outp outn vctl band0 band1 band2 vbn vdd vss
 
+* Every transient starts the offset canceller's averaging nodes balanced, because a static clock at the operating point drives its integrator to a rail. With balanced inputs the symmetric integrator puts hold on mirror. The line sits first, where the sign-off's copy of the netlist puts it.
+.ic v(avgp)={vdd-0.25} v(avgn)={vdd-0.25} v(avg_midp)={vdd-0.25} v(avg_midn)={vdd-0.25}
+
 * switch pair
 xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; near weak inversion for gm, gain about 1.9 at the fast end of the window
 xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; matches xinp
@@ -57,8 +60,6 @@ cw_outn outn vss 8f   ; matches cw_outp
 
 * offset cancellation
 * Each stage holds its own output duty cycle at 50 % by nulling the average of outp - outn.
-* A static clock drives the integrator to a rail at the operating point, so every transient starts with the averaging nodes balanced. The integrator is symmetric, so with balanced inputs its operating point puts hold on mirror.
-.ic v(avgp)={vdd-0.25} v(avgn)={vdd-0.25} v(avg_midp)={vdd-0.25} v(avg_midn)={vdd-0.25}
 
 * averaging
 * The kit's 2 kohm/sq poly model has a voltage coefficient that KLU cannot take at zero current, so these are res_high_po.
