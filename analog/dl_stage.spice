@@ -2,9 +2,6 @@
 
 .subckt dl_stage inp inn outp outn vctl band0 band1 band2 vbn vdd vss
 
-* Every transient starts the offset canceller's averaging nodes balanced, because a static clock at the operating point drives its integrator to a rail. With balanced inputs the symmetric integrator puts hold on mirror. The line sits first, where the sign-off's copy of the netlist puts it.
-.ic v(avgp)={vdd-0.25} v(avgn)={vdd-0.25} v(avg_midp)={vdd-0.25} v(avg_midn)={vdd-0.25}
-
 * switch pair
 xinp outn inp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; near weak inversion for gm, gain about 1.9 at the fast end of the window
 xinn outp inn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58   ; matches xinp
@@ -57,27 +54,4 @@ xu2n sn2 band2 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * output wires
 cw_outp outp vss 8f   ; about 80 um, of which about 35 um runs along the row of bank plates and the rest past the loads, clamp and pair
 cw_outn outn vss 8f   ; matches cw_outp
-
-* offset cancellation
-* Each stage holds its own output duty cycle at 50 % by nulling the average of outp - outn.
-
-* averaging
-* The kit's 2 kohm/sq poly model has a voltage coefficient that KLU cannot take at zero current, so these are res_high_po.
-xra1p outp avg_midp vss sky130_fd_pr__res_high_po w=0.35 l=10   ; about 10 kohm
-xra2p avg_midp avgp vss sky130_fd_pr__res_high_po w=0.35 l=90   ; about 90 kohm, with the sense gate leaves a few mV of ripple
-xra1n outn avg_midn vss sky130_fd_pr__res_high_po w=0.35 l=10   ; matches xra1p
-xra2n avg_midn avgn vss sky130_fd_pr__res_high_po w=0.35 l=90   ; matches xra2p
-
-* sense integrator
-xsp mirror avgp sense_tail vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; 40 um2 for about 1 mV sigma, weak inversion
-xsn hold avgn sense_tail vss sky130_fd_pr__nfet_01v8 w=16 l=2.5 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; matches xsp
-xstail sense_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58   ; about 4 uA
-xmd mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; weak inversion for the sense drains' headroom, 128 um2 for about 1 mV sigma
-xmo hold mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58   ; matches xmd
-xci hold mirror sky130_fd_pr__cap_mim_m3_1 w=11 l=11   ; about 0.25 pF, a time constant near 95 ns (1.7 MHz) at tt
-
-* correction pair
-xcorp outp hold corr_tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; small drain on the output, low threshold for the tail's headroom
-xcorn outn mirror corr_tail vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; matches xcorp
-xctail corr_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.23 as=0.23 pd=2.18 ps=2.18   ; about 16 uA
 .ends

@@ -14,12 +14,10 @@ set step 0.1
 # A switch pair is judged on its on side at the low output, a tail also at its stage's crossing,
 # where the tail node sits lowest. The pump is held between pumping times, where its gated tails
 # and pairs carry no current, so its table holds the mirrors, the cascodes and the clamp buffer.
-# The offset canceller is judged on the balanced stage, where it sits at its own balance.
 # tx_drv is CMOS inverters and has no table.
 set tables [dict create \
     dl_bias {xbias.xm1 xbias.xm2 xbias.xp2 xbias.xp3 xbias.xp4 xbias.xm4 xbias.xmsub} \
-    dl_stage {xlow.xinp xlow.xtail xcross.xtail
-        xcross.xsp xcross.xsn xcross.xstail xcross.xmd xcross.xcorp xcross.xcorn xcross.xctail} \
+    dl_stage {xlow.xinp xlow.xtail xcross.xtail} \
     tap_buf {xbuffer_low.xinp xbuffer_low.xtail xbuffer_cross.xtail} \
     c2c {xc2c.xtail xc2c.xinp xc2c.xinn} \
     spd {xspd.xtailr1 xspd.xtailr2 xspd.xtailf1 xspd.xtailf2} \

@@ -70,21 +70,6 @@ cw_pi_p pi_p 0 10f
 cw_pi_n pi_n 0 10f
 cw_tx_cmos tx_cmos 0 10f
 
-* canceller state at the start of every run
-* The bench starts each stage's canceller balanced, lets it settle, and then starts
-* the trim and the measured run from the settled state.
-.param c_hold_0={vdd-0.55} c_hold_1={vdd-0.55} c_hold_2={vdd-0.55} c_hold_3={vdd-0.55} c_hold_4={vdd-0.55} c_hold_5={vdd-0.55}
-.param c_avgp_0={vdd-0.25} c_avgp_1={vdd-0.25} c_avgp_2={vdd-0.25} c_avgp_3={vdd-0.25} c_avgp_4={vdd-0.25} c_avgp_5={vdd-0.25}
-.param c_avgn_0={vdd-0.25} c_avgn_1={vdd-0.25} c_avgn_2={vdd-0.25} c_avgn_3={vdd-0.25} c_avgn_4={vdd-0.25} c_avgn_5={vdd-0.25}
-.param c_avg_midp_0={vdd-0.25} c_avg_midp_1={vdd-0.25} c_avg_midp_2={vdd-0.25} c_avg_midp_3={vdd-0.25} c_avg_midp_4={vdd-0.25} c_avg_midp_5={vdd-0.25}
-.param c_avg_midn_0={vdd-0.25} c_avg_midn_1={vdd-0.25} c_avg_midn_2={vdd-0.25} c_avg_midn_3={vdd-0.25} c_avg_midn_4={vdd-0.25} c_avg_midn_5={vdd-0.25}
-.ic v(xline.xs0.hold)={c_hold_0} v(xline.xs0.avgp)={c_avgp_0} v(xline.xs0.avgn)={c_avgn_0} v(xline.xs0.avg_midp)={c_avg_midp_0} v(xline.xs0.avg_midn)={c_avg_midn_0}
-.ic v(xline.xs1.hold)={c_hold_1} v(xline.xs1.avgp)={c_avgp_1} v(xline.xs1.avgn)={c_avgn_1} v(xline.xs1.avg_midp)={c_avg_midp_1} v(xline.xs1.avg_midn)={c_avg_midn_1}
-.ic v(xline.xs2.hold)={c_hold_2} v(xline.xs2.avgp)={c_avgp_2} v(xline.xs2.avgn)={c_avgn_2} v(xline.xs2.avg_midp)={c_avg_midp_2} v(xline.xs2.avg_midn)={c_avg_midn_2}
-.ic v(xline.xs3.hold)={c_hold_3} v(xline.xs3.avgp)={c_avgp_3} v(xline.xs3.avgn)={c_avgn_3} v(xline.xs3.avg_midp)={c_avg_midp_3} v(xline.xs3.avg_midn)={c_avg_midn_3}
-.ic v(xline.xs4.hold)={c_hold_4} v(xline.xs4.avgp)={c_avgp_4} v(xline.xs4.avgn)={c_avgn_4} v(xline.xs4.avg_midp)={c_avg_midp_4} v(xline.xs4.avg_midn)={c_avg_midn_4}
-.ic v(xline.xdummy.hold)={c_hold_5} v(xline.xdummy.avgp)={c_avgp_5} v(xline.xdummy.avgn)={c_avgn_5} v(xline.xdummy.avg_midp)={c_avg_midp_5} v(xline.xdummy.avg_midn)={c_avg_midn_5}
-
 * run length
 .csparam period={1/fin}
 .csparam tstep={1/(fin*steps)}
@@ -152,55 +137,6 @@ foreach k 1 2 3 4 5 6 7 8
 end
 let worst_ps = worst*1e12
 echo "spacing_error_ps = $&worst_ps"
-
-* how far each canceller's hold moved from its start by the last measured cycle
-let from = (first+2)*period
-let to = (first+3)*period
-let moved = 0
-meas tran held avg v(xline.xs0.hold) from=$&from to=$&to
-let hold = v(xline.xs0.hold)
-let step_mv = (held-hold[0])*1000
-echo "canceller_xs0_mv = $&step_mv"
-if abs(held-hold[0]) > moved
-  let moved = abs(held-hold[0])
-end
-meas tran held avg v(xline.xs1.hold) from=$&from to=$&to
-let hold = v(xline.xs1.hold)
-let step_mv = (held-hold[0])*1000
-echo "canceller_xs1_mv = $&step_mv"
-if abs(held-hold[0]) > moved
-  let moved = abs(held-hold[0])
-end
-meas tran held avg v(xline.xs2.hold) from=$&from to=$&to
-let hold = v(xline.xs2.hold)
-let step_mv = (held-hold[0])*1000
-echo "canceller_xs2_mv = $&step_mv"
-if abs(held-hold[0]) > moved
-  let moved = abs(held-hold[0])
-end
-meas tran held avg v(xline.xs3.hold) from=$&from to=$&to
-let hold = v(xline.xs3.hold)
-let step_mv = (held-hold[0])*1000
-echo "canceller_xs3_mv = $&step_mv"
-if abs(held-hold[0]) > moved
-  let moved = abs(held-hold[0])
-end
-meas tran held avg v(xline.xs4.hold) from=$&from to=$&to
-let hold = v(xline.xs4.hold)
-let step_mv = (held-hold[0])*1000
-echo "canceller_xs4_mv = $&step_mv"
-if abs(held-hold[0]) > moved
-  let moved = abs(held-hold[0])
-end
-meas tran held avg v(xline.xdummy.hold) from=$&from to=$&to
-let hold = v(xline.xdummy.hold)
-let step_mv = (held-hold[0])*1000
-echo "canceller_xdummy_mv = $&step_mv"
-if abs(held-hold[0]) > moved
-  let moved = abs(held-hold[0])
-end
-let moved_mv = moved*1000
-echo "canceller_moved_mv = $&moved_mv"
 .endc
 
 .end

@@ -8,13 +8,8 @@ foreach library {sim measure deck trim timing} {
 set fin 800e6
 set skew 80e-12
 set tolerance 0.1e-12
-set coarse 5e-12
 set settle 8
 set steps 100
-set stages {xline.xs0 xline.xs1 xline.xs2 xline.xs3 xline.xs4 xline.xdummy}
-
-# settling run of the cancellers: cycles and the spacing of its three means
-set rounds {320 64}
 
 # read the corner and the sample
 set corner [sim::corner]
@@ -22,29 +17,20 @@ set dir [dict get $corner dir]
 puts stderr "mismatch: corner [dict get $corner name], seed [sim::env SIGNOFF_SEED none]"
 
 # prepare the deck with the band and vsg search ahead of its own run
-# The cancellers start balanced for a coarse trim, settle at its vsg, and the trim
-# is then finished from their settled state, as the final run starts.
 set netlist [sim::env SIGNOFF_NETLIST]
 set text [deck::slurp [file join $root bench mismatch.spice]]
 set text [deck::prepare $text [file join $root bench] [sim::env SIGNOFF_HEADER] $netlist]
 set text [deck::params $text [dict create fin $fin settle $settle steps $steps]]
-set control [join [list [trim::balance $fin $stages] [trim::control $fin $skew $coarse] \
-    [trim::settle $fin $stages $rounds] [trim::refine $fin $tolerance]] \n]
-set text [deck::prepend $text "set num_threads=1\n$control"]
+set text [deck::prepend $text "set num_threads=1\n[trim::control $fin $skew $tolerance]"]
 
 # run the search and the measurement in one process, so the sample keeps its mismatch
 cd $dir
-puts stderr "mismatch: picking the band, settling the cancellers and trimming vctl to half a period at [expr {$fin / 1e6}] MHz"
+puts stderr "mismatch: picking the band and trimming vctl to half a period at [expr {$fin / 1e6}] MHz"
 set began [clock milliseconds]
 set log [sim::run mismatch $text]
 puts stderr [format "mismatch: ngspice took %.1f minutes" [expr {([clock milliseconds] - $began) / 60000.0}]]
 lassign [trim::result $log $fin $tolerance] band vsg delay
 puts stderr [format "mismatch: band %d, vsg %.4f V, line delay %.2f ps" $band $vsg [expr {$delay * 1e12}]]
-foreach line [split $log \n] {
-    if {[lindex $line 0] in {settle refine_step}} {
-        puts stderr "mismatch: $line"
-    }
-}
 
 # find the eight phases in each of three cycles, from the inverted tap 4 on
 set data [sim::wrdata [file join $dir phases_wave.txt]]
@@ -94,9 +80,5 @@ foreach duty $duties {
     sim::report duty_tap${tap}_pct [expr {$duty * 100}] %.2f
     incr tap
 }
-if {![dict exists $printed canceller_moved_mv]} {
-    error "mismatch: the deck printed no canceller_moved_mv"
-}
-sim::report canceller_moved_mv [dict get $printed canceller_moved_mv] %.3f
 sim::report trim_band $band %d
 sim::report trim_vsg_v $vsg %.4f

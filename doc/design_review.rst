@@ -167,8 +167,8 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
    * - DR-31
      - Phase spacing is 30.57 ps worst of 16 against 10, because load offsets move each stage's duty cycle, the moves add along the line, and the detector nulls one crossing of tap 4.
      - high
-     - Each stage carries a slow offset cancellation. Its outputs are averaged through 100 kohm, a 16/2.5 um sense pair in weak inversion integrates their difference on 0.25 pF, and a 3/0.5 um correction pair on a 16 uA tail feeds it back to the outputs, with a time constant near 95 ns and 22.6 uA a stage. The detector still nulls the falling crossing of tap 4. An ``.ic`` in the stage starts every canceller balanced, and the mismatch bench settles the cancellers for 320 cycles before its trim and its spacings.
-     - Row ``phase_spacing``: 3.99 ps worst of 16 samples on the stage of commit 6004210 with the canceller (``signoff sim signoff/aarphi.toml mismatch --samples 16 -j 2``, commit f05c764), and 7.10 ps worst of 15 on the stage of commit eea16e1, whose sample 16 stopped on the trim's rounding (failure note on the rounded trim). At ss and ff 3.13 and 5.96 ps over 4 samples each (commit f05c764). Taps 0 to 4 hold a duty cycle of 49.75 to 50.35% at tt.
+     - Planned: each stage holds its duty cycle by a slow offset cancellation, untrimmed, while the detector keeps nulling the falling crossing of tap 4. The first design (100 kohm averaging, a 16/2.5 um sense pair integrating on 0.25 pF, a 3/0.5 um correction pair on 16 uA, about 95 ns) met the row, but its start from a static operating point disturbed the closed loop's settling, and it was taken out again. The mismatch bench now prints each tap's duty cycle beside the eight spacings.
+     - Attempt 1: 3.99 ps worst of 16 on the stage of commit 6004210 (``signoff sim signoff/aarphi.toml mismatch --samples 16``, commit f05c764) and 7.10 ps worst of 15 on the repaired stage (commit eea16e1), with 3.13 and 5.96 ps at ss and ff over 4 samples. With it the loop overshot by 6.6% at ``ss_cold`` and found no gain at ff and 600 MHz (commit eea16e1, failure note on the canceller's start in the closed loop). Row ``phase_spacing`` stands in ``signoff/pending``.
    * - DR-32
      - With ``PCLK_FREQ`` at 16 (an APB clock near 1 MHz) calibration at 600 and 850 MHz never ends, because the window of ``PCLK_FREQ`` / 8 APB cycles is shorter than the range compare and each window restarts it. The driver accepts 1 MHz, where the field's rounding alone (3.1%) takes the whole 3% guard.
      - high

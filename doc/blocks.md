@@ -43,7 +43,7 @@ Where the pfet is nearly off at the slow end (slow transistors, -40 C), the resi
 
 Each output carries a fixed MIM capacitor of about 38 fF and a bank of 48, 93 and 202 fF for band bits 0, 1 and 2. An nfet of 4, 8 or 16 um switches each bank capacitor to vss, and a 0.42/0.5 um pfet ties a switched-off plate to its own output. Band 0 has only the fixed capacitor and the parasitics. It keeps about 25 % of speed in reserve at ss, because an extracted line runs at 0.45 to 0.8 of its schematic, and the larger bank steps hold the slowest band at ff below 600 MHz.
 
-The netlist carries 8 fF of estimated wire on each output, for about 80 um along the row of bank plates and past the loads, the clamp and the pair. It also carries 5 fF on each output that stands in for the offset canceller's input devices until the canceller is merged. The canceller will also draw about 10 uA from each output, which the operating points below include and the line runs do not.
+The netlist carries 8 fF of estimated wire on each output, for about 80 um along the row of bank plates and past the loads, the clamp and the pair. The operating points below were taken with 10 uA drawn from each output, as planned for an offset canceller that this release does not carry, and the line runs at that commit carried a 5 fF stand-in for its input devices on each output.
 
 ### Operating points
 
@@ -97,37 +97,16 @@ The line supply current is that of the six stages and five tap buffers, and the 
 | `tspc_div8` | `clk rst_n clk_logic vdd vss` | |
 | `tap_flops` | `tap1 tap2 tap3 tap4b ref harm0 harm1 harm2 short vdd vss` | CMOS inputs from `c2c`; `tap4b` comes from tap 4's converter with its inputs crossed, so it rises when tap 4 falls |
 
-## Line stage offset cancellation
+## Phase spacing under mismatch
 
-Each `dl_stage` holds its own output duty cycle at 50 % with a slow loop, so the load mismatch of one stage and the duty cycle it receives do not reach the next tap. Two chains of 100 kohm (res_high_po, 10 kohm at the output and 90 kohm after it) average `outp` and `outn` onto the gates of a 16/2.5 um sense pair in weak inversion. A low-threshold 32/4 um mirror makes the pair an integrator, whose output `hold` carries 0.25 pF to the mirror node. A low-threshold 3/0.5 um correction pair, with its gates on `hold` and on the mirror node and a 16 uA tail from `vbn`, sinks current from both outputs and takes more from the one whose average is high. The loop's equilibrium sets the average of `outp - outn` to the sense path's own offset, not to the loads'.
+The stage holds no duty cycle of its own in this release, so the load mismatch of each stage still moves the duty cycle along the line, and row `phase_spacing` stands in `signoff/pending`. A slow offset cancellation in each stage met the row in the mismatch bench and was taken out again, because its start in the closed loop bench disturbed the loop's settling. Its design, its figures and the reason are in the failure note on the canceller's start in the closed loop.
 
-The subcircuit starts its averaging nodes balanced with `.ic`, because an operating point with a static clock would drive the integrator to a rail. With balanced inputs the integrator's operating point puts `hold` on the mirror node, so a bench needs nothing more for a nominal run. A netlist that replaces the schematic stage, such as the drawn one, must carry the same `.ic` lines. ngspice applies them in the operating point of `tran` and ignores them in a plain `op`.
-
-| Figure at tt | Value | Run |
-|---|---|---|
-| canceller supply current, one stage | 22.6 uA, 16 uA of it in the correction pair | scratch operating point of one stage at vsg 1.08 V, band 0, inputs tied |
-| added capacitance on `outp` and on `outn` | 3.1 to 3.4 fF from 1.6 GHz to 400 MHz | the same scratch deck, AC admittance at `outp` with and without the canceller |
-| output offset left by the sense path, one sigma | 1.13 mV over 29 seeds, and 6.86 mV in seed 18, where the correction pair is fully steered | the same scratch deck, 30 mismatch seeds, against 5.7 mV without the canceller |
-| settling time constant | 90 to 95 ns, 1.7 to 1.8 MHz as a first-order loop | scratch transient of three stages at vsg 1.08 V, band 0, with 8 uA drawn from the middle stage's output |
-| line delay, tap 0 to tap 4, band 0 at vlo and vhi | 349.2 and 609.8 ps, against 345.3 and 600.9 ps without | `signoff sim signoff/aarphi.toml line --corner tt`, commit 7b59073 and its parent 6004210 |
-| line delay, tap 0 to tap 4, band 7 at vlo and vhi | 691.1 and 1349.0 ps, against 686.8 and 1336.3 ps without | same |
-
-Every device of the canceller that must stay saturated keeps at least 50 mV of Vds - Vdsat at 1.71 V, -40 and 125 C, tt, ss and ff, with vsg at 0.88 and 1.32 V and the stage's inputs tied (scratch operating points). The least is the correction pair's tail, 72 mV at ss, -40 C, vsg 1.32 V.
-
-The mismatch bench (`bench/mismatch.tcl`) starts every canceller balanced, trims the line coarsely to the detector's null, lets the cancellers settle for 320 reference cycles at that trim, and finishes the trim with short runs that start from the settled state. The measured run starts from that state too, and the bench prints each tap's duty cycle and how far each stage's `hold` moved by the last measured cycle. A run from a static operating point cannot start the outputs of tap 4 and of the dummy stage in step with their ripple, so their hold nodes step by 10 to 23 mV at tt by the last measured cycle. A scratch run of three stages at tt moved a duty cycle by 3.5 ps for 60 mV on hold, so stage 4's step of up to 14 mV moves tap 4's duty cycle by about 0.8 ps. At ff stage 4 steps by up to 27 mV, about 1.6 ps at that scale, so the ff figures below carry that much of the bench's own start. To run the bench at the other corners, you give the corner:
+The mismatch bench (`bench/mismatch.tcl`) trims each sample's line to the detector's null at 800 MHz and prints the eight adjacent spacings and the duty cycle of taps 0 to 4. To run it at the other corners, you give the corner:
 
 ```
 signoff sim signoff/aarphi.toml mismatch --corner ss --samples 16 -j 2 --out build/runs/mismatch_ss
 signoff sim signoff/aarphi.toml mismatch --corner ff --samples 16 -j 2 --out build/runs/mismatch_ff
 ```
-
-| Corner | Samples | Worst adjacent spacing error (ps) | Samples over 10 ps | Run |
-|---|---|---|---|---|
-| tt | 16 | 3.99 (sample 12) | 0 | `signoff sim signoff/aarphi.toml mismatch --samples 16 -j 2`, commit f05c764 |
-| ss | 4 | 3.13 (sample 1) | 0 | the command above with `--samples 4 -j 1`, commit f05c764 |
-| ff | 4 | 5.96 (sample 4) | 0 | the command above with `--samples 4 -j 1`, commit f05c764 |
-
-At tt the duty cycles of taps 0 to 4 stay between 49.75 and 50.35 % over the 16 samples, and the bench took 73.3 CPU-minutes, 4.6 a sample (`make cpu-time RUNS=build/runs/NAME`), against 0.7 to 1.2 a sample before the cancellers. The settling run takes most of it. The runs at ss and ff took 3.6 and 5.4 CPU-minutes a sample. Only 4 samples were run at ss and ff, so those rows give no worst of 16.
 
 ## Interpolator phases
 
