@@ -132,6 +132,8 @@ Every device that must stay saturated (tails, folds, mirrors and current sources
 
 Over the same sweep the buffer's `copy` follows `vctl` within 0.44 mV, against 10.2 mV before. The pump's own source and sink mirrors are not yet met at their current peaks, as the failure note on the pump's mirror headroom describes.
 
+The headroom bench (`make headroom`) reads the same margins for every block at once, with `vctl` swept over the window at the corner and at 1.71 V at -40 and 125 C. On the buffer above it found the output cascode `xbufcb` at 33.0 mV at ss, -40 C with `copy` at `vlo`, which the scratch sweep had missed, and its gate resistor `xbufrc` was shortened from 11 to 9.5 um, which leaves `xbufcb` 61.5 mV and the fold sources 57.2 mV at ff, 125 C (`signoff sim signoff/aarphi.toml headroom --corner tt,ss,ff`, commit 32d5138, schematic). Over every block the smallest margin is then 65.2 mV at tt, 56.9 mV at ss (the line stage's switch pair at `vhi`, 125 C) and 57.2 mV at ff (commit ae52518).
+
 ## Conventions in the netlists
 
 Every MOSFET carries `ad as pd ps`. For a device of width W without fingers that is ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um. Every long net carries its estimated wire load as a capacitor named `cw_NET`. No B, E, F, G or H source, ideal switch or XSPICE element stands in a block.

@@ -8,6 +8,6 @@ A scratch deck with two devices of each kind over 12 seeds gave the kit's mismat
 
 ## Fix
 
-Each stage now holds its own output duty cycle at 50 % with a slow offset cancellation, described in the block interfaces page under the line stage offset cancellation. A sense pair of 40 um2 integrates the average of the stage's outputs, and a small correction pair takes the current that brings it to zero, so each tap's duty cycle is set by its own stage's sense offset and no longer adds up along the line. The detector still nulls the falling crossing of tap 4 against the rising crossing of tap 0.
+A slow offset cancellation in each stage, a sense pair of 40 um2 that integrates the average of the stage's outputs and a small correction pair that takes the current that brings it to zero, held each tap's duty cycle at its own stage's sense offset. The detector still nulled the falling crossing of tap 4 against the rising crossing of tap 0. With it the mismatch bench, which let the cancellers settle before it finished the trim, gave 3.99 ps worst of 16 samples at tt (sample 12), against 27.1 ps in the run above, with the duty cycles of taps 0 to 4 between 49.75 and 50.35 % (`signoff sim signoff/aarphi.toml mismatch --samples 16 -j 2`, commit f05c764, schematic).
 
-The mismatch bench now lets the cancellers settle before it finishes the trim and measures, and it prints each tap's duty cycle. Over 16 samples at tt the worst spacing error is 3.99 ps (sample 12), where the run above gave 27.1 ps, and no sample exceeds 10 ps, and the duty cycles of taps 0 to 4 stay between 49.75 and 50.35 % (`signoff sim signoff/aarphi.toml mismatch --samples 16 -j 2`, commit f05c764, schematic). The same bench without mismatch was not run.
+The canceller was taken out again at commit ae52518, because its start from a static operating point disturbed the closed loop's settling (see the failure note on the canceller's start in the closed loop), so the row stands in `signoff/pending`. The mismatch bench keeps printing each tap's duty cycle.

@@ -11,3 +11,5 @@ The bench now runs one settling run of 320 cycles at 50 points a cycle and carri
 That bench started the trim and the measured run from each node's mean over the last settling cycle. In the first samples of the 16 at tt (commit 5d1921e) every stage's hold node then stepped by the last measured cycle, by about 1 mV at stage 0 and growing along the line to 16 mV at stage 4 and 17 mV at the dummy stage, the same in every sample. The averaging nodes carry a ripple of a few millivolts at the reference frequency, whose phase at the start of a run differs from stage to stage, and a start at the mean puts that ripple's value into the integrator for the averaging time constant.
 
 The bench now carries the values at the end of the last settling cycle, where every run starts in the reference's cycle, and carries the middle averaging nodes too. Over the 16 samples (commit f05c764) the steps fell to at most 1.9 mV at stages 0 to 2 and 5.5 mV at stage 3. Stage 4 still steps by 9.8 to 14.0 mV and the dummy stage by 15.2 to 23.4 mV, because a run from a static operating point cannot start their outputs in step: their first edges come after half a period. At the small-signal scale of a scratch run of three stages, where a step of 60 mV on hold moved a duty cycle by 3.5 ps, that is at most about 0.8 ps on tap 4 by the last measured cycle. At ff (4 samples, same commit) stage 4 steps by up to 27 mV, about 1.6 ps at that scale. No fix is in place for these two stages.
+
+The canceller, and with it this part of the mismatch bench, was taken out of the line again at commit ae52518 (failure note on the canceller's start in the closed loop).
