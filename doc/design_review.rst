@@ -153,22 +153,22 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - At ss, -40 C, 1.71 V, 800 MHz the ratio of successive errors falls from 0.78 at 30 ps to 0.70 near lock, and the bench prints 0.2466 and 36.3 MHz from a first-order fit that weighs the slewing cycles. With the pump's late charge a decay of 0.70 is a gain near 0.18 and about 35 MHz, at the edge of ringing.
      - high
      - The late-charge shares are measured at each run's corner and frequency from the fit's pump levels, each held for six cycles (``model/sampled.py``, ``late_shares``). The gain is fitted by running e(n+1) = e(n) - a (g0 e(n) + g1 e(n-1) + ...) with those shares against the cycles within the pump's linear span and above the settled scatter (``fit_gain``), and the bandwidth is the -3 dB point of a G(z) / (z - 1 + a G(z)) at that gain. The bench prints the gain, the decay ratio and the waveform's own ratio beside the bandwidth. Lowering the line's gain at the cold slow end, at its cause, belongs to the analog work and is not part of this fix.
-     - ``make test``: ``test_late_shares``, ``test_sampled_roots`` (0.80 at a = 0.15 and 0.61 near 0.2 with the tt shares), ``test_sampled_bandwidth`` and ``test_fit_gain`` on ``tests/cases/loop_slew.txt`` and ``loop_delayed.txt``, where commit 6b0dc61 reads 0.2519 (37.2 MHz) and 0.2874 (43.6 MHz) against a gain of 0.187 (36.9 MHz). Project rows ``loop_bandwidth_closed`` and ``loop_bandwidth_closed_600`` at tt, ss and ff: at most 28.1 MHz (ff, 600 MHz), with printed decay ratios within 3% of the waveforms' (README's closed-loop table). The crossings' loops are in the crossings record: at ss, -40 C, 1.71 V, high RC the loop decays by 0.70 a cycle near lock at 800 MHz, which the shares read as a gain of 0.165 and 33.0 MHz, and at 600 MHz a gain of 0.221 gives 33.4 MHz with a complex pair of dominant roots of magnitude 0.614 (``signoff sim`` of the crossing configuration, loop, commit 14044f0, schematic).
+     - ``make test``: ``test_late_shares``, ``test_sampled_roots`` (0.80 at a = 0.15 and 0.61 near 0.2 with the tt shares), ``test_sampled_bandwidth`` and ``test_fit_gain`` on ``tests/cases/loop_slew.txt`` and ``loop_delayed.txt``, where commit 6b0dc61 reads 0.2519 (37.2 MHz) and 0.2874 (43.6 MHz) against a gain of 0.187 (36.9 MHz). Project rows ``loop_bandwidth_closed`` and ``loop_bandwidth_closed_600`` at tt, ss and ff: at most 28.1 MHz (ff, 600 MHz), with printed decay ratios within 3% of the waveforms' (README's closed-loop table). The crossings' loops are in the crossings record: at ss, -40 C, 1.71 V, high RC the loop decays by 0.70 a cycle near lock at 800 MHz, which the shares read as a gain of 0.165 and 33.0 MHz, and at 600 MHz a gain of 0.221 gives 33.4 MHz with a complex pair of dominant roots of magnitude 0.614 (``signoff sim`` of the crossing configuration, loop, commit 14044f0, schematic). With the repaired bias, the swing clamp and the larger band steps (commit ae52518) the loop gain at ``ss_cold`` is 0.169 at 800 MHz (33.9 MHz, real dominant roots 0.674 and 0.641) and 0.154 at 600 MHz (19.8 MHz), and at tt, ss and ff it lies between 0.053 and 0.192 with at most 25.6 MHz (CI of that commit). The clamp acts only near ``vhi``, and the cold lock points lie in the fast half of the window, where the line's gain follows the pfet's threshold, so the gain there fell only with the sampler's and the pump's gain (failure note on the line's gain at ss and -40 C).
    * - DR-29
      - The fastest band at ss reaches 829.9 MHz at the probe voltage with the skew, 3.7% above 800 MHz, and an extracted line runs at 0.45 to 0.8 of its schematic.
      - high
      - The stage's fixed load falls from about 100 to 38 fF and the band steps grow to 48, 93 and 202 fF, so the span grows from 3.7 to 4.4 at ss while the slowest band still reaches 600 MHz at ff. Each output carries 8 fF of estimated wire for about 80 um of net along the bank plates.
-     - Line bench with the swing clamp, the offset canceller and the repaired bias: ``f_high_mhz`` 1010.5 MHz at ss (26% above 800 MHz), ``f_low_mhz`` 555.7 MHz at ff, overlap at least 29.3% and span 4.415 to 4.593 at tt, ss and ff (``signoff sim signoff/aarphi.toml line --corner tt,ss,ff``, commit eea16e1, schematic). At the crossings the stage of commit 1d8e502 holds every band row, and its smallest tuning ratio of a band is 1.373 at ``ff_hot_low`` and 1.470 at ``ss_rc_low`` against a planned 1.5 (``signoff/pending``, crossings). Row ``stage_fast_delay`` belongs to the drawn line.
+     - Line bench with the swing clamp and the repaired bias: ``f_high_mhz`` 1023.3 MHz at ss (28% above 800 MHz), ``f_low_mhz`` 561.0 MHz at ff, overlap at least 28.7% and span 4.451 to 4.607 at tt, ss and ff (CI of commit ae52518, schematic). At the crossings the stage of commit 1d8e502 holds every band row, and its smallest tuning ratio of a band is 1.373 at ``ff_hot_low`` and 1.470 at ``ss_rc_low`` against a planned 1.5 (``signoff/pending``, crossings). Row ``stage_fast_delay`` belongs to the drawn line.
    * - DR-30
      - At ss, -40 C, 1.71 V the bias core's follower has 20 mV across it and its mirror is in triode, the stage swings 1.0 V at the slow end, the clamp buffer's tail and fold sources are out of saturation at every corner, and the converter's pair has too little drain margin.
      - high
      - The bias core's mirror uses 16/4 um units (W/L 8) and its follower W/L 16. A diode-connected 12/0.15 um low-threshold nfet from vdd to each stage output holds the swing at the slow end within the switch pair's headroom. The clamp buffer has its own fold, cascode and tail biases, the converter's diode loads and mirrors are 2 um wide, the window monitor's bias diode and sources are 24/1 um at about two thirds of its old current, and the interpolator's mixer pairs are low-threshold devices. The ``headroom`` bench reads every named device at the loop's bias with ``vctl`` swept from ``vlo`` to ``vhi``, at the corner and at 1.71 V at -40 and 125 C.
-     - Project row ``headroom``: 65.2, 59.9 and 57.2 mV at tt, ss and ff (``signoff sim signoff/aarphi.toml headroom --corner tt,ss,ff``, commit eea16e1, schematic), against -266.2, -304.7 and -254.2 mV on the circuits of commit a65dcc6. The planted fault ``tap_buf_tail_copy`` takes the tap buffer from 222.5 to -201.4 mV at tt (commit a65dcc6). The pump's mirrors leave saturation at the current peaks of the pumping time, which a DC point does not see, and stand in ``signoff/pending`` (pump-mirror-headroom).
+     - Project row ``headroom``: 65.2, 56.9 and 57.2 mV at tt, ss and ff (CI of commit ae52518, schematic), against -266.2, -304.7 and -254.2 mV on the circuits of commit a65dcc6. The planted fault ``tap_buf_tail_copy`` takes the tap buffer from 222.5 to -201.4 mV at tt (commit a65dcc6), and CI's faults check of commit ae52518 found it. The pump's mirrors leave saturation at the current peaks of the pumping time, which a DC point does not see, and stand in ``signoff/pending`` (pump-mirror-headroom).
    * - DR-31
      - Phase spacing is 30.57 ps worst of 16 against 10, because load offsets move each stage's duty cycle, the moves add along the line, and the detector nulls one crossing of tap 4.
      - high
      - Planned: each stage holds its duty cycle by a slow offset cancellation, untrimmed, while the detector keeps nulling the falling crossing of tap 4. The first design (100 kohm averaging, a 16/2.5 um sense pair integrating on 0.25 pF, a 3/0.5 um correction pair on 16 uA, about 95 ns) met the row, but its start from a static operating point disturbed the closed loop's settling, and it was taken out again. The mismatch bench now prints each tap's duty cycle beside the eight spacings.
-     - Attempt 1: 3.99 ps worst of 16 on the stage of commit 6004210 (``signoff sim signoff/aarphi.toml mismatch --samples 16``, commit f05c764) and 7.10 ps worst of 15 on the repaired stage (commit eea16e1), with 3.13 and 5.96 ps at ss and ff over 4 samples. With it the loop overshot by 6.6% at ``ss_cold`` and found no gain at ff and 600 MHz (commit eea16e1, failure note on the canceller's start in the closed loop). Row ``phase_spacing`` stands in ``signoff/pending``.
+     - Attempt 1: 3.99 ps worst of 16 on the stage of commit 6004210 (``signoff sim signoff/aarphi.toml mismatch --samples 16``, commit f05c764) and 7.10 ps worst of 15 on the repaired stage (commit eea16e1), with 3.13 and 5.96 ps at ss and ff over 4 samples. With it the loop overshot by 6.6% at ``ss_cold`` and found no gain at ff and 600 MHz (commit eea16e1, failure note on the canceller's start in the closed loop). Without it the row reads 27.0 ps worst of 16, 9 samples over 10 ps (CI of commit ae52518), and stands in ``signoff/pending``.
    * - DR-32
      - With ``PCLK_FREQ`` at 16 (an APB clock near 1 MHz) calibration at 600 and 850 MHz never ends, because the window of ``PCLK_FREQ`` / 8 APB cycles is shorter than the range compare and each window restarts it. The driver accepts 1 MHz, where the field's rounding alone (3.1%) takes the whole 3% guard.
      - high

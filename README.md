@@ -25,61 +25,63 @@ Every figure below is from the schematic (transistor netlists of `analog/`, no l
 
 ### Closed loop
 
-Every figure in this table is from the schematic, except the model's settling, which comes from the model fitted in the same run. The runs are `signoff sim signoff/aarphi.toml loop --corner C --at fin=F --out build/runs/NAME` with `SIM_WORKERS=1`, at commit 9b5abab for tt at 600 MHz and ss at 800 and 600 MHz, and at commit 14044f0 for ff at 800 and 600 MHz. The figures of tt at 800 MHz come from `SIM_WORKERS=1 make loop` on a clean clone of commit 14044f0. Commit 14044f0 only reads the pump's linear span on the side of lock that the loop approaches from, and its `model/loop_gain.py` reads the same figures from the runs of commit 9b5abab. The circuits are those of commit 814863d (the pump with paired like sides). The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz.
+Every figure in this table is from the schematic, except the model's settling, which comes from the model fitted in the same run. All come from CI of commit ae52518 (`.ci/run` on a clean clone with an empty HOME), whose sign-off runs the loop bench at every corner at 800 and 600 MHz. The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz.
 
 The start, the settling time and the overshoot count from the first cycle that the loop produced. The loop gain `a` is fitted by running the sampled loop e(n+1) = e(n) - a (g0 e(n) + g1 e(n-1) + ...) with the pump's late-charge shares `g_k` against the cycles that lie within the pump's linear span and above the settled scatter, and the bandwidth is the -3 dB point of a G(z) / (z - 1 + a G(z)). The shares and the span come from the fit's pump levels at the run's own corner and frequency, interpolated to `vctl` at lock. The decay ratio is the dominant root of z - 1 + a G(z), and the waveform's own ratio beside it is read over the same cycles from the errors alone.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | locked at 800 and 600 MHz | 1 | 1, 1 | 1, 1 | 1, 1 |
-| static phase error at 800 MHz, nominal loop plus worst detector offset of 16 seeds (ps) | at most 25 (stretch 10) | 17.73 (3.16 + 14.57) | 21.47 (5.63 + 15.84) | 17.24 (0.56 + 16.68) |
-| deterministic jitter of `tx_clk`, code 32 (ps pp) | at most 10 | 0.03 | 0.03 | 0.04 |
-| power of every analog block in lock at 800 MHz (mW) | at most 18 at tt | 16.33 | 13.03 | 20.00 |
-| band, `vctl` at lock and the window `vlo` to `vhi` at 800 MHz (V) | inside the window | 2, 0.798 (0.482 to 0.919) | 0, 0.712 (0.439 to 0.861) | 7, 0.809 (0.545 to 0.991) |
-| start error at 800 and 600 MHz (ps) | 10% of the period | -124.9, 136.5 | -112.9, -166.3 | -124.7, -166.4 |
-| late-charge shares g0 to g5 at lock, 800 MHz | | 0.051, 0.562, 0.272, 0.085, 0.024, 0.007 | 0.015, 0.422, 0.352, 0.143, 0.050, 0.017 | 0.131, 0.616, 0.197, 0.045, 0.010, 0.001 |
-| late-charge shares g0 to g5 at lock, 600 MHz | | 0.164, 0.615, 0.177, 0.032, 0.008, 0.004 | 0.055, 0.574, 0.269, 0.075, 0.019, 0.007 | 0.308, 0.572, 0.106, 0.001, 0.009, 0.004 |
+| static phase error at 800 MHz, nominal loop plus worst detector offset of 16 seeds (ps) | at most 25 (stretch 10) | 17.61 (2.99 + 14.62) | 20.96 (4.71 + 16.25) | 17.14 (0.39 + 16.75) |
+| deterministic jitter of `tx_clk`, code 32 (ps pp) | at most 10 | 0.04 | 0.03 | 0.06 |
+| power of every analog block in lock at 800 MHz (mW) | at most 18 at tt | 16.38 | 13.29 | 19.88 |
+| band, `vctl` at lock and the window `vlo` to `vhi` at 800 MHz (V) | inside the window | 3, 0.801 (0.478 to 0.917) | 1, 0.750 (0.430 to 0.854) | 7, 0.828 (0.543 to 0.991) |
+| start error at 800 and 600 MHz (ps) | 10% of the period | -125.0, -166.5 | -124.5, -166.4 | -124.5, -165.7 |
+| late-charge shares g0 to g5 at lock, 800 MHz | | 0.044, 0.561, 0.276, 0.087, 0.025, 0.007 | 0.014, 0.421, 0.353, 0.143, 0.051, 0.017 | 0.126, 0.618, 0.198, 0.046, 0.010, 0.002 |
+| late-charge shares g0 to g5 at lock, 600 MHz | | 0.159, 0.619, 0.177, 0.036, 0.007, 0.002 | 0.050, 0.576, 0.272, 0.076, 0.019, 0.007 | 0.296, 0.584, 0.097, 0.017, 0.004, 0.002 |
 | pump's linear span at 800 and 600 MHz (ps) | | 60, 60 | 60, 60 | 25, 60 |
-| loop gain at 800 and 600 MHz | plan: 0.05 up to the gain of 40 MHz | 0.116, 0.110 | 0.055, 0.081 | 0.104, 0.207 |
-| decay ratio a cycle at 800 and 600 MHz (waveform's own) | | 0.851 (0.834), 0.871 (0.878) | 0.938 (0.928), 0.907 (0.899) | 0.878 (0.874), 0.717 (0.698) |
-| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 19.8, 12.9 | 8.1, 9.2 | 16.3, 28.1 |
+| loop gain at 800 and 600 MHz | plan: 0.05 up to the gain of 40 MHz | 0.098, 0.094 | 0.053, 0.071 | 0.102, 0.192 |
+| decay ratio a cycle at 800 and 600 MHz (waveform's own) | | 0.880 (0.865), 0.893 (0.882) | 0.940 (0.931), 0.919 (0.911) | 0.881 (0.877), 0.747 (0.735) |
+| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 15.9, 10.7 | 7.8, 8.0 | 15.9, 25.6 |
 | overshoot at 800 and 600 MHz (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 |
-| settling time at 800 MHz, transistors and model (ns) | | 26.84, 27.94 | 54.52, 56.89 | 35.20, 36.03 |
-| model against transistors on the settling time at 800 MHz (%) | at most 20 | 4.1 | 4.3 | 2.4 |
+| settling time at 800 MHz, transistors and model (ns) | | 31.77, 33.02 | 58.36, 60.20 | 35.48, 36.81 |
+| model against transistors on the settling time at 800 MHz (%) | at most 20 | 3.9 | 3.1 | 3.8 |
 | model's first error against the transistors' at 800 MHz (% of the step) | project row: at most 5 | 1.0 | 0.2 | 1.1 |
 
-At tt and 600 MHz the first crossing pair still comes from the line's start from its operating point (60.3 ps, then 136.5 ps while `vctl` falls from the preset), so the loop's own cycles start one cycle later. The model's settling and first error come from the model of this release, which lets the line see each cycle's charge in the late-charge shares (`signoff sim signoff/aarphi.toml loop --corner C --at fin=800e6`, commit 9415bbd at tt and f90d4e9 at ss and ff). Those runs gave the same transistor figures as the table, and CI of commit 53ce5e8 gave every figure of the table again, at every corner and both frequencies. With every cycle's charge on `vctl` before the next sample, the model had settled 6 to 12% more slowly than the transistors.
+Every loop now starts its own cycles at its first cycle, 10% of a period from lock, at 600 MHz too. The line gain at the cold slow end is no lower than before: at ss, -40 C, 1.71 V, high RC the lock points lie in the fast half of the window, where the swing clamp does not act, and the line's gain there follows the pfet's threshold (failure note on the line's gain at ss and -40 C). The crossings' loops are in the crossing record.
 
-At tt 700 MHz (`make loop FIN=700e6` with `SIM_WORKERS=1`, commit 14044f0, schematic) the loop locks in band 4 with a static error of 2.46 ps, a gain of 0.114, a decay of 0.860 a cycle (the waveform's own 0.868) and a bandwidth of 16.4 MHz, from a first own cycle 116.3 ps above lock, and `make loop` ends with a zero status. The worst detector offset of 16 seeds moves by about 5 ps when the mismatch draws fall on other devices, so the static error row at ss has less margin than its figure suggests (see the failure note on the band search and drift).
+On the circuits of commit 14044f0, at tt 700 MHz (`make loop FIN=700e6` with `SIM_WORKERS=1`, schematic), the loop locked in band 4 with a static error of 2.46 ps, a gain of 0.114, a decay of 0.860 a cycle (the waveform's own 0.868) and a bandwidth of 16.4 MHz, from a first own cycle 116.3 ps above lock, and `make loop` ends with a zero status. The worst detector offset of 16 seeds moves by about 5 ps when the mismatch draws fall on other devices, so the static error row at ss has less margin than its figure suggests (see the failure note on the band search and drift).
 
 ### Model and logic
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| highest loop bandwidth over the bands, 600 to 800 MHz, with the late charge (MHz) | at most 40 | 54.44 (pending) | 30.73 | 39.00 | `make model CORNER=C`, commit 45660f6 at tt and 44d818b at ss and ff, and the same in CI of commit 53ce5e8 |
-| loop gain over the same lock points | | 0.036 to 0.251 | 0.041 to 0.196 | 0.024 to 0.207 | same |
+| highest loop bandwidth over the bands, 600 to 800 MHz, with the late charge (MHz) | at most 40 | 45.16 (pending) | 25.77 | 34.74 | CI of commit ae52518 (bench `model`) |
+| loop gain over the same lock points | | 0.031 to 0.214 | 0.033 to 0.167 | 0.021 to 0.180 | same |
 | lock time from reset release, worst of 16 presets (us) | at most 4 | 2.84 | 2.84 | 2.84 | same |
 | false locks, presets that lock (of 16) | 0, 16 | 0, 16 | 0, 16 | 0, 16 | same |
-| largest line delay that a preset, band, frequency and temperature gives (of a period) | | 0.777 | 0.776 | 0.748 | the parameter files of the same runs, read at 16 presets from 0 V to VDD, every band and fitted temperature, 600 to 800 MHz in 10 MHz steps |
-| drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | 4, worst error 23.0 ps | 6 | 4, the two at 800 MHz lose lock | same |
-| logic cases, failures, unknown outputs after reset | | 25, 0, 0 | | | `make bringup` on a clean clone of commit 321f4ea |
+| largest line delay that a preset, band, frequency and temperature gives (of a period) | | 0.777 | 0.776 | 0.748 | the parameter files of `make model CORNER=C` at commits 45660f6 and 44d818b, on the stage before the swing clamp, read at 16 presets from 0 V to VDD, every band and fitted temperature, 600 to 800 MHz in 10 MHz steps; not read again |
+| drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | 4 | 5 | 5 | CI of commit ae52518 (bench `model`, the logic's model cases) |
+| logic cases, failures, unknown outputs after reset | | 25, 0, 0 | | | CI of commit ae52518 (bench `logic`), on the typical parameters refitted at that commit |
 
-The model lets the line see each cycle's pump charge in the late-charge shares and uses the pump and loop capacitance of each temperature. Both raise its bandwidth, and at tt the highest point, band 1 at 780 MHz searched at 125 C and locked at -40 C, misses the row (see the failure note on the model's bandwidth with late charge). Lock is judged on the unfolded delay, and at the corner's temperature the line table runs past `vhi` to where the line stops passing the clock. The line then still stays short of a period from every preset, so no preset can reach three half periods at 600 to 800 MHz.
+The model lets the line see each cycle's pump charge in the late-charge shares and uses the pump and loop capacitance of each temperature. Both raise its bandwidth, and at tt the highest point, band 2 at 800 MHz searched at 125 C and locked at -40 C with a gain of 0.208, misses the row (see the failure note on the model's bandwidth with late charge). Lock is judged on the unfolded delay, and at the corner's temperature the line table runs past `vhi` to where the line stops passing the clock. The line then still stays short of a period from every preset, so no preset can reach three half periods at 600 to 800 MHz.
 
 ### Blocks
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| highest frequency of the fastest band at the probe voltage, with an 80 ps skew, ss (MHz) | at least 800 | 829.9 | `signoff sim signoff/aarphi.toml line --corner ss`, commit 20f3547 |
-| lowest frequency of the slowest band, ss (MHz) | at most 600 | 278.5 | same |
-| pump gain in band 0 and band 7 over band 0, ss (mV a cycle per ps) | | 0.1492, 0.585 | `signoff sim signoff/aarphi.toml pump --corner ss`, commit 6b0dc61, whose gain runs are now in `pump_response` |
-| pump compliance window, ss (V) | VDD - 1.4 to VDD - 0.8 V | 0.27 to 1.15 | `signoff sim signoff/aarphi.toml pump --corner ss,ff -j 2`, commit b41315f, and the same at commit 6b0dc61 |
-| window monitor thresholds inside `vlo` and `vhi`, ss (mV) | 0 to 40 | 22.5, 17.5 | same |
-| converter duty cycle at 800 MHz, ss (%) | 45 to 55 | 49.41 | `signoff sim signoff/aarphi.toml c2c --corner ss`, commit cd04af1 |
-| sampler's remaining clock delay, tt, ss and ff (ps) | at most 50 | 25.1, 51.5 (late, and the sign wrong at 600 MHz; pending at ss), 10.2 | `.ci/run` on a clean clone of commit c1720c0, the sampler loaded by the paired pump |
-| converter duty cycle at 800 MHz, ff (%) | 45 to 55 | 49.32 | `signoff sim signoff/aarphi.toml c2c --corner ff`, commit 4bdd9da |
-| added timing ripple at the 180 degree tap, ss (ps pp) | at most 5 | 0.52 | `signoff sim signoff/aarphi.toml ripple --corner ss`, commit 4bdd9da |
-| adjacent phase spacing under mismatch, worst of 16 (ps) | at most 10 | 30.57 | `.ci/run` on a clean clone of commit 41a190d; pending |
+| highest frequency of the fastest band at the probe voltage, with an 80 ps skew, ss (MHz) | at least 800 (plan: about 1000 before the layout) | 1023.3 | CI of commit ae52518 (bench `line`) |
+| lowest frequency of the slowest band, ff (MHz) | at most 600 | 561.0 | same |
+| band span, ss (slowest band at `vhi` over the fastest at `vlo`) | project row: at least 3.1 | 4.451 | same |
+| smallest overlap of adjacent bands, ss (%) | at least 10 | 28.7 | same |
+| smallest Vds - Vdsat of the devices that must stay saturated, tt, ss and ff (mV) | project row: at least 50 | 65.2, 56.9, 57.2 | CI of commit ae52518 (bench `headroom`) |
+| pump gain in band 0 and band 7 over band 0, ss (mV a cycle per ps) | | 0.1492, 0.585 | `signoff sim signoff/aarphi.toml pump --corner ss`, commit 6b0dc61, whose gain runs are now in `pump_response`; not run again on the circuits of this release |
+| pump compliance window, ss (V) | VDD - 1.4 to VDD - 0.8 V | 0.27 to 1.15 | `signoff sim signoff/aarphi.toml pump --corner tt,ss,ff -j 3`, commit 32d5138 |
+| window monitor thresholds inside `vlo` and `vhi`, ss (mV) | 0 to 40 | 12.3, 12.6 | CI of commit ae52518 (bench `pump`) |
+| converter duty cycle at 800 MHz, ss and ff (%) | 45 to 55 | 49.62, 49.26 | CI of commit ae52518 (bench `c2c`) |
+| sampler's remaining clock delay, tt, ss and ff (ps) | project row: at most 50 | 5.5, 23.4, 13.8, with the right sign at every corner | CI of commit ae52518 (bench `sampler`) |
+| added timing ripple at the 180 degree tap, ss (ps pp) | at most 5 | 0.60 | CI of commit ae52518 (bench `ripple`) |
+| adjacent phase spacing under mismatch, worst of 16 (ps) | at most 10 | 27.0, 9 of 16 over (pending) | CI of commit ae52518 (bench `mismatch`) |
 
 The runs at the crossings of the ranges have their own record, Crossings, in the doc folder.
 
@@ -144,27 +146,30 @@ Every run appends the processor time of its bench script, and of the simulations
 
 ### Processor time of each bench
 
-CI of commit 53ce5e8, on a clean clone with an empty HOME and nothing else running, took 37.0 minutes on 8 cores and 232.9 CPU-minutes (user 231.2, system 1.7). The spec check took 2085 s and the faults check 85 s. The table comes from `make cpu-time` on that run's `build/signoff/aarphi`, which sums the processor time of each bench script and the simulations that it started (schematic).
+CI of commit ae52518, on a clean clone with an empty HOME and nothing else running, took 27.0 minutes on 8 cores and 182.8 CPU-minutes (user 181.4, system 1.4). The spec check took 1502 s and the faults check 87 s. The table comes from `make cpu-time` on that run's `build/signoff/aarphi`, which sums the processor time of each bench script and the simulations that it started (schematic).
 
 | Bench | Runs in CI | CPU minutes a run at tt, ss, ff | CPU minutes in CI | Share |
 |---|---|---|---|---|
-| loop at 800 MHz | 3 | 19.5, 18.3, 19.9 | 57.7 | 25 % |
-| loop at 600 MHz | 3 | 12.6, 12.1, 13.4 | 38.1 | 16 % |
-| model | 3 | 13.7, 10.3, 11.2 | 35.2 | 15 % |
-| sampler | 3 | 10.6, 10.0, 10.3 | 30.9 | 13 % |
-| pi | 3 | 6.5, 6.2, 7.1 | 19.8 | 9 % |
-| mismatch | 16 samples at tt | 0.7 to 1.2 a sample | 14.9 | 6 % |
-| line | 3 | 3.6, 3.8, 4.3 | 11.6 | 5 % |
-| detector | 3 | 2.2, 2.0, 2.1 | 6.4 | 3 % |
-| pump, with the pump fault's 3 runs | 6 | 1.1, 1.1, 0.9 | 5.5 | 2 % |
-| c2c | 3 | 1.7, 1.9, 1.6 | 5.1 | 2 % |
-| ripple | 1 at ss | 2.3 | 2.3 | 1 % |
-| logic, with the logic fault's run | 2 | 1.2 | 2.1 | 1 % |
-| divider at 600 and 800 MHz, with the divider fault's 6 runs | 12 | 0.1 to 0.2 | 1.9 | 1 % |
+| loop at 800 MHz | 3 | 14.9, 14.0, 15.4 | 44.3 | 24 % |
+| loop at 600 MHz | 3 | 9.6, 9.1, 10.4 | 29.1 | 16 % |
+| model | 3 | 9.2, 7.2, 7.5 | 24.0 | 13 % |
+| sampler | 3 | 7.3, 7.0, 8.0 | 22.3 | 12 % |
+| pi | 3 | 5.4, 5.3, 5.4 | 16.2 | 9 % |
+| mismatch | 16 samples at tt | 0.7 to 1.1 a sample | 12.6 | 7 % |
+| line | 3 | 3.3, 3.2, 3.4 | 9.9 | 5 % |
+| detector | 3 | 1.9, 1.8, 2.2 | 5.9 | 3 % |
+| pump, with the pump fault's 3 runs | 6 | 1.2, 0.9, 0.9 | 5.7 | 3 % |
+| c2c | 3 | 1.2, 1.4, 1.4 | 3.9 | 2 % |
+| headroom, with the headroom fault's 3 runs | 6 | 0.4, 0.4, 0.4 | 2.4 | 1 % |
+| divider at 600 and 800 MHz, with the divider fault's 6 runs | 12 | 0.2 | 2.0 | 1 % |
+| ripple | 1 at ss | 1.8 | 1.8 | 1 % |
+| logic, with the logic fault's run | 2 | 0.7 | 1.6 | 1 % |
 
 The line, pump and divider benches run only the decks that their rows read. Before that cut one run at tt took 6.30, 14.98 and 0.66 to 0.75 CPU-minutes, against 4.16, 1.27 and 0.20 after it (`/usr/bin/time` around `SIM_WORKERS=1 signoff sim signoff/aarphi.toml BENCH --corner tt`, the benches of commits 6b0dc61 and b41315f, on a shared machine where the same deck varied by about a quarter). Every row's figure of a cut bench is the same at tt, ss and ff as before the cut, to the digits printed. The figures that no row reads moved to the benches `line_trim`, `pump_response` and `divider_margin` (`make line-trim`, `make pump-response`, `make divider-margin`), which signoff does not run.
 
 The planted circuit fault that moves the model's row is the pump's tails drawn as whole reference devices. It moves the model's loop bandwidth at tt from 28.31 to 14.78 MHz (`signoff sim signoff/aarphi.toml model --corner tt` without and with the patch, the model bench and circuits of commit 6b0dc61), and the pump bench's compliance row catches it at ss (window 0.47 to 0.87 V), so the fault reruns the pump bench, not the model bench. The loop-capacitor slip that it replaced was caught by no short bench: with it the ripple row at ss read 0.81 ps against 0.52 ps.
+
+The planted bias fault draws the tap buffer's tail with the line stage's fourteen reference devices in place of four, which takes the tap buffer's smallest margin from 222.5 to -201.4 mV at tt (`signoff sim signoff/aarphi.toml headroom --corner tt` without and with the patch, commit a65dcc6), and the faults check of CI of commit ae52518 found it through row `headroom`.
 
 The longest runs start last, because signoff starts runs in the order of the rows and the project's own rows, which alone ask for the sampler, the closed loop at 600 MHz, the converter and the pump, come after the specification's limits file. In CI of commit 53ce5e8 the closed loops at 600 MHz ended the spec check nearly 7 minutes after every other run had ended.
 

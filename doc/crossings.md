@@ -9,9 +9,35 @@ The sign-off corners pair slow transistors with a hot die, high passives and a l
 | `ff_rc_high` | ff | 1.89 V | -40 C | high |
 | `ss_rc_low` | ss | 1.71 V | 125 C | low |
 
+## This release
+
+The circuits of commit ae52518 (the repaired bias core, the stage with its swing clamp and larger band steps, the clamp buffer, the converter, the window monitor and the interpolator) were run at the crossings with `signoff sim build/crossings/crossings.toml headroom line --corner ss_cold,ff_hot_low,ff_rc_high,ss_rc_low -j 3` and with the loop at `ss_cold` and `ff_hot_low` at 800 and 600 MHz (`--at fin=F -j 2`), on a clean clone of that commit with `SIM_WORKERS=1`. The other block benches and the other two crossings' loops were not run again, and their figures below come from the older circuits. Figures that miss a limit or the plan are in bold.
+
+| Figure | Limit | `ss_cold` | `ff_hot_low` | `ff_rc_high` | `ss_rc_low` |
+|---|---|---|---|---|---|
+| lowest frequency of the slowest band (MHz) | at most 600 | 276.5 | 531.5 | 400.5 | 448.7 |
+| highest frequency of the fastest band at the probe voltage (MHz) | at least 800 | 1272.5 | 1287.2 | 1481.7 | 1221.6 |
+| smallest overlap of adjacent bands (%) | at least 10 | 73.9 | 18.6 | 45.4 | 26.9 |
+| band span | project row: at least 3.1 | 6.388 | 3.240 | 5.282 | 3.612 |
+| smallest tuning ratio of a band | plan: 1.5 | 2.108 | **1.373** | 1.767 | **1.466** |
+| smallest Vds - Vdsat over every block (mV) | project row: at least 50 | 56.9 | 57.2 | 66.5 | **6.3** |
+| locked at 800 and 600 MHz | 1 | 1, 1 | **0**, 1 | | |
+| loop gain at 800 and 600 MHz | plan: 0.05 up to the gain of 40 MHz | 0.169, 0.154 | **0.0495**, **0.0446** | | |
+| decay ratio a cycle at 800 and 600 MHz (waveform's own) | | 0.679 (0.686), 0.803 (0.792) | 0.946 (0.940), 0.953 (0.945) | | |
+| bandwidth at 800 and 600 MHz (MHz) | at most 40 | 33.9, 19.8 | 7.1, 4.6 | | |
+| overshoot at 800 and 600 MHz (%) | at most 5 | 0, 0 | 0, 0 | | |
+| static error at 800 MHz, nominal plus worst offset (ps) | | 24.85 (5.82 + 19.02) | 19.37 (1.12 + 18.25) | | |
+| model against transistors on the settling at 800 MHz (%) | at most 20 | 14.9 | | | |
+
+At `ss_cold` the dominant roots at 800 MHz are real (0.674 and 0.641), just short of a complex pair, and at 600 MHz the loop gain fell from 0.221 to 0.154, so the loop there no longer sits at the edge of ringing. The line's gain at the cold lock points did not fall, because they lie in the fast half of the window where the swing clamp does not act (failure note on the line's gain at ss and -40 C). The lower gains come from the sampler's and the pump's gain, which fell by 6 and 4% with the repaired converter.
+
+At `ff_hot_low` and 800 MHz the bench's band rule picked band 3, which reaches only 615.8 ps at `vhi`, and the loop ended at a `vctl` of 0.911 V, above `vhi` (failure note on the band gap at the hot fast corner). The model's settling figure needs a lock inside the window and was not given there. At `ss_rc_low` the headroom bench found the bias core's follower, the pump's sink cascode, the tap buffer's tail and the interpolator's tails under 50 mV at 1.71 V and -40 C with the low resistors (6.3 to 12 mV), and the stage's switch pair at 8.8 mV at 125 C with `vctl` at `vhi`. These stand in `signoff/pending` under the crossings.
+
+## Earlier circuits
+
 The run below was made at commit 4bdd9da, with the circuits of this release. The block benches ran as `signoff sim build/crossings/crossings.toml line pi detector divider sampler pump c2c --corner ss_cold,ff_hot_low,ff_rc_high,ss_rc_low -j 6 --out build/crossings/blocks`, and the closed loop as `signoff sim build/crossings/crossings.toml loop --corner ss_cold,ff_hot_low,ff_rc_high,ss_rc_low --at fin=600e6,800e6 -j 8 --out build/crossings/loop`, which are the two steps of `make crossings`. Both ran side by side on one 8-core machine, so the blocks ran under a heavy load. Figures that miss a limit are in bold.
 
-## Blocks
+### Blocks
 
 | Figure | Limit | `ss_cold` | `ff_hot_low` | `ff_rc_high` | `ss_rc_low` |
 |---|---|---|---|---|---|
@@ -33,7 +59,7 @@ The pump bench at `ss_cold`, `ff_hot_low` and `ff_rc_high` stopped at the 30-min
 
 The converter was rerun at `ss_cold` and `ff_hot_low` after its loads were widened (`signoff sim build/crossings.toml c2c --corner C`, where `build/crossings.toml` is the configuration with the crossing corners, circuits of commit 838d84b, schematic). Its duty cycle now reads 53.24% at `ss_cold` and 48.75% at `ff_hot_low`, both within the row. The failure note on the converter's duty cycle gives the cause.
 
-## Closed loop
+### Closed loop
 
 The closed loops were run at commit 14044f0 as `SIM_WORKERS=1 signoff sim build/crossings/crossings.toml loop --corner ss_cold,ff_hot_low,ff_rc_high,ss_rc_low --at fin=F -j J --out build/crossings/loopF`, at 800 MHz with `-j 1` and at 600 MHz with `-j 2`, which is the loop step of `make crossings` split by frequency to stay within three cores. Every figure is from the schematic, except the model's settling, which comes from the model fitted in the same run. The start, the gain, the decay ratio and the bandwidth are taken as in the README's closed-loop table, with the late-charge shares of each crossing's own pump levels. Figures that miss a limit are in bold.
 
