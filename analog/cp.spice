@@ -127,7 +127,7 @@ xbufnb fb vbf vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 mult=2 m=2 ad=4.64 as=4.6
 
 * cascode gates
 * Each gate sits a resistor drop beyond a diode at the cascode's own current density, which puts
-* about 0.19 V across the fold sources and 0.33 V across the top mirror.
+* about 0.13 V across the fold sources and 0.33 V across the top mirror at tt.
 xbufpc vcb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58   ; matches xbufdiode
 xbufcd vcb vcb rcb vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.6 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; matches xbufca
 xbufrc rcb vss vss sky130_fd_pr__res_high_po w=0.35 l=9.5   ; about 10 kohm, low enough that xbufcb stays saturated with copy at vlo
