@@ -167,8 +167,8 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
    * - DR-31
      - Phase spacing is 30.57 ps worst of 16 against 10, because load offsets move each stage's duty cycle, the moves add along the line, and the detector nulls one crossing of tap 4.
      - high
-     - Planned: each stage holds its duty cycle by a slow offset cancellation, untrimmed, while the detector keeps nulling the falling crossing of tap 4. The first design (100 kohm averaging, a 16/2.5 um sense pair integrating on 0.25 pF, a 3/0.5 um correction pair on 16 uA, about 95 ns) met the row, but its start from a static operating point disturbed the closed loop's settling, and it was taken out again. The mismatch bench now prints each tap's duty cycle beside the eight spacings.
-     - Attempt 1: 3.99 ps worst of 16 on the stage of commit 6004210 (``signoff sim signoff/aarphi.toml mismatch --samples 16``, commit f05c764) and 7.10 ps worst of 15 on the repaired stage (commit eea16e1), with 3.13 and 5.96 ps at ss and ff over 4 samples. With it the loop overshot by 6.6% at ``ss_cold`` and found no gain at ff and 600 MHz (commit eea16e1, failure note on the canceller's start in the closed loop). Without it the row reads 27.0 ps worst of 16, 9 samples over 10 ps (CI of commit ae52518), and stands in ``signoff/pending``.
+     - Planned: each stage holds its duty cycle by a slow offset cancellation, untrimmed, while the detector keeps nulling the falling crossing of tap 4. The first design (100 kohm averaging, a 16/2.5 um sense pair integrating on 0.25 pF, a 3/0.5 um correction pair on 16 uA, about 95 ns) met the row, but it left a slow tail in the closed loop's settling, and it was taken out again. The second attempt started the loop's reference balanced, and the tail stayed: a delay slew moves every tap's duty cycle, and the cancellers integrate it. The third nulled each stage's own share, and missed the row as the residuals added along the line. Not fixed in this release; the mismatch bench prints each tap's duty cycle beside the eight spacings.
+     - Attempt 1: 3.99 ps worst of 16 on the stage of commit 6004210 (``signoff sim signoff/aarphi.toml mismatch --samples 16``, commit f05c764) and 7.10 ps worst of 15 on the repaired stage (commit eea16e1), with 3.13 and 5.96 ps at ss and ff over 4 samples. With it the loop overshot by 6.6% at ``ss_cold`` and found no gain at ff and 600 MHz (commit eea16e1, failure note on the canceller's start in the closed loop). Attempt 2 (the first canceller with the loop's reference started balanced): overshoot 7.2% and model error 36.6% at ``ss_cold``, 800 MHz, and a gain fitted on the tail at ff and 600 MHz (``signoff sim signoff/aarphi.toml loop``, all corners at 600 and 800 MHz, and the crossing configuration's loop, on commit 6d5111d with the change applied). Attempt 3 (each stage nulls its own share): 11.15 ps worst of 16, 2 samples over 10 ps (``signoff sim signoff/aarphi.toml mismatch --samples 16``, same commit with that change applied), and the loop found no bandwidth at ff and 600 MHz. Without a canceller the row reads 27.0 ps worst of 16, 9 samples over 10 ps (CI of commit ae52518), and stands in ``signoff/pending`` after the three attempts (failure notes on the canceller's start in the closed loop and on the canceller that nulls its own stage's share).
    * - DR-32
      - With ``PCLK_FREQ`` at 16 (an APB clock near 1 MHz) calibration at 600 and 850 MHz never ends, because the window of ``PCLK_FREQ`` / 8 APB cycles is shorter than the range compare and each window restarts it. The driver accepts 1 MHz, where the field's rounding alone (3.1%) takes the whole 3% guard.
      - high

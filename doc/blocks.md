@@ -99,7 +99,7 @@ The line supply current is that of the six stages and five tap buffers, and the 
 
 ## Phase spacing under mismatch
 
-The stage holds no duty cycle of its own in this release, so the load mismatch of each stage still moves the duty cycle along the line, and row `phase_spacing` stands in `signoff/pending`. A slow offset cancellation in each stage met the row in the mismatch bench and was taken out again, because its start in the closed loop bench disturbed the loop's settling. Its design, its figures and the reason are in the failure note on the canceller's start in the closed loop.
+The stage holds no duty cycle of its own in this release, so the load mismatch of each stage still moves the duty cycle along the line, and row `phase_spacing` stands in `signoff/pending`. Three attempts at a slow offset cancellation in each stage are recorded. A canceller that nulls each stage's output met the row in the mismatch bench, but every lock transient's delay slew moves the taps' duty cycles, the cancellers integrate it, and the loop's settling took a slow tail of several picoseconds, whether the bench started the reference balanced or not. A canceller that nulls only each stage's own share missed the row, because its residuals add along the line. The designs, their figures and the reasons are in the failure notes on the canceller's start in the closed loop and on the canceller that nulls its own stage's share.
 
 The mismatch bench (`bench/mismatch.tcl`) trims each sample's line to the detector's null at 800 MHz and prints the eight adjacent spacings and the duty cycle of taps 0 to 4. To run it at the other corners, you give the corner:
 

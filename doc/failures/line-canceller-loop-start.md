@@ -17,7 +17,23 @@ At ff and 600 MHz the error passed lock by 9.0 ps, swung back to -3.2 ps and was
 
 ## Fix
 
-Not made in this release. The canceller was taken out of `dl_stage` again, and `phase_spacing` stands in `signoff/pending`. Two ways are open: a loop bench that starts the cancellers from their settled state at the preset (a settling run of the line alone at the preset, whose canceller nodes start the loop, as the mismatch bench of commit f05c764 did), or a reference that starts balanced with a first pulse of a quarter period, which leaves every stage's integrator without a kick.
+Not made. After the first attempt the canceller was taken out of `dl_stage` again, and `phase_spacing` stands in `signoff/pending`. The second attempt, below, started the reference balanced, and showed that the start was not the cause. A loop bench that starts the cancellers from their settled state would not help either, because the nominal loop has no mismatch and its cancellers settle where they start. The third attempt, a canceller that nulls only its own stage's share, is in the failure note on the canceller that nulls its own stage's share.
+
+## Attempt 2: a balanced start of the reference
+
+The second attempt put the canceller of commit eea16e1 back into `dl_stage` and started the loop bench's reference balanced: `outp - outn` at zero through the operating point, a first high phase of a quarter period, and the usual square wave after it (`ref_source_balanced` in the bench's reference source). A square wave started in the middle of its high phase has a running mean that swings about zero from the first edge, so no stage's averaging node takes a kick at the start. The runs were `signoff sim signoff/aarphi.toml loop --corner tt,ss,ff --at fin=600e6,800e6` and the crossing configuration's loop at `ss_cold`, 800 MHz, on commit 6d5111d with the canceller's commits restored (`git revert` of ae52518) and the balanced start, schematic:
+
+| Corner and frequency | Overshoot (%) | Loop gain | Bandwidth (MHz) | Model against transistors (%) |
+|---|---|---|---|---|
+| tt, 800 MHz | 2.8 | 0.115 | 19.5 | 15.3 |
+| tt, 600 MHz | 1.2 | 0.144 | 18.4 | |
+| ss, 800 MHz | 0.7 | 0.058 | 8.7 | 11.8 |
+| ss, 600 MHz | 0.9 | 0.103 | 12.6 | |
+| ff, 800 MHz | 1.7 | 0.148 | 26.1 | 13.0 |
+| ff, 600 MHz | 5.0 | 0.0115 (fitted on the tail) | 1.1 | |
+| `ss_cold`, 800 MHz (crossing configuration) | 7.2 | no figure | no figure | 36.6 |
+
+The tail stayed: at ff and 600 MHz the error passed lock by 7.7 ps, swung to -3.3 ps and settled over about 100 cycles, and at `ss_cold` it passed lock by 7.8 ps. So the kick at the start was not the cause. A scratch run of the line alone at tt, band 3, 800 MHz, with the balanced reference and `vctl` ramped from the loop's preset (0.557 V) to its lock point (0.791 V) over 25 cycles and then held, shows the mechanism. While the delay grows, each tap's high phase is longer than its low phase by the delay added in half a period: tap 4's duty cycle moves by -2.7 ps during the ramp, without a canceller as with one. Without a canceller it returns at once when the ramp ends. With one, every canceller has integrated that error, and each stage's canceller sees the sum of the errors of all the stages before it, so the corrections add along the line. Tap 4's falling edge less its rising edge then stood 2.3 ps off after the ramp and took about 100 cycles to return, and the loop, which holds the falling edge of tap 4, carries that move as the slow tail of its rising edge. The tail is the canceller's answer to a change of delay, which every lock transient makes. The bench's balanced start was taken out again with the canceller.
 
 ## The canceller as it was
 
