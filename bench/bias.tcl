@@ -59,19 +59,8 @@ if {$vbnPoint < 0.4 || $vbnPoint > $vdd - 0.5} {
     error "bias: the operating point's vbn of $vbnPoint V is not a live tail bias"
 }
 
-# measure the settling from the waveform
-set data [sim::wrdata [file join $dir bias_wave.txt]]
-set time [dict get $data time]
-set vbn [dict get $data v(vbn)]
-set start [drawn::settle_time $time $vbn $ramp $fraction $hold]
-set mine [expr {$start * 1e9}]
-set theirs [dict get $printed start_ns]
-puts stderr [format "bias: vbn settles within 1 %% %.1f ns after the ramp here, %.1f ns in the deck" $mine $theirs]
-if {abs($mine - $theirs) > 1.0} {
-    error [format "bias: start_ns is %.2f here and %.2f in the deck" $mine $theirs]
-}
-
 # check that the run ends at the operating point, not in a dead state
+set data [sim::wrdata [file join $dir bias_wave.txt]]
 set ends {}
 foreach name {vbn vlo vprobe vhi} point [list $vbnPoint $vloPoint $vprobePoint $vhiPoint] {
     set end [lindex [dict get $data v($name)] end]
@@ -84,6 +73,17 @@ foreach name {vbn vlo vprobe vhi} point [list $vbnPoint $vloPoint $vprobePoint $
 set supplyEnd [lindex [dict get $data v(vdd)] end]
 if {abs($supplyEnd - $vdd) > 1e-6} {
     error "bias: the supply ends at $supplyEnd V, not $vdd V"
+}
+
+# measure the settling from the waveform
+set time [dict get $data time]
+set vbn [dict get $data v(vbn)]
+set start [drawn::settle_time $time $vbn $ramp $fraction $hold]
+set mine [expr {$start * 1e9}]
+set theirs [dict get $printed start_ns]
+puts stderr [format "bias: vbn settles within 1 %% %.1f ns after the ramp here, %.1f ns in the deck" $mine $theirs]
+if {abs($mine - $theirs) > 1.0} {
+    error [format "bias: start_ns is %.2f here and %.2f in the deck" $mine $theirs]
 }
 
 # print the figures

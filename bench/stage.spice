@@ -58,9 +58,14 @@ cw_p inp vss 10f   ; tap wire of analog/top/dl_line.spice
 cw_n inn vss 10f
 .ends
 
-* reference into a driver stage
+* reference into two driver stages
+* Driven straight from the source, the driver passes on edges that are not yet a stage's own,
+* and the stage under test read 1.7 ps slower than a stage inside the line at tt. A second
+* driver, as tap 1 to tap 2 of the line sees it, brings that within 0.7 ps.
 xsource ref_p ref_n vdd ref_source fin={fin} swing=0.4 edge=60p duty=0.5 delay=0
-xdrive ref_p ref_n in_p in_n vctl band0 band1 band2 vbn vdd 0 dl_stage
+xfirst ref_p ref_n first_p first_n vctl band0 band1 band2 vbn vdd 0 dl_stage
+xload_first first_p first_n vbn vdd 0 tap_load
+xdrive first_p first_n in_p in_n vctl band0 band1 band2 vbn vdd 0 dl_stage
 xload_in in_p in_n vbn vdd 0 tap_load
 
 * stage under test, loaded by the next stage and its tap

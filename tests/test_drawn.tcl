@@ -105,12 +105,12 @@ test stage-delays-count {a count that is not a whole number fails} -body {
     drawn::stage_delays $time $input $output 0 2.5
 } -returnCodes error -match glob -result {*whole number*}
 
-# a stage bench waveform, 800 MHz from 10 to 12 ns of a tt run, whose deck read 82.00 ps
+# a stage bench waveform, 800 MHz from 10 to 12 ns of a tt run, whose deck read 80.93 ps
 test stage-delays-bench {a wrdata file of the stage bench gives the deck's delay} -body {
     set data [sim::wrdata [file join $cases stage_fast_wave.txt]]
     set delays [drawn::stage_delays [dict get $data time] [dict get $data din] [dict get $data dout] 10e-9 2]
     format %.2f [expr {[measure::mean $delays] * 1e12}]
-} -result 82.00
+} -result 80.93
 
 # make an exponential settling after a start
 proc settling {start tau final from stop step} {
