@@ -9,10 +9,10 @@ set settle 8
 set cycles 6
 set steps 200
 
-# Take the tail reference current of each corner from dl_bias.
-# These are the drain currents of xref at the operating point of the dl_bias schematic of commit
-# 39dd376 at the corner's process, supply and temperature, read with a scratch op run. The bench
-# must be given the corner's own figure again when dl_bias changes its tail current.
+# set the tail reference current of each corner
+# Each is the drain current of xref in the operating point of the dl_bias schematic of commit
+# 39dd376 at the corner's process, supply and temperature, read in a scratch op run. Read them
+# again whenever dl_bias changes its tail current, because this bench does not simulate it.
 set referenceCurrents [dict create tt 101.9e-6 ss 86.21e-6 ff 117.8e-6]
 
 # read the corner
@@ -47,27 +47,30 @@ foreach point {fast slow} frequency {800e6 600e6} {
     }
     set data [sim::wrdata [file join $dir ${point}_wave.txt]]
     set time [dict get $data time]
-    set delays [drawn::stage_delays $time [dict get $data din] [dict get $data dout] \
+    set pairs [drawn::stage_delays $time [dict get $data din] [dict get $data dout] \
         [expr {$settle / $frequency}] [expr {2 * $cycles}]]
-    set mean [expr {[measure::mean $delays] * 1e12}]
+    set mean [expr {[measure::mean [lmap pair $pairs {lindex $pair 1}]] * 1e12}]
     if {abs($mean - [dict get $printed $name]) > 0.1} {
         error [format "stage: %s is %.3f ps here and %.3f ps in the deck" $name $mean [dict get $printed $name]]
     }
 
     # split the edges and check that the cycles have settled
-    set rises {}
-    set falls {}
-    foreach {rise fall} $delays {
-        lappend rises $rise
-        lappend falls $fall
+    set split [dict create rise {} fall {}]
+    foreach pair $pairs {
+        dict lappend split {*}$pair
     }
-    set drift [expr {max(abs([lindex $rises end] - [lindex $rises 0]), abs([lindex $falls end] - [lindex $falls 0])) * 1e12}]
+    set drift 0.0
+    foreach edge {rise fall} {
+        set values [dict get $split $edge]
+        set drift [expr {max($drift, abs([lindex $values end] - [lindex $values 0]) * 1e12)}]
+        set $edge [expr {[measure::mean $values] * 1e12}]
+    }
     puts stderr [format "stage: %s point, delay %.2f ps (rise %.2f, fall %.2f), first to last kept cycle %.3f ps" \
-        $point $mean [expr {[measure::mean $rises] * 1e12}] [expr {[measure::mean $falls] * 1e12}] $drift]
+        $point $mean $rise $fall $drift]
     if {$drift > 0.01 * $mean} {
         error [format "stage: the %s point still moves by %.3f ps over its kept cycles" $point $drift]
     }
-    dict set results $point [list $mean [expr {[measure::mean $rises] * 1e12}] [expr {[measure::mean $falls] * 1e12}]]
+    dict set results $point [list $mean $rise $fall]
 }
 
 # print the figures

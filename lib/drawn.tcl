@@ -5,7 +5,8 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval drawn {}
 
 # delay from each differential crossing of a stage's input to the same crossing of its output
-# Edges before start are left out, and the next count input edges are paired. An output edge
+# Edges before start are left out, and the next count input edges are paired, each given as its
+# direction and its delay. An output edge
 # of the other direction, or none before the next input edge, means the stage did not pass
 # that edge, and fails.
 proc drawn::stage_delays {time input output start count} {
@@ -59,7 +60,7 @@ proc drawn::stage_delays {time input output start count} {
         if {[lindex $found 1] ne $edge} {
             error "drawn: the input $edge at [format %.4g $at] s is followed by an output [lindex $found 1]"
         }
-        lappend delays [expr {[lindex $found 0] - $at}]
+        lappend delays [list $edge [expr {[lindex $found 0] - $at}]]
     }
     return $delays
 }

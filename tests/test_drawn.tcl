@@ -62,22 +62,38 @@ set outFalls [edge_times [expr {0.24e-9 + $period / 2}] 6 $period]
 lassign [clock_wave $outRises $outFalls $stop $step] - output
 
 # stage delays
+# split the pairs into directions and delays
+proc directions {pairs} {
+    lmap pair $pairs {lindex $pair 0}
+}
+proc delays {pairs} {
+    lmap pair $pairs {lindex $pair 1}
+}
+
 test stage-delays-known {each settled edge gives its own delay, in time order, rising first} -body {
-    drawn::stage_delays $time $input $output [expr {2 * $period}] 4
+    delays [drawn::stage_delays $time $input $output [expr {2 * $period}] 4]
 } -match fs -result [list 100e-12 140e-12 100e-12 140e-12]
 
+test stage-delays-known-edges {each delay carries its edge} -body {
+    directions [drawn::stage_delays $time $input $output [expr {2 * $period}] 4]
+} -result {rise fall rise fall}
+
 test stage-delays-falling-first {a start between the edges begins with the falling edge} -body {
-    drawn::stage_delays $time $input $output [expr {2.2 * $period}] 4
+    delays [drawn::stage_delays $time $input $output [expr {2.2 * $period}] 4]
 } -match fs -result [list 140e-12 100e-12 140e-12 100e-12]
+
+test stage-delays-falling-first-edges {a falling first edge is named so} -body {
+    directions [drawn::stage_delays $time $input $output [expr {2.2 * $period}] 4]
+} -result {fall rise fall rise}
 
 test stage-delays-swapped-delays {the faster edge is found on either side} -body {
     lassign [clock_wave [edge_times 0.24e-9 6 $period] [edge_times [expr {0.2e-9 + $period / 2}] 6 $period] \
         $stop $step] - late
-    measure::mean [drawn::stage_delays $time $input $late [expr {2 * $period}] 4]
+    measure::mean [delays [drawn::stage_delays $time $input $late [expr {2 * $period}] 4]]
 } -match fs -result 120e-12
 
 test stage-delays-mean {the mean is exactly between the two edges, not twice either} -body {
-    expr {[measure::mean [drawn::stage_delays $time $input $output [expr {2 * $period}] 6]] * 1e12}
+    expr {[measure::mean [delays [drawn::stage_delays $time $input $output [expr {2 * $period}] 6]]] * 1e12}
 } -match micro -result 120.0
 
 test stage-delays-inverted {an inverted output fails} -body {
@@ -108,8 +124,8 @@ test stage-delays-count {a count that is not a whole number fails} -body {
 # a stage bench waveform, 800 MHz from 10 to 12 ns of a tt run, whose deck read 80.93 ps
 test stage-delays-bench {a wrdata file of the stage bench gives the deck's delay} -body {
     set data [sim::wrdata [file join $cases stage_fast_wave.txt]]
-    set delays [drawn::stage_delays [dict get $data time] [dict get $data din] [dict get $data dout] 10e-9 2]
-    format %.2f [expr {[measure::mean $delays] * 1e12}]
+    set pairs [drawn::stage_delays [dict get $data time] [dict get $data din] [dict get $data dout] 10e-9 2]
+    format %.2f [expr {[measure::mean [delays $pairs]] * 1e12}]
 } -result 80.93
 
 # make an exponential settling after a start
