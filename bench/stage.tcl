@@ -11,9 +11,10 @@ set steps 200
 
 # set the tail reference current of each corner
 # Each is the drain current of xref in the operating point of the dl_bias schematic of commit
-# 39dd376 at the corner's process, supply and temperature, read in a scratch op run. Read them
-# again whenever dl_bias changes its tail current, because this bench does not simulate it.
-set referenceCurrents [dict create tt 101.9e-6 ss 86.21e-6 ff 117.8e-6]
+# 39dd376 at the corner's process, supply and temperature, read in a scratch op run with the
+# settings that signoff gives ngspice. Read them again whenever dl_bias changes its tail
+# current, because this bench does not simulate it.
+set referenceCurrents [dict create tt 101.9e-6 ss 86.14e-6 ff 117.8e-6]
 
 # read the corner
 set corner [sim::corner]
