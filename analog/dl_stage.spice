@@ -50,8 +50,4 @@ xu2p sp2 band2 outp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xc2n outn sn2 sky130_fd_pr__cap_mim_m3_1 w=9.92 l=9.92   ; matches xc2p
 xs2n sn2 band2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; matches xs2p
 xu2n sn2 band2 outn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   ; as xu0p
-
-* output wires
-cw_outp outp vss 8f   ; about 80 um, of which about 35 um runs along the row of bank plates and the rest past the loads, clamp and pair
-cw_outn outn vss 8f   ; matches cw_outp
 .ends
