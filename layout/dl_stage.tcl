@@ -18,8 +18,8 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Draw a via tile with its metals grown by the given margin
 proc via {type x1 y1 x2 y2 {grow 0.06}} {
-    array set below {psc psd mcon li via1 m1 via2 m2 via3 m3}
-    array set above {psc li mcon m1 via1 m2 via2 m3 via3 m4}
+    array set below {psc psd pc poly mcon li via1 m1 via2 m2 via3 m3}
+    array set above {psc li pc li mcon m1 via1 m2 via2 m3 via3 m4}
     set xa [expr {min($x1, $x2)}]
     set xb [expr {max($x1, $x2)}]
     set ya [expr {min($y1, $y2)}]
@@ -33,7 +33,22 @@ proc via {type x1 y1 x2 y2 {grow 0.06}} {
 proc stack {x y} {
     via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] 0.06
     via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] 0.06
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect m3 [expr {$x - 0.22}] [expr {$y - 0.3}] [expr {$x + 0.22}] [expr {$y + 0.3}]
+}
+
+# Cut a column's m1 and li contacts back to the part that its via needs
+# Only drain columns are cut, so that the li left alone carries little current.
+proc trim {x keep1 keep2 full1 full2} {
+    foreach {ya yb} [list $full1 [expr {$keep1 - 0.06}] [expr {$keep2 + 0.06}] $full2] {
+        box values [g [expr {$x - 0.16}]]um [g $ya]um [g [expr {$x + 0.16}]]um [g $yb]um
+        erase m1
+    }
+    foreach {ya yb} [list [expr {$keep1 - 0.06}] $keep1 $keep2 [expr {$keep2 + 0.06}]] {
+        box values [g [expr {$x - 0.16}]]um [g $ya]um [g [expr {$x + 0.16}]]um [g $yb]um
+        erase mcon
+        rect li [expr {$x - 0.085}] $ya [expr {$x + 0.085}] $yb
+        rect m1 [expr {$x - 0.115}] $ya [expr {$x + 0.115}] $yb
+    }
 }
 
 # Make one device cell from the kit generator
@@ -157,6 +172,9 @@ for {set i 1} {$i < 17} {incr i} {
 }
 foreach x [list [expr {[px 1] - 0.515}] [expr {[px 16] + 0.515}]] {
     rect poly [expr {$x - 0.075}] [expr {$pbot - 0.13}] [expr {$x + 0.075}] [expr {$ptop + 0.13}]
+    rect poly [expr {$x - 0.165}] [expr {$pbot - 0.44}] [expr {$x + 0.165}] [expr {$pbot - 0.11}]
+    rect li [expr {$x < 0 ? -7.05 : $x - 0.165}] [expr {$pbot - 0.44}] [expr {$x < 0 ? $x + 0.165 : 7.05}] [expr {$pbot - 0.19}]
+    rect pc [expr {$x - 0.085}] [expr {$pbot - 0.36}] [expr {$x + 0.085}] [expr {$pbot - 0.19}]
 }
 foreach {a b} {1 2 7 10 15 16} { padjoin [px $a] [px $b] $ptop 1 0.165 }
 foreach {a b} {3 6 11 14} { padjoin [px $a] [px $b] $pbot -1 0.165 }
@@ -164,8 +182,9 @@ gatestrap [px 1] [px 16] $ptop 1 0.145
 gatestrap [px 3] [px 14] $pbot -1 0.145
 
 
-# Pair columns into three m2 bands
-set bands {tail {5.0 6.4} outp {6.9 8.3} outn {8.8 10.2}}
+# Pair columns into m2 bands
+# A tail band on either side of the two output bands gives each output the same neighbours.
+set bands {tail {5.0 5.9} outp {6.3 7.6} outn {8.0 9.3} tail2 {9.7 10.6}}
 set colnet {tail tail outn tail outp tail outp tail outn tail outn tail outp tail outp tail outn tail tail}
 for {set j 1} {$j <= 17} {incr j} {
     if {$j == 1} {
@@ -175,12 +194,16 @@ for {set j 1} {$j <= 17} {incr j} {
     } else {
         set x [expr {($j - 9) * $pp}]
     }
-    lassign [dict get $bands [lindex $colnet $j]] y1 y2
-    colvia $x [expr {$y1 + 0.05}] [expr {$y2 - 0.05}]
+    set net [lindex $colnet $j]
+    foreach band [expr {$net eq "tail" ? {tail tail2} : $net}] {
+        lassign [dict get $bands $band] y1 y2
+        colvia $x [expr {$y1 + 0.05}] [expr {$y2 - 0.05}]
+    }
 }
-rect m2 -4.35 5.0 4.35 6.4
-rect m2 -8.0 6.9 3.42 8.3
-rect m2 -3.42 8.8 8.0 10.2
+rect m2 -4.35 5.0 4.35 5.9
+rect m2 -8.0 6.3 3.42 7.6
+rect m2 -3.42 8.0 8.0 9.3
+rect m2 -4.35 9.7 4.35 10.6
 foreach x {-4.0 0 4.0} { rect m2 [expr {$x - 0.3}] 3.3 [expr {$x + 0.3}] 5.1 }
 
 # Ring around tail and pair, strapped in m1 along the bottom
@@ -231,12 +254,9 @@ rect m2 -0.3 [expr {$ly + 1.3}] 0.3 34.0
 rect m2 -22.6 33.0 22.6 34.0
 rect m2 -1.6 [expr {$ry + 4.2}] 1.6 34.0
 
-# Output buses in m2 and their m4 spines over the capacitor columns
+# Output buses in m2, reaching every capacitor's top plate through its own stack
 foreach s {-1 1} {
-    rect m2 [expr {$s * 7.6}] 6.9 [expr {$s * 8.0}] 24.2
-    rect m4 [expr {$s * 7.6}] 0.5 [expr {$s * 8.0}] 32.5
-    stack [expr {$s * 7.8}] 11.6
-    stack [expr {$s * 7.8}] 20.3
+    rect m2 [expr {$s * 7.6}] 5.3 [expr {$s * 8.0}] 30.6
 }
 
 # Band bank, mirrored about the centre line
@@ -346,9 +366,10 @@ foreach s {-1 1} {
     via via2 [expr {$vx - 0.14}] [expr {$vy - 0.14}] [expr {$vx + 0.14}] [expr {$vy + 0.14}] 0.06
     rect m1 $vx [expr {$vy - 0.2}] [expr {$s * 23.4}] [expr {$vy + 0.2}]
 
-    # Top plates to the m4 spine
+    # Top plates to the bus
     foreach {cell half hh yc w} $caps {
-        rect m4 [expr {$s * 7.6}] [expr {$yc - 1.0}] [expr {$s * ($capx + 0.8)}] [expr {$yc + 1.0}]
+        rect m4 [expr {$s * 7.58}] [expr {$yc - 1.0}] [expr {$s * ($capx + 0.8)}] [expr {$yc + 1.0}]
+        stack [expr {$s * 7.8}] $yc
     }
 }
 
@@ -387,6 +408,27 @@ pin vss 11 m1 -1.0 0.785 1.0 1.015
 select top cell
 flatten dl_stage
 load dl_stage
+
+# Trim the output drain columns of the pair, loads and clamps to cut their coupling
+for {set j 2} {$j <= 16} {incr j 2} {
+    lassign [dict get $bands [lindex $colnet $j]] y1 y2
+    trim [expr {($j - 9) * $pp}] [expr {$y1 - 0.01}] [expr {$y2 + 0.01}] [expr {$pbot - 0.1}] [expr {$ptop + 0.1}]
+}
+foreach x [list -0.64 0.64 -$cx $cx] {
+    trim $x [expr {$ly - 0.51}] [expr {$ly + 0.51}] [expr {$ly - 3.1}] [expr {$ly + 3.1}]
+}
+
+# Drop the generators' m4 strips on the bottom plates, which are reached from below
+foreach s {-1 1} {
+    foreach {cell half hh yc w} $caps {
+        set xo [expr {$s * ($capx + 2 * $half)}]
+        set xi [expr {$s * ($capx + 2 * $half - 0.55)}]
+        box values [g [expr {min($xo, $xi)}]]um [g [expr {$yc - $hh}]]um [g [expr {max($xo, $xi)}]]um [g [expr {$yc + $hh}]]um
+        erase m4
+        erase via3
+    }
+}
+
 select top cell
 save dl_stage
 gds write dl_stage.gds
