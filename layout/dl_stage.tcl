@@ -16,7 +16,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Draw a via tile with its metals grown by the given margin
+# Draw a via tile with the layers below and above grown by the given margin
 proc via {type x1 y1 x2 y2 {grow 0.06}} {
     array set below {psc psd pc poly mcon li via1 m1 via2 m2 via3 m3}
     array set above {psc li pc li mcon m1 via1 m2 via2 m3 via3 m4}
@@ -37,7 +37,8 @@ proc stack {x y} {
 }
 
 # Cut a column's m1 and li contacts back to the part that its via needs
-# Only drain columns are cut, so that the li left alone carries little current.
+# Only drain columns are cut. Their li then carries the current for up to 3.3 um, a few
+# tens of ohms spread along the column, which on a source would degenerate the pair.
 proc trim {x keep1 keep2 full1 full2} {
     foreach {ya yb} [list $full1 [expr {$keep1 - 0.06}] [expr {$keep2 + 0.06}] $full2] {
         box values [g [expr {$x - 0.16}]]um [g $ya]um [g [expr {$x + 0.16}]]um [g $yb]um
@@ -80,18 +81,20 @@ proc ring {x1 y1 x2 y2 {kind p}} {
     sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] $params
 }
 
-# Finger cells, pad on top, diffusion centred 0.155 um below the origin
+# Make the finger cells, each with its pad on top and its diffusion centred 0.155 um below the origin
+# The generator draws a broken device for a single l = 0.5 finger with its pad below, so a
+# finger that needs its pad below is placed flipped.
 device dl_stage_fp sky130_fd_pr__nfet_01v8 {w 6 l 0.15 nf 1 guard 0 topc 1 botc 0}
 device dl_stage_ft sky130_fd_pr__nfet_01v8 {w 2 l 0.5 nf 1 guard 0 topc 1 botc 0}
 device dl_stage_fs sky130_fd_pr__nfet_01v8 {w 4 l 0.15 nf 1 guard 0 topc 1 botc 0}
 
-# Load, clamp and pull-up devices
+# Make the load, clamp and pull-up cells
 device dl_stage_pl sky130_fd_pr__pfet_01v8_lvt {w 6 l 0.35 nf 4 guard 1}
 device dl_stage_cl sky130_fd_pr__nfet_01v8_lvt {w 6 l 0.15 nf 2 guard 1}
 device dl_stage_rl sky130_fd_pr__res_high_po_1p41 {w 1.41 l 8 nx 2 guard 1}
 device dl_stage_pu sky130_fd_pr__pfet_01v8 {w 0.42 l 0.5 nf 1 guard 0}
 
-# Band capacitors
+# Make the band capacitors
 device dl_stage_cf sky130_fd_pr__cap_mim_m3_1 {w 4.22 l 4.22}
 device dl_stage_c0 sky130_fd_pr__cap_mim_m3_1 {w 4.78 l 4.78}
 device dl_stage_c1 sky130_fd_pr__cap_mim_m3_1 {w 6.69 l 6.69}
@@ -118,14 +121,14 @@ proc padjoin {xa xb edge dir half} {
     rect li [expr {$xa - $half}] [expr {min($l1, $l2)}] [expr {$xb + $half}] [expr {max($l1, $l2)}]
 }
 
-# Gate strap on the pad row
+# Strap the gate pads in m1
 proc gatestrap {xa xb edge dir half} {
     set m1 [expr {$edge + $dir * 0.16}]
     set m2 [expr {$edge + $dir * 0.39}]
     rect m1 [expr {$xa - $half}] [expr {min($m1, $m2)}] [expr {$xb + $half}] [expr {max($m1, $m2)}]
 }
 
-# Via1 column on a source or drain
+# Drop a via1 column on a source or drain
 proc colvia {x y1 y2} {
     rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
     rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
@@ -160,7 +163,8 @@ rect m2 [expr {-6 * $tp - 0.2}] 2.7 [expr {6 * $tp + 0.2}] 3.4
 # Switch pair
 # Common centroid: finger pairs A B B A A B B A share drains, with dummy poly at each end.
 # A is xinp (pad on top, drain outn) and B is xinn (pad below, drain outp). The end dummies
-# are poly alone, because a dummy on the tail diffusion would not be dropped by LVS.
+# are poly alone, tied to the ring, because a dummy on the tail diffusion is a device that
+# LVS does not drop.
 set pp 0.46
 set pyc 7.9
 set pbot [expr {$pyc - 3.0}]
@@ -181,8 +185,7 @@ foreach {a b} {3 6 11 14} { padjoin [px $a] [px $b] $pbot -1 0.165 }
 gatestrap [px 1] [px 16] $ptop 1 0.145
 gatestrap [px 3] [px 14] $pbot -1 0.145
 
-
-# Pair columns into m2 bands
+# Collect the pair's columns into m2 bands
 # A tail band on either side of the two output bands gives each output the same neighbours.
 set bands {tail {5.0 5.9} outp {6.3 7.6} outn {8.0 9.3} tail2 {9.7 10.6}}
 set colnet {tail tail outn tail outp tail outp tail outn tail outn tail outp tail outp tail outn tail tail}
@@ -206,7 +209,7 @@ rect m2 -3.42 8.0 8.0 9.3
 rect m2 -4.35 9.7 4.35 10.6
 foreach x {-4.0 0 4.0} { rect m2 [expr {$x - 0.3}] 3.3 [expr {$x + 0.3}] 5.1 }
 
-# Ring around tail and pair, strapped in m1 along the bottom
+# Ring the tail and pair, and strap the ring in m1 along the bottom
 ring -7.05 0.9 7.05 11.9 p
 rect mcon -6.0 0.815 6.0 0.985
 rect m1 -6.06 0.785 6.06 1.015
@@ -239,7 +242,8 @@ foreach s {-1 1} {
 rect m2 -7.8 [expr {$ly - 0.5}] -0.5 [expr {$ly + 0.5}]
 rect m2 0.5 [expr {$ly - 0.5}] 7.8 [expr {$ly + 0.5}]
 
-# Load resistors, both in one guard ring, outputs at the bottom end
+# Load resistors
+# The two sit side by side in one guard ring, outputs at the bottom end.
 set ry 28.4
 place dl_stage_rl 0 $ry
 foreach s {-1 1} {
@@ -249,12 +253,13 @@ foreach s {-1 1} {
 rect m2 -7.8 [expr {$ry - 5.8}] -0.5 [expr {$ry - 4.2}]
 rect m2 0.5 [expr {$ry - 5.8}] 7.8 [expr {$ry - 4.2}]
 
-# vdd spine and top rail
+# Run vdd up the centre and along the top
 rect m2 -0.3 [expr {$ly + 1.3}] 0.3 34.0
 rect m2 -22.6 33.0 22.6 34.0
 rect m2 -1.6 [expr {$ry + 4.2}] 1.6 34.0
 
-# Output buses in m2, reaching every capacitor's top plate through its own stack
+# Run each output bus in m2 beside the centre column
+# Every route on one side is the mirror of its partner, so the two outputs are equal in length.
 foreach s {-1 1} {
     rect m2 [expr {$s * 7.6}] 5.3 [expr {$s * 8.0}] 30.6
 }
@@ -263,7 +268,8 @@ foreach s {-1 1} {
 # Capacitors stack outward from the bus with their inner edges aligned, largest at the bottom
 # next to the pair, bottom-plate contacts on the outer side. Each bit's switch and pull-up
 # sit under its own capacitor.
-# The column starts 1.4 um out from the bus so that its m3 landings keep clear of every MIM.
+# The column starts 1.2 um beyond the bus, so that the bus's m3 landings stay 1.34 um from
+# every MIM (capm.11).
 set capx 9.2
 set caps {
     dl_stage_c2 5.89 5.16 5.66 9.92
@@ -272,7 +278,7 @@ set caps {
     dl_stage_cf 3.04 2.31 30.2 4.22
 }
 
-# Switch array with its ring; returns the ring's top contact line
+# Draw a switch array in its own ring and return its first drain column
 proc bankswitch {s n xc yc track} {
     set tb [expr {$yc - 2.0}]
     set tt [expr {$yc + 2.0}]
@@ -289,15 +295,15 @@ proc bankswitch {s n xc yc track} {
     set y1 [expr {$tb - 0.6}]
     set y2 [expr {$tt + 1.0}]
     ring [expr {min($s * ($xc - $hw), $s * ($xc + $hw))}] $y1 [expr {max($s * ($xc - $hw), $s * ($xc + $hw))}] $y2 p
-    # Ring out to the vss rail on the outer edge
+    # Tie the ring to the vss rail on the outer edge
     set rx [expr {$s * ($xc + $hw)}]
     via mcon [expr {$rx - 0.085}] [expr {$yc - 1.65}] [expr {$rx + 0.085}] [expr {$yc - 1.35}] 0.06
     rect m1 $rx [expr {$yc - 1.7}] [expr {$s * 23.4}] [expr {$yc - 1.3}]
-    # Gate strap out to the band track
+    # Strap the gates out to the band track
     rect m1 [expr {min($s * ($xa - 0.145), $s * $track)}] [expr {$tt + 0.16}] [expr {max($s * ($xa - 0.145), $s * $track)}] [expr {$tt + 0.39}]
     rect m1 [expr {$s * $track - 0.18}] [expr {$tt + 0.095}] [expr {$s * $track + 0.18}] [expr {$tt + 0.455}]
     rect via1 [expr {$s * $track - 0.13}] [expr {$tt + 0.145}] [expr {$s * $track + 0.13}] [expr {$tt + 0.405}]
-    # Source columns down to the ring, drain columns into an m2 bar
+    # Tie the sources down to the ring and gather the drains in an m2 bar
     for {set j 0} {$j <= $n} {incr j} {
         set x [expr {$s * ($xc + ($j - $n / 2.0) * $::pp)}]
         if {$j % 2 == 0} {
@@ -306,26 +312,26 @@ proc bankswitch {s n xc yc track} {
             colvia $x [expr {$yc - 0.4}] [expr {$yc + 0.4}]
         }
     }
-    return [list $y2 [expr {$s * ($xc + (1 - $n / 2.0) * $::pp)}]]
+    return [expr {$s * ($xc + (1 - $n / 2.0) * $::pp)}]
 }
 
-# Pull-up with its gate strapped out to the band track
+# Place a pull-up and strap its gate out to the band track
 proc pullup {s xc yc track} {
     place dl_stage_pu [expr {$s * $xc}] $yc
     rect m1 [expr {min($s * ($xc - 0.23), $s * $track)}] [expr {$yc + 0.415}] [expr {max($s * ($xc - 0.23), $s * $track)}] [expr {$yc + 0.645}]
     rect m1 [expr {$s * $track - 0.18}] [expr {$yc + 0.35}] [expr {$s * $track + 0.18}] [expr {$yc + 0.71}]
     rect via1 [expr {$s * $track - 0.13}] [expr {$yc + 0.4}] [expr {$s * $track + 0.13}] [expr {$yc + 0.66}]
     rect m1 [expr {$s * $xc - 0.23}] [expr {$yc - 0.7}] [expr {$s * $xc + 0.23}] [expr {$yc - 0.415}]
-    # Source to the bus, drain out to the capacitor
+    # Take the source to the bus and the drain out to the capacitor
     colvia [expr {$s * ($xc - 0.395)}] [expr {$yc - 0.13}] [expr {$yc + 0.13}]
     colvia [expr {$s * ($xc + 0.395)}] [expr {$yc - 0.13}] [expr {$yc + 0.13}]
     rect m2 [expr {min($s * 7.8, $s * ($xc - 0.265))}] [expr {$yc - 0.2}] [expr {max($s * 7.8, $s * ($xc - 0.265))}] [expr {$yc + 0.2}]
 }
 
 set bits {
-    2 1.835 4 16.5 3.5 8.5 20.8
-    1 1.375 2 13.5 13.7 17.5 21.6
-    0 1.145 1 13.0 21.5 24.0 22.4
+    2 4 16.5 3.5 8.5 20.8
+    1 2 13.5 13.7 17.5 21.6
+    0 1 13.0 21.5 24.0 22.4
 }
 set pux 10.2
 foreach s {-1 1} {
@@ -333,14 +339,14 @@ foreach s {-1 1} {
     foreach {cell half hh yc w} $caps {
         place $cell [expr {$s * ($capx + $half)}] $yc $orient
     }
-    foreach {k hw n xc syc uyc track} $bits {
-        lassign [bankswitch $s $n $xc $syc $track] ringtop dcol
+    foreach {k n xc syc uyc track} $bits {
+        set dcol [bankswitch $s $n $xc $syc $track]
         pullup $s $pux $uyc $track
         set cap [lsearch -exact $caps dl_stage_c$k]
         set half [lindex $caps [expr {$cap + 1}]]
         set capy [lindex $caps [expr {$cap + 3}]]
         set capw [lindex $caps [expr {$cap + 4}]]
-        # Bottom plate via in the contact strip, clear of the MIM
+        # Reach the bottom plate in its contact strip, clear of the MIM
         set vx [expr {$capx + 2 * $half - 1.22}]
         set vy [expr {$capy + $capw / 2.0 - 0.6}]
         via via2 [expr {$s * $vx - 0.14}] [expr {$vy - 0.14}] [expr {$s * $vx + 0.14}] [expr {$vy + 0.14}] 0.06
@@ -348,7 +354,7 @@ foreach s {-1 1} {
         rect m2 [expr {min($s * ($pux + 0.265), $s * $vx)}] [expr {$uyc - 0.2}] [expr {max($s * ($pux + 0.265), $s * $vx)}] [expr {$uyc + 0.2}]
         rect m2 [expr {$dcol - $s * 0.2}] [expr {$syc - 0.5}] [expr {$s * $vx}] [expr {$syc + 0.5}]
     }
-    # One nwell and ring for the three pull-ups, tied to vdd from its top
+    # Share one nwell and ring among the three pull-ups, tied to vdd from its top
     set nx1 [expr {$s * ($pux - 1.0)}]
     set nx2 [expr {$s * ($pux + 1.0)}]
     ring [expr {min($nx1, $nx2)}] 7.2 [expr {max($nx1, $nx2)}] 25.6 n
@@ -356,7 +362,7 @@ foreach s {-1 1} {
     via mcon [expr {$s * $pux - 0.5}] 25.515 [expr {$s * $pux + 0.5}] 25.685 0.06
     via via1 [expr {$s * $pux - 0.2}] 25.47 [expr {$s * $pux + 0.2}] 25.73 0.06
     rect m2 [expr {$s * $pux - 0.25}] 25.4 [expr {$s * $pux + 0.25}] 34.0
-    # Fixed capacitor bottom plate straight down to its own substrate tap
+    # Tie the fixed capacitor's bottom plate straight down to its own substrate tap
     set vx [expr {$s * ($capx + 2 * 3.04 - 1.22)}]
     set vy 30.2
     rect psd [expr {$vx - 0.3}] [expr {$vy - 0.3}] [expr {$vx + 0.3}] [expr {$vy + 0.3}]
@@ -366,27 +372,27 @@ foreach s {-1 1} {
     via via2 [expr {$vx - 0.14}] [expr {$vy - 0.14}] [expr {$vx + 0.14}] [expr {$vy + 0.14}] 0.06
     rect m1 $vx [expr {$vy - 0.2}] [expr {$s * 23.4}] [expr {$vy + 0.2}]
 
-    # Top plates to the bus
+    # Join the top plates to the bus
     foreach {cell half hh yc w} $caps {
         rect m4 [expr {$s * 7.58}] [expr {$yc - 1.0}] [expr {$s * ($capx + 0.8)}] [expr {$yc + 1.0}]
         stack [expr {$s * 7.8}] $yc
     }
 }
 
-# Band tracks down the outer edges and across the bottom
+# Run the band tracks down the outer edges and across the bottom
 foreach s {-1 1} {
     rect m2 [expr {$s * 20.6}] -0.6 [expr {$s * 21.0}] 9.2
     rect m2 [expr {$s * 21.4}] -1.4 [expr {$s * 21.8}] 18.2
     rect m2 [expr {$s * 22.2}] -2.2 [expr {$s * 22.6}] 24.7
 }
-# vss rail around the bank, joined to the centre ring's strap
+# Close the vss rail around the bank and join it to the centre ring's strap
 foreach s {-1 1} { rect m1 [expr {$s * 23.0}] 0.1 [expr {$s * 23.4}] 30.4 }
 rect m1 -23.4 0.1 23.4 0.8
 rect m2 -21.0 -0.6 21.0 -0.2
 rect m2 -21.8 -1.4 21.8 -1.0
 rect m2 -22.6 -2.2 22.6 -1.8
 
-# Ports in the schematic's order
+# Label the ports in the schematic's order
 proc pin {name index layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name c $layer
