@@ -11,7 +11,7 @@ MODEL_RUN := build/signoff/aarphi.sim.model/spec/model/tt
 CROSSINGS := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low
 
 .PHONY: loop line pi detector divider sampler pump c2c offset headroom offset-shares model model-params bringup \
-        mismatch ripple line-trim pump-response divider-margin cpu-time crossings venv test signoff layout datasheet
+        mismatch ripple line-trim pump-response divider-margin cpu-time crossings venv test signoff layout layout-cells datasheet
 
 # closed loop on transistors
 # It ends cleanly once the loop has printed its figures, and names each row that the run
@@ -111,6 +111,27 @@ signoff: venv
 	exit $$status
 
 # parts that are not built yet
-layout datasheet:
+# drawn blocks, into build/layout, and their picture
+# Magic can end a batch run cleanly after a Tcl error, so each cell's GDS is removed first
+# and must exist again afterwards.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := dl_stage dl_bias
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+layout-cells:
+	@mkdir -p build/layout
+	@for cell in $(LAYOUT_CELLS); do \
+		echo "layout: drawing $$cell"; \
+		rm -f build/layout/$$cell.gds build/layout/$$cell.mag; \
+		$(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
+		test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; echo "layout: no GDS for $$cell" >&2; exit 1; }; \
+	done
+
+layout: layout-cells
+	@mkdir -p doc/plots
+	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_CELLS:%=build/layout/%.gds) \
+		--layers $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp --out doc/plots/layout.png
+
+datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

@@ -42,8 +42,13 @@ set netlist [sim::env SIGNOFF_NETLIST]
 set text [deck::slurp [file join $root bench headroom.spice]]
 set text [deck::prepare $text [file join $root bench] [sim::env SIGNOFF_HEADER] $netlist]
 set text [deck::params $text [dict create low_vdd $lowVdd cold $cold hot $hot step $step]]
-set resolved [headroom::resolve $tables [headroom::instances $text] \
-    [headroom::kit_devices [deck::slurp $netlist]]]
+# The drawn blocks come from their schematics, whose device names the tables use. Their
+# extraction adds capacitance only, so their operating points are the same.
+set devices [deck::slurp $netlist]
+foreach block {dl_bias dl_stage} {
+    append devices \n [deck::slurp [file join $root analog $block.spice]]
+}
+set resolved [headroom::resolve $tables [headroom::instances $text] [headroom::kit_devices $devices]]
 
 # save the margin vectors of every device ahead of the sweeps
 set saves "set num_threads=1"

@@ -4,6 +4,7 @@ import argparse
 import hashlib
 import json
 import math
+import os
 import re
 import sys
 
@@ -342,7 +343,7 @@ def subcircuits(text, what):
     return cells
 
 
-def netlist_digest(paths):
+def netlist_digest(paths, leave_out=()):
     """Names and SHA-256 of the subcircuits in netlist files, without their comments."""
     cells = {}
     for path in paths:
@@ -354,13 +355,33 @@ def netlist_digest(paths):
         for name, lines in subcircuits(text, path).items():
             if name in cells:
                 raise FitError(f"{name} is defined in more than one netlist")
-            cells[name] = lines
+            if name not in leave_out:
+                cells[name] = lines
     if not cells:
         raise FitError("the netlists hold no subcircuit")
     digest = hashlib.sha256()
     for name in sorted(cells):
         digest.update(("\n".join(cells[name]) + "\n").encode())
     return {"cells": sorted(cells), "sha256": digest.hexdigest()}
+
+
+def drawn_digest(root, names):
+    """SHA-256 of each drawn cell's layout script and schematic, for cells with a script in layout/."""
+    drawn = {}
+    for name in sorted(names):
+        script = os.path.join(root, "layout", f"{name}.tcl")
+        if not os.path.exists(script):
+            continue
+        digest = hashlib.sha256()
+        try:
+            with open(script, "rb") as handle:
+                digest.update(handle.read())
+        except OSError as problem:
+            raise FitError(f"cannot read the layout script {script}: {problem}") from problem
+        schematic = netlist_digest([os.path.join(root, "analog", f"{name}.spice")])
+        digest.update(schematic["sha256"].encode())
+        drawn[name] = digest.hexdigest()
+    return drawn
 
 
 def fit(runs, generated):
@@ -371,7 +392,13 @@ def fit(runs, generated):
     # netlists the block runs read
     if not runs.get("netlists"):
         raise FitError("the run list names no netlist")
-    netlists = netlist_digest(runs["netlists"])
+    # A drawn cell is simulated as its extraction, which is not committed, so it is
+    # recorded by its layout script and schematic instead.
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    every = netlist_digest(runs["netlists"])["cells"]
+    drawn = drawn_digest(root, every)
+    netlists = netlist_digest(runs["netlists"], leave_out=drawn)
+    netlists["drawn"] = drawn
     print(f"fit: {len(netlists['cells'])} subcircuits, SHA-256 {netlists['sha256'][:12]}", file=sys.stderr)
 
     # window edges

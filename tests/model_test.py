@@ -14,7 +14,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "model"))
 
 from dll import Dll, ParameterError, correction_bandwidth_hz, load_params, tap_flags  # noqa: E402
 from fit import (FitError, band_slopes, clamp_table, crossings, settled_levels, monitor_thresholds,  # noqa: E402
-                 netlist_digest, pump_charges, pump_row, read_band_table, read_table, settled_charge,
+                 drawn_digest, netlist_digest, pump_charges, pump_row, read_band_table, read_table, settled_charge,
                  staircase_delays)
 from loop import (correction, lock_vctl, operating_points, search_band, settling_time_s,  # noqa: E402
                   worst_bandwidth)
@@ -491,6 +491,7 @@ def test_committed_netlists():
     root = os.path.dirname(HERE)
     params = load_params(os.path.join(HERE, "cases", "model_tt.json"))
     recorded = params.get("netlists") or {}
+    drawn = recorded.get("drawn") or {}
     paths = []
     for name in recorded.get("cells", []):
         found = [path for path in (os.path.join(root, "analog", f"{name}.spice"),
@@ -501,6 +502,35 @@ def test_committed_netlists():
     current = netlist_digest(paths)["sha256"] if paths else "no netlist"
     check("the committed parameters were fitted on the netlists in analog/", current == recorded.get("sha256"),
           f"fitted on {recorded.get('sha256')}, analog/ gives {current}; run make model-params")
+    scripts = sorted(os.path.splitext(name)[0] for name in os.listdir(os.path.join(root, "layout"))
+                     if name.endswith(".tcl"))
+    now = drawn_digest(root, scripts)
+    check("the committed parameters were fitted on the drawn cells of layout/", sorted(drawn) == scripts and drawn == now,
+          f"fitted on {drawn}, layout/ gives {now}; run make model-params")
+
+
+def test_drawn_digest():
+    root = tempfile.mkdtemp()
+    os.makedirs(os.path.join(root, "layout"))
+    os.makedirs(os.path.join(root, "analog"))
+    with open(os.path.join(root, "analog", "cell.spice"), "w", encoding="utf-8") as handle:
+        handle.write(".subckt cell a b\nr1 a b 1k\n.ends\n")
+    with open(os.path.join(root, "analog", "plain.spice"), "w", encoding="utf-8") as handle:
+        handle.write(".subckt plain a b\nr1 a b 1k\n.ends\n")
+    with open(os.path.join(root, "layout", "cell.tcl"), "w", encoding="utf-8") as handle:
+        handle.write("box 0 0 1 1\n")
+    first = drawn_digest(root, ["plain", "cell"])
+    check("only a cell with a layout script is recorded as drawn", sorted(first) == ["cell"], f"{first}")
+    with open(os.path.join(root, "layout", "cell.tcl"), "a", encoding="utf-8") as handle:
+        handle.write("paint m1\n")
+    second = drawn_digest(root, ["cell"])
+    with open(os.path.join(root, "analog", "cell.spice"), "w", encoding="utf-8") as handle:
+        handle.write(".subckt cell a b\nr1 a b 2k\n.ends\n")
+    third = drawn_digest(root, ["cell"])
+    check("a changed layout script or schematic changes a drawn cell's digest",
+          len({first["cell"], second["cell"], third["cell"]}) == 3)
+    os.remove(os.path.join(root, "analog", "cell.spice"))
+    check("a drawn cell without its schematic fails", fails(lambda: drawn_digest(root, ["cell"]), FitError))
 
 
 def test_tables():
@@ -793,7 +823,7 @@ if __name__ == "__main__":
     for test in (test_geometric_settling, test_saturated_start, test_bandwidth, test_flags, test_clamp_and_search,
                  test_bad_parameters, test_staircase, test_pump_charges, test_unsettled_charge,
                  test_late_charge, test_pump_row, test_temperatures, test_false_lock, test_netlist_digest,
-                 test_committed_netlists, test_tables, test_band_table, test_sampled_roots, test_sampled_bandwidth,
+                 test_drawn_digest, test_committed_netlists, test_tables, test_band_table, test_sampled_roots, test_sampled_bandwidth,
                  test_late_shares, test_fit_gain):
         try:
             test()
