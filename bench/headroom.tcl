@@ -42,8 +42,9 @@ set netlist [sim::env SIGNOFF_NETLIST]
 set text [deck::slurp [file join $root bench headroom.spice]]
 set text [deck::prepare $text [file join $root bench] [sim::env SIGNOFF_HEADER] $netlist]
 set text [deck::params $text [dict create low_vdd $lowVdd cold $cold hot $hot step $step]]
-# The drawn blocks come from their schematics, whose device names the tables use. Their
-# extraction adds capacitance only, so their operating points are the same.
+# Take the drawn blocks from their schematics, whose device names the tables use. Their
+# extraction renames the devices and adds capacitance only, though it reads the stage's
+# load resistors with the kit's 1.41 um model, about 1.3 % higher at tt.
 set devices [deck::slurp $netlist]
 foreach block {dl_bias dl_stage} {
     append devices \n [deck::slurp [file join $root analog $block.spice]]

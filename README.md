@@ -105,7 +105,7 @@ Two commands do all the set-up on a fresh machine:
 | Target | Bench | Runs |
 |---|---|---|
 | `make line`, `pi`, `detector`, `divider`, `sampler`, `pump`, `c2c`, `offset` | the block benches | at `CORNER`, tt unless you set it |
-| `make headroom` | the smallest Vds - Vdsat of the devices that must stay saturated in each block, at the loop's bias with `vctl` swept from `vlo` to `vhi`, at the corner and at 1.71 V at -40 and 125 C (bench `headroom`) | at `CORNER` |
+| `make headroom` | the smallest Vds - Vdsat of the devices that must stay saturated in each block, at the loop's bias with `vctl` swept from `vlo` to `vhi`, at the corner and at 1.71 V at -40 and 125 C (bench `headroom`) | at `CORNER`; the drawn line stage and bias are read on their schematics, because their extraction renames the devices (it adds capacitance only, but it reads the stage's load resistors with the kit's 1.41 um model, 1.3% higher at tt) |
 | `make offset-shares` | the offset bench, then the detector offset's share of each device, moving one device at a time by its one-sigma mismatch (`bench/offset_shares.py`) | at `CORNER` |
 | `make model` | block fit, the fitted model's bandwidth and the RTL cases on Icarus around it | at `CORNER` |
 | `make model-params` | the fit at tt, written to `tests/cases/model_tt.json` for the logic bench | tt |
@@ -117,7 +117,9 @@ Two commands do all the set-up on a fresh machine:
 | `make signoff` | the whole sign-off of every configuration | tt, ss, ff |
 | `make cpu-time` | the processor time of every run in a sign-off folder and each bench's share (`RUNS=build/signoff/aarphi` unless you set it) | |
 
-The targets `layout` and `datasheet` belong to parts that are not built yet, and they stop with a message. `signoff/pending` lists every row and part that is not met yet, with its reason.
+The line stage and its bias are drawn. `make layout` draws both cells with Magic from the scripts in `layout/` into `build/layout/`, and then writes the picture `doc/plots/layout.png` with KLayout's Python module (`$PYTHON_EXE`, which has it on this machine); `make layout-cells` draws the cells alone. Every bench simulates the two drawn cells as their capacitance-only extraction, which `signoff` makes from `build/layout/`, so you must run `make layout` before any bench. The other blocks are still simulated as their schematics with estimated wire loads. The drawn line's own configuration, `signoff/dl_drawn.toml`, checks both cells for DRC and LVS and holds the stage's delay in its fastest and slowest band and the bias's start-up to their rows, each on a bench of that cell alone (`signoff sim signoff/dl_drawn.toml stage` and `bias`). You also need Magic and Netgen for these.
+
+The target `datasheet` belongs to a part that is not built yet, and it stops with a message. `signoff/pending` lists every row and part that is not met yet, with its reason.
 
 The line, pump and divider benches run only what their rows read. The block figures that no row reads, but that this README, the design review or a failure note cites, come from three benches of their own. `signoff run` skips a bench that no row reads, so you run these with their make targets:
 
@@ -178,8 +180,9 @@ The longest runs start last, because signoff starts runs in the order of the row
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a block; `analog/top/` holds the parents `dl_line` and `dll_core` |
+| `layout/` | the Magic scripts that draw the line stage and its bias, and the script of the layout picture |
 | `bench/` | the bench decks and Tcl bench scripts |
 | `lib/` | the simulation runner and the measurements, in Tcl |
 | `tests/` | tests of the measurements, with their inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `doc/` | block interfaces, the design review table and the design failure notes |
+| `doc/` | block interfaces, the design review table, the design failure notes and the plots |
