@@ -111,9 +111,11 @@ signoff: venv
 	exit $$status
 
 # parts that are not built yet
-# drawn blocks, into build/layout, and their picture
+# drawn blocks, into build/layout, their extraction and their picture
 # Magic can end a batch run cleanly after a Tcl error, so each cell's GDS is removed first
-# and must exist again afterwards.
+# and must exist again afterwards. The benches simulate the extraction with its parallel
+# fingers merged, which has the same nets, sizes and capacitors and about a third of the
+# transistors.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := dl_stage dl_bias
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
@@ -125,6 +127,13 @@ layout-cells:
 		rm -f build/layout/$$cell.gds build/layout/$$cell.mag; \
 		$(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
 		test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; echo "layout: no GDS for $$cell" >&2; exit 1; }; \
+	done
+	@echo "layout: extracting $(LAYOUT_CELLS)"
+	@rm -rf build/layout/extracted
+	@signoff extract signoff/dl_drawn.toml -D pex= $(LAYOUT_CELLS) --to build/layout/extracted --out build/layout/extract > build/layout/extract.log 2>&1 \
+		|| { tail -n 20 build/layout/extract.log; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+		python3 layout/merge_fingers.py build/layout/extracted/$$cell.spice --out build/layout/$$cell.pex.spice || exit 1; \
 	done
 
 layout: layout-cells
