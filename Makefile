@@ -11,7 +11,7 @@ MODEL_RUN := build/signoff/aarphi.sim.model/spec/model/tt
 CROSSINGS := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low
 
 .PHONY: loop line pi detector divider sampler pump c2c offset headroom offset-shares model model-params bringup \
-        mismatch ripple line-trim pump-response divider-margin cpu-time crossings venv test signoff layout layout-cells datasheet
+        mismatch ripple line-trim pump-response divider-margin cpu-time crossings venv test signoff layout layout-draw layout-cells datasheet
 
 # closed loop on transistors
 # It ends cleanly once the loop has printed its figures, and names each row that the run
@@ -120,7 +120,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LAYOUT_CELLS := dl_stage dl_bias
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 
-layout-cells:
+layout-draw:
 	@mkdir -p build/layout
 	@for cell in $(LAYOUT_CELLS); do \
 		echo "layout: drawing $$cell"; \
@@ -128,6 +128,8 @@ layout-cells:
 		$(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
 		test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; echo "layout: no GDS for $$cell" >&2; exit 1; }; \
 	done
+
+layout-cells: layout-draw
 	@echo "layout: extracting $(LAYOUT_CELLS)"
 	@rm -rf build/layout/extracted
 	@signoff extract signoff/dl_drawn.toml -D pex= $(LAYOUT_CELLS) --to build/layout/extracted --out build/layout/extract > build/layout/extract.log 2>&1 \

@@ -21,11 +21,11 @@ aarphi is the transmit-clock DLL of a SKY130 1.8 V SerDes lane. It takes the lan
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists of `analog/`, no layout yet) or from the phase-domain model fitted to block runs on those schematics. Each comes from a `signoff sim` run at the commit that the table names, all with the same circuits as this release except where a note says otherwise. CI's whole sign-off run judges every row at tt, ss and ff. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). Nothing is signed off yet: `signoff/pending` lists what is still open.
+Every figure below comes from ngspice on the transistor netlists, or from the phase-domain model fitted to block runs on those netlists. The line stage and its bias are drawn, and every bench simulates them as their capacitance-only extraction (with parallel fingers merged, see Getting started), while the other blocks are their schematics in `analog/` with estimated wire loads. A figure marked schematic comes from a run before the layout, with every block a schematic. Each comes from a `signoff sim` run at the commit that the table names, all with the same circuits as this release except where a note says otherwise. CI's whole sign-off run judges every row at tt, ss and ff. The corners are tt (1.8 V, 27 C), ss (1.71 V, 125 C, high resistors and capacitors) and ff (1.89 V, -40 C, low resistors and capacitors). Nothing is signed off yet: `signoff/pending` lists what is still open.
 
 ### Closed loop
 
-Every figure in this table is from the schematic, except the model's settling, which comes from the model fitted in the same run. All come from CI of commit ae52518 (`.ci/run` on a clean clone with an empty HOME), whose sign-off runs the loop bench at every corner at 800 and 600 MHz. The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz.
+Every figure in this table is from the transistor netlists with the drawn line extracted, except the model's settling, which comes from the model fitted in the same run. All come from CI of commit 00b9ff6 (`.ci/run` on a clean clone with an empty HOME), whose sign-off runs the loop bench at every corner at 800 and 600 MHz. The design review's section on the extraction sets the loop's figures before and after it side by side. The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz.
 
 The start, the settling time and the overshoot count from the first cycle that the loop produced. The loop gain `a` is fitted by running the sampled loop e(n+1) = e(n) - a (g0 e(n) + g1 e(n-1) + ...) with the pump's late-charge shares `g_k` against the cycles that lie within the pump's linear span and above the settled scatter, and the bandwidth is the -3 dB point of a G(z) / (z - 1 + a G(z)). The shares and the span come from the fit's pump levels at the run's own corner and frequency, interpolated to `vctl` at lock. The decay ratio is the dominant root of z - 1 + a G(z), and the waveform's own ratio beside it is read over the same cycles from the errors alone.
 
@@ -117,7 +117,7 @@ Two commands do all the set-up on a fresh machine:
 | `make signoff` | the whole sign-off of every configuration | tt, ss, ff |
 | `make cpu-time` | the processor time of every run in a sign-off folder and each bench's share (`RUNS=build/signoff/aarphi` unless you set it) | |
 
-The line stage and its bias are drawn. `make layout` draws both cells with Magic from the scripts in `layout/` into `build/layout/`, and then writes the picture `doc/plots/layout.png` with KLayout's Python module (`$PYTHON_EXE`, which has it on this machine); `make layout-cells` draws the cells alone. Every bench simulates the two drawn cells as their capacitance-only extraction, which `signoff` makes from `build/layout/`, so you must run `make layout` before any bench. The other blocks are still simulated as their schematics with estimated wire loads. The drawn line's own configuration, `signoff/dl_drawn.toml`, checks both cells for DRC and LVS and holds the stage's delay in its fastest and slowest band and the bias's start-up to their rows, each on a bench of that cell alone (`signoff sim signoff/dl_drawn.toml stage` and `bias`). You also need Magic and Netgen for these.
+The line stage and its bias are drawn. `make layout` draws both cells with Magic from the scripts in `layout/` into `build/layout/`, extracts them with `signoff extract` (capacitance only), merges each group of parallel fingers into one instance with `m` (`layout/merge_fingers.py`, which keeps every net, size and capacitor), and then writes the picture `doc/plots/layout.png` with KLayout's Python module (`$PYTHON_EXE`, which has it on this machine). `make layout-cells` stops before the picture, and `make layout-draw` only draws. Every bench simulates the two drawn cells as their capacitance-only extraction, which `signoff` makes from `build/layout/`, so you must run `make layout` before any bench. The other blocks are still simulated as their schematics with estimated wire loads. The drawn line's own configuration, `signoff/dl_drawn.toml`, checks both cells for DRC and LVS and holds the stage's delay in its fastest and slowest band and the bias's start-up to their rows, each on a bench of that cell alone (`signoff sim signoff/dl_drawn.toml stage` and `bias`). You also need Magic and Netgen for these.
 
 The target `datasheet` belongs to a part that is not built yet, and it stops with a message. `signoff/pending` lists every row and part that is not met yet, with its reason.
 
