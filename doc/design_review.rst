@@ -209,3 +209,66 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - medium
      - The window run takes the loop capacitance at each temperature. The fit's pump runs at the line table's other temperatures hold five levels within 25 ps of lock at both frequencies and at their own window edges, which give the gain, the lock point and the shares there. The model interpolates both linearly in temperature, as it does the line.
      - ``make test``: model test ``the correction at -40 C uses that temperature's pump and capacitance``, which fails on commit 6b0dc61. At tt the pump's small-signal gain at 800 MHz is 0.242, 0.191 and 0.123 mV a cycle per ps at -40, 27 and 125 C, and the loop capacitance 3.630, 3.634 and 3.647 pF (``make model CORNER=tt``, commit 45660f6, schematic). The model bench's CPU time at tt rose from about 10.2 to 12.3 to 13.0 minutes (see the README's CI time).
+
+Extraction of the line stage and bias
+-------------------------------------
+
+The line stage and its bias are drawn (``make layout``), and every bench simulates them as their capacitance-only extraction. The stage's delay on the stage bench, driven by two line stages and loaded as in the line, is given below on the schematic without the former 8 fF wire estimate and on the extraction. Schematic: ``signoff sim signoff/dl_drawn.toml stage bias --corner tt,ss,ff --schematic``, circuits of commit 4100f21. Extraction: CI of commit 59de694 (``signoff run signoff/dl_drawn.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0, 1.25 V gate-source, 800 MHz: schematic, extraction (ps)
+     - Band 7, 0.9 V gate-source, 600 MHz: schematic, extraction (ps)
+     - Bias start after the supply ramp: schematic, extraction (ns)
+   * - tt
+     - 78.06, 89.02 (+14.0%)
+     - 256.21, 264.00 (+3.0%)
+     - 172.8, 316.6
+   * - ss
+     - 101.86, 115.13 (+13.0%)
+     - 284.38, 291.24 (+2.4%)
+     - 12.2, 302.8
+   * - ff
+     - 56.70, 67.02 (+18.2%)
+     - 215.27, 224.62 (+4.3%)
+     - 121.9, 229.9
+
+Each output of the drawn stage carries 38.8 fF to every other net, against the 8 fF estimate, and the fastest band loses more than the slowest because that load is a larger share of its capacitance (failure note on the drawn outputs' load). The line's fastest band at ss reaches 943.8 MHz at the probe voltage with the skew, against 1023.3 MHz on the schematic with the estimate (CI of commit ae52518), and the slowest band at ff reaches 531.0 MHz against 561.0 MHz (CI of commit 59de694, bench ``line``).
+
+The loop's correction per cycle (loop gain) and its bandwidth, before the extraction (schematic, CI of commit ae52518) and after it (CI of commit 59de694):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and frequency
+     - Loop gain, schematic then extraction
+     - Bandwidth, schematic then extraction (MHz)
+     - Band at lock, schematic then extraction
+   * - tt, 800 MHz
+     - 0.098, 0.088
+     - 15.9, 13.8
+     - 3, 3
+   * - tt, 600 MHz
+     - 0.094, 0.098
+     - 10.7, 11.2
+     - not recorded, 6
+   * - ss, 800 MHz
+     - 0.053, 0.063
+     - 7.8, 9.5
+     - 1, 0
+   * - ss, 600 MHz
+     - 0.071, 0.072
+     - 8.0, 8.1
+     - not recorded, 3
+   * - ff, 800 MHz
+     - 0.102, 0.114
+     - 15.9, 18.3
+     - 7, 6
+   * - ff, 600 MHz
+     - 0.192, 0.178
+     - 25.6, 22.9
+     - not recorded, 7
+
+The schematic's bands at 600 MHz were not kept from that run. The gain moves by -0.014 to +0.012 and the bandwidth by -2.7 to +2.4 MHz. At ss and 800 MHz the extracted line needs band 0, one band faster than the schematic's, and locks 30 mV inside ``vhi``; at ff it needs band 6 where the schematic used band 7. Overshoot stays 0 and the model's settling agrees within 3.3 to 5.4% at 800 MHz. The loops at the four crossings were not run again on the extraction.

@@ -25,30 +25,30 @@ Every figure below comes from ngspice on the transistor netlists, or from the ph
 
 ### Closed loop
 
-Every figure in this table is from the transistor netlists with the drawn line extracted, except the model's settling, which comes from the model fitted in the same run. All come from CI of commit 00b9ff6 (`.ci/run` on a clean clone with an empty HOME), whose sign-off runs the loop bench at every corner at 800 and 600 MHz. The design review's section on the extraction sets the loop's figures before and after it side by side. The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz.
+Every figure in this table is from the transistor netlists with the drawn line extracted, except the model's settling, which comes from the model fitted in the same run. All come from CI of commit 59de694 (`.ci/run` on a clean clone with an empty HOME), whose sign-off runs the loop bench at every corner at 800 and 600 MHz. The design review's section on the extraction sets the loop's figures before and after it side by side. The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz.
 
 The start, the settling time and the overshoot count from the first cycle that the loop produced. The loop gain `a` is fitted by running the sampled loop e(n+1) = e(n) - a (g0 e(n) + g1 e(n-1) + ...) with the pump's late-charge shares `g_k` against the cycles that lie within the pump's linear span and above the settled scatter, and the bandwidth is the -3 dB point of a G(z) / (z - 1 + a G(z)). The shares and the span come from the fit's pump levels at the run's own corner and frequency, interpolated to `vctl` at lock. The decay ratio is the dominant root of z - 1 + a G(z), and the waveform's own ratio beside it is read over the same cycles from the errors alone.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | locked at 800 and 600 MHz | 1 | 1, 1 | 1, 1 | 1, 1 |
-| static phase error at 800 MHz, nominal loop plus worst detector offset of 16 seeds (ps) | at most 25 (stretch 10) | 17.61 (2.99 + 14.62) | 20.96 (4.71 + 16.25) | 17.14 (0.39 + 16.75) |
-| deterministic jitter of `tx_clk`, code 32 (ps pp) | at most 10 | 0.04 | 0.03 | 0.06 |
-| power of every analog block in lock at 800 MHz (mW) | at most 18 at tt | 16.38 | 13.29 | 19.88 |
-| band, `vctl` at lock and the window `vlo` to `vhi` at 800 MHz (V) | inside the window | 3, 0.801 (0.478 to 0.917) | 1, 0.750 (0.430 to 0.854) | 7, 0.828 (0.543 to 0.991) |
-| start error at 800 and 600 MHz (ps) | 10% of the period | -125.0, -166.5 | -124.5, -166.4 | -124.5, -165.7 |
-| late-charge shares g0 to g5 at lock, 800 MHz | | 0.044, 0.561, 0.276, 0.087, 0.025, 0.007 | 0.014, 0.421, 0.353, 0.143, 0.051, 0.017 | 0.126, 0.618, 0.198, 0.046, 0.010, 0.002 |
-| late-charge shares g0 to g5 at lock, 600 MHz | | 0.159, 0.619, 0.177, 0.036, 0.007, 0.002 | 0.050, 0.576, 0.272, 0.076, 0.019, 0.007 | 0.296, 0.584, 0.097, 0.017, 0.004, 0.002 |
-| pump's linear span at 800 and 600 MHz (ps) | | 60, 60 | 60, 60 | 25, 60 |
-| loop gain at 800 and 600 MHz | plan: 0.05 up to the gain of 40 MHz | 0.098, 0.094 | 0.053, 0.071 | 0.102, 0.192 |
-| decay ratio a cycle at 800 and 600 MHz (waveform's own) | | 0.880 (0.865), 0.893 (0.882) | 0.940 (0.931), 0.919 (0.911) | 0.881 (0.877), 0.747 (0.735) |
-| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 15.9, 10.7 | 7.8, 8.0 | 15.9, 25.6 |
+| static phase error at 800 MHz, nominal loop plus worst detector offset of 16 seeds (ps) | at most 25 (stretch 10) | 18.70 (3.27 + 15.43) | 20.52 (2.92 + 17.60) | 17.69 (0.92 + 16.77) |
+| deterministic jitter of `tx_clk`, code 32 (ps pp) | at most 10 | 0.03 | 0.04 | 0.07 |
+| power of every analog block in lock at 800 MHz (mW) | at most 18 at tt | 16.39 | 13.28 | 19.91 |
+| band, `vctl` at lock and the window `vlo` to `vhi` at 800 MHz (V) | inside the window | 3, 0.757 (0.478 to 0.917) | 0, 0.824 (0.430 to 0.854) | 6, 0.836 (0.543 to 0.991) |
+| start error at 800 and 600 MHz (ps) | 10% of the period | -124.9, 138.4 | -125.3, 134.7 | -124.3, -166.4 |
+| late-charge shares g0 to g5 at lock, 800 MHz |  | 0.045, 0.561, 0.276, 0.087, 0.025, 0.007 | 0.014, 0.420, 0.354, 0.144, 0.051, 0.017 | 0.126, 0.618, 0.198, 0.046, 0.010, 0.002 |
+| late-charge shares g0 to g5 at lock, 600 MHz |  | 0.160, 0.619, 0.177, 0.036, 0.007, 0.002 | 0.050, 0.576, 0.271, 0.076, 0.019, 0.007 | 0.296, 0.584, 0.097, 0.017, 0.004, 0.003 |
+| pump's linear span at 800 and 600 MHz (ps) |  | 60, 25 | 60, 25 | 25, 60 |
+| loop gain at 800 and 600 MHz | plan: 0.05 up to the gain of 40 MHz | 0.088, 0.098 | 0.063, 0.072 | 0.114, 0.178 |
+| decay ratio a cycle at 800 and 600 MHz (waveform's own) |  | 0.896 (0.882), 0.888 (0.891) | 0.928 (0.921), 0.918 (0.919) | 0.864 (0.859), 0.775 (0.764) |
+| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 13.8, 11.2 | 9.5, 8.1 | 18.3, 22.9 |
 | overshoot at 800 and 600 MHz (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 |
-| settling time at 800 MHz, transistors and model (ns) | | 31.77, 33.02 | 58.36, 60.20 | 35.48, 36.81 |
-| model against transistors on the settling time at 800 MHz (%) | at most 20 | 3.9 | 3.1 | 3.8 |
-| model's first error against the transistors' at 800 MHz (% of the step) | project row: at most 5 | 1.0 | 0.2 | 1.1 |
+| settling time at 800 MHz, transistors and model (ns) |  | 36.20, 37.39 | 47.96, 50.53 | 31.44, 32.84 |
+| model against transistors on the settling time at 800 MHz (%) | at most 20 | 3.3 | 5.4 | 4.5 |
+| model's first error against the transistors' at 800 MHz (% of the step) | project row: at most 5 | 0.6 | 0.5 | 0.7 |
 
-Every loop now starts its own cycles at its first cycle, 10% of a period from lock, at 600 MHz too. The line gain at the cold slow end is no lower than before: at ss, -40 C, 1.71 V, high RC the lock points lie in the fast half of the window, where the swing clamp does not act, and the line's gain there follows the pfet's threshold (failure note on the line's gain at ss and -40 C). The crossings' loops are in the crossing record.
+Every loop starts its own cycles at its first cycle, 10% of a period from lock, at 600 MHz too. At 600 MHz at tt and ss the chosen band does not reach 0.4 of a period inside the window, so the loop starts long of half a period. Against the schematic (CI of commit ae52518) the static error of the nominal loop moved by -1.79 to +0.53 ps on the extraction, and the worst detector offset of 16 seeds by up to 1.35 ps, partly because each seed's draws fall on other devices in a netlist with other instances. The line gain at the cold slow end is no lower than before: at ss, -40 C, 1.71 V, high RC the lock points lie in the fast half of the window, where the swing clamp does not act, and the line's gain there follows the pfet's threshold (failure note on the line's gain at ss and -40 C). The crossings' loops are in the crossing record.
 
 On the circuits of commit 14044f0, at tt 700 MHz (`make loop FIN=700e6` with `SIM_WORKERS=1`, schematic), the loop locked in band 4 with a static error of 2.46 ps, a gain of 0.114, a decay of 0.860 a cycle (the waveform's own 0.868) and a bandwidth of 16.4 MHz, from a first own cycle 116.3 ps above lock, and `make loop` ends with a zero status. The worst detector offset of 16 seeds moves by about 5 ps when the mismatch draws fall on other devices, so the static error row at ss has less margin than its figure suggests (see the failure note on the band search and drift).
 
@@ -56,32 +56,39 @@ On the circuits of commit 14044f0, at tt 700 MHz (`make loop FIN=700e6` with `SI
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| highest loop bandwidth over the bands, 600 to 800 MHz, with the late charge (MHz) | at most 40 | 45.16 (pending) | 25.77 | 34.74 | CI of commit ae52518 (bench `model`) |
-| loop gain over the same lock points | | 0.031 to 0.214 | 0.033 to 0.167 | 0.021 to 0.180 | same |
+| highest loop bandwidth over the bands, 600 to 800 MHz, with the late charge (MHz) | at most 40 | 41.47 (pending) | 26.74 | 33.06 | CI of commit 59de694 (bench `model`, fitted on the extraction) |
+| loop gain over the same lock points | | 0.031 to 0.219 | 0.034 to 0.179 | 0.022 to 0.181 | same |
 | lock time from reset release, worst of 16 presets (us) | at most 4 | 2.84 | 2.84 | 2.84 | same |
 | false locks, presets that lock (of 16) | 0, 16 | 0, 16 | 0, 16 | 0, 16 | same |
-| largest line delay that a preset, band, frequency and temperature gives (of a period) | | 0.777 | 0.776 | 0.748 | the parameter files of `make model CORNER=C` at commits 45660f6 and 44d818b, on the stage before the swing clamp, read at 16 presets from 0 V to VDD, every band and fitted temperature, 600 to 800 MHz in 10 MHz steps; not read again |
-| drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | 4 | 5 | 5 | CI of commit ae52518 (bench `model`, the logic's model cases) |
-| logic cases, failures, unknown outputs after reset | | 25, 0, 0 | | | CI of commit ae52518 (bench `logic`), on the typical parameters refitted at that commit |
+| largest line delay that a preset, band, frequency and temperature gives (of a period) | | 0.777 | 0.776 | 0.748 | the parameter files of `make model CORNER=C` at commits 45660f6 and 44d818b, on the schematic stage before the swing clamp, read at 16 presets from 0 V to VDD, every band and fitted temperature, 600 to 800 MHz in 10 MHz steps; not read again |
+| drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | 3 | 5 | 4 | CI of commit 59de694 (bench `model`, the logic's model cases) |
+| logic cases, failures, unknown outputs after reset | | 25, 0, 0 | | | CI of commit 59de694 (bench `logic`), on the typical parameters refitted on the extraction at commit 947cd8c |
 
-The model lets the line see each cycle's pump charge in the late-charge shares and uses the pump and loop capacitance of each temperature. Both raise its bandwidth, and at tt the highest point, band 2 at 800 MHz searched at 125 C and locked at -40 C with a gain of 0.208, misses the row (see the failure note on the model's bandwidth with late charge). Lock is judged on the unfolded delay, and at the corner's temperature the line table runs past `vhi` to where the line stops passing the clock. The line then still stays short of a period from every preset, so no preset can reach three half periods at 600 to 800 MHz.
+The model lets the line see each cycle's pump charge in the late-charge shares and uses the pump and loop capacitance of each temperature. Both raise its bandwidth, and at tt the highest point, band 2 at 750 MHz searched at 125 C and locked at -40 C with a gain of 0.209, misses the row (see the failure note on the model's bandwidth with late charge). Lock is judged on the unfolded delay, and at the corner's temperature the line table runs past `vhi` to where the line stops passing the clock. The line then still stays short of a period from every preset, so no preset can reach three half periods at 600 to 800 MHz.
 
 ### Blocks
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| highest frequency of the fastest band at the probe voltage, with an 80 ps skew, ss (MHz) | at least 800 (plan: about 1000 before the layout) | 1023.3 | CI of commit ae52518 (bench `line`) |
-| lowest frequency of the slowest band, ff (MHz) | at most 600 | 561.0 | same |
-| band span, ss (slowest band at `vhi` over the fastest at `vlo`) | project row: at least 3.1 | 4.451 | same |
-| smallest overlap of adjacent bands, ss (%) | at least 10 | 28.7 | same |
-| smallest Vds - Vdsat of the devices that must stay saturated, tt, ss and ff (mV) | project row: at least 50 | 65.2, 56.9, 57.2 | CI of commit ae52518 (bench `headroom`) |
+| highest frequency of the fastest band at the probe voltage, with an 80 ps skew, ss (MHz) | at least 800 | 943.8 (1023.3 on the schematic, CI of commit ae52518) | CI of commit 59de694 (bench `line`) |
+| lowest frequency of the slowest band, ff (MHz) | at most 600 | 531.0 (561.0 on the schematic) | same |
+| band span, ss (slowest band at `vhi` over the fastest at `vlo`) | project row: at least 3.1 | 4.267 | same |
+| smallest overlap of adjacent bands, ss (%) | at least 10 | 31.8 | same |
+| one drawn stage in the fastest band at 1.25 V gate-source, 800 MHz, tt, ss and ff (ps) | at most 131 | 89.02, 115.13, 67.02 | CI of commit 59de694 (`signoff/dl_drawn.toml`, bench `stage`, extraction) |
+| one drawn stage in the slowest band at 0.9 V gate-source, 600 MHz, tt, ss and ff (ps) | at least 208 | 264.00, 291.24, 224.62 | same |
+| drawn bias, end of a 1 us supply ramp to `vbn` within 1%, tt, ss and ff (ns) | at most 1000 | 316.6, 302.8, 229.9 | CI of commit 59de694 (bench `bias`, extraction) |
+| DRC (Magic and KLayout decks), LVS of the drawn stage and bias | clean | clean, clean | CI of commit 59de694 (`signoff run signoff/dl_drawn.toml`) |
+| area of the drawn stage and bias (um2) | | 1752.9, 10188 | same |
+| extracted capacitance of each stage output to every other net (fF) | | 38.77 (`outp`), 38.72 (`outn`) | `build/extracted/dl_stage.spice` of `signoff extract`, commit 414df2e (failure note on the drawn outputs' load) |
+| smallest Vds - Vdsat of the devices that must stay saturated, tt, ss and ff (mV) | project row: at least 50 | 65.2, 56.9, 57.2 | CI of commit 59de694 (bench `headroom`, which reads the drawn stage and bias on their schematics) |
 | pump gain in band 0 and band 7 over band 0, ss (mV a cycle per ps) | | 0.1492, 0.585 | `signoff sim signoff/aarphi.toml pump --corner ss`, commit 6b0dc61, whose gain runs are now in `pump_response`; not run again on the circuits of this release |
 | pump compliance window, ss (V) | VDD - 1.4 to VDD - 0.8 V | 0.27 to 1.15 | `signoff sim signoff/aarphi.toml pump --corner tt,ss,ff -j 3`, commit 32d5138 |
-| window monitor thresholds inside `vlo` and `vhi`, ss (mV) | 0 to 40 | 12.3, 12.6 | CI of commit ae52518 (bench `pump`) |
-| converter duty cycle at 800 MHz, ss and ff (%) | 45 to 55 | 49.62, 49.26 | CI of commit ae52518 (bench `c2c`) |
-| sampler's remaining clock delay, tt, ss and ff (ps) | project row: at most 50 | 5.5, 23.4, 13.8, with the right sign at every corner | CI of commit ae52518 (bench `sampler`) |
-| added timing ripple at the 180 degree tap, ss (ps pp) | at most 5 | 0.60 | CI of commit ae52518 (bench `ripple`) |
-| adjacent phase spacing under mismatch, worst of 16 (ps) | at most 10 | 27.0, 9 of 16 over (pending) | CI of commit ae52518 (bench `mismatch`) |
+| window monitor thresholds inside `vlo` and `vhi`, ss (mV) | 0 to 40 | 12.3, 12.6 | CI of commit 59de694 (bench `pump`) |
+| converter duty cycle at 800 MHz, ss and ff (%) | 45 to 55 | 49.62, 49.26 | CI of commit 59de694 (bench `c2c`) |
+| sampler's remaining clock delay, tt, ss and ff (ps) | project row: at most 50 | 5.5, 23.4, 13.8, with the right sign at every corner | CI of commit 59de694 (bench `sampler`) |
+| interpolator INL over 64 codes, tt, ss and ff (ps) | at most 19.5 | 3.31, 3.20, 4.08 | CI of commit 59de694 (bench `pi`) |
+| added timing ripple at the 180 degree tap, ss (ps pp) | at most 5 | 0.11 (0.60 on the schematic) | CI of commit 59de694 (bench `ripple`) |
+| adjacent phase spacing under mismatch, worst of 16 (ps) | at most 10 | 28.32, 6 of 16 over (pending; 27.0 on the schematic) | CI of commit 59de694 (bench `mismatch`) |
 
 The runs at the crossings of the ranges have their own record, Crossings, in the doc folder.
 
@@ -133,7 +140,7 @@ A figure in this README or the design review that names an earlier `line` or `pu
 
 ## CI time
 
-CI (`.ci/run`) runs `make test` and then `signoff run` on every configuration. signoff gives each bench a run of its own for every corner, `at` point and mismatch sample, keeps one run on each core, and starts the runs in the order of the rows. The rows of the specification's limits file come before the project's own rows, so the runs that only project rows ask for start last: the sampler, the closed loop at 600 MHz, the converter and the pump. The faults check starts once the spec check has ended, and reruns each fault's row at every corner of that row. A bench whose decks do not depend on each other runs them side by side, but it starts a second deck only while a core is spare, so it takes no more than its share of a busy machine. Set `SIM_WORKERS=1` to run such decks one at a time, for example when you run several benches by hand.
+CI (`.ci/run`) runs `make test`, draws and extracts the layout with `make layout`, and then runs `signoff run` on every configuration. signoff gives each bench a run of its own for every corner, `at` point and mismatch sample, keeps one run on each core, and starts the runs in the order of the rows. The rows of the specification's limits file come before the project's own rows, so the runs that only project rows ask for start last: the sampler, the closed loop at 600 MHz, the converter and the pump. The faults check starts once the spec check has ended, and reruns each fault's row at every corner of that row. A bench whose decks do not depend on each other runs them side by side, but it starts a second deck only while a core is spare, so it takes no more than its share of a busy machine. Set `SIM_WORKERS=1` to run such decks one at a time, for example when you run several benches by hand.
 
 | Bench | Decks that can run side by side |
 |---|---|
@@ -148,30 +155,30 @@ Every run appends the processor time of its bench script, and of the simulations
 
 ### Processor time of each bench
 
-CI of commit ae52518, on a clean clone with an empty HOME and nothing else running, took 27.0 minutes on 8 cores and 182.8 CPU-minutes (user 181.4, system 1.4). The spec check took 1502 s and the faults check 87 s. The table comes from `make cpu-time` on that run's `build/signoff/aarphi`, which sums the processor time of each bench script and the simulations that it started (schematic).
+CI of commit 59de694, on a clean clone with an empty HOME and nothing else running, took 32.4 minutes on 8 cores and 218.6 CPU-minutes (user 217.0, system 1.6). The spec check of `signoff/aarphi.toml` took 1780 s and its faults check 101 s, and `signoff/dl_drawn.toml` took under a minute. The table comes from `make cpu-time` on that run's `build/signoff/aarphi`, which sums the processor time of each bench script and the simulations that it started, with the line stage and bias extracted. On the schematic, CI of commit ae52518 took 27.0 minutes and 182.8 CPU-minutes. The extraction with every finger a transistor of its own took 48.7 minutes and 328 CPU-minutes (CI of commit 23525d4), which is why `make layout` merges the parallel fingers (failure note on the extraction's CPU time). On a machine with 2 cores CI would take at least about 110 minutes.
 
 | Bench | Runs in CI | CPU minutes a run at tt, ss, ff | CPU minutes in CI | Share |
 |---|---|---|---|---|
-| loop at 800 MHz | 3 | 14.9, 14.0, 15.4 | 44.3 | 24 % |
-| loop at 600 MHz | 3 | 9.6, 9.1, 10.4 | 29.1 | 16 % |
-| model | 3 | 9.2, 7.2, 7.5 | 24.0 | 13 % |
-| sampler | 3 | 7.3, 7.0, 8.0 | 22.3 | 12 % |
-| pi | 3 | 5.4, 5.3, 5.4 | 16.2 | 9 % |
-| mismatch | 16 samples at tt | 0.7 to 1.1 a sample | 12.6 | 7 % |
-| line | 3 | 3.3, 3.2, 3.4 | 9.9 | 5 % |
-| detector | 3 | 1.9, 1.8, 2.2 | 5.9 | 3 % |
-| pump, with the pump fault's 3 runs | 6 | 1.2, 0.9, 0.9 | 5.7 | 3 % |
-| c2c | 3 | 1.2, 1.4, 1.4 | 3.9 | 2 % |
-| headroom, with the headroom fault's 3 runs | 6 | 0.4, 0.4, 0.4 | 2.4 | 1 % |
-| divider at 600 and 800 MHz, with the divider fault's 6 runs | 12 | 0.2 | 2.0 | 1 % |
-| ripple | 1 at ss | 1.8 | 1.8 | 1 % |
-| logic, with the logic fault's run | 2 | 0.7 | 1.6 | 1 % |
+| loop at 800 MHz | 3 | 18.1, 17.5, 18.7 | 54.3 | 25 % |
+| loop at 600 MHz | 3 | 10.7, 10.2, 10.7 | 31.6 | 15 % |
+| model | 3 | 12.6, 9.6, 10.1 | 32.2 | 15 % |
+| sampler | 3 | 9.0, 8.3, 8.9 | 26.2 | 12 % |
+| pi | 3 | 7.3, 7.0, 8.4 | 22.6 | 10 % |
+| mismatch | 16 samples at tt | 0.6 to 1.0 a sample | 11.6 | 5 % |
+| line | 3 | 3.5, 3.7, 3.9 | 11.1 | 5 % |
+| detector | 3 | 2.3, 2.5, 2.5 | 7.3 | 3 % |
+| pump, with the pump fault's 3 runs | 6 | 1.0, 0.9, 0.8 | 5.7 | 3 % |
+| c2c | 3 | 1.4, 1.5, 1.4 | 4.2 | 2 % |
+| divider at 600 and 800 MHz, with the divider fault's 6 runs | 12 | 0.2 | 2.5 | 1 % |
+| headroom, with the headroom fault's 3 runs | 6 | 0.3, 0.3, 0.3 | 2.3 | 1 % |
+| logic, with the logic fault's run | 2 | 1.1 | 2.0 | 1 % |
+| ripple | 1 at ss | 1.9 | 1.9 | 1 % |
 
 The line, pump and divider benches run only the decks that their rows read. Before that cut one run at tt took 6.30, 14.98 and 0.66 to 0.75 CPU-minutes, against 4.16, 1.27 and 0.20 after it (`/usr/bin/time` around `SIM_WORKERS=1 signoff sim signoff/aarphi.toml BENCH --corner tt`, the benches of commits 6b0dc61 and b41315f, on a shared machine where the same deck varied by about a quarter). Every row's figure of a cut bench is the same at tt, ss and ff as before the cut, to the digits printed. The figures that no row reads moved to the benches `line_trim`, `pump_response` and `divider_margin` (`make line-trim`, `make pump-response`, `make divider-margin`), which signoff does not run.
 
 The planted circuit fault that moves the model's row is the pump's tails drawn as whole reference devices. It moves the model's loop bandwidth at tt from 28.31 to 14.78 MHz (`signoff sim signoff/aarphi.toml model --corner tt` without and with the patch, the model bench and circuits of commit 6b0dc61), and the pump bench's compliance row catches it at ss (window 0.47 to 0.87 V), so the fault reruns the pump bench, not the model bench. The loop-capacitor slip that it replaced was caught by no short bench: with it the ripple row at ss read 0.81 ps against 0.52 ps.
 
-The planted bias fault draws the tap buffer's tail with the line stage's fourteen reference devices in place of four, which takes the tap buffer's smallest margin from 222.5 to -201.4 mV at tt (`signoff sim signoff/aarphi.toml headroom --corner tt` without and with the patch, commit a65dcc6), and the faults check of CI of commit ae52518 found it through row `headroom`.
+The planted bias fault draws the tap buffer's tail with the line stage's fourteen reference devices in place of four, which takes the tap buffer's smallest margin from 222.5 to -201.4 mV at tt (`signoff sim signoff/aarphi.toml headroom --corner tt` without and with the patch, commit a65dcc6), and the faults check of CI of commit 59de694 found it through row `headroom`. The planted layout fault leaves every band capacitor's top plate in the drawn stage floating, by a sign slip in the end point of the strap to the output bus, and the faults check of `signoff/dl_drawn.toml` in the same CI found it through LVS.
 
 The longest runs start last, because signoff starts runs in the order of the rows and the project's own rows, which alone ask for the sampler, the closed loop at 600 MHz, the converter and the pump, come after the specification's limits file. In CI of commit 53ce5e8 the closed loops at 600 MHz ended the spec check nearly 7 minutes after every other run had ended.
 

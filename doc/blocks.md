@@ -43,7 +43,7 @@ Where the pfet is nearly off at the slow end (slow transistors, -40 C), the resi
 
 Each output carries a fixed MIM capacitor of about 38 fF and a bank of 48, 93 and 202 fF for band bits 0, 1 and 2. An nfet of 4, 8 or 16 um switches each bank capacitor to vss, and a 0.42/0.5 um pfet ties a switched-off plate to its own output. Band 0 has only the fixed capacitor and the parasitics. It keeps about 25 % of speed in reserve at ss, because an extracted line runs at 0.45 to 0.8 of its schematic, and the larger bank steps hold the slowest band at ff below 600 MHz.
 
-The netlist carries 8 fF of estimated wire on each output, for about 80 um along the row of bank plates and past the loads, the clamp and the pair. The operating points below were taken with 10 uA drawn from each output, as planned for an offset canceller that this release does not carry, and the line runs at that commit carried a 5 fF stand-in for its input devices on each output.
+The stage is drawn (`layout/dl_stage.tcl`, 46.8 by 37.5 um), and its schematic carries no wire estimate. The capacitance-only extraction puts 38.8 fF on each output to every other net, and the two sides agree within 0.05 fF (failure note on the drawn outputs' load). Before the drawing the schematic carried an 8 fF estimate on each output. The operating points below were taken with 10 uA drawn from each output, as planned for an offset canceller that this release does not carry, and the line runs at that commit carried a 5 fF stand-in for its input devices on each output.
 
 ### Operating points
 
@@ -136,4 +136,4 @@ The headroom bench (`make headroom`) reads the same margins for every block at o
 
 ## Conventions in the netlists
 
-Every MOSFET carries `ad as pd ps`. For a device of width W without fingers that is ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um. Every long net carries its estimated wire load as a capacitor named `cw_NET`. No B, E, F, G or H source, ideal switch or XSPICE element stands in a block.
+Every MOSFET carries `ad as pd ps`. For a device of width W without fingers that is ad = as = 0.29 W and pd = ps = 2 (W + 0.29), in um. Every long net of a block that is not drawn carries its estimated wire load as a capacitor named `cw_NET`. The drawn line stage and bias carry none, because their extraction holds their wiring, and their parents keep the estimates of the wires between blocks. No B, E, F, G or H source, ideal switch or XSPICE element stands in a block.
