@@ -9,6 +9,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 MODEL_RUN := build/signoff/aarphi.sim.model/spec/model/tt
 CROSSINGS := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low
+LAYOUT_CELLS := dl_stage dl_bias
+EXTRACTED := $(LAYOUT_CELLS:%=build/layout/%.pex.spice)
 
 .PHONY: loop line pi detector divider sampler pump c2c offset headroom offset-shares model model-params bringup \
         mismatch ripple line-trim pump-response divider-margin cpu-time crossings venv test signoff layout layout-draw layout-cells datasheet
@@ -16,7 +18,7 @@ CROSSINGS := ss_cold,ff_hot_low,ff_rc_high,ss_rc_low
 # closed loop on transistors
 # It ends cleanly once the loop has printed its figures, and names each row that the run
 # could not judge, such as the model rows at a frequency other than 800 MHz.
-loop: venv
+loop: venv $(EXTRACTED)
 	@mkdir -p build
 	@$(SIM) loop --corner $(CORNER) --at fin=$(FIN) 2>&1 | tee build/loop.log; \
 	if grep -q '^loop .*: locked=' build/loop.log; then \
@@ -26,14 +28,14 @@ loop: venv
 	fi
 
 # block benches
-line pi detector sampler pump c2c offset headroom:
+line pi detector sampler pump c2c offset headroom: $(EXTRACTED)
 	$(SIM) $@ --corner $(CORNER)
 
-divider:
+divider: $(EXTRACTED)
 	$(SIM) divider --corner $(CORNER) --at fin=$(FIN)
 
 # block figures that no row reads
-line-trim pump-response divider-margin:
+line-trim pump-response divider-margin: $(EXTRACTED)
 	$(SIM) $(subst -,_,$@) --corner $(CORNER)
 
 # processor time of each bench in a sign-off or signoff sim folder
@@ -42,14 +44,14 @@ cpu-time:
 	tclsh lib/cpu_time.tcl $(RUNS)
 
 # share of each device in the detector offset, one device at a time by its one-sigma mismatch
-offset-shares: venv
+offset-shares: venv $(EXTRACTED)
 	$(SIM) offset --corner $(CORNER) --out build/shares
 	$(PYTHON) bench/offset_shares.py build/shares/spec/offset/$(CORNER) --workers $(JOBS)
 
 # block fit, model and RTL cases
 # It ends cleanly once the model cases have printed their figures, and names each row that the
 # run missed or could not judge, such as random_jitter, whose estimate is not built yet.
-model: venv
+model: venv $(EXTRACTED)
 	@mkdir -p build
 	@$(SIM) model --corner $(CORNER) 2>&1 | tee build/model.log; \
 	if grep -q '^model .*: .*lock_time_us=' build/model.log; then \
@@ -60,26 +62,26 @@ model: venv
 
 # typical model parameters for the logic bench
 # The bench is run with FIT_ONLY set, so it stops after the fit.
-model-params: venv
+model-params: venv $(EXTRACTED)
 	rm -f $(MODEL_RUN)/model_params.json
 	-FIT_ONLY=1 $(SIM) model --corner tt
 	$(PYTHON) model/fit.py --publish $(MODEL_RUN)/model_params.json --out tests/cases/model_tt.json \
 		--generated "make model-params at commit $$(git rev-parse --short HEAD), bench/loop.tcl model at tt"
 
 # C bring-up code and the logic against the model
-bringup: venv
+bringup: venv $(EXTRACTED)
 	$(SIM) logic
 
 # line spacing over 16 mismatch samples
-mismatch:
+mismatch: $(EXTRACTED)
 	$(SIM) mismatch --samples 16 -j $(JOBS)
 
 # supply ripple, at the slow corner unless CORNER is given
-ripple:
+ripple: $(EXTRACTED)
 	$(SIM) ripple --corner $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
 
 # block benches and the closed loop at the crossings of the ranges
-crossings: venv
+crossings: venv $(EXTRACTED)
 	@mkdir -p build/crossings
 	sed 's#^include = .*#include = "signoff/crossings/corners.toml"#' $(CONFIG) > build/crossings/crossings.toml
 	@status=0; \
@@ -103,22 +105,22 @@ test: venv
 	tclsh tests/all.tcl
 
 # whole sign-off of every configuration
-signoff: venv
+signoff: venv $(EXTRACTED)
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
 	done; \
 	exit $$status
 
-# parts that are not built yet
 # drawn blocks, into build/layout, their extraction and their picture
 # Magic can end a batch run cleanly after a Tcl error, so each cell's GDS is removed first
 # and must exist again afterwards. The benches simulate the extraction with its parallel
 # fingers merged, which has the same nets, sizes and capacitors and about a third of the
 # transistors.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := dl_stage dl_bias
 KLAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+LAYOUT_SOURCES := $(LAYOUT_CELLS:%=layout/%.tcl) $(LAYOUT_CELLS:%=analog/%.spice) \
+	layout/merge_fingers.py signoff/dl_drawn.toml
 
 layout-draw:
 	@mkdir -p build/layout
@@ -131,12 +133,16 @@ layout-draw:
 
 layout-cells: layout-draw
 	@echo "layout: extracting $(LAYOUT_CELLS)"
-	@rm -rf build/layout/extracted
+	@rm -rf build/layout/extracted $(EXTRACTED)
 	@signoff extract signoff/dl_drawn.toml -D pex= $(LAYOUT_CELLS) --to build/layout/extracted --out build/layout/extract > build/layout/extract.log 2>&1 \
 		|| { tail -n 20 build/layout/extract.log; exit 1; }
 	@for cell in $(LAYOUT_CELLS); do \
 		python3 layout/merge_fingers.py build/layout/extracted/$$cell.spice --out build/layout/$$cell.pex.spice || exit 1; \
 	done
+
+# draw and extract the cells before any bench that simulates them
+$(EXTRACTED) &: $(LAYOUT_SOURCES)
+	@$(MAKE) --no-print-directory layout-cells
 
 layout: layout-cells
 	@mkdir -p doc/plots
