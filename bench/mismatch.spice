@@ -102,6 +102,8 @@ let sp5 = 0
 let sp6 = 0
 let sp7 = 0
 let sp8 = 0
+let rise_sum = 0
+let fall_sum = 0
 let cycle = first
 while cycle < first+3
   let start = cycle*period
@@ -122,6 +124,15 @@ while cycle < first+3
   let sp6 = sp6+p6-p5
   let sp7 = sp7+p7-p6
   let sp8 = sp8+p8-p7
+  * pair tap 0's crossings with tap 4's half a period later
+  meas tran r0 when tap0=0 rise=1 td=$&start
+  meas tran f0 when tap0=0 fall=1 td=$&start
+  let after = r0+period/4
+  meas tran r4 when tap4=0 rise=1 td=$&after
+  let after = f0+period/4
+  meas tran f4 when tap4=0 fall=1 td=$&after
+  let rise_sum = rise_sum+r4-r0-period/2
+  let fall_sum = fall_sum+f4-f0-period/2
   let cycle = cycle+1
 end
 
@@ -137,6 +148,12 @@ foreach k 1 2 3 4 5 6 7 8
 end
 let worst_ps = worst*1e12
 echo "spacing_error_ps = $&worst_ps"
+
+* print the 180 degree tap's error on each crossing, late positive
+let rise_ps = rise_sum/3*1e12
+let fall_ps = fall_sum/3*1e12
+echo "static_rise_error_ps = $&rise_ps"
+echo "static_fall_error_ps = $&fall_ps"
 .endc
 
 .end

@@ -58,14 +58,27 @@ foreach tap {0 1 2 3 4} {
     lappend duties [lindex [timing::average $list] 0]
 }
 
-# compare with the deck's own figure
+# find the 180 degree tap's error on each crossing over the same cycles
+# Tap 0 stands for the reference, which the detector sees through tap buffer 0. The trim puts
+# tap 4's falling crossing on tap 0's next rising crossing, as the detector does with the
+# inverted tap 4, so the falling error keeps only tap 0's duty error and the rising error
+# carries all of tap 4's. A positive error means that tap 4 crosses late.
+lassign [measure::half_period_errors $time [dict get $data tap0] [dict get $data tap4] \
+    [expr {$settle * $period}] [expr {($settle + 3) * $period}] $period] rise_error fall_error
+set static [dict create static_rise_error_ps [expr {$rise_error * 1e12}] \
+    static_fall_error_ps [expr {$fall_error * 1e12}]]
+
+# compare with the deck's own figures
 set printed [sim::figures $log]
-if {![dict exists $printed spacing_error_ps]} {
-    error "mismatch: the deck printed no spacing_error_ps"
-}
-if {abs($error * 1e12 - [dict get $printed spacing_error_ps]) > 0.05} {
-    error [format "mismatch: the spacing error is %.3f ps here and %.3f ps in the deck" \
-        [expr {$error * 1e12}] [dict get $printed spacing_error_ps]]
+set measured [dict merge [dict create spacing_error_ps [expr {$error * 1e12}]] $static]
+dict for {name value} $measured {
+    if {![dict exists $printed $name]} {
+        error "mismatch: the deck printed no $name"
+    }
+    if {abs($value - [dict get $printed $name]) > 0.05} {
+        error [format "mismatch: %s is %.3f ps here and %.3f ps in the deck" \
+            $name $value [dict get $printed $name]]
+    }
 }
 
 # print the figures
@@ -80,5 +93,10 @@ foreach duty $duties {
     sim::report duty_tap${tap}_pct [expr {$duty * 100}] %.2f
     incr tap
 }
+dict for {name value} $static {
+    sim::report $name $value %.2f
+}
+set worst [measure::furthest [list $rise_error $fall_error] 0]
+sim::report static_worst_error_ps [expr {abs($worst) * 1e12}] %.2f
 sim::report trim_band $band %d
 sim::report trim_vsg_v $vsg %.4f

@@ -2,7 +2,7 @@
 
 namespace eval measure {
     namespace export crossings difference sample samples delays phase_errors \
-        static_error locked jitter_pp power correction settling \
+        static_error half_period_errors locked jitter_pp power correction settling \
         overshoot first_loop_cycle decay bandwidth \
         wrap window_phase code_steps monotonic inl dnl pulse_widths duty \
         count_cycles furthest
@@ -225,6 +225,64 @@ proc measure::phase_errors {reference other nominal} {
 proc measure::static_error {errors {cycles 10}} {
     numbers "phase errors" $errors
     return [mean [last "phase error list" $errors $cycles]]
+}
+
+# error of each crossing of a tap against the reference's same crossing half a period earlier
+# Each reference crossing in the window is paired with the only crossing of the tap in the same
+# direction within a quarter period of half a period later. The errors of each direction are
+# averaged, rising first, and a positive error means that the tap crosses late.
+proc measure::half_period_errors {time reference tap start stop period} {
+    waveform $time $reference
+    waveform $time $tap
+    numbers window [list $start $stop]
+    period $period
+    if {$start >= $stop} {
+        error "measure: empty window $start to $stop"
+    }
+
+    set half [expr {$period / 2.0}]
+    set quarter [expr {$period / 4.0}]
+    set result {}
+    foreach edge {rise fall} {
+        set partners [crossings $time $tap 0 $edge]
+
+        # pair each reference crossing with one tap crossing
+        set errors {}
+        set claimed {}
+        foreach crossing [crossings $time $reference 0 $edge] {
+            if {$crossing < $start || $crossing >= $stop} {
+                continue
+            }
+            set target [expr {$crossing + $half}]
+            set near {}
+            foreach partner $partners {
+                if {abs($partner - $target) < $quarter} {
+                    lappend near $partner
+                }
+            }
+            if {[llength $near] == 0} {
+                error [format "measure: no %s crossing of the tap within a quarter period of %.4g s" \
+                    $edge $target]
+            }
+            if {[llength $near] > 1} {
+                error [format "measure: the tap has %d %s crossings within a quarter period of %.4g s" \
+                    [llength $near] $edge $target]
+            }
+            set partner [lindex $near 0]
+            if {$partner in $claimed} {
+                error [format "measure: two %s crossings of the reference pair with the tap at %.4g s" \
+                    $edge $partner]
+            }
+            lappend claimed $partner
+            lappend errors [expr {$partner - $target}]
+        }
+        if {[llength $errors] == 0} {
+            error [format "measure: no %s crossing of the reference between %.4g and %.4g s" \
+                $edge $start $stop]
+        }
+        lappend result [mean $errors]
+    }
+    return $result
 }
 
 # decide lock over the last cycles

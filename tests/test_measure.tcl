@@ -187,6 +187,117 @@ test static-error-text {a non-number fails} -body {
     measure::static_error [lreplace $errors 5 5 nan]
 } -returnCodes error -match glob -result {*non-number*}
 
+# half-period errors
+# make a wave from -1 to 1 with linear 50 ps edges centred on given crossings
+proc pulses {stop rises falls {step 5e-12} {ramp 50e-12}} {
+    set events {}
+    foreach time $rises {
+        lappend events [list $time 1]
+    }
+    foreach time $falls {
+        lappend events [list $time -1]
+    }
+    set events [lsort -real -index 0 $events]
+    set half [expr {$ramp / 2.0}]
+
+    set time {}
+    set values {}
+    for {set k 0} {$k * $step <= $stop} {incr k} {
+        set t [expr {$k * $step}]
+        set value [expr {-[lindex $events 0 1]}]
+        foreach event $events {
+            lassign $event at direction
+            if {abs($t - $at) < $half} {
+                set value [expr {$direction * ($t - $at) / $half}]
+                break
+            }
+            if {$at < $t} {
+                set value $direction
+            }
+        }
+        lappend time $t
+        lappend values $value
+    }
+    return [list $time $values]
+}
+
+# reference at 800 MHz, rising at 0.2 ns, and a tap 12 ps late rising and 3 ps early falling
+set stop [expr {4.6 * $period}]
+set reference_rises [edges $period 0.2e-9 {0 0 0 0}]
+set reference_falls [edges $period 0.825e-9 {0 0 0 0}]
+lassign [pulses $stop $reference_rises $reference_falls] time reference_wave
+set tap_rises [edges $period [expr {0.825e-9 + 12e-12}] {0 0 0 0}]
+set tap_falls [edges $period [expr {1.45e-9 - 3e-12}] {0 0 0 0}]
+lassign [pulses $stop $tap_rises $tap_falls] time tap_wave
+set window [list 0 [expr {3 * $period}]]
+
+test half-period-known {a late rise and an early fall, rising first} -body {
+    measure::half_period_errors $time $reference_wave $tap_wave {*}$window $period
+} -match fs -result {12e-12 -3e-12}
+
+test half-period-duty {a tap falling on the next reference rise carries both duty errors} -body {
+    set rises [edges $period 0.2e-9 {0 0 0 0}]
+    set falls [edges $period [expr {0.2e-9 + 0.48 * $period}] {0 0 0 0}]
+    lassign [pulses $stop $rises $falls] time reference
+    set falls [edges $period [expr {0.2e-9 + $period}] {0 0 0}]
+    set rises [edges $period [expr {0.2e-9 + 0.53 * $period}] {0 0 0}]
+    lassign [pulses $stop $rises $falls] time tap
+    measure::half_period_errors $time $reference $tap {*}$window $period
+} -match fs -result {37.5e-12 25e-12}
+
+test half-period-window {only the reference crossings in the window count} -body {
+    set rises [edges $period 0.825e-9 [picoseconds {10 20 30 70}]]
+    lassign [pulses $stop $rises $tap_falls] time tap
+    measure::half_period_errors $time $reference_wave $tap $period [expr {3 * $period}] $period
+} -match fs -result {25e-12 -3e-12}
+
+test half-period-worst {the larger error by magnitude, in both orders} -body {
+    list [measure::furthest {12e-12 -15e-12} 0] [measure::furthest {-15e-12 12e-12} 0] \
+        [measure::furthest {-3e-12 9e-12} 0] [measure::furthest {9e-12 -3e-12} 0]
+} -match fs -result {-15e-12 -15e-12 9e-12 9e-12}
+
+test half-period-late {a tap a quarter period late fails} -body {
+    set rises [edges $period [expr {0.825e-9 + $period / 4}] {0 0 0 0}]
+    set falls [edges $period [expr {1.45e-9 + $period / 4}] {0 0 0 0}]
+    lassign [pulses $stop $rises $falls] time tap
+    measure::half_period_errors $time $reference_wave $tap {*}$window $period
+} -returnCodes error -match glob -result {*no rise crossing of the tap*}
+
+test half-period-missing {a tap that stops before its last fall fails} -body {
+    lassign [pulses $stop $tap_rises [lrange $tap_falls 0 1]] time tap
+    measure::half_period_errors $time $reference_wave $tap {*}$window $period
+} -returnCodes error -match glob -result {*no fall crossing of the tap*}
+
+test half-period-glitch {a glitch on the tap fails} -body {
+    set rises [lsort -real [concat $tap_rises 0.9e-9]]
+    set falls [lsort -real [concat $tap_falls 0.86e-9]]
+    lassign [pulses $stop $rises $falls] time tap
+    measure::half_period_errors $time $reference_wave $tap {*}$window $period
+} -returnCodes error -match glob -result {*has 2 rise crossings*}
+
+test half-period-reference-glitch {a glitch on the reference fails} -body {
+    set rises [lsort -real [concat $reference_rises 0.3e-9]]
+    set falls [lsort -real [concat $reference_falls 0.26e-9]]
+    lassign [pulses $stop $rises $falls] time reference
+    measure::half_period_errors $time $reference $tap_wave {*}$window $period
+} -returnCodes error -match glob -result {*two rise crossings of the reference*}
+
+test half-period-empty {a window without reference crossings fails} -body {
+    measure::half_period_errors $time $reference_wave $tap_wave 0.3e-9 0.7e-9 $period
+} -returnCodes error -match glob -result {*no rise crossing of the reference*}
+
+test half-period-reversed {a reversed window fails} -body {
+    measure::half_period_errors $time $reference_wave $tap_wave {*}[lreverse $window] $period
+} -returnCodes error -match glob -result {*empty window*}
+
+test half-period-text {a garbled tap sample fails} -body {
+    measure::half_period_errors $time $reference_wave [lreplace $tap_wave 40 40 0.5x] {*}$window $period
+} -returnCodes error -match glob -result {*non-number*}
+
+test half-period-short {a tap shorter than the time fails} -body {
+    measure::half_period_errors $time $reference_wave [lrange $tap_wave 0 end-1] {*}$window $period
+} -returnCodes error -match glob -result {*time points for*}
+
 # locked
 proc steady {value count} {
     lrepeat $count [expr {$value * 1e-12}]
