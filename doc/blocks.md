@@ -101,7 +101,7 @@ The line supply current is that of the six stages and five tap buffers, and the 
 
 The stage holds no duty cycle of its own in this release, so the load mismatch of each stage still moves the duty cycle along the line, and row `phase_spacing` stands in `signoff/pending`. Three attempts at a slow offset cancellation in each stage are recorded. A canceller that nulls each stage's output met the row in the mismatch bench, but every lock transient's delay slew moves the taps' duty cycles, the cancellers integrate it, and the loop's settling took a slow tail of several picoseconds, whether the bench started the reference balanced or not. A canceller that nulls only each stage's own share missed the row, because its residuals add along the line. The designs, their figures and the reasons are in the failure notes on the canceller's start in the closed loop and on the canceller that nulls its own stage's share.
 
-The mismatch bench (`bench/mismatch.tcl`) trims each sample's line to the detector's null at 800 MHz and prints the eight adjacent spacings and the duty cycle of taps 0 to 4. To run it at the other corners, you give the corner:
+The mismatch bench (`bench/mismatch.tcl`) trims each sample's line to the detector's null at 800 MHz and prints the eight adjacent spacings and the duty cycle of taps 0 to 4. It also prints the 180 degree tap's error on its rising and falling crossings against tap 0's (`static_rise_error_ps` and `static_fall_error_ps`, positive when tap 4 is late) and the larger of the two (`static_worst_error_ps`). The trim puts tap 4's falling crossing on tap 0's rising one, so the rising error carries tap 4's whole duty error. At tt the worst of 16 samples is 30.79 ps on the rising crossing, with a sigma of 11.9 ps, while the falling errors stay within 4.62 ps (`signoff sim signoff/aarphi.toml mismatch --samples 16 -j 2`, commit ba77d49). No row judges this figure yet (failure note on tap 4's duty error in the static error). To run it at the other corners, you give the corner:
 
 ```
 signoff sim signoff/aarphi.toml mismatch --corner ss --samples 16 -j 2 --out build/runs/mismatch_ss
