@@ -12,7 +12,8 @@ from dll import ParameterError, load_params
 from loop import operating_points, worst_bandwidth
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-RTL_FIGURES = ("lock_time_us", "false_locks", "preset_locks", "drift_holds")
+RTL_FIGURES = ("lock_time_us", "lock_time_lowest_pclk_us", "lock_time_highest_pclk_us",
+               "loop_lock_time_us", "false_locks", "preset_locks", "drift_cases_held")
 
 
 def loop_figures(params):

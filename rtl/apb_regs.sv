@@ -1,8 +1,8 @@
 // APB register block
 
 module apb_regs #(
-  parameter logic [31:0] Id        = 32'h444c_4c01,
-  parameter int          BiasWait  = 16
+  parameter logic [31:0] Id         = 32'h444c_4c01,
+  parameter int          BiasWaitNs = 320
 ) (
   input  logic        pclk,
   input  logic        rst_n,
@@ -24,13 +24,17 @@ module apb_regs #(
   input  logic [11:0] ref_count,
   output logic [11:0] pclk_freq,
   output logic        window_restart,
-  // status from the logic clock domain
+  // status from the logic clock domain, as a held word
   input  logic        seq_acknowledge,
   input  logic [1:0]  seq_phase,
-  input  logic [2:0]  seq_reason,
   input  logic [2:0]  seq_band,
+  // sequencer flags, already synchronised
+  input  logic        seq_finished,
   input  logic        seq_locked,
   input  logic        seq_false_lock,
+  // sequencer result, held while seq_finished is set
+  input  logic [2:0]  seq_reason,
+  input  logic        seq_lock_lost,
   // settings for the logic clock domain
   output logic        request,
   output logic        abort,
@@ -41,6 +45,7 @@ module apb_regs #(
   output logic [7:0]  lock_count,
   output logic [11:0] slew_timeout,
   output logic [7:0]  clamp_wait,
+  output logic        range_ok,
   // analog controls
   output logic        en,
   output logic        div_rst_n
@@ -49,18 +54,22 @@ module apb_regs #(
                          AddrPhase = 6'h3, AddrLockCfg = 6'h4, AddrId = 6'h5,
                          AddrPclkFreq = 6'h6;
 
-  localparam logic [1:0] PhaseIdle = 2'd0, PhaseTrack = 2'd2, PhaseFail = 2'd3;
+  localparam logic [1:0] PhaseIdle = 2'd0;
 
   localparam logic [2:0] ReasonNone = 3'd0, ReasonNoRef = 3'd1, ReasonBelow = 3'd2,
-                         ReasonAbove = 3'd3, ReasonNoLock = 3'd6;
+                         ReasonAbove = 3'd3;
 
-  logic        write, setup_read, start_write, accepted, present_before;
+  // one APB cycle adds 16000 / BiasWaitNs, and the wait ends when the sum
+  // reaches FREQ, so it lasts BiasWaitNs at any APB clock
+  localparam int BiasStep = 16000 / BiasWaitNs;
+
+  logic        write, setup_read, start_write, accepted;
   logic [5:0]  word;
   logic        mapped;
   logic        cal_pending, running, cal_done, cal_fail, false_lock;
   logic [2:0]  reason;
-  logic        locked, busy;
-  logic [4:0]  bias_timer;
+  logic        locked, busy, in_range, take_result;
+  logic [12:0] bias_time;
   logic [31:0] read_word;
 
   assign word        = paddr[7:2];
@@ -73,14 +82,10 @@ module apb_regs #(
   // the sequencer takes the request
   assign accepted = request && seq_acknowledge && ref_present;
 
-  // restart the frequency window on a request and when the reference appears
-  // Either edge comes before the sequencer can take the request, so no verdict
+  // restart the frequency window on a request
+  // The write comes before the sequencer can take the request, so no verdict
   // from before the request can finish this calibration.
-  assign window_restart = start_write || (ref_present && !present_before);
-
-  always_ff @(posedge pclk or negedge rst_n)
-    if (!rst_n) present_before <= 1'b0;
-    else present_before <= ref_present;
+  assign window_restart = start_write;
 
   // settings
   always_ff @(posedge pclk or negedge rst_n)
@@ -116,30 +121,39 @@ module apb_regs #(
   // release the divider once the bias has had time to start
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
-      bias_timer <= '0;
-      div_rst_n  <= 1'b0;
+      bias_time <= '0;
+      div_rst_n <= 1'b0;
     end else if (!en) begin
-      bias_timer <= '0;
-      div_rst_n  <= 1'b0;
-    end else if (bias_timer != 5'(BiasWait)) begin
-      bias_timer <= bias_timer + 1'b1;
-    end else begin
-      div_rst_n <= 1'b1;
+      bias_time <= '0;
+      div_rst_n <= 1'b0;
+    end else if (!div_rst_n) begin
+      bias_time <= bias_time + 13'(BiasStep);
+      div_rst_n <= bias_time + 13'(BiasStep) >= {1'b0, pclk_freq};
     end
 
+  // pass an in-range verdict to the sequencer, which ends the run on its own lock state
+  // The verdict counts only while this block runs the calibration, so a
+  // verdict from before a request can never reach the sequencer.
+  assign in_range    = verdict_valid && !below && !above;
+  assign take_result = running && en && ref_present && in_range && seq_finished;
+
+  always_ff @(posedge pclk or negedge rst_n)
+    if (!rst_n) range_ok <= 1'b0;
+    else range_ok <= running && in_range;
+
   // calibration request, result and reason
-  // The status words only count while the reference is present, because the
-  // logic clock domain is held in reset and its words are stale otherwise.
+  // The sequencer's flags only count while the reference is present, because
+  // the logic clock domain is held in reset and its words are stale otherwise.
   always_ff @(posedge pclk or negedge rst_n)
     if (!rst_n) begin
-      cal_pending    <= 1'b0;
-      request        <= 1'b0;
-      running        <= 1'b0;
-      cal_done       <= 1'b0;
-      cal_fail       <= 1'b0;
-      reason         <= ReasonNone;
-      false_lock     <= 1'b0;
-      abort          <= 1'b0;
+      cal_pending <= 1'b0;
+      request     <= 1'b0;
+      running     <= 1'b0;
+      cal_done    <= 1'b0;
+      cal_fail    <= 1'b0;
+      reason      <= ReasonNone;
+      false_lock  <= 1'b0;
+      abort       <= 1'b0;
     end else begin
       // raise the request once the last one is fully acknowledged
       if (accepted) begin
@@ -152,7 +166,7 @@ module apb_regs #(
         request <= 1'b1;
       end
 
-      // finish a running calibration
+      // finish a running calibration on a range failure or the sequencer's result
       if (running) begin
         if (!en) begin
           running <= 1'b0;
@@ -161,31 +175,25 @@ module apb_regs #(
           cal_fail <= 1'b1;
           reason   <= below ? ReasonBelow : ReasonAbove;
           abort    <= 1'b1;
-        end else if (ref_present) begin
-          if (seq_phase == PhaseIdle) begin
-            running <= 1'b0;
-          end else if (verdict_valid && seq_phase == PhaseFail) begin
-            running  <= 1'b0;
-            cal_fail <= 1'b1;
-            reason   <= seq_reason;
-          end else if (verdict_valid && seq_phase == PhaseTrack) begin
-            // finish done only with the line still locked
-            running <= 1'b0;
-            if (seq_locked && !seq_false_lock) begin
-              cal_done <= 1'b1;
-            end else begin
-              cal_fail   <= 1'b1;
-              reason     <= ReasonNoLock;
-              false_lock <= seq_false_lock;
-              abort      <= 1'b1;
-            end
+        end else if (ref_present && seq_phase == PhaseIdle) begin
+          running <= 1'b0;
+        end else if (take_result) begin
+          running <= 1'b0;
+          if (seq_reason == ReasonNone) begin
+            cal_done <= 1'b1;
+          end else begin
+            cal_fail   <= 1'b1;
+            reason     <= seq_reason;
+            false_lock <= seq_lock_lost;
           end
         end
       end
 
       // flag a lost reference whenever the bias is on
+      // The logic clock domain is in reset with the line parked, so no result stands.
       if (en && ref_lost) begin
         running  <= 1'b0;
+        cal_done <= 1'b0;
         cal_fail <= 1'b1;
         reason   <= ReasonNoRef;
       end
@@ -205,7 +213,7 @@ module apb_regs #(
     end
 
   assign busy   = cal_pending || running;
-  assign locked = cal_done && !cal_fail && ref_present && seq_locked;
+  assign locked = cal_done && ref_present && seq_locked;
 
   // read data is registered in the setup phase
   always_comb

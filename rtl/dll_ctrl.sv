@@ -26,7 +26,7 @@ module dll_ctrl (
 );
   localparam int CountWidth    = 12;
   localparam int SettingsWidth = 41;
-  localparam int StatusWidth   = 11;
+  localparam int StatusWidth   = 6;
 
   // reset value of the settings word: lock count 32, slew timeout 256, clamp wait 32
   localparam logic [SettingsWidth-1:0] SettingsReset =
@@ -40,6 +40,8 @@ module dll_ctrl (
   logic [11:0]              pclk_freq;
   logic [SettingsWidth-1:0] settings_pclk, settings;
   logic [StatusWidth-1:0]   status_logic, status;
+  logic                     range_ok_pclk, range_ok;
+  logic                     finished_pclk, locked_pclk, false_lock_pclk;
 
   logic        request, abort, hold, manual;
   logic [2:0]  manual_band;
@@ -48,6 +50,7 @@ module dll_ctrl (
   logic [11:0] slew_timeout;
 
   logic        acknowledge, false_lock, locked, left_lock, detect_enable, tracking;
+  logic        finished, lock_lost;
   logic [1:0]  seq_phase;
   logic [2:0]  seq_reason;
   logic [2:0]  harm_sync;
@@ -86,13 +89,14 @@ module dll_ctrl (
     .ref_present(ref_present), .ref_lost(ref_lost), .verdict_valid(verdict_valid),
     .below(below), .above(above), .ref_count(ref_count),
     .pclk_freq(pclk_freq), .window_restart(window_restart),
-    .seq_acknowledge(status[10]), .seq_phase(status[9:8]), .seq_reason(status[7:5]),
-    .seq_band(status[4:2]), .seq_locked(status[1]), .seq_false_lock(status[0]),
+    .seq_acknowledge(status[5]), .seq_phase(status[4:3]), .seq_band(status[2:0]),
+    .seq_finished(finished_pclk), .seq_locked(locked_pclk), .seq_false_lock(false_lock_pclk),
+    .seq_reason(seq_reason), .seq_lock_lost(lock_lost),
     .request(settings_pclk[40]), .abort(settings_pclk[39]), .hold(settings_pclk[38]),
     .manual(settings_pclk[37]), .manual_band(settings_pclk[36:34]),
     .phase_code(settings_pclk[33:28]), .lock_count(settings_pclk[27:20]),
     .slew_timeout(settings_pclk[19:8]), .clamp_wait(settings_pclk[7:0]),
-    .en(en), .div_rst_n(div_rst_n)
+    .range_ok(range_ok_pclk), .en(en), .div_rst_n(div_rst_n)
   );
 
   // carry the settings and the status across
@@ -104,11 +108,24 @@ module dll_ctrl (
   assign {request, abort, hold, manual, manual_band, phase_code, lock_count, slew_timeout,
           clamp_wait} = settings;
 
-  assign status_logic = {acknowledge, seq_phase, seq_reason, band, locked, false_lock};
+  assign status_logic = {acknowledge, seq_phase, band};
 
   cdc_bus #(.Width(StatusWidth)) status_crossing (
     .src_clk(clk_logic), .src_rst_n(logic_rst_n), .src_data(status_logic),
     .dst_clk(pclk), .dst_rst_n(status_rst_n), .dst_data(status)
+  );
+
+  // carry the verdict and the sequencer's flags across on their own
+  // The result's reason and lock_lost are set with finished and held until the
+  // next request, so the register block reads them as a held word once it sees
+  // finished through its synchroniser.
+  sync_bits verdict_sync (
+    .clk(clk_logic), .rst_n(logic_rst_n), .d(range_ok_pclk), .q(range_ok)
+  );
+
+  sync_bits #(.Width(3)) result_sync (
+    .clk(pclk), .rst_n(status_rst_n), .d({finished, locked, false_lock}),
+    .q({finished_pclk, locked_pclk, false_lock_pclk})
   );
 
   // synchronise the line flags
@@ -124,9 +141,10 @@ module dll_ctrl (
     .request(request), .abort(abort), .hold(hold), .manual(manual),
     .manual_band(manual_band), .clamp_wait(clamp_wait), .slew_timeout(slew_timeout),
     .short_flag(short_sync), .at_hi(at_hi_sync), .locked(locked), .left_lock(left_lock),
-    .ctl_reset(ctl_reset), .band(band),
+    .range_ok(range_ok), .ctl_reset(ctl_reset), .band(band),
     .acknowledge(acknowledge), .phase(seq_phase), .reason(seq_reason),
-    .false_lock(false_lock), .detect_enable(detect_enable), .tracking(tracking)
+    .false_lock(false_lock), .finished(finished), .lock_lost(lock_lost),
+    .detect_enable(detect_enable), .tracking(tracking)
   );
 
   lock_detect detector (

@@ -19,6 +19,8 @@ module sequencer #(
   input  logic        at_hi,
   input  logic        locked,
   input  logic        left_lock,
+  // range verdict in range, already synchronised
+  input  logic        range_ok,
   // line controls
   output logic        ctl_reset,
   output logic [2:0]  band,
@@ -27,6 +29,8 @@ module sequencer #(
   output logic [1:0]  phase,
   output logic [2:0]  reason,
   output logic        false_lock,
+  output logic        finished,
+  output logic        lock_lost,
   output logic        detect_enable,
   output logic        tracking
 );
@@ -38,7 +42,7 @@ module sequencer #(
                          ReasonNoLock = 3'd6;
 
   typedef enum logic [2:0] {
-    Idle, Clamp, Settle, Read, Slew, Track, Fail
+    Idle, Clamp, Settle, Read, Slew, Wait, Track, Fail
   } state_t;
 
   state_t      state;
@@ -73,6 +77,8 @@ module sequencer #(
       acknowledge <= 1'b0;
       reason      <= ReasonNone;
       false_lock  <= 1'b0;
+      finished    <= 1'b0;
+      lock_lost   <= 1'b0;
     end else begin
       // drop the acknowledge once the request is gone
       if (!request) acknowledge <= 1'b0;
@@ -81,6 +87,7 @@ module sequencer #(
         // park the line at the clamp
         state     <= Idle;
         ctl_reset <= 1'b1;
+        finished  <= 1'b0;
       end else if (start) begin
         // take a request in any state
         acknowledge <= 1'b1;
@@ -92,6 +99,8 @@ module sequencer #(
         band        <= manual ? manual_band : 3'd3;
         reason      <= ReasonNone;
         false_lock  <= 1'b0;
+        finished    <= 1'b0;
+        lock_lost   <= 1'b0;
       end else if (abort && state != Idle && state != Fail) begin
         // the register block has failed this run on frequency
         state     <= Fail;
@@ -135,8 +144,9 @@ module sequencer #(
               low  <= low_next;
               high <= high_next;
               if (low_next == high_next && low_next == 4'd0) begin
-                state  <= Fail;
-                reason <= ReasonNoBand;
+                state    <= Fail;
+                reason   <= ReasonNoBand;
+                finished <= 1'b1;
               end else begin
                 state <= Settle;
                 timer <= 12'(ProbeSettle - 1);
@@ -147,12 +157,34 @@ module sequencer #(
 
           // let the loop climb to half a period
           Slew:
-            if (locked) state <= Track;
-            else if (timer != '0) timer <= timer - 1'b1;
-            else begin
+            if (locked && range_ok) begin
+              state    <= Track;
+              finished <= 1'b1;
+            end else if (locked) begin
+              state <= Wait;
+            end else if (timer != '0) begin
+              timer <= timer - 1'b1;
+            end else begin
               state     <= Fail;
               ctl_reset <= 1'b1;
               reason    <= at_hi ? ReasonVhi : ReasonNoLock;
+              finished  <= 1'b1;
+            end
+
+          // hold lock until the range verdict, then end done or parked
+          Wait:
+            if (range_ok && locked && !false_lock) begin
+              state    <= Track;
+              finished <= 1'b1;
+            end else if (range_ok) begin
+              state      <= Fail;
+              ctl_reset  <= 1'b1;
+              reason     <= ReasonNoLock;
+              false_lock <= 1'b1;
+              lock_lost  <= 1'b1;
+              finished   <= 1'b1;
+            end else if (left_lock) begin
+              false_lock <= 1'b1;
             end
 
           // watch the locked line
@@ -178,6 +210,6 @@ module sequencer #(
       default: phase = PhaseBusy;
     endcase
 
-  assign detect_enable = state == Slew || state == Track;
-  assign tracking      = state == Track;
+  assign detect_enable = state == Slew || state == Wait || state == Track;
+  assign tracking      = state == Wait || state == Track;
 endmodule

@@ -115,9 +115,10 @@ int dll_read_status(const struct dll_bus *bus, struct dll_status *status)
     return DLL_OK;
 }
 
-int dll_ref_present(const struct dll_bus *bus)
+int dll_ref_present(const struct dll_bus *bus, int *present)
 {
-    if (!bus_ok(bus))
+    if (!bus_ok(bus) || present == 0)
         return DLL_ERR_ARG;
-    return (bus->read32(DLL_STATUS) & DLL_STATUS_REF_PRESENT) != 0;
+    *present = (bus->read32(DLL_STATUS) & DLL_STATUS_REF_PRESENT) != 0;
+    return DLL_OK;
 }

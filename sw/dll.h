@@ -50,12 +50,11 @@ enum dll_error {
 };
 
 /* APB clock range of dll_enable
- * At 8 MHz the frequency window is 16 APB cycles, longer than the 13 of the
- * range compare. Below it the rounding of PCLK_FREQ grows past what the 3%
- * range guard has left once it covers an APB clock 1% off and the count's
- * quantization of 2 cycles. */
-#define DLL_PCLK_HZ_MIN  8000000u
-#define DLL_PCLK_HZ_MAX  255968749u
+ * The lock time from reset release counts APB cycles in the accesses, the
+ * crossings and the presence check around the 2 us frequency window, and it
+ * stays within 4 us from 12 MHz up. The logic's timing is closed at 100 MHz. */
+#define DLL_PCLK_HZ_MIN  12000000u
+#define DLL_PCLK_HZ_MAX  100000000u
 
 #define DLL_ID_VALUE     0x444C4C01u
 #define DLL_PHASE_CODES  64u
@@ -85,6 +84,6 @@ int dll_set_phase(const struct dll_bus *bus, unsigned code);
 int dll_set_manual_band(const struct dll_bus *bus, unsigned band);
 int dll_clear_manual_band(const struct dll_bus *bus);
 int dll_read_status(const struct dll_bus *bus, struct dll_status *status);
-int dll_ref_present(const struct dll_bus *bus);
+int dll_ref_present(const struct dll_bus *bus, int *present);
 
 #endif

@@ -11,6 +11,7 @@ static uint32_t registers[8];
 static uint32_t written_offsets[MAX_WRITES];
 static uint32_t written_values[MAX_WRITES];
 static unsigned writes;
+static unsigned reads;
 static unsigned status_reads;
 static unsigned busy_reads;
 static uint32_t final_status;
@@ -19,6 +20,7 @@ static int passed, failed;
 /* fake bus: STATUS reads busy for busy_reads polls, then final_status */
 static uint32_t fake_read32(uint32_t offset)
 {
+    reads++;
     if (offset == DLL_STATUS) {
         status_reads++;
         return status_reads <= busy_reads ? DLL_STATUS_CAL_BUSY : final_status;
@@ -42,9 +44,24 @@ static void reset_fake(void)
 {
     memset(registers, 0, sizeof registers);
     writes = 0;
+    reads = 0;
     status_reads = 0;
     busy_reads = 0;
     final_status = 0;
+}
+
+static unsigned accesses(void)
+{
+    return writes + reads;
+}
+
+/* test name with the kind of broken bus */
+static const char *name_of(const char *function, const char *bus_kind)
+{
+    static char name[96];
+
+    snprintf(name, sizeof name, "%s refuses %s and makes no access", function, bus_kind);
+    return name;
 }
 
 static void check(int condition, const char *name)
@@ -58,10 +75,11 @@ static void check(int condition, const char *name)
 
 int main(void)
 {
-    struct dll_bus broken = { 0, fake_write32 };
+    struct dll_bus no_read = { 0, fake_write32 };
+    struct dll_bus no_write = { fake_read32, 0 };
     struct dll_status status;
     unsigned reason = 99;
-    int rc;
+    int rc, b;
 
     /* phase codes */
     reset_fake();
@@ -95,20 +113,20 @@ int main(void)
     rc = dll_enable(&bus, 300000000u);
     check(rc == DLL_ERR_ARG && writes == 0, "APB clock of 300 MHz is refused and writes nothing");
     reset_fake();
-    rc = dll_enable(&bus, 1000000u);
-    check(rc == DLL_ERR_ARG && writes == 0, "APB clock of 1 MHz is refused and writes nothing");
+    rc = dll_enable(&bus, 8000000u);
+    check(rc == DLL_ERR_ARG && writes == 0, "APB clock of 8 MHz is refused and writes nothing");
     reset_fake();
     rc = dll_enable(&bus, DLL_PCLK_HZ_MIN - 1u);
-    check(rc == DLL_ERR_ARG && writes == 0, "APB clock just under 8 MHz is refused and writes nothing");
+    check(rc == DLL_ERR_ARG && writes == 0, "APB clock just under 12 MHz is refused and writes nothing");
     reset_fake();
     rc = dll_enable(&bus, DLL_PCLK_HZ_MIN);
-    check(rc == DLL_OK && writes == 2 && written_values[0] == 128, "8 MHz APB clock writes 128");
+    check(rc == DLL_OK && writes == 2 && written_values[0] == 192, "12 MHz APB clock writes 192");
     reset_fake();
     rc = dll_enable(&bus, DLL_PCLK_HZ_MAX);
-    check(rc == DLL_OK && written_values[0] == 4095, "255.97 MHz APB clock writes 4095");
+    check(rc == DLL_OK && writes == 2 && written_values[0] == 1600, "100 MHz APB clock writes 1600");
     reset_fake();
     rc = dll_enable(&bus, DLL_PCLK_HZ_MAX + 1u);
-    check(rc == DLL_ERR_ARG && writes == 0, "APB clock past the field is refused and writes nothing");
+    check(rc == DLL_ERR_ARG && writes == 0, "APB clock just over 100 MHz is refused and writes nothing");
     reset_fake();
     rc = dll_enable(&bus, 50000000u);
     check(rc == DLL_OK && writes == 2 && written_offsets[0] == DLL_PCLK_FREQ &&
@@ -119,6 +137,30 @@ int main(void)
     rc = dll_enable(&bus, 33333333u);
     check(rc == DLL_OK && written_values[0] == 533, "33.33 MHz APB clock rounds to 533");
 
+    /* every function with no bus or a missing access function */
+    for (b = 0; b < 3; b++) {
+        const struct dll_bus *bad = b == 0 ? 0 : b == 1 ? &no_read : &no_write;
+        const char *name = b == 0 ? "no bus" : b == 1 ? "no read32" : "no write32";
+        int present = 7;
+
+        reset_fake();
+        check(dll_enable(bad, 50000000u) == DLL_ERR_ARG && accesses() == 0,
+              name_of("dll_enable", name));
+        check(dll_disable(bad) == DLL_ERR_ARG && accesses() == 0, name_of("dll_disable", name));
+        check(dll_calibrate(bad, 10, &reason) == DLL_ERR_ARG && accesses() == 0,
+              name_of("dll_calibrate", name));
+        check(dll_set_phase(bad, 5) == DLL_ERR_ARG && accesses() == 0,
+              name_of("dll_set_phase", name));
+        check(dll_set_manual_band(bad, 2) == DLL_ERR_ARG && accesses() == 0,
+              name_of("dll_set_manual_band", name));
+        check(dll_clear_manual_band(bad) == DLL_ERR_ARG && accesses() == 0,
+              name_of("dll_clear_manual_band", name));
+        check(dll_read_status(bad, &status) == DLL_ERR_ARG && accesses() == 0,
+              name_of("dll_read_status", name));
+        check(dll_ref_present(bad, &present) == DLL_ERR_ARG && accesses() == 0 && present == 7,
+              name_of("dll_ref_present", name));
+    }
+
     /* calibration arguments */
     reset_fake();
     rc = dll_calibrate(&bus, 0, &reason);
@@ -127,11 +169,10 @@ int main(void)
     rc = dll_calibrate(&bus, 10, 0);
     check(rc == DLL_ERR_ARG && writes == 0, "calibration with no reason pointer is refused");
     reset_fake();
-    rc = dll_calibrate(&broken, 10, &reason);
-    check(rc == DLL_ERR_ARG && writes == 0, "a bus without read32 is refused");
     rc = dll_read_status(&bus, 0);
-    check(rc == DLL_ERR_ARG, "status with no result pointer is refused");
-    check(dll_ref_present(0) == DLL_ERR_ARG, "reference presence with no bus is refused");
+    check(rc == DLL_ERR_ARG && accesses() == 0, "status with no result pointer is refused");
+    rc = dll_ref_present(&bus, 0);
+    check(rc == DLL_ERR_ARG && accesses() == 0, "presence with no result pointer is refused");
 
     /* calibration results */
     reset_fake();
@@ -179,6 +220,20 @@ int main(void)
     check(rc == DLL_OK && status.locked == 1 && status.cal_busy == 0 && status.false_lock == 1 &&
           status.reason == 5 && status.band == 6 && status.ref_present == 1,
           "status fields decode from their bits");
+
+    /* reference presence */
+    {
+        int present = 7;
+
+        reset_fake();
+        final_status = DLL_STATUS_REF_PRESENT | DLL_STATUS_CAL_FAIL;
+        rc = dll_ref_present(&bus, &present);
+        check(rc == DLL_OK && present == 1 && status_reads == 1, "REF_PRESENT set reads as present");
+        reset_fake();
+        final_status = DLL_STATUS_CAL_FAIL | (DLL_REASON_NO_REF << 5);
+        rc = dll_ref_present(&bus, &present);
+        check(rc == DLL_OK && present == 0, "REF_PRESENT clear reads as missing");
+    }
 
     printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 && passed > 0 ? 0 : 1;

@@ -8,14 +8,15 @@ from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 from harness import (ABOVE_RANGE, BAND, BELOW_RANGE, CAL_BUSY, CAL_DONE, CAL_FAIL, CAL_START,
                      CTRL, DLL_ERR_ARG, DLL_ERR_FAIL, DLL_ERR_TIMEOUT, DLL_OK, EN, FALSE_LOCK, ID,
                      ID_VALUE, LOCK_CFG, LOCKED, NO_BAND, NO_LOCK, NO_REF, PCLK_FREQ, PHASE,
-                     REF_PRESENT, STATUS, VHI_TIMEOUT, Bench, StaticLine, Watch, band_of, bridge,
-                     driver_accepts_pclk, model_line, reason_of, record)
-from measure import decode_phase, lowest_accepted, toward
+                     REF_PRESENT, STATUS, VHI_TIMEOUT, Bench, StaticLine, Watch,
+                     accepted_pclk_range, band_of, bridge, model_line, reason_of, record)
+from measure import decode_phase, toward
 
 POLLS = 4000
 SEED = 20260
 LOCK_WINDOW = 1 / 16
-TRACK = 5
+WAIT = 5
+LOSS_LEADS_NS = range(300, -1, -20)
 PCLK_OFFSET = 0.01
 RANGE_BUDGET_US = 40
 
@@ -154,13 +155,13 @@ async def no_reference(dut):
     def presence():
         return bench.driver.ref_present()
 
-    present = await presence()
+    presence_code, present = await presence()
     status = await bench.apb.read(STATUS)
     dut._log.info("no reference: driver %d, reason %d, status 0x%03x", code, reason, status)
     assert code == DLL_ERR_TIMEOUT, f"driver returned {code}"
     assert reason == NO_REF and reason_of(status) == NO_REF
     assert status & CAL_FAIL and status & CAL_BUSY and not status & LOCKED
-    assert present == 0 and not status & REF_PRESENT
+    assert presence_code == DLL_OK and present == 0 and not status & REF_PRESENT
     assert not watch.ever_locked()
     record("no_reference", reason=reason)
 
@@ -179,9 +180,42 @@ async def reference_lost(dut):
     cleared = [time for time, bits in watch.events if time > stop_ns and not bits[0]]
     dut._log.info("reference lost: status 0x%03x", status)
     assert cleared, "LOCKED did not clear"
-    assert not status & LOCKED and status & CAL_FAIL and reason_of(status) == NO_REF
+    assert not status & (LOCKED | CAL_DONE) and status & CAL_FAIL and reason_of(status) == NO_REF
     assert not status & REF_PRESENT
     record("reference_lost", clear_ns=cleared[0] - stop_ns)
+
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def reference_restored(dut):
+    fin_hz = 700e6
+    bench, line, watch, release_ns = await locked_bench(dut, fin_hz, seed=SEED + 18)
+    await bench.wait_ns(500)
+
+    # stop the reference for a microsecond and start it again
+    bench.reference.stop()
+    await bench.wait_ns(1000)
+    bench.reference.start()
+    restart_ns = bench.now_ns()
+    status = await bench.apb.read(STATUS)
+    while not status & REF_PRESENT and bench.now_ns() - restart_ns < 2000:
+        status = await bench.apb.read(STATUS)
+    await bench.wait_ns(500)
+    status = await bench.apb.read(STATUS)
+    dut._log.info("reference restored: status 0x%03x", status)
+    assert status & REF_PRESENT, "the reference did not come back"
+    assert status & CAL_FAIL and reason_of(status) == NO_REF, hex(status)
+    assert not status & (CAL_DONE | LOCKED), hex(status)
+    assert int(dut.ctl_reset.value) == 1, "line not parked after the lost reference"
+
+    # a new calibration ends done and locked
+    code, reason = await calibrate(bench)
+    status = await bench.apb.read(STATUS)
+    dut._log.info("recalibrated: driver %d, reason %d, status 0x%03x", code, reason, status)
+    assert code == DLL_OK, (code, reason)
+    assert status & CAL_DONE and status & LOCKED and not status & CAL_FAIL, hex(status)
+    assert reason_of(status) == 0
+    assert_locked_at_half_period(line, fin_hz)
+    record("reference_restored", relock_us=(watch.first_lock_ns(restart_ns) - restart_ns) / 1000)
 
 
 @cocotb.test(timeout_time=60, timeout_unit="us")
@@ -390,18 +424,6 @@ async def phase_sweep(dut):
            cycles=samples["cycles"])
 
 
-@cocotb.test(timeout_time=40, timeout_unit="us")
-async def fast_pclk(dut):
-    fin_hz = 600e6
-    bench, line, watch, release_ns = await locked_bench(dut, fin_hz, pclk_hz=200e6,
-                                                        seed=SEED + 8)
-    count = (await bench.apb.read(PCLK_FREQ) >> 16) & 0xFFF
-    dut._log.info("200 MHz APB clock: %d logic cycles in the window", count)
-    assert abs(count - 150) <= 2, f"window count {count}, expected 150"
-    assert_locked_at_half_period(line, fin_hz)
-    record("fast_pclk", window_count=count)
-
-
 @cocotb.test(timeout_time=80, timeout_unit="us")
 async def search_outcomes(dut):
     fin_hz = 700e6
@@ -499,21 +521,32 @@ async def pclk_tolerance(dut):
            count_800_slow=counts[(800, -PCLK_OFFSET)])
 
 
-@cocotb.test(timeout_time=500, timeout_unit="us")
-async def lowest_pclk(dut):
-    # ask the driver for its lowest APB clock
-    lowest_hz = lowest_accepted(driver_accepts_pclk, 1, 50_000_000)
-    dut._log.info("lowest APB clock that the driver takes: %d Hz", lowest_hz)
-
-    # in range with the clock 1% off, and a verdict on each side
-    counts = await in_range_runs(dut, lowest_hz, SEED + 14)
+async def pclk_end_runs(dut, pclk_hz, seed):
+    """In range with the clock 1% off, and a verdict on each side of the range."""
+    counts = await in_range_runs(dut, pclk_hz, seed)
     for fin_mhz, expected in ((550, BELOW_RANGE), (850, ABOVE_RANGE)):
-        code, reason, status, count, _ = await range_run(dut, fin_mhz, lowest_hz, 0.0,
-                                                         SEED + 14)
+        code, reason, status, count, _ = await range_run(dut, fin_mhz, pclk_hz, 0.0, seed)
         assert code == DLL_ERR_FAIL and reason == expected, (fin_mhz, code, reason)
         assert not status & LOCKED, hex(status)
+    return counts
+
+
+@cocotb.test(timeout_time=500, timeout_unit="us")
+async def lowest_pclk(dut):
+    lowest_hz, _ = accepted_pclk_range()
+    dut._log.info("lowest APB clock that the driver takes: %d Hz", lowest_hz)
+    counts = await pclk_end_runs(dut, lowest_hz, SEED + 14)
     record("lowest_pclk", lowest_mhz=lowest_hz / 1e6, count_600_fast=counts[(600, PCLK_OFFSET)],
            count_800_slow=counts[(800, -PCLK_OFFSET)])
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def highest_pclk(dut):
+    _, highest_hz = accepted_pclk_range()
+    dut._log.info("highest APB clock that the driver takes: %d Hz", highest_hz)
+    counts = await pclk_end_runs(dut, highest_hz, SEED + 8)
+    record("highest_pclk", highest_mhz=highest_hz / 1e6,
+           count_600_fast=counts[(600, PCLK_OFFSET)], count_800_slow=counts[(800, -PCLK_OFFSET)])
 
 
 @cocotb.test(timeout_time=120, timeout_unit="us")
@@ -546,9 +579,9 @@ async def lock_lost_before_verdict(dut):
     watch = Watch(dut)
     times = {}
 
-    # force the taps to a harmonic reading once the sequencer tracks
-    async def force_at_track():
-        while int(dut.start_up.state.value) != TRACK:
+    # force the taps to a harmonic reading once the sequencer holds lock
+    async def force_at_lock():
+        while int(dut.start_up.state.value) != WAIT:
             await dut.start_up.state.value_change
         times["forced"] = bench.now_ns()
         times["verdict_before"] = int(dut.monitor.verdict_valid.value)
@@ -556,10 +589,10 @@ async def lock_lost_before_verdict(dut):
         await RisingEdge(dut.monitor.verdict_valid)
         times["verdict"] = bench.now_ns()
 
-    cocotb.start_soon(force_at_track())
+    cocotb.start_soon(force_at_lock())
     code, reason = await bring_up(bench)
     status = await bench.apb.read(STATUS)
-    dut._log.info("taps forced to 010 in Track: driver %d, reason %d, status 0x%03x", code,
+    dut._log.info("taps forced to 010 in lock: driver %d, reason %d, status 0x%03x", code,
                   reason, status)
     assert "verdict" in times and times["verdict_before"] == 0, "the verdict came first"
     assert code == DLL_ERR_FAIL and reason == NO_LOCK, (code, reason)
@@ -575,6 +608,75 @@ async def lock_lost_before_verdict(dut):
     assert code == DLL_OK, (code, reason)
     record("lock_lost_before_verdict", reason=reason_of(status),
            lead_ns=times["verdict"] - times["forced"])
+
+
+async def verdict_run(dut, lead_ns, verdict_after_ns=None):
+    """Bring up at 700 MHz and force the taps to 010 lead_ns before the range verdict.
+
+    The verdict comes a fixed number of APB cycles after the reference appears, so the force is
+    timed from that edge by verdict_after_ns, which a run without a force (lead_ns None) gives.
+    """
+    fin_hz = 700e6
+    line, _ = model_line(fin_hz)
+    bench = Bench(dut, seed=SEED + 19)
+    await bench.start(line, fin_hz)
+    watch = Watch(dut)
+    times = {}
+
+    async def force_before_verdict():
+        await RisingEdge(dut.monitor.present)
+        times["present"] = bench.now_ns()
+        if lead_ns is not None:
+            await bench.wait_ns(verdict_after_ns - lead_ns)
+            times["forced"] = bench.now_ns()
+            times["state"] = int(dut.start_up.state.value)
+            bench.reference.forced["harm"] = (0, 1, 0)
+
+    async def note_verdict():
+        await RisingEdge(dut.monitor.verdict_valid)
+        times["verdict"] = bench.now_ns()
+
+    cocotb.start_soon(force_before_verdict())
+    cocotb.start_soon(note_verdict())
+    code, reason = await bring_up(bench)
+    status = await bench.apb.read(STATUS)
+
+    # give a false lock a microsecond to show
+    await bench.wait_ns(1000)
+    later = await bench.apb.read(STATUS)
+    parked = int(dut.ctl_reset.value)
+    watch.stop()
+    bench.stop()
+    return code, reason, status, later, parked, watch, times
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def lock_lost_sweep(dut):
+    # time the verdict from the reference's appearance in a clean run
+    code, reason, status, later, parked, watch, times = await verdict_run(dut, None)
+    assert code == DLL_OK and later & LOCKED and not later & FALSE_LOCK, (code, hex(later))
+    verdict_after_ns = times["verdict"] - times["present"]
+
+    # lose lock at each step before the verdict
+    outcomes = {"parked": 0, "held": 0}
+    for lead_ns in LOSS_LEADS_NS:
+        code, reason, status, later, parked, watch, times = await verdict_run(
+            dut, lead_ns, verdict_after_ns)
+        lead = times["verdict"] - times["forced"]
+        dut._log.info("taps forced %.0f ns before the verdict: driver %d, reason %d, status "
+                      "0x%03x, 1 us later 0x%03x, ctl_reset %d", lead, code, reason, status, later,
+                      parked)
+        assert abs(lead - lead_ns) < 1, f"forced {lead:.1f} ns before the verdict, not {lead_ns}"
+        assert times["state"] == WAIT, f"sequencer in state {times['state']} at the loss"
+        done_held = (code == DLL_OK and status & CAL_DONE and later & LOCKED
+                     and not later & (FALSE_LOCK | CAL_FAIL))
+        failed_parked = (code == DLL_ERR_FAIL and reason == NO_LOCK and status & CAL_FAIL
+                         and not later & (CAL_DONE | LOCKED) and not watch.ever_locked()
+                         and parked == 1)
+        assert done_held or failed_parked, f"{lead_ns} ns: neither done and held nor parked"
+        outcomes["held" if done_held else "parked"] += 1
+    record("lock_lost_sweep", steps=len(LOSS_LEADS_NS), parked=outcomes["parked"],
+           held=outcomes["held"], verdict_after_present_ns=verdict_after_ns)
 
 
 @cocotb.test(timeout_time=20, timeout_unit="us")

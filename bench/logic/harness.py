@@ -13,6 +13,8 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, Event, First, Timer
 from cocotbext.apb import ApbBus, ApbMaster
 
+from measure import highest_accepted, lowest_accepted
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
@@ -247,8 +249,9 @@ class Driver:
         return self.lib.dll_clear_manual_band(ctypes.byref(self.bus))
 
     def ref_present(self):
-        return self.lib.dll_ref_present(ctypes.byref(self.bus))
-
+        present = ctypes.c_int(-1)
+        code = self.lib.dll_ref_present(ctypes.byref(self.bus), ctypes.byref(present))
+        return code, present.value
 
 
 def driver_accepts_pclk(pclk_hz):
@@ -257,6 +260,13 @@ def driver_accepts_pclk(pclk_hz):
     lib.dll_enable.restype = ctypes.c_int
     quiet = Driver.Bus(Driver.READ(lambda offset: 0), Driver.WRITE(lambda offset, value: None))
     return lib.dll_enable(ctypes.byref(quiet), ctypes.c_uint32(int(pclk_hz))) == DLL_OK
+
+
+def accepted_pclk_range():
+    """Lowest and highest APB clock in Hz that dll_enable takes, by bisection on the driver."""
+    lowest = lowest_accepted(driver_accepts_pclk, 1, 50_000_000)
+    highest = highest_accepted(driver_accepts_pclk, 50_000_000, 1_000_000_000)
+    return lowest, highest
 
 
 class Watch:

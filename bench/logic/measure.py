@@ -1,4 +1,6 @@
-"""Interpolator settings read back as codes"""
+"""Interpolator codes, driver limits and range guard"""
+
+import sys
 
 
 def decode_phase(sel_even, sel_odd, weight):
@@ -43,3 +45,50 @@ def lowest_accepted(accepts, refused, accepted):
         else:
             refused = middle
     return accepted
+
+
+def highest_accepted(accepts, accepted, refused):
+    """Highest integer at which accepts() is still true, by bisection between two known ends.
+
+    accepts(accepted) must be true and accepts(refused) false, or the search cannot start.
+    """
+    if not accepts(accepted) or accepts(refused):
+        raise ValueError(f"no change from accepted to refused between {accepted} and {refused}")
+    while refused - accepted > 1:
+        middle = (accepted + refused) // 2
+        if accepts(middle):
+            accepted = middle
+        else:
+            refused = middle
+    return accepted
+
+
+def range_margins_pct(freq_word, clock_error=0.01, count_error=2):
+    """Guard left at 600 and at 800 MHz for one PCLK_FREQ, in % of the range limits.
+
+    The APB clock may lie anywhere that rounds to freq_word and be clock_error off that, and the
+    count may be count_error cycles off. The window is freq_word / 8 APB cycles, and the limits
+    are 582 and 824 MHz (72.75 and 103 MHz on the logic clock).
+    """
+    if freq_word < 1:
+        raise ValueError(f"PCLK_FREQ {freq_word} gives no window")
+    window = max(freq_word // 8, 1)
+    count_mhz = count_error * freq_word / (16 * window)
+    lowest_mhz = 75 * freq_word / ((freq_word + 0.5) * (1 + clock_error)) - count_mhz
+    highest_mhz = 100 * freq_word / ((freq_word - 0.5) * (1 - clock_error)) + count_mhz
+    return 100 * (lowest_mhz / 72.75 - 1), 100 * (1 - highest_mhz / 103)
+
+
+def main(arguments):
+    """Print the least guard over a span of PCLK_FREQ values given as two integers."""
+    first, last = (int(value) for value in arguments)
+    print(f"measure: guard over PCLK_FREQ {first} to {last}", file=sys.stderr)
+    least, word = min((min(range_margins_pct(word)), word) for word in range(first, last + 1))
+    print(f"least_guard_pct = {least:.3f}")
+    print(f"least_guard_freq_word = {word}")
+    print(f"least_guard_window_us = {max(word // 8, 1) * 16 / word:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

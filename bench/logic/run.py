@@ -148,7 +148,7 @@ def logic_bench(params_path, only=None):
 
 
 def model_figures(figures):
-    """The model bench's figures: worst lock time, total false locks, least preset locks."""
+    """The model bench's figures: worst lock times, total false locks, least preset locks."""
     frequencies = (600, 700, 800)
     missing = [f"presets_{mhz}" for mhz in frequencies if f"presets_{mhz}" not in figures]
     if "drift" not in figures:
@@ -157,14 +157,23 @@ def model_figures(figures):
         raise RuntimeError(f"no figures from {', '.join(missing)}")
 
     presets = [figures[f"presets_{mhz}"] for mhz in frequencies]
+    lowest = max(entry["lock_time_lowest_pclk_us"] for entry in presets)
+    highest = max(entry["lock_time_highest_pclk_us"] for entry in presets)
     result = {
-        "lock_time_us": max(entry["lock_time_us"] for entry in presets),
+        "lock_time_us": max(lowest, highest),
+        "lock_time_lowest_pclk_us": lowest,
+        "lock_time_highest_pclk_us": highest,
+        "loop_lock_time_us": max(entry["loop_lock_time_us"] for entry in presets),
         "false_locks": sum(entry["false_locks"] for entry in presets),
         "preset_locks": min(entry["preset_locks"] for entry in presets),
-        "drift_holds": figures["drift"]["drift_holds"],
+        "drift_cases_held": figures["drift"]["cases_held"],
+        "drift_cases": figures["drift"]["cases"],
     }
     for mhz, entry in zip(frequencies, presets):
-        result[f"lock_time_{mhz}_us"] = entry["lock_time_us"]
+        result[f"lock_time_{mhz}_us"] = max(entry["lock_time_lowest_pclk_us"],
+                                            entry["lock_time_highest_pclk_us"])
+    result["lowest_pclk_mhz"] = presets[0]["lowest_pclk_mhz"]
+    result["highest_pclk_mhz"] = presets[0]["highest_pclk_mhz"]
     result["drift_worst_error_ps"] = figures["drift"]["worst_error_ps"]
     return result
 
