@@ -711,6 +711,7 @@ async def false_lock_flags(dut):
     fin_hz = 700e6
     bench, line, watch, release_ns = await locked_bench(dut, fin_hz, seed=SEED + 11)
     caught = {}
+    unlocked = {}
     for name, value in (("harm", (0, 1, 0)), ("short", 1), ("window", (0, 1))):
         start_ns = bench.now_ns()
         bench.reference.forced[name] = value
@@ -720,6 +721,8 @@ async def false_lock_flags(dut):
         dut._log.info("forced %s: status 0x%03x", name, status)
         assert status & FALSE_LOCK and not status & LOCKED, (name, hex(status))
         caught[name] = [t for t, bits in watch.events if t > start_ns and bits[1]][0] - start_ns
+        unlocked[name] = [t for t, bits in watch.events
+                          if t > start_ns and not bits[0]][0] - start_ns
 
         # recalibrate before the next flag
         code, reason = await calibrate(bench)
@@ -727,7 +730,8 @@ async def false_lock_flags(dut):
         status = await bench.apb.read(STATUS)
         assert not status & FALSE_LOCK, "FALSE_LOCK survived a new calibration"
     record("false_lock_flags", harm_ns=caught["harm"], short_ns=caught["short"],
-           window_ns=caught["window"])
+           window_ns=caught["window"], harm_unlocked_ns=unlocked["harm"],
+           short_unlocked_ns=unlocked["short"], window_unlocked_ns=unlocked["window"])
 
 
 @cocotb.test(timeout_time=20, timeout_unit="us")
