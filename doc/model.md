@@ -43,7 +43,7 @@ You build the venv with `make venv`. `make model CORNER=ss` runs the block runs,
 |---|---|
 | `bandwidth_mhz` | highest loop bandwidth over the bands that the search picks from 600 to 800 MHz, with the search and the lock at every pair of fitted temperatures |
 | `correction_min`, `correction_max` | least and greatest loop gain `a` over the same lock points |
-| `lock_time_us`, `false_locks`, `preset_locks`, `drift_holds` | RTL cases from `bench/logic/run.py model` around the fitted parameters |
+| `lock_time_us` (worst of the lowest and highest APB clock that the driver accepts, each printed), `loop_lock_time_us`, `false_locks`, `preset_locks`, `drift_cases_held` | RTL cases from `bench/logic/run.py model` around the fitted parameters |
 
 A lock point whose gain and shares give an unstable loop leaves `bandwidth_mhz` out, with the reason, and the bench exits 1 after the RTL cases.
 
