@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of aarphi was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults that they could show. A second review of the plan added DR-11 to DR-16, a review of the first closed loop (commit 3541160) added DR-17 to DR-26, and a review of the logic, the model and the corners (commit 6b0dc61) added DR-27 to DR-39. Every case below is kept with the run that covers it. Where that run belongs to a part that is not built yet, it is named as planned and the case stands in ``signoff/pending``.
+The plan of aarphi was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it and reported the faults that they could show. A second review of the plan added DR-11 to DR-16, a review of the first closed loop (commit 3541160) added DR-17 to DR-26, a review of the logic, the model and the corners (commit 6b0dc61) added DR-27 to DR-39, and a review of commit 2043931, which tried the project on a fresh clone, ran the line's mismatch bench and a transistor loop at a drifted lock point and drove the logic through new cases, added DR-40 to DR-49. DR-49 lists what the logic's flow must constrain and is taken up with the flow. Every case below is kept with the run that covers it. Where that run belongs to a part that is not built yet, it is named as planned and the case stands in ``signoff/pending``.
 
 Severity is high where the case loses lock, misses a binding row or reports a false status, and medium where it eats a budget.
 
@@ -209,6 +209,51 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - medium
      - The window run takes the loop capacitance at each temperature. The fit's pump runs at the line table's other temperatures hold five levels within 25 ps of lock at both frequencies and at their own window edges, which give the gain, the lock point and the shares there. The model interpolates both linearly in temperature, as it does the line.
      - ``make test``: model test ``the correction at -40 C uses that temperature's pump and capacitance``, which fails on commit 6b0dc61. At tt the pump's small-signal gain at 800 MHz is 0.242, 0.191 and 0.123 mV a cycle per ps at -40, 27 and 125 C, and the loop capacitance 3.630, 3.634 and 3.647 pF (``make model CORNER=tt``, commit 45660f6, schematic). The model bench's CPU time at tt rose from about 10.2 to 12.3 to 13.0 minutes (see the README's CI time).
+   * - DR-40
+     - On a fresh clone ``make loop``, the README's first command, stopped after 33 s because every row read "there is no file build/layout/dl_stage.pex.spice". No make target depended on the layout, and CI hid it because ``.ci/run`` ran ``make layout`` first.
+     - high
+     - Every bench target depends on the extraction files of the line stage and its bias, and a grouped file rule draws and extracts both cells when a layout source is newer. ``make loop`` and ``make test`` on a fresh clone do all the set-up.
+     - ``make test``: ``tests/test_make.tcl`` reads every Makefile target whose recipe runs a bench and checks that ``make -n -B TARGET`` lists ``signoff extract`` before the bench. On the Makefile of commit 2043931 it fails for all 21 bench targets (commit 1d741b1). The fresh-clone runs are in the README's CI section.
+   * - DR-41
+     - The static error row adds the worst detector offset of 16 seeds to the nominal loop, but no static-error run draws the line's mismatch. The detector nulls the falling crossing of tap 4, so the rising crossing of the 180 degree tap carries tap 4's whole duty error, 30.5 ps worst of 16 at tt by the review's reading.
+     - high
+     - Open. The mismatch bench prints the 180 degree tap's error on both crossings for each sample (``static_rise_error_ps``, ``static_fall_error_ps`` and their worst, ``static_worst_error_ps``), with tap 0 standing for the reference. The row does not count the line's mismatch yet. Its counting changes with the detector on both edges (DR-42), which the next analog work order brings, because a row once met fails CI when missed.
+     - ``signoff sim signoff/aarphi.toml mismatch --samples 16`` at tt, commit ba77d49: rising crossing 30.79 ps worst (sample 5, the only sample over 25 ps, sigma 11.9 ps), falling crossing within 4.62 ps (sigma 2.33 ps), checked against ngspice's own ``meas`` of the crossings. ``make test``: 12 tests of ``measure::half_period_errors``. Failure note on the static error under the line's mismatch.
+   * - DR-42
+     - Area does not fix the spacing: the switch pair and the pfet loads give nearly all of the line's duty error, and loads at four times the area gave 19.87 ps worst with a fast stage over its limit at ss.
+     - high
+     - Open. The plan answers with a detector that samples on both clock edges and, with it, attempt 1's stage canceller. Both belong to the next analog work order, and the circuits are unchanged here.
+     - Row ``phase_spacing`` reads 28.32 ps worst of 16 at tt (``signoff sim signoff/aarphi.toml mismatch --samples 16``, commit ba77d49) and stands in ``signoff/pending`` with its three recorded attempts (DR-31).
+   * - DR-43
+     - A transistor loop at tt, -40 C, 750 MHz in band 2, the band that the search picks at 125 C, has a bandwidth of about 47 MHz against 40. The model read 41.47 MHz there, because its line table away from the corner's temperature had five levels 150 mV apart.
+     - high
+     - Open. The plan gives the model's line table the corner's density at every temperature, with a refit of ``tests/cases/model_tt.json``, and the loop bench a mode that searches the band at one temperature and runs the loop at another, judged by a project row at the model's worst drifted lock point. Neither has landed in this release, and both stand in ``signoff/pending`` (``line-table-density`` and ``loop-drift``). The bandwidth itself waits for a pump whose gain is flat over temperature (analog work order).
+     - Model row ``loop_bandwidth``: 41.47 MHz at tt, band 2 at 750 MHz searched at 125 C and locked at -40 C (CI of commit 59de694), in ``signoff/pending``. No transistor loop at that point is run by the project yet.
+   * - DR-44
+     - The drift cases (a band searched at one temperature extreme and held across a drift to the other) hold 3 of 6 at tt and 4 of 6 at ff, and were a pending item with no row.
+     - high
+     - Open. Project row ``drift_cases_held`` judges the model's drift cases at every corner against 6 of 6 and stays in ``signoff/pending`` until the PTAT window lands after the detector on both edges.
+     - Row ``drift_cases_held``: 3 of 6 at tt on ``tests/cases/model_tt.json`` (model cases of the logic bench, commit 83a2eb8), and 3, 5 and 4 at tt, ss and ff in the model cases of CI of commit 59de694, in ``signoff/pending``.
+   * - DR-45
+     - The register block judged done or fail on a status word crossed up to about 170 ns before the range verdict. Taps forced to the harmonic pattern 100 to 140 ns before the verdict ended with ``CAL_DONE`` and ``FALSE_LOCK`` and the line not parked, and 0 to 60 ns before it the driver returned success.
+     - high
+     - The sequencer decides done or fail from its own lock and false-lock state on the cycle the verdict arrives, and parks the line on every failure. The detection latency that remains is given in the register map.
+     - Logic bench case ``lock_lost_sweep`` forces the taps at steps over the last 300 ns before the verdict and requires each run to end either done and held or failed with ``NO_LOCK`` and parked (``signoff sim signoff/aarphi.toml logic``, commit dc0f489: 27 cases, no failures). Failure note on the stale status word.
+   * - DR-46
+     - Lock time from reset release was 7.88 us at 8 MHz, the lowest APB clock that the driver accepted, against 4 us, while the row was judged at 50 MHz only. The bias wait and the range compare counted APB cycles.
+     - high
+     - The bias wait is timed from ``PCLK_FREQ`` (320 ns at every APB clock), the range limits are divided once per ``PCLK_FREQ`` write and the verdict falls on the window's last edge, and the driver's lowest APB clock rises to 12 MHz, as the register map states. Row ``lock_time`` takes the worst of the lowest and the highest accepted APB clock, and the loop's own lock time is printed beside it.
+     - Model cases on ``tests/cases/model_tt.json`` (commit 83a2eb8): ``lock_time_lowest_pclk_us`` 3.50 at 12 MHz, ``lock_time_highest_pclk_us`` 2.52 at 100 MHz, ``loop_lock_time_us`` 0.45 with the 32 lock-count cycles. Logic test ``range_limits_test.sv``. Failure note on the lock time at a slow APB clock.
+   * - DR-47
+     - A reference lost for 1 us while locked and then restored left ``CAL_DONE`` and ``CAL_FAIL`` with ``NO_REF`` set together, with ``REF_PRESENT`` set.
+     - medium
+     - A lost reference clears ``CAL_DONE``.
+     - Logic bench case ``reference_restored``: the loss, the restore and a new calibration (commit dc0f489). Failure note on the lost reference.
+   * - DR-48
+     - ``dll_ref_present`` returned -1 for a bad bus, which C reads as true, and only two functions were tried with a null bus.
+     - low
+     - ``dll_ref_present(bus, &present)`` returns a status and writes the answer through the pointer. The driver also accepts APB clocks only up to 100 MHz, the clock that the flow will close.
+     - Driver tests (51, ``make test``), with every function tried on a null bus and a null pointer, and logic bench case ``highest_pclk``.
 
 Extraction of the line stage and bias
 -------------------------------------

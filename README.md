@@ -104,7 +104,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | runs the block fit, the closed loop on transistors, the detector offset runs and the model's settling at `CORNER=tt FIN=800e6`, and prints their figures and the rows they judge |
+| `make loop` | draws and extracts the line stage and its bias if `build/layout/` does not hold them yet, then runs the block fit, the closed loop on transistors, the detector offset runs and the model's settling at `CORNER=tt FIN=800e6`, and prints their figures and the rows they judge |
 | `make test` | builds the Python environment in `build/venv` and runs the tests of the measurements, the model, the logic harness and the C driver |
 
 `make loop` ends with a zero status when the loop has run, and lists any row that it could not judge as not measured. At other frequencies (`make loop FIN=600e6`) only the fit's pump levels at that frequency run beside the loop, for the late charge, and the rest of the fit, the offset runs and the model comparison are left out, so the rows `model_agreement` and `model_start_pct` are listed as not measured there.
@@ -124,7 +124,7 @@ Two commands do all the set-up on a fresh machine:
 | `make signoff` | the whole sign-off of every configuration | tt, ss, ff |
 | `make cpu-time` | the processor time of every run in a sign-off folder and each bench's share (`RUNS=build/signoff/aarphi` unless you set it) | |
 
-The line stage and its bias are drawn. `make layout` draws both cells with Magic from the scripts in `layout/` into `build/layout/`, extracts them with `signoff extract` (capacitance only), merges each group of parallel fingers into one instance with `m` (`layout/merge_fingers.py`, which keeps every net, size and capacitor), and then writes the picture `doc/plots/layout.png` with KLayout's Python module (`$PYTHON_EXE`, which has it on this machine). `make layout-cells` stops before the picture, and `make layout-draw` only draws. Every bench simulates the two drawn cells as their capacitance-only extraction, which `signoff` makes from `build/layout/`, so you must run `make layout` before any bench. The other blocks are still simulated as their schematics with estimated wire loads. The drawn line's own configuration, `signoff/dl_drawn.toml`, checks both cells for DRC and LVS and holds the stage's delay in its fastest and slowest band and the bias's start-up to their rows, each on a bench of that cell alone (`signoff sim signoff/dl_drawn.toml stage` and `bias`). You also need Magic and Netgen for these.
+The line stage and its bias are drawn. `make layout` draws both cells with Magic from the scripts in `layout/` into `build/layout/`, extracts them with `signoff extract` (capacitance only), merges each group of parallel fingers into one instance with `m` (`layout/merge_fingers.py`, which keeps every net, size and capacitor), and then writes the picture `doc/plots/layout.png` with KLayout's Python module (`$PYTHON_EXE`, which has it on this machine). `make layout-cells` stops before the picture, and `make layout-draw` only draws. Every bench simulates the two drawn cells as their capacitance-only extraction, which `signoff` makes from `build/layout/`. Every bench target depends on the two extraction files, so the first bench that you run on a fresh clone draws and extracts both cells, and again whenever a layout script is newer than its extraction. The other blocks are still simulated as their schematics with estimated wire loads. The drawn line's own configuration, `signoff/dl_drawn.toml`, checks both cells for DRC and LVS and holds the stage's delay in its fastest and slowest band and the bias's start-up to their rows, each on a bench of that cell alone (`signoff sim signoff/dl_drawn.toml stage` and `bias`). You also need Magic and Netgen for these.
 
 The target `datasheet` belongs to a part that is not built yet, and it stops with a message. `signoff/pending` lists every row and part that is not met yet, with its reason.
 
