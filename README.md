@@ -48,7 +48,7 @@ The start, the settling time and the overshoot count from the first cycle that t
 | model against transistors on the settling time at 800 MHz (%) | at most 20 | 3.3 | 5.4 | 4.5 |
 | model's first error against the transistors' at 800 MHz (% of the step) | project row: at most 5 | 0.6 | 0.5 | 0.7 |
 
-The static error row does not count the line's own mismatch yet. The detector nulls tap 4's falling crossing, so the 180 degree tap's rising crossing carries tap 4's duty error: 30.79 ps worst of 16 samples at tt, sample 5 the only one over 25 ps, and the falling crossing within 4.62 ps (`signoff sim signoff/aarphi.toml mismatch --samples 16`, commit ba77d49, figures `static_rise_error_ps` and `static_fall_error_ps`). The row will count it with the detector that samples on both edges, and it stands in `signoff/pending` (static-error-line-mismatch).
+The static error row does not count the line's own mismatch yet. The detector nulls tap 4's falling crossing, so the 180 degree tap's rising crossing carries tap 4's duty error: 30.79 ps worst of 16 samples at tt, sample 5 the only one over 25 ps, and the falling crossing within 4.62 ps (`signoff sim signoff/aarphi.toml mismatch --samples 16`, commit ba77d49, extraction of the drawn line, figures `static_rise_error_ps` and `static_fall_error_ps`). The row will count it with the detector that samples on both edges, and it stands in `signoff/pending` (static-error-line-mismatch).
 
 Every loop starts its own cycles at its first cycle, 10% of a period from lock, at 600 MHz too. At 600 MHz at tt and ss the chosen band does not reach 0.4 of a period inside the window, so the loop starts long of half a period. Against the schematic (CI of commit ae52518) the static error of the nominal loop moved by -1.79 to +0.53 ps on the extraction, and the worst detector offset of 16 seeds by up to 1.35 ps, partly because each seed's draws fall on other devices in a netlist with other instances. The line gain at the cold slow end is no lower than before: at ss, -40 C, 1.71 V, high RC the lock points lie in the fast half of the window, where the swing clamp does not act, and the line's gain there follows the pfet's threshold (failure note on the line's gain at ss and -40 C). The crossings' loops are in the crossing record.
 
@@ -62,12 +62,12 @@ On the circuits of commit 14044f0, at tt 700 MHz (`make loop FIN=700e6` with `SI
 | loop gain over the same lock points | | 0.031 to 0.219 | 0.034 to 0.179 | 0.022 to 0.181 | same |
 | lock time from reset release, worst of 16 presets, APB clock at 12 and at 100 MHz (us) | at most 4 | 3.50, 2.52 | | | the logic bench's model cases on `tests/cases/model_tt.json`, commit 83a2eb8; ss and ff not run on this release's logic (2.84 at every corner at 50 MHz with the earlier logic, CI of commit 59de694) |
 | the loop's own lock time, release of `ctl_reset` to the lock detector's lock (us) | | 0.45 | | | same |
-| false locks, presets that lock (of 16) | 0, 16 | 0, 16 | 0, 16 | 0, 16 | same |
+| false locks, presets that lock (of 16) | 0, 16 | 0, 16 | 0, 16 | 0, 16 | CI of commit 59de694 (bench `model`, the logic's model cases) |
 | largest line delay that a preset, band, frequency and temperature gives (of a period) | | 0.777 | 0.776 | 0.748 | the parameter files of `make model CORNER=C` at commits 45660f6 and 44d818b, on the schematic stage before the swing clamp, read at 16 presets from 0 V to VDD, every band and fitted temperature, 600 to 800 MHz in 10 MHz steps; not read again |
 | drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | 3 | 5 | 4 | CI of commit 59de694 (bench `model`, the logic's model cases) |
 | logic cases, failures, unknown outputs after reset | | 27, 0, 0 | | | `signoff sim signoff/aarphi.toml logic`, commit dc0f489, on the typical parameters refitted on the extraction at commit 947cd8c |
 
-The driver takes APB clocks from 12 to 100 MHz. The bias wait is timed from `PCLK_FREQ`, and the range verdict falls on the last edge of its window, so the lock time holds at both ends (see the register map's Lock time). The drift cases stand in `signoff/pending` under row `drift_cases_held`, which needs all 6 held at every corner.
+The driver takes APB clocks from 12 to 100 MHz. The bias wait is timed from `PCLK_FREQ`, and the range verdict falls on the last edge of its window, so at tt the lock time holds at both ends (see the register map's Lock time). It has not been run at ss and ff on this logic. The drift cases stand in `signoff/pending` under row `drift_cases_held`, which needs all 6 held at every corner.
 
 The model lets the line see each cycle's pump charge in the late-charge shares and uses the pump and loop capacitance of each temperature. Both raise its bandwidth, and at tt the highest point, band 2 at 750 MHz searched at 125 C and locked at -40 C with a gain of 0.209, misses the row (see the failure note on the model's bandwidth with late charge). Lock is judged on the unfolded delay, and at the corner's temperature the line table runs past `vhi` to where the line stops passing the clock. The line then still stays short of a period from every preset, so no preset can reach three half periods at 600 to 800 MHz.
 
