@@ -22,6 +22,17 @@ set low [expr {0.2 * $vdd}]
 set high [expr {0.8 * $vdd}]
 set flags {harm0 harm1 harm2 short}
 
+# write the keeping of one figure for the end of the run
+# ngspice writes its notes to stderr unbuffered and its echoes to stdout buffered, so an echo
+# between runs can be split in the log. Every figure is kept in a variable and printed after
+# the last run.
+set printed {}
+proc keep {name vector} {
+    global printed
+    lappend printed $name
+    return "set ${name}_text = \"\$&$vector\"\n"
+}
+
 # write a run with the line delay and duty cycle given
 proc run {line duty} {
     global step stop
@@ -41,8 +52,7 @@ proc runCase {name line duty} {
         foreach extreme {max min} {
             set vector ${name}_${flag}_$extreme
             append text "meas tran $vector $extreme v($flag) from=$windowStart to=$windowStop
-echo \"$vector = \$&$vector\"
-"
+[keep $vector $vector]"
         }
     }
     return $text
@@ -58,15 +68,25 @@ meas tran short_read find v(short) at=$windowStop
 "
 }
 
+# write the measure of how far tap 1's request trails the reference request
+# The tap 1 request is taken as the first to rise within half a period either side of the
+# reference request, so a request that arrives first gives a negative lag.
+proc requestLag {} {
+    global windowStart half vdd
+    set vhalf [expr {$vdd / 2.0}]
+    return "meas tran ref_rise when v(xdetect.xflops.ref_req)=$vhalf rise=1 td=$windowStart
+let tap1_from = ref_rise - $half
+meas tran tap1_rise when v(xdetect.xflops.req1)=$vhalf rise=1 td=\$&tap1_from
+let tap1_lag = (tap1_rise - ref_rise) * 1e12
+[keep tap1_lag_ps tap1_lag]"
+}
+
 # run the lock cases, with the falling edge of tap 4 on the rising reference edge
 set control ""
 foreach {name duty} {lock 0.5 duty45 0.45 duty55 0.55} {
     append control [runCase $name [expr {(1.0 - $duty) * $period}] $duty]
     if {$name eq "lock"} {
-        append control "meas tran supply avg i(vflops) from=$windowStart to=$windowStop
-let current = -supply * 1e6
-echo \"current_ua = \$&current\"
-"
+        append control [requestLag]
     }
     append control "destroy all\n"
 }
@@ -81,8 +101,7 @@ set vhalf [expr {$vdd / 2.0}]
 foreach {name shortfall} {bracket_low 0 bracket_high 160e-12} {
     append control "[runShortfall $shortfall]
 let $name = short_read gt $vhalf
-echo \"$name = \$&$name\"
-destroy all
+[keep $name $name]destroy all
 "
 }
 
@@ -101,8 +120,7 @@ repeat 8
   destroy all
 end
 let skew = (\$low_edge + \$high_edge) / 2
-echo \"skew_s = \$&skew\"
-set skew_text = \"\$&skew\"
+[keep skew_s skew]set skew_text = \"\$&skew\"
 "
 
 # run a line short by 40 ps more than the skew, and one just past the largest skew
@@ -114,51 +132,54 @@ destroy all
 "
 
 # assemble the deck
-# Each tap comes from its own source through a tap buffer and a converter, as in the core. Tap 4's converter takes its inputs swapped, so tap4b is the inverted tap 4 and rises on a converter rising edge.
-set taps ""
+# Each tap comes from its own source through a tap buffer with the line's wires, and the buffers
+# feed the core's own detectors, so every buffer and converter carries its load in the core.
+set sources ""
 foreach k {0 1 2 3 4} {
-    set net [lindex {ref tap1 tap2 tap3 tap4b} $k]
-    set inputs "buffer${k}_p buffer${k}_n"
-    if {$k == 4} {
-        set inputs "buffer${k}_n buffer${k}_p"
-    }
-    append taps "xsource$k source${k}_p source${k}_n aux ref_source fin=$fin swing=0.4 edge=60p duty={duty} delay={$k*line/4}
-xbuffer$k source${k}_p source${k}_n buffer${k}_p buffer${k}_n vbn aux 0 tap_buf
-xconvert$k $inputs $net vbn aux 0 c2c
+    append sources "xsource$k tap${k}_p tap${k}_n vdd ref_source fin=$fin swing=0.4 edge=60p duty={duty} delay={$k*line/4}
+cw_tap${k}_p tap${k}_p 0 10f
+cw_tap${k}_n tap${k}_n 0 10f
+xbuffer$k tap${k}_p tap${k}_n buf${k}_p buf${k}_n vbn vdd 0 tap_buf
+cw_buf${k}_p buf${k}_p 0 10f
+cw_buf${k}_n buf${k}_n 0 10f
 "
 }
 set body "
 .include $root/bench/ref_source.spice
 .param line=$half duty=0.5
 
-* supplies, the flops alone on vflops
-vflops vdd 0 {vdd}
-vaux aux 0 {vdd}
-
-* bias
-xbias vbn vlo vprobe vhi aux aux 0 dl_bias
+* supply, bias and static inputs
+vdd vdd 0 {vdd}
+xbias vbn vlo vprobe vhi vdd vdd 0 dl_bias
+vband0 band0 0 0
+vband1 band1 0 0
+vband2 band2 0 0
+vctl_reset ctl_reset 0 0
+vrst rst_n 0 {vdd}
 
 * taps 0 to 4
-$taps
-* reference clock load
-* Stand-in gates for the clock inputs of the sampler, the pump and the divider, with the core's wire.
-xrefload_n 0 ref 0 0 sky130_fd_pr__nfet_01v8 w=3.34 l=0.15 ad=0.97 as=0.97 pd=7.26 ps=7.26
-xrefload_p aux ref aux aux sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.67 as=2.67 pd=18.98 ps=18.98
-cw_ref ref 0 20f
-cw_tap1 tap1 0 5f
-cw_tap2 tap2 0 5f
-cw_tap3 tap3 0 5f
-cw_tap4b tap4b 0 5f
+$sources
+* sampler, reference clock and tap flops as in the core
+xdetect buf0_p buf0_n buf1_p buf1_n buf2_p buf2_n buf3_p buf3_n buf4_p buf4_n
++ ref_clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n harm0 harm1 harm2 short vbn vdd 0 dll_detect
 
-* flops and their logic loads
+* pump and divider on the reference clock, vctl held as the loop capacitor holds it
+xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n ref_clk vctl vprobe ctl_reset band0 band1 band2 vbn vdd 0 cp
+vctl_source vdd vctl 1.1
+xdiv ref_clk rst_n clk_logic vdd 0 tspc_div8
+cw_clk_logic clk_logic 0 20f
+
+* flag loads
 * Each flag drives a stand-in for one flop data pin of the logic and 10 fF of wire.
-xflops tap1 tap2 tap3 tap4b ref harm0 harm1 harm2 short vdd 0 tap_flops
 "
 foreach flag $flags {
     append body "x${flag}_n 0 $flag 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-x${flag}_p aux $flag aux aux sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+x${flag}_p vdd $flag vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cw_$flag $flag 0 10f
 "
+}
+foreach name $printed {
+    append control "echo \"$name = \$${name}_text\"\n"
 }
 append body "
 .options method=trap noinit klu
@@ -170,7 +191,7 @@ $control
 "
 
 # run the deck
-set log [sim::run detector [sim::deck "Tap flop fault detection" $body]]
+set log [sim::run detector [sim::deck "Tap flop fault detection" $body {dll_detect}]]
 set figures [sim::figures $log]
 puts stderr "detector: simulation done"
 
@@ -228,4 +249,4 @@ sim::report harmonic_flag $harmonic %d
 sim::report short_flag $short %d
 sim::report false_flags $falseFlags %d
 sim::report skew_ps $skew %.1f
-sim::report current_ua [value current_ua] %.1f
+sim::report tap1_lag_ps [value tap1_lag_ps] %.1f

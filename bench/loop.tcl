@@ -285,11 +285,22 @@ xflop1 tx_clk low 0 0 vdd_flop vdd_flop q1 sky130_fd_sc_hd__dfxtp_1
 xflop2 tx_clk low 0 0 vdd_flop vdd_flop q2 sky130_fd_sc_hd__dfxtp_1
 xflop3 tx_clk low 0 0 vdd_flop vdd_flop q3 sky130_fd_sc_hd__dfxtp_1
 
+* flag loads, a synchroniser flop of the logic and its wire on each
+xsync0 clk_logic harm0 0 0 vdd_flop vdd_flop sync0 sky130_fd_sc_hd__dfxtp_1
+xsync1 clk_logic harm1 0 0 vdd_flop vdd_flop sync1 sky130_fd_sc_hd__dfxtp_1
+xsync2 clk_logic harm2 0 0 vdd_flop vdd_flop sync2 sky130_fd_sc_hd__dfxtp_1
+xsync3 clk_logic short 0 0 vdd_flop vdd_flop sync3 sky130_fd_sc_hd__dfxtp_1
+cw_harm0 harm0 0 10f
+cw_harm1 harm1 0 10f
+cw_harm2 harm2 0 10f
+cw_short short 0 10f
+
 * Hold vctl at the preset through the operating point. A start from zero
 * with uic leaves dl_bias in a state with vbn near 1.5 V and no line swing.
 .ic v(vctl)=$preset
 .save v(xcore.tap0_p) v(xcore.tap0_n) v(xcore.tap4_p) v(xcore.tap4_n)
 .save v(ref_p) v(ref_n) v(tx_clk) v(vctl) v(vlo) v(vhi) v(vdd) i(vdll)
+.save v(harm0) v(harm1) v(harm2) v(short)
 .options method=trap klu
 .control
 set num_threads=1
@@ -305,11 +316,15 @@ let vlo_v = v(vlo)
 let vhi_v = v(vhi)
 let vdd_v = v(vdd)
 let idd = -i(vdll)
-wrdata [file join $dir loop.txt] tap0 tap4 ref tx vctl_v vlo_v vhi_v vdd_v idd
+let harm0 = v(harm0)
+let harm1 = v(harm1)
+let harm2 = v(harm2)
+let short = v(short)
+wrdata [file join $dir loop.txt] tap0 tap4 ref tx vctl_v vlo_v vhi_v vdd_v idd harm0 harm1 harm2 short
 rusage time
 .endc
 "
-    return [sim::deck "Closed loop" $body {dl_line dll_core}]
+    return [sim::deck "Closed loop" $body {dl_line dll_detect dll_core}]
 }
 
 # measure the closed loop from its waveforms
@@ -350,7 +365,24 @@ proc loop_figures {data period vdd fin} {
 
     set figures [dict create locked $locked vlo_v $low vhi_v $high]
     set missing {}
-    set needed {static_error_ps dj_pp_ps power_mw overshoot_pct}
+    set needed {static_error_ps dj_pp_ps power_mw overshoot_pct flags_raised}
+
+    # read the tap flops over the same 20 cycles
+    if {[catch {
+        set raised {}
+        foreach flag {harm0 harm1 harm2 short} {
+            if {[measure::high_after $time [dict get $data $flag] [expr {$vdd / 2.0}] $span]} {
+                lappend raised $flag
+            }
+        }
+        set raised
+    } raised]} {
+        puts stderr "loop: no flags_raised: $raised"
+        lappend missing flags_raised
+    } else {
+        puts stderr "loop: flags raised over the last 20 cycles: [expr {[llength $raised] ? [join $raised {, }] : {none}}]"
+        dict set figures flags_raised [llength $raised]
+    }
 
     # The start, the settling and the overshoot are taken from the first cycle that the loop produced.
     set own {}
@@ -516,7 +548,7 @@ if {$full} {
     }
 }
 foreach {name format} {
-    locked %d static_error_ps %.2f static_drift_ps %.2f dj_pp_ps %.2f dj_tap0_pp_ps %.2f
+    locked %d flags_raised %d static_error_ps %.2f static_drift_ps %.2f dj_pp_ps %.2f dj_tap0_pp_ps %.2f
     power_mw %.3f vctl_lock_v %.4f vlo_v %.4f vprobe_v %.4f vhi_v %.4f
     late_share_0 %.3f late_share_1 %.3f late_share_2 %.3f late_share_3 %.3f late_share_4 %.3f
     late_share_5 %.3f linear_span_ps %.1f gain_first_cycle %d gain_last_cycle %d

@@ -5,7 +5,7 @@ namespace eval measure {
         static_error half_period_errors locked jitter_pp power correction settling \
         overshoot first_loop_cycle decay bandwidth \
         wrap window_phase code_steps monotonic inl dnl pulse_widths duty \
-        count_cycles furthest
+        count_cycles furthest high_after
 }
 
 # check a list of numbers
@@ -949,4 +949,20 @@ proc measure::furthest {values target} {
         }
     }
     return $result
+}
+
+# tell whether a logic waveform rises above a level at or after a start time
+proc measure::high_after {time values level start} {
+    waveform $time $values
+    numbers level [list $level]
+    numbers start [list $start]
+    if {$start < [lindex $time 0] || $start >= [lindex $time end]} {
+        error "measure: start $start lies outside the waveform"
+    }
+    foreach t $time value $values {
+        if {$t >= $start && $value > $level} {
+            return 1
+        }
+    }
+    return 0
 }

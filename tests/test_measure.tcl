@@ -787,4 +787,24 @@ test bandwidth-text {a garbled correction fails} -body {
     measure::bandwidth 0.25x 800e6
 } -returnCodes error -match glob -result {*non-number*}
 
+# flags over the last cycles
+test high-after-low {a flag that stays low reads 0} -body {
+    measure::high_after {0 1e-9 2e-9 3e-9} {0 0.1 0.05 0} 0.9 1e-9
+} -result 0
+
+test high-after-pulse {a pulse after the start reads 1, one before it does not} -body {
+    set time {0 1e-9 2e-9 3e-9 4e-9}
+    list [measure::high_after $time {0 1.8 0 0 0} 0.9 1.5e-9] \
+        [measure::high_after $time {0 0 0 1.8 0} 0.9 1.5e-9] \
+        [measure::high_after $time {0 0 0 0.85 0} 0.9 1.5e-9]
+} -result {0 1 0}
+
+test high-after-outside {a start past the waveform fails} -body {
+    measure::high_after {0 1e-9} {0 0} 0.9 2e-9
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test high-after-garbled {a garbled sample fails} -body {
+    measure::high_after {0 1e-9 2e-9} {0 x 0} 0.9 0.5e-9
+} -returnCodes error -match glob -result {*non-number*}
+
 tcltest::cleanupTests

@@ -13,12 +13,11 @@ xline ref_p ref_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p
 + buf0_p buf0_n buf1_p buf1_n buf2_p buf2_n buf3_p buf3_n buf4_p buf4_n
 + vctl band0 band1 band2 vbn vdd vss dl_line
 
-* reference clock
-xc2c_ref buf0_p buf0_n ref_clk vbn vdd vss c2c
+* sampler, reference clock and tap flops
+xdetect buf0_p buf0_n buf1_p buf1_n buf2_p buf2_n buf3_p buf3_n buf4_p buf4_n
++ ref_clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n harm0 harm1 harm2 short vbn vdd vss dll_detect
 
-* detector, pump and loop capacitor
-* The sampler's feedback input is tap 4 inverted, so its p side takes tap 4's n side.
-xspd buf0_p buf0_n buf4_n buf4_p ref_clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd vss spd
+* pump and loop capacitor
 xcp ref_hold_p ref_hold_n fb_hold_p fb_hold_n ref_clk vctl vprobe ctl_reset band0 band1 band2 vbn vdd vss cp
 xcap vctl vdd loop_cap
 
@@ -36,20 +35,7 @@ xdrv tx_cmos tx_clk vdd vss tx_drv
 * logic clock
 xdiv ref_clk rst_n clk_logic vdd vss tspc_div8
 
-* tap flops
-xc2c_t1 buf1_p buf1_n tap1_clk vbn vdd vss c2c
-xc2c_t2 buf2_p buf2_n tap2_clk vbn vdd vss c2c
-xc2c_t3 buf3_p buf3_n tap3_clk vbn vdd vss c2c
-* Tap 4's converter takes its inputs swapped, so the short flop compares two converter rising edges.
-xc2c_t4 buf4_n buf4_p tap4b_clk vbn vdd vss c2c
-xflops tap1_clk tap2_clk tap3_clk tap4b_clk ref_clk harm0 harm1 harm2 short vdd vss tap_flops
-
 * wires between blocks
-cw_ref_clk ref_clk vss 20f
-cw_hold_ref_p ref_hold_p vss 2f
-cw_hold_ref_n ref_hold_n vss 2f
-cw_hold_fb_p fb_hold_p vss 2f
-cw_hold_fb_n fb_hold_n vss 2f
 cw_pi_p pi_p vss 10f
 cw_pi_n pi_n vss 10f
 cw_tx_cmos tx_cmos vss 5f
@@ -57,8 +43,4 @@ cw_clk_logic clk_logic vss 20f
 cw_vlo vlo vss 20f
 cw_vprobe vprobe vss 20f
 cw_vhi vhi vss 20f
-cw_tap1_clk tap1_clk vss 5f
-cw_tap2_clk tap2_clk vss 5f
-cw_tap3_clk tap3_clk vss 5f
-cw_tap4b_clk tap4b_clk vss 5f
 .ends
