@@ -17,19 +17,30 @@ xmrqp ref_req ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0
 xmrqn ref_req ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; 2.6 to 1 for equal edges
 
 * tap requests
-xmq1p req1 tap1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; minimum, a few ps of timing error is nothing against an eighth of a period
-xmq1n req1 tap1_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum
-xmq2p req2 tap2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; as xmq1p
-xmq2n req2 tap2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xmq1n
-xmq3p req3 tap3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; as xmq1p
-xmq3n req3 tap3_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xmq1n
+xmq1p req1 tap1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   ; as xmrqp, so that both requests of an arbiter rise alike
+xmq1n req1 tap1_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; as xmrqn
+xmq2p req2 tap2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   ; as xmq1p
+xmq2n req2 tap2_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; as xmq1n
+xmq3p req3 tap3_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   ; as xmq1p
+xmq3n req3 tap3_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58   ; as xmq1n
+
+* tap request loads
+* Each tap request carries dummy gates for the three other arbiters and the capture inverter that the
+* reference request drives, and the same wire, so it reaches its arbiter as late as the reference
+* request does.
+xmd1p vdd req1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; gates of xm2a, xm3a, xm4a and xmk1p
+xmd1n vss req1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; gates of xm2c, xm3c, xm4c and xmk1n
+xmd2p vdd req2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xmd1p
+xmd2n vss req2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xmd1n
+xmd3p vdd req3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xmd1p
+xmd3n vss req3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; as xmd1n
 
 * late request
 * The inverted tap 4 (tap4b, from a converter with swapped inputs) reaches its arbiter through two inverters and an RC delay, as many inverters as the reference path, so the RC delay is the skew of the short flag.
 xmlp late_drive tap4b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   ; strong pull-up, resets the RC node between cycles
-xmln late_drive tap4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak and a little long, it discharges the RC node and with the resistor sets the skew; sizes chosen by a seven-corner sweep of the skew
-xrl late_drive late_rc vss sky130_fd_pr__res_high_po w=0.35 l=9.7   ; skew resistor, about 11 kohm at tt, length centres the skew in 40 to 80 ps over the seven corners
-xmcl vss late_rc vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58   ; gate capacitor, about 6 fF, in inversion over the whole falling edge
+xmln late_drive tap4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak and a little long, it discharges the RC node and with xrl and xmcl sets the skew
+xrl late_drive late_rc vss sky130_fd_pr__res_high_po w=0.35 l=13   ; skew resistor, about 14 kohm at tt, length and xmcl centre the skew in 40 to 80 ps over the seven corners
+xmcl vss late_rc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; gate capacitor, about 2.6 fF, in inversion over the whole falling edge
 xmrp late_req late_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; small, so that the slow edge is squared early
 xmrn late_req late_rc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; low threshold, trips early on the slow falling edge; the sweep gave the narrowest skew spread with it
 xmd4p vdd late_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; dummy gate, with xmd4n slows the late request's edge toward that of the reference request
@@ -178,5 +189,8 @@ xm4on short flag4_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 
 * wire loads
 cw_ref_req ref_req vss 3f      ; runs to four arbiters
+cw_req1 req1 vss 3f            ; as cw_ref_req
+cw_req2 req2 vss 3f            ; as cw_ref_req
+cw_req3 req3 vss 3f            ; as cw_ref_req
 cw_capture capture vss 3f      ; runs to four sense amplifiers
 .ends

@@ -51,12 +51,13 @@ xsrc src_p src_n aux ref_source fin={fin} swing=0.4 edge=60p duty=0.5 delay=0
 xbuf src_p src_n inp inn vbn aux 0 tap_buf
 xdut inp inn out vbn vdd 0 c2c
 
-* clock load: the sampler, the divider and the tap flops
+* clock load: the sampler, the divider and the pump's clock inverter
 xspd inp inn inp inn out ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn aux 0 spd
 * The divider starts in reset, so its dynamic nodes have a defined operating point.
 vdivreset divider_reset 0 pwl(0 0 0.5n 0 0.6n {vdd})
 xdivider out divider_reset clk_logic aux 0 tspc_div8
-xflops 0 0 0 0 out harm0 harm1 harm2 short aux 0 tap_flops
+xpump_clock_n pump_clock_b out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpump_clock_p pump_clock_b out aux aux sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cw_out out 0 7f
 
 .options method=trap

@@ -433,14 +433,18 @@ rtapn tap_rawn tap_src_n 500
 xbuf0 ref_src_p ref_src_n buf0_p buf0_n vbn vdd 0 tap_buf
 xbuf4 tap_src_p tap_src_n buf4_p buf4_n vbn vdd 0 tap_buf
 
-* reference clock with the divider and a copy of the tap flops' clock input
+* reference clock with the divider
 xc2c_ref buf0_p buf0_n clk vbn vdd 0 c2c
 xdiv clk 0 clk_logic vdd 0 tspc_div8
-xflop_ref_n clk_load clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xflop_ref_p clk_load clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cw_clk clk 0 20f
 
-* tap 4 converter with a copy of the short flop's input
+* tap flop converters of taps 0 and 4 with copies of the flops' inputs, and the second
+* converter input on tap 4
+xc2c_t0 buf0_p buf0_n tap0_clk vbn vdd 0 c2c
+xflop_ref_n ref_load tap0_clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xflop_ref_p ref_load tap0_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_tap0_clk tap0_clk 0 5f
+xc2c_dummy4 buf4_p buf4_n 0 c2c_dummy
 xc2c_t4 buf4_n buf4_p tap4b vbn vdd 0 c2c
 xflop_t4_n late_load tap4b 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xflop_t4_p late_load tap4b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -608,7 +612,7 @@ proc fit::skew_job {} {
     set stop [expr {$fit::start + 2.8 * $period}]
     set low 20e-12
     set high 120e-12
-    set flops [dict create tap1 0 tap2 0 tap3 0 tap4b tap4b ref ref harm0 harm0 harm1 harm1 \
+    set flops [dict create tap1 0 tap2 0 tap3 0 tap4b tap4b ref tap0_clk harm0 harm0 harm1 harm1 \
         harm2 harm2 short short vdd vdd vss 0]
     set bias [dict create vbn vbn vlo vlo vhi vhi vprobe vprobe en vdd vdd vdd vss 0]
     set source [pulse $fin]
@@ -617,7 +621,7 @@ proc fit::skew_job {} {
 vdd vdd 0 {vdd}
 [instance xbias dl_bias $bias]
 
-* reference and tap 4, each through a tap buffer and a converter as in the core
+* reference and tap 4, each through a tap buffer and the flops' converter as in the core
 vrefp vdd ref_rawp pulse($source)
 vrefn vdd ref_rawn pulse($complement)
 rrefp ref_rawp ref_src_p 500
@@ -628,14 +632,16 @@ rtapp tap_rawp tap_src_p 500
 rtapn tap_rawn tap_src_n 500
 xbuf0 ref_src_p ref_src_n buf0_p buf0_n vbn vdd 0 tap_buf
 xbuf4 tap_src_p tap_src_n buf4_p buf4_n vbn vdd 0 tap_buf
-xc2c_ref buf0_p buf0_n ref vbn vdd 0 c2c
+xc2c_t0 buf0_p buf0_n tap0_clk vbn vdd 0 c2c
 xc2c_t4 buf4_n buf4_p tap4b vbn vdd 0 c2c
-
-* Stand-in gates for the clock inputs of the sampler, the pump and the divider, with the core's wire.
-xrefload_n 0 ref 0 0 sky130_fd_pr__nfet_01v8 w=3.34 l=0.15 ad=0.97 as=0.97 pd=7.26 ps=7.26
-xrefload_p vdd ref vdd vdd sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 ad=2.67 as=2.67 pd=18.98 ps=18.98
-cw_ref ref 0 20f
+cw_tap0_clk tap0_clk 0 5f
 cw_tap4b tap4b 0 5f
+
+* The sampler's inputs and the second converter input load both buffers alike, as their dummies.
+xspd_dummy0 buf0_p buf0_n 0 spd_dummy
+xspd_dummy4 buf4_p buf4_n 0 spd_dummy
+xc2c_dummy0 buf0_p buf0_n 0 c2c_dummy
+xc2c_dummy4 buf4_p buf4_n 0 c2c_dummy
 
 * flops, the short flag into a logic input
 [instance xflops tap_flops $flops]

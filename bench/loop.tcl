@@ -91,6 +91,14 @@ xout pi_p pi_n pi_out vbn vdd 0 c2c
 
 * tap buffer loads as in the core
 xc0 buf0_p buf0_n ref_clk vbn vdd 0 c2c
+xc0t buf0_p buf0_n out0 vbn vdd 0 c2c
+xsd1 buf1_p buf1_n 0 spd_dummy
+xsd2 buf2_p buf2_n 0 spd_dummy
+xsd3 buf3_p buf3_n 0 spd_dummy
+xcd1 buf1_p buf1_n 0 c2c_dummy
+xcd2 buf2_p buf2_n 0 c2c_dummy
+xcd3 buf3_p buf3_n 0 c2c_dummy
+xcd4 buf4_p buf4_n 0 c2c_dummy
 xc1 buf1_p buf1_n out1 vbn vdd 0 c2c
 xc2 buf2_p buf2_n out2 vbn vdd 0 c2c
 xc3 buf3_p buf3_n out3 vbn vdd 0 c2c

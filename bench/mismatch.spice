@@ -11,6 +11,8 @@ Phase spacing of the trimmed line
 .include ../analog/tap_buf.spice
 .include ../analog/c2c.spice
 .include ../analog/spd.spice
+.include ../analog/spd_dummy.spice
+.include ../analog/c2c_dummy.spice
 .include ../analog/pi.spice
 .include ../analog/top/dl_line.spice
 .include ref_source.spice
@@ -50,9 +52,18 @@ xc2c_t1 buf1_p buf1_n tap1_clk vbn vdd 0 c2c
 xc2c_t2 buf2_p buf2_n tap2_clk vbn vdd 0 c2c
 xc2c_t3 buf3_p buf3_n tap3_clk vbn vdd 0 c2c
 xc2c_t4 buf4_n buf4_p tap4b_clk vbn vdd 0 c2c
+xc2c_t0 buf0_p buf0_n tap0_clk vbn vdd 0 c2c
+xspd_dummy1 buf1_p buf1_n 0 spd_dummy
+xspd_dummy2 buf2_p buf2_n 0 spd_dummy
+xspd_dummy3 buf3_p buf3_n 0 spd_dummy
+xc2c_dummy1 buf1_p buf1_n 0 c2c_dummy
+xc2c_dummy2 buf2_p buf2_n 0 c2c_dummy
+xc2c_dummy3 buf3_p buf3_n 0 c2c_dummy
+xc2c_dummy4 buf4_p buf4_n 0 c2c_dummy
 
-* converter loads, wires and the inputs of the divider and the tap flops
+* converter loads, wires and the inputs of the pump, the divider and the tap flops
 cw_ref_clk ref_clk 0 30f
+cw_tap0_clk tap0_clk 0 7f
 cw_tap1_clk tap1_clk 0 7f
 cw_tap2_clk tap2_clk 0 7f
 cw_tap3_clk tap3_clk 0 7f

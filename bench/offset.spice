@@ -9,6 +9,7 @@ Timing offset of the detector path
 .include ../analog/dl_bias.spice
 .include ../analog/tap_buf.spice
 .include ../analog/c2c.spice
+.include ../analog/c2c_dummy.spice
 .include ../analog/spd.spice
 .include ../analog/cp.spice
 .include ref_source.spice
@@ -51,8 +52,11 @@ cw_buf4_p buf4_p 0 10f
 cw_buf4_n buf4_n 0 10f
 xc2c_ref buf0_p buf0_n ref_clk vbn vdd 0 c2c
 xc2c_t4 buf4_n buf4_p tap4b_clk vbn vdd 0 c2c
+xc2c_t0 buf0_p buf0_n tap0_clk vbn vdd 0 c2c
+xc2c_dummy4 buf4_p buf4_n 0 c2c_dummy
 cw_ref_clk ref_clk 0 30f
 cw_tap4b_clk tap4b_clk 0 7f
+cw_tap0_clk tap0_clk 0 7f
 
 * sampler and pump, vctl held in the window as the loop capacitor holds it
 xspd buf0_p buf0_n buf4_n buf4_p ref_clk ref_hold_p ref_hold_n fb_hold_p fb_hold_n vbn vdd 0 spd

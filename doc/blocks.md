@@ -1,6 +1,6 @@
 # Block interfaces
 
-Every analog block of aarphi is one subcircuit in `analog/NAME.spice`, simulated on the SKY130 models under `$PDK_ROOT` in ngspice. The parents `dl_line` and `dll_core` in `analog/top/` only instantiate blocks. This page gives the ports, levels and bias conventions that the blocks share, so that each block can be designed and tested against its neighbours.
+Every analog block of aarphi is one subcircuit in `analog/NAME.spice`, simulated on the SKY130 models under `$PDK_ROOT` in ngspice. The parents `dl_line`, `dll_detect` and `dll_core` in `analog/top/` only instantiate blocks, with the wires between them. This page gives the ports, levels and bias conventions that the blocks share, so that each block can be designed and tested against its neighbours.
 
 ## Levels
 
@@ -95,7 +95,9 @@ The line supply current is that of the six stages and five tap buffers, and the 
 | `pi` | `tap0_p tap0_n ... tap4_p tap4_n sel_even0 sel_even1 sel_odd0 sel_odd1 weight0 ... weight7 outp outn vbn vdd vss` | tap 0 drives only dummy mux pairs |
 | `tx_drv` | `in out vdd vss` | drives four `sky130_fd_sc_hd__dfxtp_1` clock pins |
 | `tspc_div8` | `clk rst_n clk_logic vdd vss` | |
-| `tap_flops` | `tap1 tap2 tap3 tap4b ref harm0 harm1 harm2 short vdd vss` | CMOS inputs from `c2c`; `tap4b` comes from tap 4's converter with its inputs crossed, so it rises when tap 4 falls |
+| `tap_flops` | `tap1 tap2 tap3 tap4b ref harm0 harm1 harm2 short vdd vss` | CMOS inputs from `c2c`; `ref` comes from a converter of its own on tap buffer 0, not from the reference clock; `tap4b` comes from tap 4's converter with its inputs crossed, so it rises when tap 4 falls |
+| `spd_dummy` | `inp inn vss` | the load of the sampler's input pair on tap buffers 1 to 3, as MOS capacitors |
+| `c2c_dummy` | `inp inn vss` | the load of a converter's input pair, on tap buffers 1 to 4 |
 
 ## Phase spacing under mismatch
 
