@@ -6,7 +6,7 @@ aarphi is the transmit-clock DLL of a SKY130 1.8 V SerDes lane. It takes the lan
  ref_p/ref_n ─► S0 ──► S1 ──► S2 ──► S3 ──► S4 ──► dummy stage
                 │tap0  │tap1  │tap2  │tap3  │tap4
                 ▼      ▼      ▼      ▼      ▼
-              tap buffers (identical, one a tap)
+              tap buffers (identical, one a tap, equal loads)
                 │                           │
                 ├──► dual sampler ◄─────────┘ tap 4 inverted
                 │        │ held values
@@ -15,7 +15,7 @@ aarphi is the transmit-clock DLL of a SKY130 1.8 V SerDes lane. It takes the lan
                 │                             ├──► PMOS loads of S0 to S4
                 │                             └──► vctl monitor (window edges)
                 ├──► c2c ──► TSPC ÷8 ──► clk_logic
-                └──► c2c ──► tap flops (harmonic, short)
+                └──► c2c ──► tap flops ◄── c2c ◄── buffers 1 to 4 (harmonic, short)
  taps 0-4 ─► interpolator muxes and mixer ─► c2c ─► driver ─► tx_clk ─► four dfxtp_1 clock pins
 ```
 
