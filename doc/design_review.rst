@@ -254,6 +254,11 @@ Severity is high where the case loses lock, misses a binding row or reports a fa
      - low
      - ``dll_ref_present(bus, &present)`` returns a status and writes the answer through the pointer. The driver also accepts APB clocks only up to 100 MHz, the clock that the flow will close.
      - Driver tests (51, ``make test``), with every function tried on a null bus and a null pointer, and logic bench case ``highest_pclk``.
+   * - DR-50
+     - The reference reaches the tap flops 150 ps late through unmatched loads, so ``harm0`` rises in every lock at 800 MHz.
+     - high
+     - Equal loads on each buffer, converter and request.
+     - Rows ``detector_clear``, ``lock_flags_clear`` and ``lock_flags_clear_600``.
 
 Extraction of the line stage and bias
 -------------------------------------

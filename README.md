@@ -25,28 +25,31 @@ Every figure below comes from ngspice on the transistor netlists, or from the ph
 
 ### Closed loop
 
-Every figure in this table is from the transistor netlists with the drawn line extracted, except the model's settling, which comes from the model fitted in the same run. All come from CI of commit 59de694 (`.ci/run` on a clean clone with an empty HOME), whose sign-off runs the loop bench at every corner at 800 and 600 MHz. The design review's section on the extraction sets the loop's figures before and after it side by side. The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz.
+Every figure in this table is from the transistor netlists with the drawn line extracted, except the model's settling, which comes from the model fitted in the same run. All come from CI of commit 27d9ac7 (`.ci/run` on a clean clone with an empty HOME), whose sign-off runs the loop bench at every corner at 800 and 600 MHz. The design review's section on the extraction sets the loop's figures before and after it side by side. The loop starts 10% of a period from lock where the band allows it and runs 140 reference cycles at 800 MHz and 120 at 600 MHz.
 
 The start, the settling time and the overshoot count from the first cycle that the loop produced. The loop gain `a` is fitted by running the sampled loop e(n+1) = e(n) - a (g0 e(n) + g1 e(n-1) + ...) with the pump's late-charge shares `g_k` against the cycles that lie within the pump's linear span and above the settled scatter, and the bandwidth is the -3 dB point of a G(z) / (z - 1 + a G(z)). The shares and the span come from the fit's pump levels at the run's own corner and frequency, interpolated to `vctl` at lock. The decay ratio is the dominant root of z - 1 + a G(z), and the waveform's own ratio beside it is read over the same cycles from the errors alone.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | locked at 800 and 600 MHz | 1 | 1, 1 | 1, 1 | 1, 1 |
-| static phase error at 800 MHz, nominal loop plus worst detector offset of 16 seeds (ps) | at most 25 (stretch 10) | 18.70 (3.27 + 15.43) | 20.52 (2.92 + 17.60) | 17.69 (0.92 + 16.77) |
+| tap flop flags raised over the last 20 cycles at 800 and 600 MHz | project rows: 0 | 0, 0 | 0, 0 | 0, 0 |
+| static phase error at 800 MHz, nominal loop plus worst detector offset of 16 seeds (ps) | at most 25 (stretch 10) | 19.02 (3.15 + 15.87) | 20.44 (2.62 + 17.82) | 16.49 (0.94 + 15.55) |
 | deterministic jitter of `tx_clk`, code 32 (ps pp) | at most 10 | 0.03 | 0.04 | 0.07 |
-| power of every analog block in lock at 800 MHz (mW) | at most 18 at tt | 16.39 | 13.28 | 19.91 |
-| band, `vctl` at lock and the window `vlo` to `vhi` at 800 MHz (V) | inside the window | 3, 0.757 (0.478 to 0.917) | 0, 0.824 (0.430 to 0.854) | 6, 0.836 (0.543 to 0.991) |
-| start error at 800 and 600 MHz (ps) | 10% of the period | -124.9, 138.4 | -125.3, 134.7 | -124.3, -166.4 |
-| late-charge shares g0 to g5 at lock, 800 MHz |  | 0.045, 0.561, 0.276, 0.087, 0.025, 0.007 | 0.014, 0.420, 0.354, 0.144, 0.051, 0.017 | 0.126, 0.618, 0.198, 0.046, 0.010, 0.002 |
-| late-charge shares g0 to g5 at lock, 600 MHz |  | 0.160, 0.619, 0.177, 0.036, 0.007, 0.002 | 0.050, 0.576, 0.271, 0.076, 0.019, 0.007 | 0.296, 0.584, 0.097, 0.017, 0.004, 0.003 |
+| power of every analog block in lock at 800 MHz (mW) | at most 18 at tt | 16.76 | 13.60 | 20.35 |
+| band, `vctl` at lock and the window `vlo` to `vhi` at 800 MHz (V) | inside the window | 3, 0.759 (0.478 to 0.917) | 0, 0.825 (0.430 to 0.854) | 6, 0.837 (0.543 to 0.991) |
+| start error at 800 and 600 MHz (ps) | 10% of the period | -124.9, 138.4 | -125.3, 133.9 | -124.3, -166.4 |
+| late-charge shares g0 to g5 at lock, 800 MHz |  | 0.044, 0.561, 0.276, 0.087, 0.025, 0.007 | 0.014, 0.420, 0.355, 0.144, 0.051, 0.017 | 0.126, 0.618, 0.199, 0.046, 0.010, 0.002 |
+| late-charge shares g0 to g5 at lock, 600 MHz |  | 0.159, 0.619, 0.178, 0.036, 0.006, 0.003 | 0.050, 0.576, 0.272, 0.076, 0.020, 0.007 | 0.304, 0.580, 0.095, 0.018, 0.005, -0.002 |
 | pump's linear span at 800 and 600 MHz (ps) |  | 60, 25 | 60, 25 | 25, 60 |
-| loop gain at 800 and 600 MHz | plan: 0.05 up to the gain of 40 MHz | 0.088, 0.098 | 0.063, 0.072 | 0.114, 0.178 |
-| decay ratio a cycle at 800 and 600 MHz (waveform's own) |  | 0.896 (0.882), 0.888 (0.891) | 0.928 (0.921), 0.918 (0.919) | 0.864 (0.859), 0.775 (0.764) |
-| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 13.8, 11.2 | 9.5, 8.1 | 18.3, 22.9 |
+| loop gain at 800 and 600 MHz | plan: 0.05 up to the gain of 40 MHz | 0.088, 0.098 | 0.063, 0.072 | 0.114, 0.180 |
+| decay ratio a cycle at 800 and 600 MHz (waveform's own) |  | 0.895 (0.882), 0.888 (0.891) | 0.928 (0.921), 0.918 (0.919) | 0.863 (0.858), 0.774 (0.763) |
+| bandwidth of the sampled loop at 800 and 600 MHz (MHz) | at most 40 | 13.9, 11.3 | 9.5, 8.1 | 18.4, 23.2 |
 | overshoot at 800 and 600 MHz (%) | at most 5 | 0, 0 | 0, 0 | 0, 0 |
-| settling time at 800 MHz, transistors and model (ns) |  | 36.20, 37.39 | 47.96, 50.53 | 31.44, 32.84 |
-| model against transistors on the settling time at 800 MHz (%) | at most 20 | 3.3 | 5.4 | 4.5 |
-| model's first error against the transistors' at 800 MHz (% of the step) | project row: at most 5 | 0.6 | 0.5 | 0.7 |
+| settling time at 800 MHz, transistors and model (ns) |  | 36.02, 37.33 | 47.73, 50.35 | 31.27, 32.61 |
+| model against transistors on the settling time at 800 MHz (%) | at most 20 | 3.6 | 5.5 | 4.3 |
+| model's first error against the transistors' at 800 MHz (% of the step) | project row: at most 5 | 1.2 | 1.3 | 1.2 |
+
+The tap flops read the taps through paths matched to the reference's, so no flag rises in lock (see the failure note on the tap flops' reference path). Against CI of commit 59de694, before that repair, the static error moved by -1.20 to +0.32 ps, the power at tt rose by 0.37 mW with the flops' own reference converter, and the gains and bandwidths moved by at most 0.002 and 0.3 MHz.
 
 The static error row does not count the line's own mismatch yet. The detector nulls tap 4's falling crossing, so the 180 degree tap's rising crossing carries tap 4's duty error: 30.79 ps worst of 16 samples at tt, sample 5 the only one over 25 ps, and the falling crossing within 4.62 ps (`signoff sim signoff/aarphi.toml mismatch --samples 16`, commit ba77d49, extraction of the drawn line, figures `static_rise_error_ps` and `static_fall_error_ps`). The row will count it with the detector that samples on both edges, and it stands in `signoff/pending` (static-error-line-mismatch).
 
@@ -58,16 +61,16 @@ On the circuits of commit 14044f0, at tt 700 MHz (`make loop FIN=700e6` with `SI
 
 | Figure | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
-| highest loop bandwidth over the bands, 600 to 800 MHz, with the late charge (MHz) | at most 40 | 41.47 (pending) | 26.74 | 33.06 | CI of commit 59de694 (bench `model`, fitted on the extraction) |
-| loop gain over the same lock points | | 0.031 to 0.219 | 0.034 to 0.179 | 0.022 to 0.181 | same |
-| lock time from reset release, worst of 16 presets, APB clock at 12 and at 100 MHz (us) | at most 4 | 3.50, 2.52 | | | the logic bench's model cases on `tests/cases/model_tt.json`, commit 83a2eb8; ss and ff not run on this release's logic (2.84 at every corner at 50 MHz with the earlier logic, CI of commit 59de694) |
-| the loop's own lock time, release of `ctl_reset` to the lock detector's lock (us) | | 0.45 | | | same |
-| false locks, presets that lock (of 16) | 0, 16 | 0, 16 | 0, 16 | 0, 16 | CI of commit 59de694 (bench `model`, the logic's model cases) |
+| highest loop bandwidth over the bands, 600 to 800 MHz, with the late charge (MHz) | at most 40 | 41.52 (pending) | 26.78 | 33.19 | CI of commit 27d9ac7 (bench `model`, fitted on the extraction) |
+| loop gain over the same lock points | | 0.031 to 0.219 | 0.034 to 0.180 | 0.022 to 0.181 | same |
+| lock time from reset release, worst of 16 presets, APB clock at 12 and at 100 MHz (us) | at most 4 | 3.50, 2.52 | 3.50, 2.52 | 3.50, 2.52 | CI of commit 27d9ac7 (bench `model`, the logic's model cases on the model fitted at each corner) |
+| the loop's own lock time, release of `ctl_reset` to the lock detector's lock (us) | | 0.47 | 0.45 | 0.48 | same |
+| false locks, presets that lock (of 16) | 0, 16 | 0, 16 | 0, 16 | 0, 16 | same |
 | largest line delay that a preset, band, frequency and temperature gives (of a period) | | 0.777 | 0.776 | 0.748 | the parameter files of `make model CORNER=C` at commits 45660f6 and 44d818b, on the schematic stage before the swing clamp, read at 16 presets from 0 V to VDD, every band and fitted temperature, 600 to 800 MHz in 10 MHz steps; not read again |
-| drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | 3 | 5 | 4 | CI of commit 59de694 (bench `model`, the logic's model cases) |
-| logic cases, failures, unknown outputs after reset | | 27, 0, 0 | | | `signoff sim signoff/aarphi.toml logic`, commit dc0f489, on the typical parameters refitted on the extraction at commit 947cd8c |
+| drift cases, calibrated at one temperature extreme and held across a drift to the other (of 6) | | 3 | 5 | 4 | same |
+| logic cases, failures, unknown outputs after reset | | 27, 0, 0 | | | CI of commit 27d9ac7 (bench `logic`, on the typical parameters refitted at commit 63c0cf4) |
 
-The driver takes APB clocks from 12 to 100 MHz. The bias wait is timed from `PCLK_FREQ`, and the range verdict falls on the last edge of its window, so at tt the lock time holds at both ends (see the register map's Lock time). It has not been run at ss and ff on this logic. The drift cases stand in `signoff/pending` under row `drift_cases_held`, which needs all 6 held at every corner.
+The driver takes APB clocks from 12 to 100 MHz. The bias wait is timed from `PCLK_FREQ`, and the range verdict falls on the last edge of its window, so the lock time holds at both ends at every corner (see the register map's Lock time). The drift cases stand in `signoff/pending` under row `drift_cases_held`, which needs all 6 held at every corner.
 
 The model lets the line see each cycle's pump charge in the late-charge shares and uses the pump and loop capacitance of each temperature. Both raise its bandwidth, and at tt the highest point, band 2 at 750 MHz searched at 125 C and locked at -40 C with a gain of 0.209, misses the row (see the failure note on the model's bandwidth with late charge). Lock is judged on the unfolded delay, and at the corner's temperature the line table runs past `vhi` to where the line stops passing the clock. The line then still stays short of a period from every preset, so no preset can reach three half periods at 600 to 800 MHz.
 
@@ -75,25 +78,27 @@ The model lets the line see each cycle's pump charge in the late-charge shares a
 
 | Figure | Limit | Value | Run |
 |---|---|---|---|
-| highest frequency of the fastest band at the probe voltage, with an 80 ps skew, ss (MHz) | at least 800 | 943.8 (1023.3 on the schematic, CI of commit ae52518) | CI of commit 59de694 (bench `line`) |
+| highest frequency of the fastest band at the probe voltage, with an 80 ps skew, ss (MHz) | at least 800 | 943.8 (1023.3 on the schematic, CI of commit ae52518) | CI of commit 27d9ac7 (bench `line`) |
 | lowest frequency of the slowest band, ff (MHz) | at most 600 | 531.0 (561.0 on the schematic) | same |
 | band span, ss (slowest band at `vhi` over the fastest at `vlo`) | project row: at least 3.1 | 4.267 | same |
 | smallest overlap of adjacent bands, ss (%) | at least 10 | 31.8 | same |
-| one drawn stage in the fastest band at 1.25 V gate-source, 800 MHz, tt, ss and ff (ps) | at most 131 | 89.02, 115.13, 67.02 | CI of commit 59de694 (`signoff/dl_drawn.toml`, bench `stage`, extraction) |
+| one drawn stage in the fastest band at 1.25 V gate-source, 800 MHz, tt, ss and ff (ps) | at most 131 | 89.02, 115.13, 67.02 | CI of commit 27d9ac7 (`signoff/dl_drawn.toml`, bench `stage`, extraction) |
 | one drawn stage in the slowest band at 0.9 V gate-source, 600 MHz, tt, ss and ff (ps) | at least 208 | 264.00, 291.24, 224.62 | same |
-| drawn bias, end of a 1 us supply ramp to `vbn` within 1%, tt, ss and ff (ns) | at most 1000 | 316.6, 302.8, 229.9 | CI of commit 59de694 (bench `bias`, extraction) |
-| DRC (Magic and KLayout decks), LVS of the drawn stage and bias | clean | clean, clean | CI of commit 59de694 (`signoff run signoff/dl_drawn.toml`) |
+| drawn bias, end of a 1 us supply ramp to `vbn` within 1%, tt, ss and ff (ns) | at most 1000 | 316.6, 302.8, 229.9 | CI of commit 27d9ac7 (bench `bias`, extraction) |
+| DRC (Magic and KLayout decks), LVS of the drawn stage and bias | clean | clean, clean | CI of commit 27d9ac7 (`signoff run signoff/dl_drawn.toml`) |
 | area of the drawn stage and bias (um2) | | 1752.9, 10188 | same |
 | extracted capacitance of each stage output to every other net (fF) | | 38.77 (`outp`), 38.72 (`outn`) | `build/extracted/dl_stage.spice` of `signoff extract`, commit 414df2e (failure note on the drawn outputs' load) |
-| smallest Vds - Vdsat of the devices that must stay saturated, tt, ss and ff (mV) | project row: at least 50 | 65.2, 56.9, 57.2 | CI of commit 59de694 (bench `headroom`, which reads the drawn stage and bias on their schematics) |
+| smallest Vds - Vdsat of the devices that must stay saturated, tt, ss and ff (mV) | project row: at least 50 | 65.2, 56.9, 57.2 | CI of commit 27d9ac7 (bench `headroom`, which reads the drawn stage and bias on their schematics) |
 | pump gain in band 0 and band 7 over band 0, ss (mV a cycle per ps) | | 0.1492, 0.585 | `signoff sim signoff/aarphi.toml pump --corner ss`, commit 6b0dc61, whose gain runs are now in `pump_response`; not run again on the circuits of this release |
 | pump compliance window, ss (V) | VDD - 1.4 to VDD - 0.8 V | 0.27 to 1.15 | `signoff sim signoff/aarphi.toml pump --corner tt,ss,ff -j 3`, commit 32d5138 |
-| window monitor thresholds inside `vlo` and `vhi`, ss (mV) | 0 to 40 | 12.3, 12.6 | CI of commit 59de694 (bench `pump`) |
-| converter duty cycle at 800 MHz, ss and ff (%) | 45 to 55 | 49.62, 49.26 | CI of commit 59de694 (bench `c2c`) |
-| sampler's remaining clock delay, tt, ss and ff (ps) | project row: at most 50 | 5.5, 23.4, 13.8, with the right sign at every corner | CI of commit 59de694 (bench `sampler`) |
-| interpolator INL over 64 codes, tt, ss and ff (ps) | at most 19.5 | 3.31, 3.20, 4.08 | CI of commit 59de694 (bench `pi`) |
-| added timing ripple at the 180 degree tap, ss (ps pp) | at most 5 | 0.11 (0.60 on the schematic) | CI of commit 59de694 (bench `ripple`) |
-| adjacent phase spacing under mismatch, worst of 16 (ps) | at most 10 | 28.32, 6 of 16 over (pending; 27.0 on the schematic) | CI of commit 59de694 (bench `mismatch`) |
+| window monitor thresholds inside `vlo` and `vhi`, ss (mV) | 0 to 40 | 12.3, 12.6 | CI of commit 27d9ac7 (bench `pump`) |
+| converter duty cycle at 800 MHz, ss and ff (%) | 45 to 55 | 49.63, 49.25 | CI of commit 27d9ac7 (bench `c2c`) |
+| sampler's remaining clock delay, tt, ss and ff (ps) | project row: at most 50 | 6.0, 24.2, 13.4, with the right sign at every corner | CI of commit 27d9ac7 (bench `sampler`) |
+| interpolator INL over 64 codes, tt, ss and ff (ps) | at most 19.5 | 3.31, 3.20, 4.08 | CI of commit 27d9ac7 (bench `pi`) |
+| added timing ripple at the 180 degree tap, ss (ps pp) | at most 5 | 0.12 (0.60 on the schematic) | CI of commit 27d9ac7 (bench `ripple`) |
+| adjacent phase spacing under mismatch, worst of 16 (ps) | at most 10 | 28.62, 6 of 16 over (pending; 27.0 on the schematic) | CI of commit 27d9ac7 (bench `mismatch`) |
+| tap 1's request behind the reference request in lock, 800 and 600 MHz, tt, ss and ff (ps) | an eighth of a period, 156.25 and 208.3 | 155.1, 155.0, 154.2 and 207.0, 207.0, 205.8 | CI of commit 27d9ac7 (bench `detector`) |
+| short flop skew at 800 MHz, tt, ss and ff (ps) | plan: 40 to 80 | 60.3, 71.6, 47.2 | same |
 
 The runs at the crossings of the ranges have their own record, Crossings, in the doc folder.
 
@@ -160,26 +165,26 @@ Every run appends the processor time of its bench script, and of the simulations
 
 ### Processor time of each bench
 
-The table below is from CI of commit 59de694. CI of commit 2043931 took 210.7 CPU-minutes, with loop 85.8 (six runs), model 27.6, sampler 22.4, pi 21.7, mismatch 14.0, line 13.5 and detector 6.9. The cut to about 170 CPU-minutes, which the sampler and interpolator benches are to give by running only the decks that their rows read, has not landed, and stands in `signoff/pending` (ci-time). The logic bench's model cases took 54 s of processor time at tt on commit 83a2eb8, against 42 s before the lock-time cases at two APB clocks, and the mismatch bench's 16 samples 5.0 CPU-minutes at commit ba77d49, against 5.6 before.
-
-CI of commit 59de694, on a clean clone with an empty HOME and nothing else running, took 32.4 minutes on 8 cores and 218.6 CPU-minutes (user 217.0, system 1.6). The spec check of `signoff/aarphi.toml` took 1780 s and its faults check 101 s, and `signoff/dl_drawn.toml` took under a minute. The table comes from `make cpu-time` on that run's `build/signoff/aarphi`, which sums the processor time of each bench script and the simulations that it started, with the line stage and bias extracted. On the schematic, CI of commit ae52518 took 27.0 minutes and 182.8 CPU-minutes. The extraction with every finger a transistor of its own took 48.7 minutes and 328 CPU-minutes (CI of commit 23525d4), which is why `make layout` merges the parallel fingers (failure note on the extraction's CPU time). On a machine with 2 cores CI would take at least about 110 minutes.
+The table below is from CI of commit 27d9ac7, on a clean clone with an empty HOME and nothing else running, which took 14.7 minutes on 8 cores and 97.6 CPU-minutes in its benches (`time` gave user 97.7 and system 1.0 minutes for the whole of `.ci/run`). The spec check of `signoff/aarphi.toml` took 802 s and its faults check 48 s, and `signoff/dl_drawn.toml` took under a minute. That machine is faster than the one of the earlier runs: one closed loop at 800 MHz at tt took 6.9 CPU-minutes there, against 18.1 in CI of commit 59de694, which took 32.4 minutes and 218.6 CPU-minutes. CI of commit 2043931 took 210.7 CPU-minutes on the slower machine, with loop 85.8 (six runs), model 27.6, sampler 22.4, pi 21.7, mismatch 14.0, line 13.5 and detector 6.9. The cut to about 170 CPU-minutes on that machine, which the sampler and interpolator benches are to give by running only the decks that their rows read, has not landed, and stands in `signoff/pending` (ci-time). The table comes from `make cpu-time` on the run's `build/signoff/aarphi`, which sums the processor time of each bench script and the simulations that it started, with the line stage and bias extracted. The extraction with every finger a transistor of its own took 48.7 minutes and 328 CPU-minutes on the slower machine (CI of commit 23525d4), which is why `make layout` merges the parallel fingers (failure note on the extraction's CPU time).
 
 | Bench | Runs in CI | CPU minutes a run at tt, ss, ff | CPU minutes in CI | Share |
 |---|---|---|---|---|
-| loop at 800 MHz | 3 | 18.1, 17.5, 18.7 | 54.3 | 25 % |
-| loop at 600 MHz | 3 | 10.7, 10.2, 10.7 | 31.6 | 15 % |
-| model | 3 | 12.6, 9.6, 10.1 | 32.2 | 15 % |
-| sampler | 3 | 9.0, 8.3, 8.9 | 26.2 | 12 % |
-| pi | 3 | 7.3, 7.0, 8.4 | 22.6 | 10 % |
-| mismatch | 16 samples at tt | 0.6 to 1.0 a sample | 11.6 | 5 % |
-| line | 3 | 3.5, 3.7, 3.9 | 11.1 | 5 % |
-| detector | 3 | 2.3, 2.5, 2.5 | 7.3 | 3 % |
-| pump, with the pump fault's 3 runs | 6 | 1.0, 0.9, 0.8 | 5.7 | 3 % |
-| c2c | 3 | 1.4, 1.5, 1.4 | 4.2 | 2 % |
-| divider at 600 and 800 MHz, with the divider fault's 6 runs | 12 | 0.2 | 2.5 | 1 % |
-| headroom, with the headroom fault's 3 runs | 6 | 0.3, 0.3, 0.3 | 2.3 | 1 % |
-| logic, with the logic fault's run | 2 | 1.1 | 2.0 | 1 % |
-| ripple | 1 at ss | 1.9 | 1.9 | 1 % |
+| loop at 800 MHz | 3 | 6.9, 6.7, 7.5 | 21.1 | 22 % |
+| loop at 600 MHz | 3 | 4.5, 4.3, 4.7 | 13.5 | 14 % |
+| model | 3 | 5.3, 4.0, 4.3 | 13.7 | 14 % |
+| sampler | 3 | 4.4, 4.1, 4.3 | 12.8 | 13 % |
+| detector at 800 and 600 MHz | 6 | 1.8, 1.7, 1.9 and 2.2, 2.1, 2.3 | 12.0 | 12 % |
+| pi | 3 | 2.3, 2.1, 2.6 | 7.0 | 7 % |
+| mismatch | 16 samples at tt | 0.3 a sample | 5.1 | 5 % |
+| line | 3 | 1.6, 1.6, 1.7 | 4.9 | 5 % |
+| pump, with the pump fault's 3 runs | 6 | 0.5, 0.5, 0.5 | 2.9 | 3 % |
+| divider at 600 and 800 MHz, with the divider fault's 6 runs | 12 | 0.1 | 1.1 | 1 % |
+| headroom, with the headroom fault's 3 runs | 6 | 0.1 to 0.2 | 1.0 | 1 % |
+| logic, with the logic fault's run | 2 | 0.5 | 1.0 | 1 % |
+| ripple | 1 at ss | 0.7 | 0.7 | 1 % |
+| c2c | 3 | 0.2, 0.2, 0.2 | 0.7 | 1 % |
+
+The detector bench now carries the sampler, the pump and the divider beside the flops, and a project row runs it at 600 MHz as well, so it takes about four times its earlier share.
 
 The line, pump and divider benches run only the decks that their rows read. Before that cut one run at tt took 6.30, 14.98 and 0.66 to 0.75 CPU-minutes, against 4.16, 1.27 and 0.20 after it (`/usr/bin/time` around `SIM_WORKERS=1 signoff sim signoff/aarphi.toml BENCH --corner tt`, the benches of commits 6b0dc61 and b41315f, on a shared machine where the same deck varied by about a quarter). Every row's figure of a cut bench is the same at tt, ss and ff as before the cut, to the digits printed. The figures that no row reads moved to the benches `line_trim`, `pump_response` and `divider_margin` (`make line-trim`, `make pump-response`, `make divider-margin`), which signoff does not run.
 

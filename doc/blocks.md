@@ -99,6 +99,18 @@ The line supply current is that of the six stages and five tap buffers, and the 
 | `spd_dummy` | `inp inn vss` | the load of the sampler's input pair on tap buffers 1 to 3, as MOS capacitors |
 | `c2c_dummy` | `inp inn vss` | the load of a converter's input pair, on tap buffers 1 to 4 |
 
+## Tap flops
+
+On each rising reference edge the tap flops decide which of taps 1 to 3 rose in the half period before it, and whether the inverted tap 4, held back by the skew, did. Each flag is an arbiter between the reference request and one tap's request, so the reference and every tap must reach the arbiters through equal delays. The parent `dll_detect` keeps them equal stage by stage.
+
+| Stage | Load on every path |
+|---|---|
+| tap buffer | the sampler's input pair (real on buffers 0 and 4, `spd_dummy` on 1 to 3) and two converter inputs (`c2c_dummy` where the second is not used), with 10 fF of wire |
+| converter | one flop input inverter and 5 fF; the reference clock for the sampler, pump and divider has a converter of its own |
+| request inverter | four arbiter inputs, the capture inverter and 3 fF, real on the reference request and dummy gates on the tap requests |
+
+Only the short flop's request passes the RC delay of the late path, which is its skew. In lock tap 1's request trails the reference request by 155.1, 155.0 and 154.2 ps at tt, ss and ff at 800 MHz and by 207.0, 207.0 and 205.8 ps at 600 MHz, against an eighth of a period of 156.25 and 208.3 ps, and the skew is 60.3, 71.6 and 47.2 ps (CI of commit 27d9ac7, detector bench). A bench that copies the core's loads should instantiate `dll_detect` or add the same dummies, because a buffer without the sampler's pair runs about 50 ps early.
+
 ## Phase spacing under mismatch
 
 The stage holds no duty cycle of its own in this release, so the load mismatch of each stage still moves the duty cycle along the line, and row `phase_spacing` stands in `signoff/pending`. Three attempts at a slow offset cancellation in each stage are recorded. A canceller that nulls each stage's output met the row in the mismatch bench, but every lock transient's delay slew moves the taps' duty cycles, the cancellers integrate it, and the loop's settling took a slow tail of several picoseconds, whether the bench started the reference balanced or not. A canceller that nulls only each stage's own share missed the row, because its residuals add along the line. The designs, their figures and the reasons are in the failure notes on the canceller's start in the closed loop and on the canceller that nulls its own stage's share.

@@ -33,6 +33,17 @@ At `ss_cold` the dominant roots at 800 MHz are real (0.674 and 0.641), just shor
 
 At `ff_hot_low` and 800 MHz the bench's band rule picked band 3, which reaches only 615.8 ps at `vhi`, and the loop ended at a `vctl` of 0.911 V, above `vhi` (failure note on the band gap at the hot fast corner). The model's settling figure needs a lock inside the window and was not given there. At `ss_rc_low` the headroom bench found the bias core's follower, the pump's sink cascode, the tap buffer's tail and the interpolator's tails under 50 mV at 1.71 V and -40 C with the low resistors (6.3 to 12 mV), and the stage's switch pair at 8.8 mV at 125 C with `vctl` at `vhi`. These stand in `signoff/pending` under the crossings.
 
+### Tap flops
+
+The tap flops were run at the crossings on the circuits of commit 63c0cf4, whose reference path into the flops matches the tap paths, with `signoff sim build/crossings/crossings.toml detector --corner ss_cold,ff_hot_low,ff_rc_high,ss_rc_low --at fin=F`, at 800 and at 600 MHz. The bench feeds the flops through the core's own detectors, with the pump and the divider on the reference clock. Every flag was correct at each point: no flag in the lock cases at 45, 50 and 55% duty cycle, 010 at three half periods, and the short flag at the skew plus 40 ps and at 85 ps short.
+
+| Figure | Plan | `ss_cold` | `ff_hot_low` | `ff_rc_high` | `ss_rc_low` |
+|---|---|---|---|---|---|
+| tap 1's request behind the reference request in lock, 800 and 600 MHz (ps) | an eighth of a period, 156.25 and 208.3 | 156.7, 208.6 | 153.7, 205.6 | 155.5, 207.2 | 153.4, 205.4 |
+| short-flop skew, 800 and 600 MHz (ps) | 40 to 80 | 67.8, 67.2 | 52.2, 52.2 | 67.8, 67.8 | 53.4, 53.4 |
+
+The closed loop was not run at the crossings on these circuits.
+
 ## Earlier circuits
 
 The run below was made at commit 4bdd9da, with the circuits of this release. The block benches ran as `signoff sim build/crossings/crossings.toml line pi detector divider sampler pump c2c --corner ss_cold,ff_hot_low,ff_rc_high,ss_rc_low -j 6 --out build/crossings/blocks`, and the closed loop as `signoff sim build/crossings/crossings.toml loop --corner ss_cold,ff_hot_low,ff_rc_high,ss_rc_low --at fin=600e6,800e6 -j 8 --out build/crossings/loop`, which are the two steps of `make crossings`. Both ran side by side on one 8-core machine, so the blocks ran under a heavy load. Figures that miss a limit are in bold.
