@@ -20,7 +20,7 @@ The arbiters compare the reference request with each tap's request, but the thre
 
 Each stage now carries equal loads. The flops take the reference from a converter of their own on buffer 0 (`xc2c_t0`). Buffers 1 to 3 carry `spd_dummy`, and buffers 1 to 4 carry `c2c_dummy`, so every buffer sees the sampler's pair and two converter inputs. The tap requests have the reference request's driver, dummy gates for its three other arbiters and the capture inverter, and its wire.
 
-A scratch deck of tap buffers with each candidate load at tt, ss, ff and the four crossings picked the dummies. MOS capacitors of 6/0.5 um gave 0.78 of the sampler pair's added delay at every corner, so 7.7/0.5 um came within 2.5 ps of it. An active copy of the sampler's first stage matched within 1.5 ps but drew 130 uA a buffer. The converter dummy keeps buffers 0 and 4 within 0.24 ps of each other, so the sampler's static error holds.
+A scratch deck of tap buffers with each candidate load at tt, ss, ff and the four crossings picked the dummies. MOS capacitors of 6/0.5 um gave 0.76 to 0.80 of the sampler pair's added delay over the seven corners, so 7.7/0.5 um came within 2.5 ps of it. An active copy of the sampler's first stage matched within 1.5 ps but drew 130 uA a buffer. The converter dummy keeps buffers 0 and 4 within 0.24 ps of each other, so the sampler's static error holds.
 
 With the reference 40 ps earlier, the short flop's skew rose to 100.9 ps at tt and the line 85 ps short was no longer flagged. A pull-down strong enough to leave the resistor alone in charge spread the skew from 35 to 70 ps between low and high passives. The weak 0.42/0.22 um pull-down was kept, and a sweep of the arrival skew over the seven corners set the resistor to 13 um (14 kohm) and the gate capacitor to 0.6/0.5 um.
 
