@@ -117,7 +117,7 @@ Two commands do all the set-up on a fresh machine:
 | `make loop` | draws and extracts the line stage and its bias if `build/layout/` does not hold them yet, then runs the block fit, the closed loop on transistors, the detector offset runs and the model's settling at `CORNER=tt FIN=800e6`, and prints their figures and the rows they judge |
 | `make test` | builds the Python environment in `build/venv` and runs the tests of the measurements, the model, the logic harness and the C driver |
 
-On a fresh clone of commit 7f4cac2 with an empty HOME, `make loop` built the venv, drew and extracted both cells and ran the loop at tt and 800 MHz in 6.9 minutes and 9.7 CPU-minutes, with a zero status and the same figures as CI of commit 59de694, and `make test` ran 395 tests with no failure (commit 5a63470). `make loop` ends with a zero status when the loop has run, and lists any row that it could not judge as not measured. At other frequencies (`make loop FIN=600e6`) only the fit's pump levels at that frequency run beside the loop, for the late charge, and the rest of the fit, the offset runs and the model comparison are left out, so the rows `model_agreement` and `model_start_pct` are listed as not measured there.
+On a fresh clone of commit 8960557 with an empty HOME, `make loop` built the venv, drew and extracted both cells and ran the loop at tt and 800 MHz in 5.4 minutes and 7.9 CPU-minutes, on the machine of CI of commit 27d9ac7, with a zero status and the same loop figures as that CI, and `make test` in that CI ran 399 tests with no failure. `make loop` ends with a zero status when the loop has run, and lists any row that it could not judge as not measured. At other frequencies (`make loop FIN=600e6`) only the fit's pump levels at that frequency run beside the loop, for the late charge, and the rest of the fit, the offset runs and the model comparison are left out, so the rows `model_agreement` and `model_start_pct` are listed as not measured there.
 
 | Target | Bench | Runs |
 |---|---|---|
