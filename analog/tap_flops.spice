@@ -40,7 +40,7 @@ xmd3n vss req3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=4 m=4 ad=0.121
 xmlp late_drive tap4b vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1   ; strong pull-up, resets the RC node between cycles
 xmln late_drive tap4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.22 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; weak and a little long, it discharges the RC node and with xrl and xmcl sets the skew
 xrl late_drive late_rc vss sky130_fd_pr__res_high_po w=0.35 l=13   ; skew resistor, about 14 kohm at tt, length and xmcl centre the skew in 40 to 80 ps over the seven corners
-xmcl vss late_rc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; gate capacitor, about 2.6 fF, in inversion over the whole falling edge
+xmcl vss late_rc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78   ; gate capacitor, 2.5 fF at 1.7 V and 2.3 fF at 0.8 V, at tt and at ss and -40 C
 xmrp late_req late_rc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; small, so that the slow edge is squared early
 xmrn late_req late_rc vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; low threshold, trips early on the slow falling edge; the sweep gave the narrowest skew spread with it
 xmd4p vdd late_req vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; dummy gate, with xmd4n slows the late request's edge toward that of the reference request

@@ -89,21 +89,9 @@ xpi tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n
 + low high low low low low low low low low low low pi_p pi_n vbn vdd 0 pi
 xout pi_p pi_n pi_out vbn vdd 0 c2c
 
-* tap buffer loads as in the core
-xc0 buf0_p buf0_n ref_clk vbn vdd 0 c2c
-xc0t buf0_p buf0_n out0 vbn vdd 0 c2c
-xsd1 buf1_p buf1_n 0 spd_dummy
-xsd2 buf2_p buf2_n 0 spd_dummy
-xsd3 buf3_p buf3_n 0 spd_dummy
-xcd1 buf1_p buf1_n 0 c2c_dummy
-xcd2 buf2_p buf2_n 0 c2c_dummy
-xcd3 buf3_p buf3_n 0 c2c_dummy
-xcd4 buf4_p buf4_n 0 c2c_dummy
-xc1 buf1_p buf1_n out1 vbn vdd 0 c2c
-xc2 buf2_p buf2_n out2 vbn vdd 0 c2c
-xc3 buf3_p buf3_n out3 vbn vdd 0 c2c
-xc4 buf4_p buf4_n out4 vbn vdd 0 c2c
-xspd buf0_p buf0_n buf4_n buf4_p ref_clk hold_ref_p hold_ref_n hold_fb_p hold_fb_n vbn vdd 0 spd
+* tap buffer loads, the core's own detectors
+xdetect buf0_p buf0_n buf1_p buf1_n buf2_p buf2_n buf3_p buf3_n buf4_p buf4_n
++ ref_clk hold_ref_p hold_ref_n hold_fb_p hold_fb_n harm0 harm1 harm2 short vbn vdd 0 dll_detect
 
 .options method=trap klu
 .control
@@ -144,7 +132,7 @@ rusage time
 "
     }
     append body ".endc\n"
-    return [sim::deck "Line block run" $body {dl_line}]
+    return [sim::deck "Line block run" $body {dl_line dll_detect}]
 }
 
 # measure the line delay of one block run
